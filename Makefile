@@ -1,0 +1,54 @@
+# ------------------------------------------------------------------------------
+# Makefile   build, test and sign-off of the arclad cells
+# ------------------------------------------------------------------------------
+
+export PDK := ihp-sg13g2
+
+PYTHON ?= python3
+CELL   ?= lpf5
+ARCLAD := $(PYTHON) -m arclad prim
+HV     := --dev sg13_hv_pmos
+
+# ------------------------------------------------------------------------------
+# Signed-off primitive cells
+# ------------------------------------------------------------------------------
+
+ARGS_mos                 := mos  $(HV) --w 12u   --l 0.5u --nf 4
+ARGS_mos_least           := mos  $(HV) --w 0.3u  --l 0.4u --nf 1
+ARGS_mos_odd             := mos  $(HV) --w 0.9u  --l 0.4u --nf 3
+ARGS_mos_widest          := mos  $(HV) --w 19.5u --l 2u   --nf 1
+ARGS_pair_ccent          := pair $(HV) --w 6u    --l 1u   --nf 4 --style ccent    --dummies 1
+ARGS_pair_ccent_split    := pair $(HV) --w 6u    --l 1u   --nf 4 --style ccent    --dummies 1 --wells split
+ARGS_pair_interdig       := pair $(HV) --w 6u    --l 1u   --nf 4 --style interdig --dummies 1
+ARGS_pair_interdig_split := pair $(HV) --w 8u    --l 0.4u --nf 4 --style interdig --dummies 2 --wells split
+
+CELLS   := $(patsubst ARGS_%,%,$(filter ARGS_%,$(.VARIABLES)))
+SOURCES := pyproject.toml $(wildcard arclad/*.py arclad/*/*.py arclad/templates/*)
+
+.PHONY: all install test pytest signoff clean
+
+all: $(CELLS:%=build/%.gds)
+
+build/%.gds: $(SOURCES)
+	$(ARCLAD) $(ARGS_$*) --out build/$*
+
+# ------------------------------------------------------------------------------
+# Set-up, tests and sign-off
+# ------------------------------------------------------------------------------
+
+install:
+	$(PYTHON) -m pip install --no-cache-dir --quiet --editable ".[test]"
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: all
+	signoff run signoff/$(CELL).toml
+
+# Print the pending list whatever the verdict, then return the verdict.
+test: all pytest
+	status=0; signoff run signoff/$(CELL).toml || status=$$?; \
+	echo; echo "signoff/pending (unmet rows):"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,135 @@
+# ------------------------------------------------------------------------------
+# pair.py   matched pairs, common-centroid or interdigitated
+# ------------------------------------------------------------------------------
+"""Matched pair of two equal PMOS devices A and B.
+
+Each device is split into units of two fingers around one drain, so that
+the diffusion between units of different devices is a source. Units are
+placed ABBA (ccent, common-centroid and point-symmetric) or ABAB
+(interdig). Dummy fingers at each end of a well are tied to that well's
+source.
+
+With shared wells, A and B share one n-well and one source S. With split
+wells, every run of units of one device has a well of its own, tied to
+that device's source (SA or SB), and the wells of a device are joined on a
+Metal2 track below the rows. In ccent the two end wells hold A and the
+middle ones B.
+"""
+
+from dataclasses import dataclass
+
+from arclad import InputError, tech
+from arclad.prim import row
+from arclad.prim.output import render
+from arclad.prim.sizes import spice_length
+
+STYLES = ("ccent", "interdig")
+WELLS = ("shared", "split")
+GROUPING = {"ccent": 4, "interdig": 2}
+
+
+@dataclass(frozen=True)
+class Plan:
+    sizes: object
+    style: str
+    dummies: int
+    wells: str
+
+    def __post_init__(self):
+        if self.style not in STYLES:
+            raise InputError(f"unknown style '{self.style}'; known: {', '.join(STYLES)}")
+        if self.wells not in WELLS:
+            raise InputError(f"unknown wells '{self.wells}'; known: {', '.join(WELLS)}")
+        if self.dummies < 0:
+            raise InputError(f"dummies {self.dummies} is below 0")
+        grouping = GROUPING[self.style]
+        if self.sizes.fingers % grouping:
+            raise InputError(f"--style {self.style} needs nf a multiple of {grouping}, "
+                             f"in units of two fingers around one drain; nf is {self.sizes.fingers}")
+
+    @property
+    def ports(self):
+        sources = ["S"] if self.wells == "shared" else ["SA", "SB"]
+        return ["DA", "DB", "GA", "GB", *sources]
+
+    def source(self, device):
+        return "S" if self.wells == "shared" else "S" + device
+
+    def units(self):
+        count = self.sizes.fingers // 2
+        return list("ABBA" * (count // 2) if self.style == "ccent" else "AB" * count)
+
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+def runs(units, wells):
+    """Consecutive units that share a well."""
+    if wells == "shared":
+        return [units]
+    grouped = [[units[0]]]
+    for unit in units[1:]:
+        if unit == grouped[-1][-1]:
+            grouped[-1].append(unit)
+        else:
+            grouped.append([unit])
+    return grouped
+
+
+def make_row(plan, units, x):
+    bus = plan.source(units[0]) if plan.wells == "split" else "S"
+    gates = [bus] * plan.dummies
+    diffusions = [bus] * (plan.dummies + 1)
+    for unit in units:
+        gates += ["G" + unit] * 2
+        diffusions += ["D" + unit, bus]
+    gates += [bus] * plan.dummies
+    diffusions += [bus] * plan.dummies
+    return row.Row(gates=gates, diffusions=diffusions, bus=bus,
+                   finger_width=plan.sizes.finger_width, length=plan.sizes.length, x=x)
+
+
+def layout(name, plan):
+    canvas = row.Canvas(name)
+    strips = row.Strips()
+    rows, x = [], 0
+    for units in runs(plan.units(), plan.wells):
+        cell = make_row(plan, units, x)
+        row.draw_row(canvas, cell, strips)
+        rows.append(cell)
+        x = cell.well_right + row.WELL_GAP + row.WELL
+
+    left, right = rows[0].x, rows[-1].x + rows[-1].activ_width
+    row.draw_tracks(canvas, strips, ["DA", "DB", "GA", "GB"],
+                    plan.sizes.finger_width + row.TRACK_START, left, right)
+    if plan.wells == "shared":
+        canvas.label(tech.METAL1_TEXT, "S", (left + right) // 2, (row.TIE_TOP + row.TIE_BOTTOM) // 2)
+    else:
+        row.draw_bus_tracks(canvas, rows, ["SA", "SB"], left, right)
+    return canvas
+
+
+# ------------------------------------------------------------------------------
+# Schematic
+# ------------------------------------------------------------------------------
+
+def dummy_fingers(plan):
+    """Dummy fingers on each source net, counted from the parameters."""
+    per_well = 2 * plan.dummies
+    units = plan.sizes.fingers // 2
+    if plan.wells == "shared":
+        return {"S": per_well}
+    if plan.style == "ccent":
+        return {"SA": per_well * (units // 2 + 1), "SB": per_well * (units // 2)}
+    return {"SA": per_well * units, "SB": per_well * units}
+
+
+def schematic(name, plan):
+    sizes = plan.sizes
+    dummies = [{"net": net, "w": spice_length(count * sizes.finger_width), "ng": count}
+               for net, count in dummy_fingers(plan).items() if count]
+    return render("pair.spice.j2", name=name, style=plan.style, wells=plan.wells, ports=plan.ports,
+                  device=sizes.device, w=spice_length(sizes.width), l=spice_length(sizes.length),
+                  ng=sizes.fingers, source_a=plan.source("A"), source_b=plan.source("B"),
+                  dummies=dummies)

@@ -1,0 +1,249 @@
+# ------------------------------------------------------------------------------
+# row.py   finger rows of thick-oxide PMOS in their own n-well
+# ------------------------------------------------------------------------------
+"""Drawing of PMOS finger rows, their n-well tie and their Metal2 tracks.
+
+A row is one Activ strip of gate fingers in its own n-well, with an n+ tie
+strip below it whose Metal1 is the row's bus (the well's net). Each
+diffusion and gate whose net is the bus goes down to it on Metal1. Every
+other diffusion and gate goes up on a vertical Metal1 strip to a horizontal
+Metal2 track of its net. The coordinates below are in nm, with the row's
+Activ starting at x = 0 and y = 0.
+"""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from arclad import tech
+from arclad.tech import nm
+
+# ------------------------------------------------------------------------------
+# Derived dimensions (nm)
+# ------------------------------------------------------------------------------
+
+CONT       = nm(tech.CONT_SIZE)
+CONT_PITCH = nm(tech.CONT_SIZE) + nm(tech.CONT_SPACE)
+CONT_ACTIV = nm(tech.ACTIV_ENCLOSE_CONT)
+CONT_GATE  = nm(tech.ACTIV_CONT_SPACE_POLY)
+DIFF_INNER = 2 * CONT_GATE + CONT
+DIFF_END   = CONT_GATE + CONT + CONT_ACTIV
+STRIP      = nm(tech.VIA1_SIZE) + 2 * nm(tech.METAL1_ENCLOSE_VIA1)
+VIA        = nm(tech.VIA1_SIZE)
+VIA_ENDCAP = nm(tech.METAL1_ENDCAP_VIA1)
+M1_ENDCAP  = nm(tech.METAL1_ENDCAP_CONT)
+HEAD_CONT  = nm(tech.POLY_CONT_SPACE_ACT)
+HEAD       = HEAD_CONT + CONT + nm(tech.POLY_ENCLOSE_CONT)
+ENDCAP     = nm(tech.POLY_ENDCAP)
+PSD_GATE   = nm(tech.PSD_ENCLOSE_GATE_HV)
+PSD_SIDE   = nm(tech.PSD_ENCLOSE_PACTIV)
+WELL       = nm(tech.NWELL_ENCLOSE_PHV)
+TIE_HEIGHT = CONT + 2 * CONT_ACTIV
+
+# The tie sits 60 nm further down than pSD.d1 alone needs, so that a dummy's
+# downward gate contact keeps Cnt.e to the tie and its poly keeps Gat.d.
+TIE_TOP    = -max(PSD_GATE + nm(tech.PSD_SPACE_NTIE),
+                  HEAD + nm(tech.POLY_SPACE_ACTIV),
+                  HEAD_CONT + CONT + HEAD_CONT) - 60
+TIE_BOTTOM = TIE_TOP - TIE_HEIGHT
+
+TRACK       = 300
+TRACK_PITCH = 600
+TRACK_START = HEAD + 300
+WELL_GAP    = nm(tech.NWELL_SPACE_OTHER)
+
+MIN_FINGER = CONT + 2 * CONT_ACTIV
+MAX_FINGER = nm(tech.LATCHUP_NTIE_REACH) + TIE_TOP
+
+
+def snap(value):
+    grid = nm(tech.GRID)
+    return (value // grid) * grid
+
+
+def pitch(length):
+    return length + DIFF_INNER
+
+
+# ------------------------------------------------------------------------------
+# Row description
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Row:
+    """One n-well row: gate nets of its fingers and nets of its diffusions."""
+
+    gates: list
+    diffusions: list
+    bus: str
+    finger_width: int
+    length: int
+    x: int = 0
+
+    @property
+    def activ_width(self):
+        count = len(self.gates)
+        return 2 * DIFF_END + count * self.length + (count - 1) * DIFF_INNER
+
+    @property
+    def well_left(self):
+        return self.x - WELL
+
+    @property
+    def well_right(self):
+        return self.x + self.activ_width + WELL
+
+    def gate_x(self, index):
+        return self.x + DIFF_END + index * pitch(self.length)
+
+    def diffusion_centre(self, index):
+        if index == 0:
+            return self.x + CONT_ACTIV + CONT // 2
+        if index == len(self.gates):
+            return self.x + self.activ_width - CONT_ACTIV - CONT // 2
+        return self.gate_x(index) - DIFF_INNER // 2
+
+
+@dataclass
+class Strips:
+    """Vertical Metal1 strips that go up to the tracks, by net."""
+
+    starts: dict = field(default_factory=dict)
+
+    def add(self, net, x_centre, y_start):
+        self.starts.setdefault(net, []).append((x_centre, y_start))
+
+
+# ------------------------------------------------------------------------------
+# Drawing
+# ------------------------------------------------------------------------------
+
+class Canvas:
+    """A cell and its layers, with box drawing in nm."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = tech.DBU
+        self.cell = self.layout.create_cell(name)
+        self.layers = {}
+
+    def box(self, layer, left, bottom, right, top):
+        if layer not in self.layers:
+            self.layers[layer] = self.layout.layer(*layer)
+        self.cell.shapes(self.layers[layer]).insert(db.Box(left, bottom, right, top))
+
+    def label(self, layer, text, x, y):
+        if layer not in self.layers:
+            self.layers[layer] = self.layout.layer(*layer)
+        self.cell.shapes(self.layers[layer]).insert(db.Text(text, db.Trans(x, y)))
+
+    def contact_column(self, x_centre, bottom, top):
+        count = (top - bottom - CONT) // CONT_PITCH + 1
+        span = count * CONT_PITCH - (CONT_PITCH - CONT)
+        first = bottom + snap((top - bottom - span) // 2)
+        for index in range(count):
+            y = first + index * CONT_PITCH
+            self.box(tech.CONT, x_centre - CONT // 2, y, x_centre + CONT // 2, y + CONT)
+        return first, first + span
+
+    def contact_line(self, y_centre, left, right):
+        count = (right - left - CONT) // CONT_PITCH + 1
+        span = count * CONT_PITCH - (CONT_PITCH - CONT)
+        first = left + snap((right - left - span) // 2)
+        for index in range(count):
+            x = first + index * CONT_PITCH
+            self.box(tech.CONT, x, y_centre - CONT // 2, x + CONT, y_centre + CONT // 2)
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+def draw_row(canvas, row, strips):
+    """Draw one row, its well and tie; add its upward strips to strips."""
+    width, length = row.finger_width, row.length
+    left, right = row.x, row.x + row.activ_width
+    half = STRIP // 2
+
+    canvas.box(tech.ACTIV, left, 0, right, width)
+    canvas.box(tech.PSD, left - PSD_SIDE, -PSD_GATE, right + PSD_SIDE, width + PSD_GATE)
+
+    # Diffusion contacts and strips
+    for index, net in enumerate(row.diffusions):
+        x = row.diffusion_centre(index)
+        low, high = canvas.contact_column(x, CONT_ACTIV, width - CONT_ACTIV)
+        if net == row.bus:
+            canvas.box(tech.METAL1, x - half, TIE_BOTTOM, x + half, high + M1_ENDCAP)
+        else:
+            strips.add(net, x, low - M1_ENDCAP)
+
+    # Gate fingers with a contacted head
+    for index, net in enumerate(row.gates):
+        x = row.gate_x(index)
+        centre = x + length // 2
+        if net == row.bus:
+            canvas.box(tech.GATPOLY, x, -HEAD, x + length, width + ENDCAP)
+            canvas.box(tech.CONT, centre - CONT // 2, -HEAD_CONT - CONT, centre + CONT // 2, -HEAD_CONT)
+            canvas.box(tech.METAL1, centre - half, TIE_BOTTOM, centre + half, -HEAD_CONT + M1_ENDCAP)
+        else:
+            canvas.box(tech.GATPOLY, x, -ENDCAP, x + length, width + HEAD)
+            canvas.box(tech.CONT, centre - CONT // 2, width + HEAD_CONT, centre + CONT // 2,
+                       width + HEAD_CONT + CONT)
+            strips.add(net, centre, width + HEAD_CONT - M1_ENDCAP)
+
+    # Tie strip and bus
+    canvas.box(tech.ACTIV, left, TIE_BOTTOM, right, TIE_TOP)
+    canvas.contact_line((TIE_BOTTOM + TIE_TOP) // 2, left + CONT_ACTIV, right - CONT_ACTIV)
+    canvas.box(tech.METAL1, left, TIE_BOTTOM, right, TIE_TOP)
+
+    # Well and thick oxide
+    well = (left - WELL, TIE_BOTTOM - WELL, right + WELL, width + WELL)
+    canvas.box(tech.NWELL, *well)
+    canvas.box(tech.THICKGATEOX, *well)
+
+
+def draw_tracks(canvas, strips, order, first_y, left, right):
+    """Metal2 tracks at first_y, first_y + pitch, ... with a via on each strip.
+
+    Each strip of a net runs on Metal1 from its start up to the via of its
+    net's track. Returns the centre line of each track by net.
+    """
+    half = STRIP // 2
+    centres = {}
+    for index, net in enumerate(order):
+        y = first_y + index * TRACK_PITCH
+        centres[net] = y
+        for x, start in strips.starts.get(net, []):
+            canvas.box(tech.METAL1, x - half, min(start, y - VIA // 2), x + half, y + VIA // 2 + VIA_ENDCAP)
+            canvas.box(tech.VIA1, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+        canvas.box(tech.METAL2, left, y - TRACK // 2, right, y + TRACK // 2)
+        canvas.label(tech.METAL2_TEXT, net, (left + right) // 2, y)
+    return centres
+
+
+def track_span(strips, nets):
+    """Left and right ends of tracks that hold every strip of the given nets."""
+    xs = [x for net in nets for x, _ in strips.starts.get(net, [])]
+    reach = VIA // 2 + nm(tech.METAL2_ENDCAP_VIA1)
+    return min(xs) - reach, max(xs) + reach
+
+
+def draw_bus_tracks(canvas, rows, order, left, right):
+    """Metal2 tracks below the rows for their buses, one per bus net.
+
+    Each row's bus drops on a Metal1 stub at the row's centre to the via on
+    its net's track.
+    """
+    half = STRIP // 2
+    centres = {}
+    for index, net in enumerate(order):
+        y = TIE_BOTTOM - WELL - TRACK_PITCH // 2 - index * TRACK_PITCH
+        centres[net] = y
+        for row in rows:
+            if row.bus != net:
+                continue
+            x = snap(row.x + row.activ_width // 2)
+            canvas.box(tech.METAL1, x - half, y - VIA // 2 - VIA_ENDCAP, x + half, TIE_BOTTOM)
+            canvas.box(tech.VIA1, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+        canvas.box(tech.METAL2, left, y - TRACK // 2, right, y + TRACK // 2)
+        canvas.label(tech.METAL2_TEXT, net, (left + right) // 2, y)
+    return centres

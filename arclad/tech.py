@@ -1,0 +1,112 @@
+# ------------------------------------------------------------------------------
+# tech.py   SG13G2 layers and layout rules used by the generators
+# ------------------------------------------------------------------------------
+"""Layer numbers and rule values of the IHP SG13G2 kit.
+
+Every value is taken from the kit's KLayout DRC deck (the main deck's rule
+table and the maximal deck) and carries the name of its rule in the SG13G2
+Layout Rules. Lengths are in micrometres. The generators convert them to
+database units with ``nm``.
+"""
+
+from dataclasses import dataclass
+
+KIT = "ihp-sg13g2"
+DBU = 0.001
+
+
+@dataclass(frozen=True)
+class Rule:
+    name: str
+    value: float
+
+
+def nm(quantity):
+    """A length in um, or a Rule, in integer database units (nm)."""
+    value = quantity.value if isinstance(quantity, Rule) else quantity
+    return int(round(value / DBU))
+
+
+# ------------------------------------------------------------------------------
+# Layers (GDS layer, datatype)
+# ------------------------------------------------------------------------------
+
+ACTIV       = (1, 0)
+GATPOLY     = (5, 0)
+CONT        = (6, 0)
+METAL1      = (8, 0)
+METAL1_TEXT = (8, 25)
+METAL2      = (10, 0)
+METAL2_TEXT = (10, 25)
+PSD         = (14, 0)
+VIA1        = (19, 0)
+NWELL       = (31, 0)
+THICKGATEOX = (44, 0)
+PRBOUNDARY  = (189, 0)
+
+# ------------------------------------------------------------------------------
+# Rules
+# ------------------------------------------------------------------------------
+
+GRID                 = Rule("OffGrid", 0.005)
+
+ACTIV_WIDTH          = Rule("Act.a", 0.15)
+ACTIV_SPACE          = Rule("Act.b", 0.21)
+ACTIV_EXTENSION      = Rule("Act.c", 0.23)
+
+NWELL_WIDTH          = Rule("NW.a", 0.62)
+NWELL_SPACE_OTHER    = Rule("NW.b1", 1.8)
+NWELL_ENCLOSE_PHV    = Rule("NW.c1", 0.62)
+NWELL_ENCLOSE_TIE_HV = Rule("NW.e1", 0.62)
+
+THICKOX_OVER_ACTIV   = Rule("TGO.a", 0.27)
+THICKOX_OVER_GATE    = Rule("TGO.c", 0.34)
+THICKOX_SPACE        = Rule("TGO.e", 0.86)
+
+POLY_LENGTH_HV_PMOS  = Rule("Gat.a4", 0.40)
+POLY_SPACE           = Rule("Gat.b", 0.18)
+POLY_ENDCAP          = Rule("Gat.c", 0.18)
+POLY_SPACE_ACTIV     = Rule("Gat.d", 0.07)
+
+PSD_ENCLOSE_PACTIV   = Rule("pSD.c", 0.18)
+PSD_SPACE_NTIE       = Rule("pSD.d1", 0.03)
+PSD_ENCLOSE_GATE_HV  = Rule("pSD.i1", 0.40)
+
+CONT_SIZE            = Rule("Cnt.a", 0.16)
+CONT_SPACE           = Rule("Cnt.b", 0.18)
+ACTIV_ENCLOSE_CONT   = Rule("Cnt.c", 0.07)
+POLY_ENCLOSE_CONT    = Rule("Cnt.d", 0.07)
+POLY_CONT_SPACE_ACT  = Rule("Cnt.e", 0.14)
+ACTIV_CONT_SPACE_POLY = Rule("Cnt.f", 0.11)
+PSD_SPACE_NCONT      = Rule("Cnt.g1", 0.09)
+
+METAL1_WIDTH         = Rule("M1.a", 0.16)
+METAL1_SPACE         = Rule("M1.b", 0.18)
+METAL1_ENDCAP_CONT   = Rule("M1.c1", 0.05)
+METAL1_AREA          = Rule("M1.d", 0.09)
+
+VIA1_SIZE            = Rule("V1.a", 0.19)
+VIA1_SPACE           = Rule("V1.b", 0.22)
+METAL1_ENCLOSE_VIA1  = Rule("V1.c", 0.01)
+METAL1_ENDCAP_VIA1   = Rule("V1.c1", 0.05)
+
+METAL2_WIDTH         = Rule("M2.a", 0.20)
+METAL2_SPACE         = Rule("M2.b", 0.21)
+METAL2_ENCLOSE_VIA1  = Rule("M2.c", 0.005)
+METAL2_ENDCAP_VIA1   = Rule("M2.c1", 0.05)
+
+LATCHUP_NTIE_REACH   = Rule("LU.a", 20.0)
+
+
+def rules():
+    """Every Rule defined in this module, by attribute name."""
+    return {name: value for name, value in globals().items() if isinstance(value, Rule)}
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+DEVICES = {
+    "sg13_hv_pmos": {"min_length": POLY_LENGTH_HV_PMOS},
+}

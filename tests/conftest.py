@@ -1,0 +1,49 @@
+# ------------------------------------------------------------------------------
+# conftest.py   shared helpers of the arclad tests
+# ------------------------------------------------------------------------------
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+
+def run_arclad(*arguments):
+    return subprocess.run([sys.executable, "-m", "arclad", *arguments], capture_output=True, text=True)
+
+
+class Readback:
+    """Shapes of a written GDS, merged by layer, in nm."""
+
+    def __init__(self, path):
+        self.layout = db.Layout()
+        self.layout.read(str(path))
+        self.cell = self.layout.top_cell()
+
+    def region(self, layer, datatype=0):
+        index = self.layout.find_layer(layer, datatype)
+        if index is None:
+            return db.Region()
+        return db.Region(self.cell.begin_shapes_rec(index)).merged()
+
+    def labels(self, layer, datatype):
+        index = self.layout.find_layer(layer, datatype)
+        return {shape.text.string: (shape.text.x, shape.text.y)
+                for shape in self.cell.shapes(index).each() if shape.is_text()}
+
+    def gates(self):
+        return self.region(5) & self.region(1)
+
+
+@pytest.fixture
+def cell(tmp_path):
+    """Runs a generator into tmp_path and reads the GDS back."""
+
+    def make(*arguments):
+        out = Path(tmp_path, "cell")
+        result = run_arclad("prim", *arguments, "--out", str(out))
+        assert result.returncode == 0, result.stderr
+        return Readback(out.with_suffix(".gds")), out.with_suffix(".spice").read_text()
+
+    return make
