@@ -29,11 +29,17 @@ class Readback:
 
     def labels(self, layer, datatype):
         index = self.layout.find_layer(layer, datatype)
+        if index is None:
+            return {}
         return {shape.text.string: (shape.text.x, shape.text.y)
                 for shape in self.cell.shapes(index).each() if shape.is_text()}
 
     def gates(self):
         return self.region(5) & self.region(1)
+
+    def touching(self, layer, x, y):
+        """Merged shapes of a layer that hold the point (x, y)."""
+        return self.region(*layer).interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).count()
 
 
 @pytest.fixture

@@ -14,6 +14,11 @@ wells, every run of units of one device has a well of its own, tied to
 that device's source (SA or SB), and the wells of a device are joined on a
 Metal2 track below the rows. In ccent the two end wells hold A and the
 middle ones B.
+
+In ccent the gate fingers of A and of B are each point-symmetric about the
+pair's centre, and the wells are mirror images about its vertical centre
+line. The n-well tie below the row and the Metal2 tracks above it are not
+mirrored in y. The tracks of A lie nearer the row than those of B.
 """
 
 from dataclasses import dataclass

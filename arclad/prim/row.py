@@ -40,11 +40,10 @@ PSD_SIDE   = nm(tech.PSD_ENCLOSE_PACTIV)
 WELL       = nm(tech.NWELL_ENCLOSE_PHV)
 TIE_HEIGHT = CONT + 2 * CONT_ACTIV
 
-# The tie sits 60 nm further down than pSD.d1 alone needs, so that a dummy's
-# downward gate contact keeps Cnt.e to the tie and its poly keeps Gat.d.
+# The tie sits as high as pSD.d1 and a dummy's downward gate head allow.
 TIE_TOP    = -max(PSD_GATE + nm(tech.PSD_SPACE_NTIE),
                   HEAD + nm(tech.POLY_SPACE_ACTIV),
-                  HEAD_CONT + CONT + HEAD_CONT) - 60
+                  HEAD_CONT + CONT + HEAD_CONT)
 TIE_BOTTOM = TIE_TOP - TIE_HEIGHT
 
 TRACK       = 300
@@ -218,13 +217,6 @@ def draw_tracks(canvas, strips, order, first_y, left, right):
         canvas.box(tech.METAL2, left, y - TRACK // 2, right, y + TRACK // 2)
         canvas.label(tech.METAL2_TEXT, net, (left + right) // 2, y)
     return centres
-
-
-def track_span(strips, nets):
-    """Left and right ends of tracks that hold every strip of the given nets."""
-    xs = [x for net in nets for x, _ in strips.starts.get(net, [])]
-    reach = VIA // 2 + nm(tech.METAL2_ENDCAP_VIA1)
-    return min(xs) - reach, max(xs) + reach
 
 
 def draw_bus_tracks(canvas, rows, order, left, right):
