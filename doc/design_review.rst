@@ -1,0 +1,133 @@
+Design review table
+===================
+
+1 Scope
+-------
+
+This table keeps the project's review of the lpf5 plan. Section 2 carries each
+finding of Design review of the lpf5 plan (Section 2, DR1 to DR10) in short.
+Section 3 carries the cases of the second review of the plan that held. A step
+named in the last column is a step of arclad architecture, Section 6, and a
+finding whose test does not exist yet names the step that adds it.
+
+2 Findings of the design review
+-------------------------------
+
+The findings and their cover are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - Input common mode fixed at the typical Vsg while Md's Vsg moves by
+       190 mV over the corners, giving a 4.3 dB gain spread.
+     - high
+     - VCM output from the replica bias. Every bench drives the input common
+       mode from VCM.
+     - ac bench at every corner from VCM, and 50 mV above and below VCM at
+       typical. Step 5 adds them.
+   * - DR2
+     - Equal terminations with α = 1. GA is 0.76 mS instead of 1.43 mS, and
+       the DC gain of −4.33 dB fails the −4 dB limit.
+     - high
+     - Unequal-termination Butterworth. ``arclad size`` solves GA, GB, GC, the
+       elements and α together, with gds, for about −2.5 dB.
+     - Sizing cross-check of GA, GB, GC and gain against an ngspice
+       operating point, and the schematic ac bench at typical. Step 3 adds
+       the cross-check and step 5 the bench.
+   * - DR3
+     - Replica devices in the VINT well. Body effect moves VREF to 1.20 V and
+       f−3dB to 28.3 MHz.
+     - high
+     - Each replica device in its own well, scaled down and budgeted in the
+       header current, VCM within 10 mV of the natural common mode.
+     - Operating-point test of VCM and of the header current against the
+       branch currents. Step 3 adds it.
+   * - DR4
+     - The model bench needs a model that only ``make views`` builds, from
+       figures that the sign-off writes, so the spec check fails on a clean
+       clone.
+     - high
+     - ``make all`` compiles the model from a committed parameter file written
+       by ``make model``. The model row holds at typical only.
+     - ``make test`` on a clean clone judges the model row. Step 8 adds the
+       model.
+   * - DR5
+     - Noise at 1 MHz of 28.7 to 30.9 nV/√Hz at 80 °C against a 30 nV/√Hz
+       limit, before extraction.
+     - high
+     - Every device budgeted at 80 °C, unit gm raised within the current
+       limit, 24 nV/√Hz or less planned at 80 °C.
+     - Noise bench at hot on the schematic (step 5) and the equation (5)
+       cross-check (step 7).
+   * - DR6
+     - Fault m1_wide not caught, because the gain above DC up to 15 MHz stays
+       at 0 dB after a dip.
+     - high
+     - peaking_db is the largest rise of the gain above its lowest value at
+       any lower frequency. Each fault is tried before it is listed.
+     - ``signoff run --only faults`` at tt, ss and ff. Step 6 plants m1_wide.
+   * - DR7
+     - MIM against MOS crossings. The spread ratio of 1.46 exceeds the
+       window's 1.35, giving 16.3 MHz and 23.7 MHz.
+     - high at the crossing
+     - f−3dB centred at 20 MHz with the real terminations. The crossing stays
+       listed as unmet until the cap_cmim bandwidth trim exists.
+     - Crossing run with ``cap = "bcs"`` and ``"wcs"`` (step 9). Listed under
+       ``arclad:crossing:*`` in ``signoff/pending``.
+   * - DR8
+     - Stack headroom at ss, 0 °C, 2.97 V. The header goes into triode and the
+       core current falls by 15 %.
+     - high at the crossing
+     - VINT at most 2.77 V at ss, 0 °C by lower Vov or shorter L on M1, M5 and
+       M9. The crossing is kept as a corner once mended.
+     - Operating point and ac at mos_ss, 0 °C, 2.97 V. Step 3 sizes for it
+       and step 9 runs the crossing.
+   * - DR9
+     - Sleep with IBIAS still drawing current, and a slow wake because 10 µA
+       discharges a large header gate.
+     - medium
+     - IBIAS is off whenever SLEEP is high. IBIAS is 20 µA and the header
+       gate node is 5 pF or less, or a wake boost pulls it down.
+     - Wake bench at ss, 0 °C, 2.97 V and at ff, 80 °C, 3.63 V, with the
+       IBIAS pin checked between the rails in sleep. Step 5 adds it.
+   * - DR10
+     - CI on a 2-core machine runs over an hour at the first estimate of 65 to
+       115 core-minutes.
+     - medium
+     - CI held to 80 core-minutes, transients kept short, the IIP3 power
+       sweep run on the schematic outside the sign-off.
+     - Wall time and core-minutes of ``make test`` given at each landing. A
+       run pinned to 2 cores is not made yet and comes with step 5.
+
+3 Cases of the second review
+----------------------------
+
+The cases of the second review of the plan that held are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 2R1
+     - IBIAS had no stated tolerance, although it sets both the bandwidth
+       and the supply current. A generator 20 % high takes the 3.6 mA budget
+       to 4.3 mA, and one 20 % low takes the hot corner below 17 MHz.
+     - high
+     - IBIAS is 20 µA ±10 % over process, supply and temperature, stated in
+       the port table of the README. At +10 % the 3.6 mA budget becomes
+       3.96 mA, and at −10 % gm falls by about 5 %.
+     - ac bench at IBIAS 18 µA and 22 µA at the seven corners. Not run yet,
+       listed as ``arclad:crossing:ibias_tolerance`` in ``signoff/pending``.
+       Step 5 adds the bench.

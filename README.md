@@ -1,0 +1,81 @@
+# arclad
+
+arclad is a Python package that sizes, draws and signs off baseband filters on the IHP SG13G2 kit. It drives xschem, ngspice, KLayout and Magic, and every layout is drawn shape by shape by its own `klayout.db` code.
+
+## 1 Design
+
+The first block, `lpf5`, is the fifth-order transistorized LC-ladder low-pass filter of A Fifth-Order 20-MHz Transistorized-LC-Ladder LPF (Sections II and III), moved to 3.3 V thick-oxide PMOS (`sg13_hv_pmos`) and given a sleep pin for burst operation. It is a doubly terminated Butterworth ladder at 20 MHz whose two series inductors are Q-enhanced floating differential active inductors. A PMOS header mirrors IBIAS into the whole core current, so the supply current and the bandwidth both follow IBIAS.
+
+The ports of `lpf5` are listed below.
+
+| Port       | Direction | Description |
+|------------|-----------|-------------|
+| VDD        | supply    | 3.3 V ±10 % |
+| VSS        | supply    | ground and substrate |
+| INP, INN   | input     | differential input, DC coupled, common mode taken from VCM by the driver |
+| OUTP, OUTN | output    | differential output, rated for 1 pF on each side |
+| VCM        | output    | common-mode reference from the replica bias, for the driver's common-mode loop |
+| SLEEP      | input     | high (VDD) puts the block to sleep, low (VSS) wakes it |
+| IBIAS      | input     | 20 µA ±10 % over process, supply and temperature, drawn out of the block by the receiver's bias generator and switched off whenever SLEEP is high |
+
+The IBIAS error of ±10 % is part of the interface. A generator outside it, such as an untrimmed resistor-based one, must be trimmed by the receiver. The block is to meet every row of the specification with IBIAS anywhere from 18 µA to 22 µA. The ac bench at both ends at the seven corners is not run yet, and the case stands in `signoff/pending` as `arclad:crossing:ibias_tolerance`.
+
+The filter block is not built yet. The list of what is not built or not met is `signoff/pending`.
+
+## 2 Primitives
+
+The primitive cells are drawn by `arclad prim` and each is signed off as a cell of its own. Each command writes a layout `NAME.gds` and a schematic netlist `NAME.spice`. The netlist is rendered from a jinja2 template from the same parameters, apart from the layout code.
+
+The commands are listed below.
+
+| Command | Cell | Ports |
+|---------|------|-------|
+| `arclad prim mos --dev sg13_hv_pmos --w 12u --l 0.5u --nf 4` | finger MOS, bulk tied to source in its own n-well | D G S |
+| `arclad prim pair --dev sg13_hv_pmos --w 6u --l 1u --nf 4 --style ccent --dummies 1` | common-centroid pair ABBA, one shared well | DA DB GA GB S |
+| `arclad prim pair ... --style interdig` | interdigitated pair ABAB | DA DB GA GB S |
+| `arclad prim pair ... --wells split` | either pair with a well for each device | DA DB GA GB SA SB |
+
+A pair's `--w` is the total width of each device, split over `--nf` fingers. Each device is built of units of two fingers around one drain, so `ccent` needs nf a multiple of 4 and `interdig` an even nf. `--dummies` gives the dummy fingers at each end of each well, tied to that well's source. `--out` sets the output path without suffix, `build/mos` or `build/pair` by default.
+
+The limits of the generators are listed below.
+
+| Input | Least | Greatest | Reason |
+|-------|-------|----------|--------|
+| l | 0.40 µm | | least length of `sg13_hv_pmos` (Gat.a4) |
+| finger width w/nf | 0.30 µm | 19.56 µm | one contact in Activ (Cnt.a, Cnt.c), and every P+ diffusion within 20 µm of the n-well tie (LU.a) |
+| nf | 1 | | |
+| w, l | | | on the 5 nm grid |
+
+An unknown device, a size outside these limits or a missing argument stops the command with a one-line message and a non-zero exit, and leaves no file.
+
+The rule values that the generators use are in `arclad/tech.py`, each under its name in the SG13G2 Layout Rules, and a test compares each with the kit's KLayout DRC deck.
+
+## 3 Set-up and use
+
+The project needs the tools of the machine image: `signoff`, KLayout 0.30, Magic 8.3, netgen, ngspice 45 and Python 3.11. The Makefile sets `PDK=ihp-sg13g2` for every tool it calls, because the machine's default kit is sky130A.
+
+The command below installs the package and runs the main job, which builds every cell under `build/` and signs it off.
+
+    make install signoff CELL=lpf5
+
+The command below runs the tests. It builds every cell, runs pytest, runs the sign-off, prints `signoff/pending`, and fails when the verdict is FAIL or ERROR.
+
+    make test
+
+`make all` builds the cells alone. `.ci/run` installs what it needs and runs `make test`.
+
+## 4 Sign-off
+
+`signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml` and lists each primitive cell for DRC, LVS and extraction. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of unmet figures and of what is not built yet.
+
+## 5 Repository
+
+The folders are listed below.
+
+| Folder | Contents |
+|--------|----------|
+| `arclad/` | the package: `tech`, `prim`, `cli` |
+| `arclad/templates/` | jinja2 SPICE templates |
+| `signoff/` | `lpf5.toml`, the specification `lpf5.limits.toml`, `pending` |
+| `tests/` | pytest |
+| `doc/` | design review table |
