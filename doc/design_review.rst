@@ -6,7 +6,7 @@ Design review table
 
 This table keeps the project's review of the lpf5 plan. Section 2 carries each
 finding of Design review of the lpf5 plan (Section 2, DR1 to DR10) in short.
-Section 3 carries the cases of the second review of the plan that held. A step
+Section 3 carries the cases of the second review that held. A step
 named in the last column is a step of arclad architecture, Section 6, and a
 finding whose test does not exist yet names the step that adds it.
 
@@ -109,7 +109,7 @@ The findings and their cover are listed below.
 3 Cases of the second review
 ----------------------------
 
-The cases of the second review of the plan that held are listed below.
+The cases of the second review that held are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -60,6 +60,14 @@ def snap(value):
     return (value // grid) * grid
 
 
+def contact_starts(low, high):
+    """Lower edges of the most contacts that fit from low to high, centred."""
+    count = (high - low - CONT) // CONT_PITCH + 1
+    span = count * CONT_PITCH - (CONT_PITCH - CONT)
+    first = low + snap((high - low - span) // 2)
+    return [first + index * CONT_PITCH for index in range(count)]
+
+
 def pitch(length):
     return length + DIFF_INNER
 
@@ -127,30 +135,26 @@ class Canvas:
         self.layers = {}
 
     def box(self, layer, left, bottom, right, top):
-        if layer not in self.layers:
-            self.layers[layer] = self.layout.layer(*layer)
-        self.cell.shapes(self.layers[layer]).insert(db.Box(left, bottom, right, top))
+        self.cell.shapes(self.layer(layer)).insert(db.Box(left, bottom, right, top))
 
     def label(self, layer, text, x, y):
+        self.cell.shapes(self.layer(layer)).insert(db.Text(text, db.Trans(x, y)))
+
+    def layer(self, layer):
         if layer not in self.layers:
             self.layers[layer] = self.layout.layer(*layer)
-        self.cell.shapes(self.layers[layer]).insert(db.Text(text, db.Trans(x, y)))
+        return self.layers[layer]
 
     def contact_column(self, x_centre, bottom, top):
-        count = (top - bottom - CONT) // CONT_PITCH + 1
-        span = count * CONT_PITCH - (CONT_PITCH - CONT)
-        first = bottom + snap((top - bottom - span) // 2)
-        for index in range(count):
-            y = first + index * CONT_PITCH
+        """Contacts centred in x on x_centre between bottom and top; returns their span."""
+        starts = contact_starts(bottom, top)
+        for y in starts:
             self.box(tech.CONT, x_centre - CONT // 2, y, x_centre + CONT // 2, y + CONT)
-        return first, first + span
+        return starts[0], starts[-1] + CONT
 
     def contact_line(self, y_centre, left, right):
-        count = (right - left - CONT) // CONT_PITCH + 1
-        span = count * CONT_PITCH - (CONT_PITCH - CONT)
-        first = left + snap((right - left - span) // 2)
-        for index in range(count):
-            x = first + index * CONT_PITCH
+        """Contacts centred in y on y_centre between left and right."""
+        for x in contact_starts(left, right):
             self.box(tech.CONT, x, y_centre - CONT // 2, x + CONT, y_centre + CONT // 2)
 
     def write(self, path):
