@@ -112,6 +112,13 @@ def test_interdig_is_not_point_symmetric(cell):
     assert rotated(boxes, centre) != sorted(boxes, key=str)
 
 
+@pytest.mark.parametrize("style", ["ccent", "interdig"])
+def test_track_order(cell, style):
+    gds, _ = cell(*PAIR, "--style", style, "--dummies", "1")
+    tracks = gds.labels(*tech.METAL2_TEXT)
+    assert sorted(tracks, key=lambda net: tracks[net][1]) == ["GA", "DA", "DB", "GB"]
+
+
 # ------------------------------------------------------------------------------
 # Ports and netlist
 # ------------------------------------------------------------------------------

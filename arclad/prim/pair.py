@@ -18,7 +18,12 @@ middle ones B.
 In ccent the gate fingers of A and of B are each point-symmetric about the
 pair's centre, and the wells are mirror images about its vertical centre
 line. The n-well tie below the row and the Metal2 tracks above it are not
-mirrored in y. The tracks of A lie nearer the row than those of B.
+mirrored in y.
+
+The Metal2 tracks run GA, DA, DB, GB upward from the row. The two drains
+are neighbours and each gate is next to its own drain, so the wiring
+capacitances of A and B stay close and the drain of one device couples
+little to the gate of the other.
 """
 
 from dataclasses import dataclass
@@ -106,7 +111,7 @@ def layout(name, plan):
         x = cell.well_right + row.WELL_GAP + row.WELL
 
     left, right = rows[0].x, rows[-1].x + rows[-1].activ_width
-    row.draw_tracks(canvas, strips, ["DA", "DB", "GA", "GB"],
+    row.draw_tracks(canvas, strips, ["GA", "DA", "DB", "GB"],
                     plan.sizes.finger_width + row.TRACK_START, left, right)
     if plan.wells == "shared":
         canvas.label(tech.METAL1_TEXT, "S", (left + right) // 2, (row.TIE_TOP + row.TIE_BOTTOM) // 2)
