@@ -13,14 +13,14 @@ HV     := --dev sg13_hv_pmos
 # Signed-off primitive cells
 # ------------------------------------------------------------------------------
 
-ARGS_mos                 := mos  $(HV) --w 12u   --l 0.5u --nf 4
-ARGS_mos_least           := mos  $(HV) --w 0.3u  --l 0.4u --nf 1
-ARGS_mos_odd             := mos  $(HV) --w 0.9u  --l 0.4u --nf 3
+ARGS_mos                 := mos  $(HV) --w 12u    --l 0.5u --nf 4
+ARGS_mos_least           := mos  $(HV) --w 0.3u   --l 0.4u --nf 1
+ARGS_mos_odd             := mos  $(HV) --w 0.9u   --l 0.4u --nf 3
 ARGS_mos_widest          := mos  $(HV) --w 19.56u --l 2u   --nf 1
-ARGS_pair_ccent          := pair $(HV) --w 6u    --l 1u   --nf 4 --style ccent    --dummies 1
-ARGS_pair_ccent_split    := pair $(HV) --w 6u    --l 1u   --nf 4 --style ccent    --dummies 1 --wells split
-ARGS_pair_interdig       := pair $(HV) --w 6u    --l 1u   --nf 4 --style interdig --dummies 1
-ARGS_pair_interdig_split := pair $(HV) --w 8u    --l 0.4u --nf 4 --style interdig --dummies 2 --wells split
+ARGS_pair_ccent          := pair $(HV) --w 6u     --l 1u   --nf 4 --style ccent    --dummies 1
+ARGS_pair_ccent_split    := pair $(HV) --w 6u     --l 1u   --nf 4 --style ccent    --dummies 1 --wells split
+ARGS_pair_interdig       := pair $(HV) --w 6u     --l 1u   --nf 4 --style interdig --dummies 1
+ARGS_pair_interdig_split := pair $(HV) --w 8u     --l 0.4u --nf 4 --style interdig --dummies 2 --wells split
 
 CELLS   := $(patsubst ARGS_%,%,$(filter ARGS_%,$(.VARIABLES)))
 SOURCES := pyproject.toml $(wildcard arclad/*.py arclad/*/*.py arclad/templates/*)

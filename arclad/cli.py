@@ -1,14 +1,23 @@
 # ------------------------------------------------------------------------------
 # cli.py   the arclad command
 # ------------------------------------------------------------------------------
+"""Command line of arclad.
+
+Each primitive is a module of arclad.prim with a HELP line,
+add_arguments(command) and build(name, arguments), which returns the
+cell's layout canvas and its netlist.
+"""
+
 import argparse
+import importlib
 import sys
 from pathlib import Path
 
 from arclad import InputError
-from arclad.prim import mos, pair
 from arclad.prim.output import write_cell
-from arclad.prim.sizes import cell_name, check
+from arclad.prim.sizes import cell_name
+
+PRIMITIVES = ("mos", "pair")
 
 
 class Parser(argparse.ArgumentParser):
@@ -19,11 +28,8 @@ class Parser(argparse.ArgumentParser):
         sys.exit(2)
 
 
-def add_device(command):
-    command.add_argument("--dev", required=True, help="device model, sg13_hv_pmos")
-    command.add_argument("--w", required=True, help="total width of one device, as 12u")
-    command.add_argument("--l", required=True, help="gate length, as 0.5u")
-    command.add_argument("--nf", required=True, type=int, help="gate fingers of one device")
+def primitive(name):
+    return importlib.import_module(f"arclad.prim.{name}")
 
 
 def parser():
@@ -32,29 +38,17 @@ def parser():
 
     prim = commands.add_parser("prim", help="draw a primitive cell")
     cells = prim.add_subparsers(dest="cell", required=True, parser_class=Parser)
-
-    finger = cells.add_parser("mos", help="multi-finger thick-oxide PMOS")
-    add_device(finger)
-    finger.add_argument("--out", default="build/mos", help="output path without suffix")
-
-    matched = cells.add_parser("pair", help="matched pair A and B")
-    add_device(matched)
-    matched.add_argument("--style", required=True, choices=pair.STYLES)
-    matched.add_argument("--dummies", type=int, default=1, help="dummy fingers at each end")
-    matched.add_argument("--wells", choices=pair.WELLS, default="shared",
-                         help="shared: one well, common source; split: wells of each device's own")
-    matched.add_argument("--out", default="build/pair", help="output path without suffix")
+    for name in PRIMITIVES:
+        module = primitive(name)
+        command = cells.add_parser(name, help=module.HELP)
+        module.add_arguments(command)
+        command.add_argument("--out", default=f"build/{name}", help="output path without suffix")
     return top
 
 
 def run(arguments):
     name = cell_name(Path(arguments.out).name)
-    sizes = check(arguments.dev, arguments.w, arguments.l, arguments.nf)
-    if arguments.cell == "mos":
-        canvas, netlist = mos.layout(name, sizes), mos.schematic(name, sizes)
-    else:
-        plan = pair.Plan(sizes, arguments.style, arguments.dummies, arguments.wells)
-        canvas, netlist = pair.layout(name, plan), pair.schematic(name, plan)
+    canvas, netlist = primitive(arguments.cell).build(name, arguments)
     for path in write_cell(arguments.out, canvas, netlist):
         print(path)
 

@@ -8,6 +8,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from arclad import tech
+
 
 def run_arclad(*arguments):
     return subprocess.run([sys.executable, "-m", "arclad", *arguments], capture_output=True, text=True)
@@ -35,7 +37,7 @@ class Readback:
                 for shape in self.cell.shapes(index).each() if shape.is_text()}
 
     def gates(self):
-        return self.region(5) & self.region(1)
+        return self.region(*tech.GATPOLY) & self.region(*tech.ACTIV)
 
     def touching(self, layer, x, y):
         """Merged shapes of a layer that hold the point (x, y)."""

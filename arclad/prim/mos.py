@@ -10,9 +10,19 @@ row. Drains and gates go up to Metal2 tracks D and G.
 from arclad import tech
 from arclad.prim import row
 from arclad.prim.output import render
-from arclad.prim.sizes import spice_length
+from arclad.prim.sizes import add_device, device, spice_length
 
+HELP  = "multi-finger thick-oxide PMOS"
 PORTS = ["D", "G", "S"]
+
+
+def add_arguments(command):
+    add_device(command)
+
+
+def build(name, arguments):
+    sizes = device(arguments)
+    return layout(name, sizes), schematic(name, sizes)
 
 
 def layout(name, sizes):

@@ -31,10 +31,11 @@ from dataclasses import dataclass
 from arclad import InputError, tech
 from arclad.prim import row
 from arclad.prim.output import render
-from arclad.prim.sizes import spice_length
+from arclad.prim.sizes import add_device, device, spice_length
 
-STYLES = ("ccent", "interdig")
-WELLS = ("shared", "split")
+HELP     = "matched pair A and B"
+STYLES   = ("ccent", "interdig")
+WELLS    = ("shared", "split")
 GROUPING = {"ccent": 4, "interdig": 2}
 
 
@@ -68,6 +69,19 @@ class Plan:
     def units(self):
         count = self.sizes.fingers // 2
         return list("ABBA" * (count // 2) if self.style == "ccent" else "AB" * count)
+
+
+def add_arguments(command):
+    add_device(command)
+    command.add_argument("--style", required=True, choices=STYLES)
+    command.add_argument("--dummies", type=int, default=1, help="dummy fingers at each end")
+    command.add_argument("--wells", choices=WELLS, default="shared",
+                         help="shared: one well, common source; split: wells of each device's own")
+
+
+def build(name, arguments):
+    plan = Plan(device(arguments), arguments.style, arguments.dummies, arguments.wells)
+    return layout(name, plan), schematic(name, plan)
 
 
 # ------------------------------------------------------------------------------

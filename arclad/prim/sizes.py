@@ -67,6 +67,18 @@ def check(device, width, length, fingers):
     return Sizes(device, finger * fingers, length, fingers)
 
 
+def add_device(command):
+    """Options of one device: model, total width, length and fingers."""
+    command.add_argument("--dev", required=True, help="device model, sg13_hv_pmos")
+    command.add_argument("--w", required=True, help="total width of one device, as 12u")
+    command.add_argument("--l", required=True, help="gate length, as 0.5u")
+    command.add_argument("--nf", required=True, type=int, help="gate fingers of one device")
+
+
+def device(arguments):
+    return check(arguments.dev, arguments.w, arguments.l, arguments.nf)
+
+
 def cell_name(text):
     if not NAME.match(text):
         raise InputError(f"cell name '{text}' must start with a letter and hold only letters, digits and _")
