@@ -31,18 +31,25 @@ def nm(quantity):
 # Layers (GDS layer, datatype)
 # ------------------------------------------------------------------------------
 
-ACTIV       = (1, 0)
-GATPOLY     = (5, 0)
-CONT        = (6, 0)
-METAL1      = (8, 0)
-METAL1_TEXT = (8, 25)
-METAL2      = (10, 0)
-METAL2_TEXT = (10, 25)
-PSD         = (14, 0)
-VIA1        = (19, 0)
-NWELL       = (31, 0)
-THICKGATEOX = (44, 0)
-PRBOUNDARY  = (189, 0)
+ACTIV          = (1, 0)
+GATPOLY        = (5, 0)
+CONT           = (6, 0)
+METAL1         = (8, 0)
+METAL1_TEXT    = (8, 25)
+METAL2         = (10, 0)
+METAL2_TEXT    = (10, 25)
+PSD            = (14, 0)
+VIA1           = (19, 0)
+NWELL          = (31, 0)
+MIM            = (36, 0)
+THICKGATEOX    = (44, 0)
+METAL5         = (67, 0)
+METAL5_TEXT    = (67, 25)
+TOPVIA1        = (125, 0)
+TOPMETAL1      = (126, 0)
+TOPMETAL1_TEXT = (126, 25)
+VMIM           = (129, 0)
+PRBOUNDARY     = (189, 0)
 
 # ------------------------------------------------------------------------------
 # Rules
@@ -58,19 +65,28 @@ NWELL_WIDTH          = Rule("NW.a", 0.62)
 NWELL_SPACE_OTHER    = Rule("NW.b1", 1.8)
 NWELL_ENCLOSE_PHV    = Rule("NW.c1", 0.62)
 NWELL_ENCLOSE_TIE_HV = Rule("NW.e1", 0.62)
+NWELL_SPACE_NACTIV_HV = Rule("NW.d1", 0.62)
+NWELL_SPACE_PTIE     = Rule("NW.f", 0.24)
+NWELL_SPACE_PTIE_HV  = Rule("NW.f1", 0.62)
 
 THICKOX_OVER_ACTIV   = Rule("TGO.a", 0.27)
 THICKOX_OVER_GATE    = Rule("TGO.c", 0.34)
 THICKOX_SPACE        = Rule("TGO.e", 0.86)
+THICKOX_SPACE_ACTIV  = Rule("TGO.b", 0.27)
+THICKOX_WIDTH        = Rule("TGO.f", 0.86)
 
+POLY_LENGTH_HV_NMOS  = Rule("Gat.a3", 0.45)
 POLY_LENGTH_HV_PMOS  = Rule("Gat.a4", 0.40)
 POLY_SPACE           = Rule("Gat.b", 0.18)
 POLY_ENDCAP          = Rule("Gat.c", 0.18)
 POLY_SPACE_ACTIV     = Rule("Gat.d", 0.07)
 
 PSD_ENCLOSE_PACTIV   = Rule("pSD.c", 0.18)
+PSD_ENCLOSE_PTIE     = Rule("pSD.c1", 0.03)
+PSD_SPACE_NACTIV     = Rule("pSD.d", 0.18)
 PSD_SPACE_NTIE       = Rule("pSD.d1", 0.03)
 PSD_ENCLOSE_GATE_HV  = Rule("pSD.i1", 0.40)
+PSD_SPACE_NGATE_HV   = Rule("pSD.j1", 0.40)
 
 CONT_SIZE            = Rule("Cnt.a", 0.16)
 CONT_SPACE           = Rule("Cnt.b", 0.18)
@@ -79,6 +95,7 @@ POLY_ENCLOSE_CONT    = Rule("Cnt.d", 0.07)
 POLY_CONT_SPACE_ACT  = Rule("Cnt.e", 0.14)
 ACTIV_CONT_SPACE_POLY = Rule("Cnt.f", 0.11)
 PSD_SPACE_NCONT      = Rule("Cnt.g1", 0.09)
+PSD_OVER_PCONT       = Rule("Cnt.g2", 0.09)
 
 METAL1_WIDTH         = Rule("M1.a", 0.16)
 METAL1_SPACE         = Rule("M1.b", 0.18)
@@ -95,7 +112,30 @@ METAL2_SPACE         = Rule("M2.b", 0.21)
 METAL2_ENCLOSE_VIA1  = Rule("M2.c", 0.005)
 METAL2_ENDCAP_VIA1   = Rule("M2.c1", 0.05)
 
+METAL5_WIDTH         = Rule("M5.a", 0.20)
+METAL5_SPACE         = Rule("M5.b", 0.21)
+METAL5_SPACE_WIDE    = Rule("M5.e", 0.24)
+METAL5_SPACE_10UM    = Rule("M5.f", 0.60)
+
+TOPVIA1_SIZE         = Rule("TV1.a", 0.42)
+TOPVIA1_SPACE        = Rule("TV1.b", 0.42)
+METAL5_ENCLOSE_TV1   = Rule("TV1.c", 0.10)
+TOPMETAL1_ENCLOSE_TV1 = Rule("TV1.d", 0.42)
+
+TOPMETAL1_WIDTH      = Rule("TM1.a", 1.64)
+TOPMETAL1_SPACE      = Rule("TM1.b", 1.64)
+
+MIM_WIDTH            = Rule("MIM.a", 1.14)
+MIM_SPACE            = Rule("MIM.b", 0.60)
+METAL5_ENCLOSE_MIM   = Rule("MIM.c", 0.60)
+MIM_ENCLOSE_VIA      = Rule("MIM.d", 0.36)
+TOPMETAL1_SPACE_MIM  = Rule("MIM.e", 0.60)
+MIM_AREA_LEAST       = Rule("MIM.f", 1.30)
+MIM_AREA_MOST        = Rule("MIM.g", 5625.0)
+
 LATCHUP_NTIE_REACH   = Rule("LU.a", 20.0)
+LATCHUP_PTIE_REACH   = Rule("LU.b", 20.0)
+LATCHUP_TIE_BEYOND_CONT = Rule("LU.d", 6.0)
 
 
 def rules():
@@ -110,3 +150,11 @@ def rules():
 DEVICES = {
     "sg13_hv_pmos": {"min_length": POLY_LENGTH_HV_PMOS},
 }
+
+# The layout rules draw Vmim as TopVia1 in their MIM figure, so a Vmim is
+# sized, spaced and enclosed by the TopVia1 and MIM.d rules.
+VMIM_SIZE  = TOPVIA1_SIZE
+VMIM_SPACE = TOPVIA1_SPACE
+
+# Area capacitance of cap_cmim at typical, from the kit's cornerCAP.lib.
+CMIM_FARAD_PER_UM2 = 1.5e-15

@@ -28,8 +28,8 @@ def kit_values():
 
 
 def kit_name(name):
-    """The table names Metal2 rules after Metal n."""
-    return re.sub(r"^M2\.", "Mn.", name)
+    """The table names the rules of Metal2 to Metal5 after Metal n, and spells MIM as Mim."""
+    return re.sub(r"^MIM\.", "Mim.", re.sub(r"^M[2-5]\.", "Mn.", name))
 
 
 @pytest.mark.parametrize("attribute", sorted(tech.rules()))
