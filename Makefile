@@ -13,14 +13,20 @@ HV     := --dev sg13_hv_pmos
 # Signed-off primitive cells
 # ------------------------------------------------------------------------------
 
-ARGS_mos                 := mos  $(HV) --w 12u    --l 0.5u --nf 4
-ARGS_mos_least           := mos  $(HV) --w 0.3u   --l 0.4u --nf 1
-ARGS_mos_odd             := mos  $(HV) --w 0.9u   --l 0.4u --nf 3
-ARGS_mos_widest          := mos  $(HV) --w 19.56u --l 2u   --nf 1
-ARGS_pair_ccent          := pair $(HV) --w 6u     --l 1u   --nf 4 --style ccent    --dummies 1
-ARGS_pair_ccent_split    := pair $(HV) --w 6u     --l 1u   --nf 4 --style ccent    --dummies 1 --wells split
-ARGS_pair_interdig       := pair $(HV) --w 6u     --l 1u   --nf 4 --style interdig --dummies 1
-ARGS_pair_interdig_split := pair $(HV) --w 8u     --l 0.4u --nf 4 --style interdig --dummies 2 --wells split
+ARGS_mos                 := mos  $(HV) --w 12u    --l 0.5u   --nf 4
+ARGS_mos_least           := mos  $(HV) --w 0.3u   --l 0.4u   --nf 1
+ARGS_mos_odd             := mos  $(HV) --w 0.9u   --l 0.405u --nf 3
+ARGS_mos_widest          := mos  $(HV) --w 19.56u --l 2u     --nf 1
+ARGS_pair_ccent          := pair $(HV) --w 6u     --l 1u     --nf 4 --style ccent    --dummies 1
+ARGS_pair_ccent_split    := pair $(HV) --w 6u     --l 1u     --nf 4 --style ccent    --dummies 1 --wells split
+ARGS_pair_interdig       := pair $(HV) --w 6u     --l 1u     --nf 4 --style interdig --dummies 1
+ARGS_pair_interdig_split := pair $(HV) --w 8u     --l 0.4u   --nf 4 --style interdig --dummies 2 --wells split
+ARGS_quad                := quad $(HV) --w 8u     --l 0.5u   --nf 8 --dummies 1
+ARGS_ring_sub            := ring --around build/pair_ccent.gds --kind sub
+ARGS_ring_nwell          := ring --around build/pair_ccent.gds --kind nwell
+ARGS_caparray            := caparray --unit cap_cmim --cells 8 --diff
+ARGS_caparray_single     := caparray --unit cap_cmim --cells 4
+ARGS_header              := header --w 40u --l 0.5u
 
 CELLS   := $(patsubst ARGS_%,%,$(filter ARGS_%,$(.VARIABLES)))
 SOURCES := pyproject.toml $(wildcard arclad/*.py arclad/*/*.py arclad/templates/*)
@@ -31,6 +37,8 @@ all: $(CELLS:%=build/%.gds)
 
 build/%.gds: $(SOURCES)
 	$(ARCLAD) $(ARGS_$*) --out build/$*
+
+build/ring_sub.gds build/ring_nwell.gds: build/pair_ccent.gds
 
 # ------------------------------------------------------------------------------
 # Set-up, tests and sign-off

@@ -17,7 +17,7 @@ from arclad import InputError
 from arclad.prim.output import write_cell
 from arclad.prim.sizes import cell_name
 
-PRIMITIVES = ("mos", "pair")
+PRIMITIVES = ("mos", "pair", "quad", "ring", "header", "caparray")
 
 
 class Parser(argparse.ArgumentParser):

@@ -39,9 +39,38 @@ class Readback:
     def gates(self):
         return self.region(*tech.GATPOLY) & self.region(*tech.ACTIV)
 
+    def nets(self):
+        """Net names of the gate poly, read through Cont, Metal1, Via1 and Metal2 to their labels."""
+        return Nets(self)
+
     def touching(self, layer, x, y):
         """Merged shapes of a layer that hold the point (x, y)."""
         return self.region(*layer).interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))).count()
+
+
+class Nets:
+    """Connectivity of the poly and metal stack, by KLayout's netlist extraction."""
+
+    STACK = (tech.GATPOLY, tech.CONT, tech.METAL1, tech.VIA1, tech.METAL2)
+    TEXTS = ((tech.METAL1_TEXT, tech.METAL1), (tech.METAL2_TEXT, tech.METAL2))
+
+    def __init__(self, readback):
+        layout = readback.layout
+        self.extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, readback.cell, []))
+        self.layers = {layer: self.extraction.make_layer(layout.layer(*layer), str(layer)) for layer in self.STACK}
+        for lower, upper in zip(self.STACK, self.STACK[1:]):
+            self.extraction.connect(self.layers[lower])
+            self.extraction.connect(self.layers[lower], self.layers[upper])
+        self.extraction.connect(self.layers[tech.METAL2])
+        for text, metal in self.TEXTS:
+            label = self.extraction.make_text_layer(layout.layer(*text), str(text))
+            self.extraction.connect(self.layers[metal], label)
+        self.extraction.extract_netlist()
+
+    def name(self, layer, point):
+        """Name of the net of layer at point (nm), or None where no labelled net is."""
+        net = self.extraction.probe_net(self.layers[layer], point)
+        return net.name if net is not None and net.name else None
 
 
 @pytest.fixture

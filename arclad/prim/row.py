@@ -128,9 +128,11 @@ class Strips:
 class Canvas:
     """A cell and its layers, with box drawing in nm."""
 
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = tech.DBU
+    def __init__(self, name, layout=None):
+        if layout is None:
+            layout = db.Layout()
+            layout.dbu = tech.DBU
+        self.layout = layout
         self.cell = self.layout.create_cell(name)
         self.layers = {}
 
@@ -182,7 +184,7 @@ def draw_row(canvas, row, strips):
     # Gate fingers with a contacted head
     for index, net in enumerate(row.gates):
         x = row.gate_x(index)
-        centre = x + length // 2
+        centre = snap(x + length // 2)
         if net == row.bus:
             canvas.box(tech.GATPOLY, x, -HEAD, x + length, width + ENDCAP)
             canvas.box(tech.CONT, centre - CONT // 2, -HEAD_CONT - CONT, centre + CONT // 2, -HEAD_CONT)
@@ -204,7 +206,7 @@ def draw_row(canvas, row, strips):
     canvas.box(tech.THICKGATEOX, *well)
 
 
-def draw_tracks(canvas, strips, order, first_y, left, right):
+def draw_tracks(canvas, strips, order, first_y, left, right, labels=True):
     """Metal2 tracks at first_y, first_y + pitch, ... with a via on each strip.
 
     Each strip of a net runs on Metal1 from its start up to the via of its
@@ -219,7 +221,8 @@ def draw_tracks(canvas, strips, order, first_y, left, right):
             canvas.box(tech.METAL1, x - half, min(start, y - VIA // 2), x + half, y + VIA // 2 + VIA_ENDCAP)
             canvas.box(tech.VIA1, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
         canvas.box(tech.METAL2, left, y - TRACK // 2, right, y + TRACK // 2)
-        canvas.label(tech.METAL2_TEXT, net, (left + right) // 2, y)
+        if labels:
+            canvas.label(tech.METAL2_TEXT, net, (left + right) // 2, y)
     return centres
 
 

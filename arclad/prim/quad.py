@@ -1,0 +1,148 @@
+# ------------------------------------------------------------------------------
+# quad.py   cross-coupled PMOS pair as a point-symmetric quad
+# ------------------------------------------------------------------------------
+"""Cross-coupled pair of two equal PMOS devices A and B on two rows.
+
+A has drain P and gate N, B has drain N and gate P, and both have source
+S, which is also their bulk. This is the negative-Gm cell of the filter.
+
+Each device is split into units of two fingers around one drain. The
+bottom row holds units ABAB... and the top row is the bottom row turned
+180 degrees about the quad's centre, so it reads BABA... and each device
+lies on the diagonals. The whole drawing is point-symmetric, wiring
+included, so the gates of A, the gates of B and the wiring of P and N are
+each their own image under the turn.
+
+Both rows share one n-well. The four Metal2 tracks between the rows run
+P, N, N, P upward. Each row reaches the two tracks on its side, and
+vertical Metal1 straps beyond the row ends join the two P tracks (outer
+strap) and the two N tracks (inner strap). The end source strip of each
+row runs on to the other row's tie, which joins the two ties as S.
+"""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from arclad import InputError, tech
+from arclad.prim import row
+from arclad.prim.output import render
+from arclad.prim.sizes import add_device, device, spice_length
+from arclad.tech import nm
+
+HELP  = "cross-coupled pair as a point-symmetric quad"
+PORTS = ["P", "N", "S"]
+DRAIN = {"A": "P", "B": "N"}
+GATE  = {"A": "N", "B": "P"}
+GROUP = 4
+
+# ------------------------------------------------------------------------------
+# Strap positions (nm, from the left end of the bottom row's Activ)
+# ------------------------------------------------------------------------------
+
+HALF      = row.STRIP // 2
+SOURCE_X  = row.CONT_ACTIV + row.CONT // 2
+STRAP_GAP = row.STRIP + nm(tech.METAL1_SPACE)
+INNER_X   = SOURCE_X - STRAP_GAP
+OUTER_X   = INNER_X - STRAP_GAP
+VIA_REACH = row.VIA // 2 + row.VIA_ENDCAP
+TRACK_END = row.VIA // 2 + nm(tech.METAL2_ENDCAP_VIA1)
+
+
+@dataclass(frozen=True)
+class Plan:
+    sizes: object
+    dummies: int
+
+    def __post_init__(self):
+        if self.dummies < 0:
+            raise InputError(f"dummies {self.dummies} is below 0")
+        if self.sizes.fingers % GROUP:
+            raise InputError(f"quad needs nf a multiple of {GROUP}, a unit of two fingers of each device "
+                             f"on each row; nf is {self.sizes.fingers}")
+
+
+def add_arguments(command):
+    add_device(command)
+    command.add_argument("--dummies", type=int, default=1, help="dummy fingers at each end of each row")
+
+
+def build(name, arguments):
+    plan = Plan(device(arguments), arguments.dummies)
+    return layout(name, plan), schematic(name, plan)
+
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+def bottom_row(plan):
+    gates = ["S"] * plan.dummies
+    diffusions = ["S"] * (plan.dummies + 1)
+    for unit in "AB" * (plan.sizes.fingers // GROUP):
+        gates += [GATE[unit]] * 2
+        diffusions += [DRAIN[unit], "S"]
+    gates += ["S"] * plan.dummies
+    diffusions += ["S"] * plan.dummies
+    return row.Row(gates=gates, diffusions=diffusions, bus="S",
+                   finger_width=plan.sizes.finger_width, length=plan.sizes.length)
+
+
+def draw_half(half, bottom, tracks, centre_y):
+    """The bottom row, its two tracks and the left straps, for one half."""
+    strips = row.Strips()
+    row.draw_row(half, bottom, strips)
+    width = bottom.activ_width
+    turn = 2 * centre_y
+
+    # Tracks and straps
+    for net, strap_x in (("P", OUTER_X), ("N", INNER_X)):
+        y = tracks[net]
+        left = strap_x - TRACK_END
+        row.draw_tracks(half, strips, [net], y, left, width - left, labels=False)
+        half.box(tech.METAL1, strap_x - HALF, y - VIA_REACH, strap_x + HALF, turn - y + VIA_REACH)
+        for via_y in (y, turn - y):
+            half.box(tech.VIA1, strap_x - row.VIA // 2, via_y - row.VIA // 2,
+                     strap_x + row.VIA // 2, via_y + row.VIA // 2)
+
+    # Source strip up to the other tie
+    half.box(tech.METAL1, SOURCE_X - HALF, row.TIE_BOTTOM, SOURCE_X + HALF, turn - row.TIE_BOTTOM)
+
+
+def layout(name, plan):
+    bottom = bottom_row(plan)
+    width = bottom.activ_width
+    first = plan.sizes.finger_width + row.TRACK_START
+    tracks = {"P": first, "N": first + row.TRACK_PITCH}
+    centre_y = first + row.TRACK_PITCH + row.TRACK_PITCH // 2
+
+    canvas = row.Canvas(name)
+    half = row.Canvas(name + "_half", canvas.layout)
+    draw_half(half, bottom, tracks, centre_y)
+    canvas.cell.insert(db.CellInstArray(half.cell.cell_index(), db.Trans()))
+    canvas.cell.insert(db.CellInstArray(half.cell.cell_index(), db.Trans(db.Trans.R180, width, 2 * centre_y)))
+    canvas.cell.flatten(True)
+
+    # One well over both rows
+    well = (-row.WELL, row.TIE_BOTTOM - row.WELL, width + row.WELL, 2 * centre_y - row.TIE_BOTTOM + row.WELL)
+    canvas.box(tech.NWELL, *well)
+    canvas.box(tech.THICKGATEOX, *well)
+
+    # Port labels
+    middle = row.snap(width // 2)
+    canvas.label(tech.METAL2_TEXT, "P", middle, tracks["P"])
+    canvas.label(tech.METAL2_TEXT, "N", middle, tracks["N"])
+    canvas.label(tech.METAL1_TEXT, "S", middle, (row.TIE_TOP + row.TIE_BOTTOM) // 2)
+    return canvas
+
+
+# ------------------------------------------------------------------------------
+# Schematic
+# ------------------------------------------------------------------------------
+
+def schematic(name, plan):
+    sizes = plan.sizes
+    dummy_fingers = 4 * plan.dummies
+    return render("quad.spice.j2", name=name, ports=PORTS, device=sizes.device,
+                  w=spice_length(sizes.width), l=spice_length(sizes.length), ng=sizes.fingers,
+                  dummy_w=spice_length(dummy_fingers * sizes.finger_width), dummy_ng=dummy_fingers)

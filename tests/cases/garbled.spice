@@ -1,0 +1,3 @@
+* Netlist beside the garbled GDS of the ring tests.
+.subckt garbled A
+.ends garbled

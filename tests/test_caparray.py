@@ -1,0 +1,303 @@
+# ------------------------------------------------------------------------------
+# test_caparray.py   inputs and hand checks of the cap_cmim arrays
+# ------------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from arclad import tech
+from conftest import run_arclad
+
+SINGLE = ["caparray", "--unit", "cap_cmim", "--cells", "4"]
+DIFF   = ["caparray", "--unit", "cap_cmim", "--cells", "8", "--diff"]
+
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), tech.KIT, "libs.tech/ngspice/models")
+
+# Sidewall capacitance of cap_cmim, CJSW of cmim_core in capacitors_mod.lib.
+CMIM_FARAD_PER_UM = 0.04e-15
+
+
+def replaced(arguments, option, value):
+    changed = list(arguments)
+    changed[changed.index(option) + 1] = value
+    return changed
+
+
+def without(arguments, option):
+    changed = list(arguments)
+    index = changed.index(option)
+    del changed[index:index + 2]
+    return changed
+
+
+def units(netlist):
+    """Top net, bottom net, w and l (um) of each cap_cmim line."""
+    found = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].startswith("XC"):
+            assert words[3] == "cap_cmim" and len(words) == 6, line
+            sizes = dict(word.split("=") for word in words[4:])
+            found.append((words[1], words[2], float(sizes["w"].rstrip("u")), float(sizes["l"].rstrip("u"))))
+    return found
+
+
+def area_um2(region):
+    return region.area() * tech.DBU ** 2
+
+
+# ------------------------------------------------------------------------------
+# Connectivity of Metal5, TopVia1 and TopMetal1
+# ------------------------------------------------------------------------------
+
+class Plates:
+    """Nets of each MIM's top and bottom plate, read from the GDS by KLayout."""
+
+    def __init__(self, gds):
+        layout = gds.layout
+        extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, gds.cell, []))
+        self.bottom = extraction.make_layer(layout.layer(*tech.METAL5), "metal5")
+        via = extraction.make_layer(layout.layer(*tech.TOPVIA1), "topvia1")
+        self.top = extraction.make_layer(layout.layer(*tech.TOPMETAL1), "topmetal1")
+        extraction.connect(self.bottom)
+        extraction.connect(self.top)
+        extraction.connect(self.bottom, via)
+        extraction.connect(via, self.top)
+        for text, metal in ((tech.METAL5_TEXT, self.bottom), (tech.TOPMETAL1_TEXT, self.top)):
+            extraction.connect(metal, extraction.make_text_layer(layout.layer(*text), str(text)))
+        extraction.extract_netlist()
+        self.extraction = extraction
+        self.gds = gds
+
+    def net(self, layer, point):
+        net = self.extraction.probe_net(layer, point)
+        return net.name if net is not None else None
+
+    def units(self):
+        """Centre (doubled, in nm), top net and bottom net of each MIM, row by row."""
+        vias = self.gds.region(*tech.VMIM)
+        found = []
+        for mim in self.gds.region(*tech.MIM).each():
+            box = mim.bbox()
+            via = vias.interacting(db.Region(box)).bbox().center()
+            centre = (box.left + box.right, box.bottom + box.top)
+            found.append((centre, self.net(self.top, via), self.net(self.bottom, box.center())))
+        return sorted(found, key=lambda unit: (unit[0][1], unit[0][0]))
+
+
+def turned(points, box):
+    """Doubled points turned by 180 degrees about the centre of box."""
+    x_sum, y_sum = box.left + box.right, box.bottom + box.top
+    return sorted((2 * x_sum - x, 2 * y_sum - y) for x, y in points)
+
+
+# ------------------------------------------------------------------------------
+# Inputs that must stop
+# ------------------------------------------------------------------------------
+
+BAD = {
+    "zero cells":               replaced(SINGLE, "--cells", "0"),
+    "negative cells":           replaced(SINGLE, "--cells", "-4"),
+    "cells not a number":       replaced(SINGLE, "--cells", "four"),
+    "diff odd":                 replaced(DIFF, "--cells", "7"),
+    "diff not by four":         replaced(DIFF, "--cells", "6"),
+    "unknown unit":             replaced(SINGLE, "--unit", "nokit_cmim"),
+    "missing unit":             without(SINGLE, "--unit"),
+    "missing cells":            without(SINGLE, "--cells"),
+    "w below MIM.a":            SINGLE + ["--w", "1.135u", "--l", "10u"],
+    "l below MIM.a":            SINGLE + ["--w", "10u", "--l", "1.135u"],
+    "area below MIM.f":         SINGLE + ["--w", "1.14u", "--l", "1.14u"],
+    "area above MIM.g, long l": SINGLE + ["--w", "75u", "--l", "75.005u"],
+    "area above MIM.g, long w": SINGLE + ["--w", "75.005u", "--l", "75u"],
+    "w off grid":               SINGLE + ["--w", "10.002u"],
+    "l off grid":               SINGLE + ["--l", "10002n"],
+    "garbled w":                SINGLE + ["--w", "10x"],
+    "empty l":                  SINGLE + ["--l", ""],
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD))
+def test_bad_input_stops_cleanly(tmp_path, case):
+    result = run_arclad("prim", *BAD[case], "--out", str(tmp_path / "out" / "cell"))
+    assert result.returncode != 0
+    assert result.stdout == ""
+    message = result.stderr.strip()
+    assert message and "\n" not in message and "Traceback" not in message
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("cells", ["6", "7"])
+def test_diff_count_says_why(tmp_path, cells):
+    result = run_arclad("prim", *replaced(DIFF, "--cells", cells), "--out", str(tmp_path / "cell"))
+    assert "multiple of 4" in result.stderr and "checkerboard" in result.stderr
+
+
+@pytest.mark.parametrize("case, rule", [("w below MIM.a", "MIM.a"), ("area below MIM.f", "MIM.f"),
+                                        ("area above MIM.g, long w", "MIM.g"), ("w off grid", "OffGrid")])
+def test_size_message_names_rule(tmp_path, case, rule):
+    result = run_arclad("prim", *BAD[case], "--out", str(tmp_path / "cell"))
+    assert rule in result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Inputs just inside each limit
+# ------------------------------------------------------------------------------
+
+GOOD = {
+    "one cell":          replaced(SINGLE, "--cells", "1"),
+    "odd single":        replaced(SINGLE, "--cells", "7"),
+    "least diff":        replaced(DIFF, "--cells", "4"),
+    "least w and area":  SINGLE + ["--w", "1.14u", "--l", "1.145u"],
+    "least l and area":  DIFF + ["--w", "1.145u", "--l", "1.14u"],
+    "largest area":      replaced(SINGLE, "--cells", "1") + ["--w", "75u", "--l", "75u"],
+    "nanometre sizes":   SINGLE + ["--w", "10000n", "--l", "8005n"],
+}
+
+
+@pytest.mark.parametrize("case", sorted(GOOD))
+def test_good_input_writes_both_views(tmp_path, case):
+    result = run_arclad("prim", *GOOD[case], "--out", str(tmp_path / "cell"))
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["cell.gds", "cell.spice"]
+
+
+# ------------------------------------------------------------------------------
+# (a) Drawn MIM area against the netlist
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments", [
+    SINGLE, replaced(SINGLE, "--cells", "7"), DIFF,
+    DIFF + ["--w", "12u", "--l", "6u"], DIFF + ["--w", "6u", "--l", "12u"]])
+def test_drawn_area_is_netlist_area(cell, arguments):
+    gds, netlist = cell(*arguments)
+    listed = units(netlist)
+    drawn = area_um2(gds.region(*tech.MIM)) * tech.CMIM_FARAD_PER_UM2
+    expected = sum(w * l for _, _, w, l in listed) * tech.CMIM_FARAD_PER_UM2
+    assert len(listed) == int(arguments[arguments.index("--cells") + 1])
+    assert gds.region(*tech.MIM).count() == len(listed)
+    assert drawn == pytest.approx(expected, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# (b) Capacitance between P and N by ngspice
+# ------------------------------------------------------------------------------
+
+FREQUENCY = 1e6
+
+DECK = """* capacitance of {name} between P and N
+.lib {models}/cornerCAP.lib cap_typ
+.include {name}.spice
+X1 P 0 {name}
+V1 P 0 dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 {frequency:g} {frequency:g}
+let capacitance = -imag(i(v1)) / (2 * pi * {frequency:g})
+echo "capacitance $&capacitance"
+quit
+.endc
+.end
+"""
+
+
+def simulated_capacitance(folder, name):
+    Path(folder, ".spiceinit").write_text("set num_threads=1\n")
+    Path(folder, "deck.cir").write_text(DECK.format(name=name, models=MODELS, frequency=FREQUENCY))
+    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
+                            timeout=60, env={**os.environ, "OMP_NUM_THREADS": "1"})
+    found = re.search(r"^capacitance\s+([-+0-9.eE]+)\s*$", result.stdout, re.MULTILINE)
+    assert found, f"ngspice gave no capacitance:\n{result.stdout}\n{result.stderr}"
+    return float(found.group(1))
+
+
+def hand_capacitance(count, w, l):
+    return count * (tech.CMIM_FARAD_PER_UM2 * w * l + CMIM_FARAD_PER_UM * 2 * (w + l))
+
+
+@pytest.mark.parametrize("w, l", [(10, 10), (12, 6)])
+def test_ngspice_capacitance_is_hand_value(tmp_path, w, l):
+    out = tmp_path / "caparray"
+    result = run_arclad("prim", *DIFF, "--w", f"{w}u", "--l", f"{l}u", "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    simulated = simulated_capacitance(tmp_path, "caparray")
+    assert simulated == pytest.approx(hand_capacitance(8, w, l), rel=0.01)
+
+
+def test_ngspice_without_value_fails(tmp_path):
+    Path(tmp_path, "caparray.spice").write_text(".subckt caparray P N\nXC1 P N nokit_cmim w=10u l=10u\n"
+                                                ".ends caparray\n")
+    with pytest.raises(AssertionError):
+        simulated_capacitance(tmp_path, "caparray")
+
+
+# ------------------------------------------------------------------------------
+# (c) Common centroid and plate counts
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cells, rows, columns", [("4", 2, 2), ("8", 2, 4), ("12", 2, 6), ("16", 4, 4)])
+def test_diff_units_are_point_symmetric(cell, cells, rows, columns):
+    gds, netlist = cell(*replaced(DIFF, "--cells", cells))
+    drawn = Plates(gds).units()
+    array = gds.region(*tech.MIM).bbox()
+    assert len({x for (x, _), _, _ in drawn}) == columns
+    assert len({y for (_, y), _, _ in drawn}) == rows
+    assert [(top, bottom) for _, top, bottom in drawn] == [(top, bottom) for top, bottom, _, _ in units(netlist)]
+
+    for nets in (("P", "N"), ("N", "P")):
+        centres = sorted(centre for centre, top, bottom in drawn if (top, bottom) == nets)
+        assert len(centres) == len(drawn) // 2
+        assert turned(centres, array) == centres, nets
+
+    for net in ("P", "N"):
+        assert sum(top == net for _, top, _ in drawn) == len(drawn) // 2
+        assert sum(bottom == net for _, _, bottom in drawn) == len(drawn) // 2
+
+
+def test_symmetry_check_refuses_columns():
+    """turned() tells a checkerboard from A in the left column and B in the right."""
+    centres = {(x + x + 2, y + y + 2) for x in (0, 4) for y in (0, 4)}
+    array = db.Box(0, 0, 6, 6)
+    left = sorted(centre for centre in centres if centre[0] == 2)
+    diagonal = sorted(centre for centre in centres if centre[0] == centre[1])
+    assert turned(left, array) != left
+    assert turned(diagonal, array) == diagonal
+
+
+@pytest.mark.parametrize("cells", ["8", "16"])
+def test_diff_drawing_is_point_symmetric(cell, cells):
+    gds, _ = cell(*replaced(DIFF, "--cells", cells))
+    array = gds.region(*tech.MIM).bbox()
+    turn = db.Trans(db.Trans.R180, array.left + array.right, array.bottom + array.top)
+    for layer in (tech.MIM, tech.METAL5, tech.TOPVIA1, tech.TOPMETAL1, tech.VMIM):
+        region = gds.region(*layer)
+        assert (region.transformed(turn) ^ region).is_empty(), layer
+
+
+def test_single_plates_are_plus_and_minus(cell):
+    gds, netlist = cell(*replaced(SINGLE, "--cells", "7"))
+    drawn = Plates(gds).units()
+    assert [(top, bottom) for _, top, bottom in drawn] == [("PLUS", "MINUS")] * 7
+    assert [(top, bottom) for top, bottom, _, _ in units(netlist)] == [("PLUS", "MINUS")] * 7
+    assert len({x for (x, _), _, _ in drawn}) == 3
+    assert len({y for (_, y), _, _ in drawn}) == 3
+
+
+# ------------------------------------------------------------------------------
+# (d) Ports
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("arguments, top, bottom", [(SINGLE, "PLUS", "MINUS"), (DIFF, "P", "N")])
+def test_ports_are_labelled_on_their_metal(cell, arguments, top, bottom):
+    gds, netlist = cell(*arguments)
+    assert list(gds.labels(*tech.TOPMETAL1_TEXT)) == [top]
+    assert list(gds.labels(*tech.METAL5_TEXT)) == [bottom]
+    assert gds.touching(tech.TOPMETAL1, *gds.labels(*tech.TOPMETAL1_TEXT)[top]) == 1
+    assert gds.touching(tech.METAL5, *gds.labels(*tech.METAL5_TEXT)[bottom]) == 1
+    assert gds.touching(tech.MIM, *gds.labels(*tech.METAL5_TEXT)[bottom]) == 0
+    subcircuit = next(line for line in netlist.splitlines() if line.startswith(".subckt"))
+    assert subcircuit.split() == [".subckt", "cell", top, bottom]
+    assert "Generated by arclad prim caparray" in netlist

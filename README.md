@@ -34,8 +34,22 @@ The commands are listed below.
 | `arclad prim pair --dev sg13_hv_pmos --w 6u --l 1u --nf 4 --style ccent --dummies 1` | common-centroid pair ABBA, one shared well | DA DB GA GB S |
 | `arclad prim pair ... --style interdig` | interdigitated pair ABAB | DA DB GA GB S |
 | `arclad prim pair ... --wells split` | either pair with a well for each device | DA DB GA GB SA SB |
+| `arclad prim quad --dev sg13_hv_pmos --w 8u --l 0.5u --nf 8 --dummies 1` | cross-coupled pair on two rows, point-symmetric, one shared well | P N S |
+| `arclad prim ring --around build/pair_ccent.gds --kind sub` | substrate guard ring, p+ tap tied to VSS, round a built cell | the cell's ports and VSS |
+| `arclad prim ring --around build/pair_ccent.gds --kind nwell` | n-well guard ring, n+ tap in an n-well ring tied to VDD | the cell's ports and VDD |
+| `arclad prim caparray --unit cap_cmim --cells 4` | cap_cmim units in parallel on a near-square grid | PLUS MINUS |
+| `arclad prim caparray --unit cap_cmim --cells 8 --diff` | differential cap_cmim array, common-centroid checkerboard | P N |
+| `arclad prim header --w 40u --l 0.5u` | thick-oxide PMOS sleep header with its gate switch | VDD VSS VINT GATE SLEEP |
 
-A pair's `--w` is the total width of each device, split over `--nf` fingers. Each device is built of units of two fingers around one drain, so `ccent` needs nf a multiple of 4 and `interdig` an even nf. `--dummies` gives the dummy fingers at each end of each well, tied to that well's source. `--out` sets the output path without suffix, `build/mos` or `build/pair` by default.
+A pair's `--w` is the total width of each device, split over `--nf` fingers. Each device is built of units of two fingers around one drain, so `ccent` needs nf a multiple of 4 and `interdig` an even nf. `--dummies` gives the dummy fingers at each end of each well, tied to that well's source. `--out` sets the output path without suffix, `build/` and the command's name by default.
+
+In the quad, device A has drain P and gate N and device B has drain N and gate P. Each row holds one unit of two fingers of each device per four fingers of nf, so nf is a multiple of 4. The top row is the bottom row turned 180° about the cell's centre, wiring included, so each device lies on the diagonals.
+
+A ring reads the wrapped cell's GDS and the netlist beside it, copies the cell flat into its own top cell and draws a closed ring of tap Activ with contacts and Metal1 all round. `--net` names the ring's net. It must not be a port of the wrapped cell, because the command draws no metal between them. The ring keeps each rule's space to the wrapped cell's shapes of each layer, measured to their bounding box.
+
+A cap_cmim unit is `--w` by `--l` of MIM, 10 µm by 10 µm by default, on a Metal5 bottom plate with a TopMetal1 top plate over a grid of Vmim. In the differential array, unit A has its top plate on P and unit B on N, so that P and N each carry the same number of top and bottom plates. The units of A and the units of B are each point-symmetric about the array's centre, wiring included, which needs a multiple of 4 cells. The buses of P run on TopMetal1 and those of N on Metal5, so the wiring of the two nets is not alike in layer. The netlist lists each unit with its top plate first.
+
+The header's PMOS MH has source VDD, gate GATE and drain VINT, and mirrors the bias that the block's reference device sets on GATE. The reference device is not in this cell. When SLEEP is high, the PMOS switch MS (20 µm by 0.4 µm) pulls GATE to VDD, driven by an inverter of a PMOS and a thick-oxide NMOS (`sg13_hv_nmos`). A single switch gated by SLEEP can't do this, because a PMOS gated by SLEEP conducts on the wrong level and an NMOS leaves GATE a threshold below VDD. The inverter's NMOS and its substrate tap need VSS, so the header has a VSS port beside the four ports that the plan names. MS is sized to hold GATE within a few millivolts of VDD with 20 µA still drawn out of GATE. `--nf` is the number of MH's fingers, by default the fewest whose width is on the grid and within the n-well tie's reach.
 
 The limits of the generators are listed below.
 
@@ -45,6 +59,10 @@ The limits of the generators are listed below.
 | finger width w/nf | 0.30 µm | 19.56 µm | one contact in Activ (Cnt.a, Cnt.c), and every P+ diffusion within 20 µm of the n-well tie (LU.a) |
 | nf | 1 | | |
 | w, l | | | on the 5 nm grid |
+| quad nf | 4 | | a multiple of 4, one unit of two fingers of each device on each row |
+| cap_cmim w, l | 1.14 µm | | least MIM width (MIM.a) |
+| cap_cmim w·l | 1.30 µm² | 5625 µm² | MIM area of one device (MIM.f, MIM.g) |
+| cells | 1 | | with `--diff`, a multiple of 4 |
 
 An unknown device, a size outside these limits or a missing argument stops the command with a one-line message and a non-zero exit, and leaves no file.
 
@@ -66,7 +84,7 @@ The command below runs the tests. It builds every cell, runs pytest, runs the si
 
 ## 4 Sign-off
 
-`signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml` and lists each primitive cell for DRC, LVS and extraction. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of unmet figures and of what is not built yet.
+`signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml` and lists each primitive cell for DRC, LVS and extraction. Every cell is extracted with wiring capacitance alone, the command's default, which also suits the MIM arrays that hold no MOS. The configuration lists the planted fault `tests/faults/mim_space.patch`, which cuts the space between neighbouring MIM units of the differential array below MIM.b and must fail DRC. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of unmet figures and of what is not built yet.
 
 ## 5 Repository
 
@@ -77,5 +95,5 @@ The folders are listed below.
 | `arclad/` | the package: `tech`, `prim`, `cli` |
 | `arclad/templates/` | jinja2 SPICE templates |
 | `signoff/` | `lpf5.toml`, the specification `lpf5.limits.toml`, `pending` |
-| `tests/` | pytest |
+| `tests/` | pytest, `tests/cases/` (own inputs), `tests/faults/` (planted faults) |
 | `doc/` | design review table |
