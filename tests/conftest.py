@@ -15,6 +15,28 @@ def run_arclad(*arguments):
     return subprocess.run([sys.executable, "-m", "arclad", *arguments], capture_output=True, text=True)
 
 
+def replaced(arguments, option, value):
+    changed = list(arguments)
+    changed[changed.index(option) + 1] = value
+    return changed
+
+
+def without(arguments, option):
+    changed = list(arguments)
+    index = changed.index(option)
+    del changed[index:index + 2]
+    return changed
+
+
+def stops_cleanly(result, folder):
+    """A refused input: non-zero exit, one line on stderr, nothing on stdout and no file in folder."""
+    assert result.returncode != 0
+    assert result.stdout == ""
+    message = result.stderr.strip()
+    assert message and "\n" not in message and "Traceback" not in message
+    assert not folder.exists() or list(folder.iterdir()) == []
+
+
 class Readback:
     """Shapes of a written GDS, merged by layer, in nm."""
 
@@ -39,9 +61,9 @@ class Readback:
     def gates(self):
         return self.region(*tech.GATPOLY) & self.region(*tech.ACTIV)
 
-    def nets(self):
-        """Net names of the gate poly, read through Cont, Metal1, Via1 and Metal2 to their labels."""
-        return Nets(self)
+    def nets(self, *stack_and_texts):
+        """Nets of a layer stack, by default gate poly through Cont, Metal1 and Via1 to Metal2."""
+        return Nets(self, *stack_and_texts)
 
     def touching(self, layer, x, y):
         """Merged shapes of a layer that hold the point (x, y)."""
@@ -49,20 +71,20 @@ class Readback:
 
 
 class Nets:
-    """Connectivity of the poly and metal stack, by KLayout's netlist extraction."""
+    """Connectivity of a stack of layers, by KLayout's netlist extraction, named by labels."""
 
     STACK = (tech.GATPOLY, tech.CONT, tech.METAL1, tech.VIA1, tech.METAL2)
     TEXTS = ((tech.METAL1_TEXT, tech.METAL1), (tech.METAL2_TEXT, tech.METAL2))
 
-    def __init__(self, readback):
+    def __init__(self, readback, stack=STACK, texts=TEXTS):
         layout = readback.layout
         self.extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, readback.cell, []))
-        self.layers = {layer: self.extraction.make_layer(layout.layer(*layer), str(layer)) for layer in self.STACK}
-        for lower, upper in zip(self.STACK, self.STACK[1:]):
+        self.layers = {layer: self.extraction.make_layer(layout.layer(*layer), str(layer)) for layer in stack}
+        for lower, upper in zip(stack, stack[1:]):
             self.extraction.connect(self.layers[lower])
             self.extraction.connect(self.layers[lower], self.layers[upper])
-        self.extraction.connect(self.layers[tech.METAL2])
-        for text, metal in self.TEXTS:
+        self.extraction.connect(self.layers[stack[-1]])
+        for text, metal in texts:
             label = self.extraction.make_text_layer(layout.layer(*text), str(text))
             self.extraction.connect(self.layers[metal], label)
         self.extraction.extract_netlist()

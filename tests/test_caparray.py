@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from arclad import tech
-from conftest import run_arclad
+from conftest import replaced, run_arclad, stops_cleanly, without
 
 SINGLE = ["caparray", "--unit", "cap_cmim", "--cells", "4"]
 DIFF   = ["caparray", "--unit", "cap_cmim", "--cells", "8", "--diff"]
@@ -19,19 +19,6 @@ MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), tech.KIT, "libs.tech/ngspi
 
 # Sidewall capacitance of cap_cmim, CJSW of cmim_core in capacitors_mod.lib.
 CMIM_FARAD_PER_UM = 0.04e-15
-
-
-def replaced(arguments, option, value):
-    changed = list(arguments)
-    changed[changed.index(option) + 1] = value
-    return changed
-
-
-def without(arguments, option):
-    changed = list(arguments)
-    index = changed.index(option)
-    del changed[index:index + 2]
-    return changed
 
 
 def units(netlist):
@@ -57,25 +44,12 @@ def area_um2(region):
 class Plates:
     """Nets of each MIM's top and bottom plate, read from the GDS by KLayout."""
 
-    def __init__(self, gds):
-        layout = gds.layout
-        extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, gds.cell, []))
-        self.bottom = extraction.make_layer(layout.layer(*tech.METAL5), "metal5")
-        via = extraction.make_layer(layout.layer(*tech.TOPVIA1), "topvia1")
-        self.top = extraction.make_layer(layout.layer(*tech.TOPMETAL1), "topmetal1")
-        extraction.connect(self.bottom)
-        extraction.connect(self.top)
-        extraction.connect(self.bottom, via)
-        extraction.connect(via, self.top)
-        for text, metal in ((tech.METAL5_TEXT, self.bottom), (tech.TOPMETAL1_TEXT, self.top)):
-            extraction.connect(metal, extraction.make_text_layer(layout.layer(*text), str(text)))
-        extraction.extract_netlist()
-        self.extraction = extraction
-        self.gds = gds
+    STACK = (tech.METAL5, tech.TOPVIA1, tech.TOPMETAL1)
+    TEXTS = ((tech.METAL5_TEXT, tech.METAL5), (tech.TOPMETAL1_TEXT, tech.TOPMETAL1))
 
-    def net(self, layer, point):
-        net = self.extraction.probe_net(layer, point)
-        return net.name if net is not None else None
+    def __init__(self, gds):
+        self.nets = gds.nets(self.STACK, self.TEXTS)
+        self.gds = gds
 
     def units(self):
         """Centre (doubled, in nm), top net and bottom net of each MIM, row by row."""
@@ -85,7 +59,7 @@ class Plates:
             box = mim.bbox()
             via = vias.interacting(db.Region(box)).bbox().center()
             centre = (box.left + box.right, box.bottom + box.top)
-            found.append((centre, self.net(self.top, via), self.net(self.bottom, box.center())))
+            found.append((centre, self.nets.name(tech.TOPMETAL1, via), self.nets.name(tech.METAL5, box.center())))
         return sorted(found, key=lambda unit: (unit[0][1], unit[0][0]))
 
 
@@ -123,11 +97,7 @@ BAD = {
 @pytest.mark.parametrize("case", sorted(BAD))
 def test_bad_input_stops_cleanly(tmp_path, case):
     result = run_arclad("prim", *BAD[case], "--out", str(tmp_path / "out" / "cell"))
-    assert result.returncode != 0
-    assert result.stdout == ""
-    message = result.stderr.strip()
-    assert message and "\n" not in message and "Traceback" not in message
-    assert list(tmp_path.iterdir()) == []
+    stops_cleanly(result, tmp_path)
 
 
 @pytest.mark.parametrize("cells", ["6", "7"])

@@ -3,23 +3,10 @@
 # ------------------------------------------------------------------------------
 import pytest
 
-from conftest import run_arclad
+from conftest import replaced, run_arclad, stops_cleanly, without
 
 MOS  = ["mos",  "--dev", "sg13_hv_pmos", "--w", "12u", "--l", "0.5u", "--nf", "4"]
 PAIR = ["pair", "--dev", "sg13_hv_pmos", "--w", "6u",  "--l", "1u",   "--nf", "4", "--style", "ccent"]
-
-
-def replaced(arguments, option, value):
-    changed = list(arguments)
-    changed[changed.index(option) + 1] = value
-    return changed
-
-
-def without(arguments, option):
-    changed = list(arguments)
-    index = changed.index(option)
-    del changed[index:index + 2]
-    return changed
 
 
 # ------------------------------------------------------------------------------
@@ -54,11 +41,7 @@ BAD = {
 def test_bad_input_stops_cleanly(tmp_path, case):
     name = "9cell" if case == "bad cell name" else "cell"
     result = run_arclad("prim", *BAD[case], "--out", str(tmp_path / "out" / name))
-    assert result.returncode != 0
-    assert result.stdout == ""
-    message = result.stderr.strip()
-    assert message and "\n" not in message and "Traceback" not in message
-    assert list(tmp_path.iterdir()) == []
+    stops_cleanly(result, tmp_path)
 
 
 # ------------------------------------------------------------------------------

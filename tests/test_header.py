@@ -10,23 +10,10 @@ import pytest
 
 from arclad import tech
 from arclad.prim import header
-from conftest import run_arclad
+from conftest import replaced, run_arclad, stops_cleanly, without
 
 HEADER = ["header", "--w", "40u", "--l", "0.5u"]
 KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), tech.KIT, "libs.tech/ngspice")
-
-
-def replaced(arguments, option, value):
-    changed = list(arguments)
-    changed[changed.index(option) + 1] = value
-    return changed
-
-
-def without(arguments, option):
-    changed = list(arguments)
-    index = changed.index(option)
-    del changed[index:index + 2]
-    return changed
 
 
 def netlist_lines(netlist):
@@ -67,11 +54,7 @@ BAD = {
 @pytest.mark.parametrize("case", sorted(BAD))
 def test_bad_input_stops_cleanly(tmp_path, case):
     result = run_arclad("prim", *BAD[case], "--out", str(tmp_path / "out" / "cell"))
-    assert result.returncode != 0
-    assert result.stdout == ""
-    message = result.stderr.strip()
-    assert message and "\n" not in message and "Traceback" not in message
-    assert list(tmp_path.iterdir()) == []
+    stops_cleanly(result, tmp_path)
 
 
 # ------------------------------------------------------------------------------

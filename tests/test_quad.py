@@ -5,7 +5,7 @@ import klayout.db as db
 import pytest
 
 from arclad import tech
-from conftest import run_arclad
+from conftest import run_arclad, stops_cleanly
 
 QUAD   = ["quad", "--dev", "sg13_hv_pmos", "--w", "8u", "--l", "0.5u", "--nf", "8"]
 LAYERS = (tech.ACTIV, tech.GATPOLY, tech.CONT, tech.METAL1, tech.VIA1, tech.METAL2, tech.PSD, tech.NWELL)
@@ -126,11 +126,7 @@ def test_netlist_is_cross_coupled(cell):
 ])
 def test_bad_input_stops_cleanly(tmp_path, arguments):
     result = run_arclad("prim", *arguments, "--out", str(tmp_path / "out" / "cell"))
-    assert result.returncode != 0
-    assert result.stdout == ""
-    message = result.stderr.strip()
-    assert message and "\n" not in message and "Traceback" not in message
-    assert list(tmp_path.iterdir()) == []
+    stops_cleanly(result, tmp_path)
 
 
 def test_least_quad_builds(tmp_path):

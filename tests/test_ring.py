@@ -8,7 +8,7 @@ import pytest
 
 from arclad import tech
 from arclad.prim import row
-from conftest import Readback, run_arclad
+from conftest import Readback, run_arclad, stops_cleanly
 
 PAIR  = ["pair", "--dev", "sg13_hv_pmos", "--w", "6u", "--l", "1u", "--nf", "4", "--style", "ccent"]
 CASES = Path(__file__).parent / "cases"
@@ -110,7 +110,7 @@ def broken(tmp_path, inner, case):
     if case == "missing gds":
         return tmp_path / "inner" / "absent.gds", ["--kind", "sub"]
     if case == "garbled gds":
-        return CASES / "garbled.gds", ["--kind", "sub"]
+        return CASES / "garbled_layout.txt", ["--kind", "sub"]
     if case == "missing netlist":
         inner.with_suffix(".spice").unlink()
     if case == "netlist without the cell":
@@ -134,11 +134,7 @@ BAD = ["missing gds", "garbled gds", "missing netlist", "netlist without the cel
 def test_bad_input_stops_cleanly(tmp_path, inner, case):
     around, options = broken(tmp_path, inner, case)
     result, out = wrap(tmp_path, around, *options)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    message = result.stderr.strip()
-    assert message and "\n" not in message and "Traceback" not in message
-    assert not out.parent.exists()
+    stops_cleanly(result, out.parent)
 
 
 def test_ring_named_as_the_wrapped_cell_stops(tmp_path, inner):

@@ -49,7 +49,7 @@ A ring reads the wrapped cell's GDS and the netlist beside it, copies the cell f
 
 A cap_cmim unit is `--w` by `--l` of MIM, 10 µm by 10 µm by default, on a Metal5 bottom plate with a TopMetal1 top plate over a grid of Vmim. In the differential array, unit A has its top plate on P and unit B on N, so that P and N each carry the same number of top and bottom plates. The units of A and the units of B are each point-symmetric about the array's centre, wiring included, which needs a multiple of 4 cells. The buses of P run on TopMetal1 and those of N on Metal5, so the wiring of the two nets is not alike in layer. The netlist lists each unit with its top plate first.
 
-The header's PMOS MH has source VDD, gate GATE and drain VINT, and mirrors the bias that the block's reference device sets on GATE. The reference device is not in this cell. When SLEEP is high, the PMOS switch MS (20 µm by 0.4 µm) pulls GATE to VDD, driven by an inverter of a PMOS and a thick-oxide NMOS (`sg13_hv_nmos`). A single switch gated by SLEEP can't do this, because a PMOS gated by SLEEP conducts on the wrong level and an NMOS leaves GATE a threshold below VDD. The inverter's NMOS and its substrate tap need VSS, so the header has a VSS port beside the four ports that the plan names. MS is sized to hold GATE within a few millivolts of VDD with 20 µA still drawn out of GATE. `--nf` is the number of MH's fingers, by default the fewest whose width is on the grid and within the n-well tie's reach.
+The header's PMOS MH has source VDD, gate GATE and drain VINT, and mirrors the bias that the block's reference device sets on GATE. The reference device is not in this cell. When SLEEP is high, the PMOS switch MS (20 µm by 0.4 µm) pulls GATE to VDD, driven by an inverter of a PMOS and a thick-oxide NMOS (`sg13_hv_nmos`). A single switch gated by SLEEP can't do this, because a PMOS gated by SLEEP conducts on the wrong level and an NMOS leaves GATE a threshold below VDD. The inverter's NMOS and its substrate tap need VSS, so the header has a VSS port as well as VDD, VINT, GATE and SLEEP. MS is sized to hold GATE within a few millivolts of VDD with 20 µA still drawn out of GATE. `--nf` is the number of MH's fingers, by default the fewest whose width is on the grid and within the n-well tie's reach.
 
 The limits of the generators are listed below.
 
