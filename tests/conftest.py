@@ -28,6 +28,13 @@ def without(arguments, option):
     return changed
 
 
+def writes_both_views(folder, arguments):
+    """A good input: exit 0 and the GDS and netlist of cell in folder, nothing else."""
+    result = run_arclad("prim", *arguments, "--out", str(folder / "cell"))
+    assert result.returncode == 0, result.stderr
+    assert sorted(path.name for path in folder.iterdir()) == ["cell.gds", "cell.spice"]
+
+
 def stops_cleanly(result, folder):
     """A refused input: non-zero exit, one line on stderr, nothing on stdout and no file in folder."""
     assert result.returncode != 0

@@ -10,7 +10,7 @@ import klayout.db as db
 import pytest
 
 from arclad import tech
-from conftest import replaced, run_arclad, stops_cleanly, without
+from conftest import replaced, run_arclad, stops_cleanly, without, writes_both_views
 
 SINGLE = ["caparray", "--unit", "cap_cmim", "--cells", "4"]
 DIFF   = ["caparray", "--unit", "cap_cmim", "--cells", "8", "--diff"]
@@ -130,9 +130,7 @@ GOOD = {
 
 @pytest.mark.parametrize("case", sorted(GOOD))
 def test_good_input_writes_both_views(tmp_path, case):
-    result = run_arclad("prim", *GOOD[case], "--out", str(tmp_path / "cell"))
-    assert result.returncode == 0, result.stderr
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["cell.gds", "cell.spice"]
+    writes_both_views(tmp_path, GOOD[case])
 
 
 # ------------------------------------------------------------------------------

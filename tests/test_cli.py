@@ -3,7 +3,7 @@
 # ------------------------------------------------------------------------------
 import pytest
 
-from conftest import replaced, run_arclad, stops_cleanly, without
+from conftest import replaced, run_arclad, stops_cleanly, without, writes_both_views
 
 MOS  = ["mos",  "--dev", "sg13_hv_pmos", "--w", "12u", "--l", "0.5u", "--nf", "4"]
 PAIR = ["pair", "--dev", "sg13_hv_pmos", "--w", "6u",  "--l", "1u",   "--nf", "4", "--style", "ccent"]
@@ -61,10 +61,7 @@ GOOD = {
 
 @pytest.mark.parametrize("case", sorted(GOOD))
 def test_good_input_writes_both_views(tmp_path, case):
-    out = tmp_path / "cell"
-    result = run_arclad("prim", *GOOD[case], "--out", str(out))
-    assert result.returncode == 0, result.stderr
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["cell.gds", "cell.spice"]
+    writes_both_views(tmp_path, GOOD[case])
 
 
 def test_help_exits_zero():

@@ -10,7 +10,7 @@ import pytest
 
 from arclad import tech
 from arclad.prim import header
-from conftest import replaced, run_arclad, stops_cleanly, without
+from conftest import replaced, run_arclad, stops_cleanly, without, writes_both_views
 
 HEADER = ["header", "--w", "40u", "--l", "0.5u"]
 KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), tech.KIT, "libs.tech/ngspice")
@@ -75,10 +75,7 @@ GOOD = {
 
 @pytest.mark.parametrize("case", sorted(GOOD))
 def test_good_input_writes_both_views(tmp_path, case):
-    out = tmp_path / "cell"
-    result = run_arclad("prim", *GOOD[case], "--out", str(out))
-    assert result.returncode == 0, result.stderr
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["cell.gds", "cell.spice"]
+    writes_both_views(tmp_path, GOOD[case])
 
 
 # ------------------------------------------------------------------------------
