@@ -150,6 +150,14 @@ def test_drawn_area_is_netlist_area(cell, arguments):
     assert drawn == pytest.approx(expected, rel=0.01)
 
 
+def test_netlist_w_is_drawn_along_x(cell):
+    """A trial netlist with w and l swapped passed the sign-off's LVS, so the swap is caught here."""
+    gds, netlist = cell(*DIFF, "--w", "12u", "--l", "6u")
+    boxes = {(box.width(), box.height()) for box in (polygon.bbox() for polygon in gds.region(*tech.MIM).each())}
+    assert boxes == {(12000, 6000)}
+    assert {(w, l) for _, _, w, l in units(netlist)} == {(12.0, 6.0)}
+
+
 # ------------------------------------------------------------------------------
 # (b) Capacitance between P and N by ngspice
 # ------------------------------------------------------------------------------
