@@ -48,7 +48,6 @@ UNITS = ("cap_cmim",)
 # Derived dimensions (nm)
 # ------------------------------------------------------------------------------
 
-GRID          = nm(tech.GRID)
 VIA           = nm(tech.VMIM_SIZE)
 VIA_PITCH     = VIA + nm(tech.VMIM_SPACE)
 VIA_INSET     = nm(tech.MIM_ENCLOSE_VIA)
@@ -69,10 +68,6 @@ BOTTOM_GAP    = nm(tech.METAL5_SPACE_10UM)
 STRAP = TOP_WIDTH
 BUS   = TOP_WIDTH
 SLOTS = 2 * STRAP + TOP_GAP
-
-
-def up_to_grid(value):
-    return -(-value // GRID) * GRID
 
 
 # ------------------------------------------------------------------------------
@@ -179,7 +174,7 @@ def centred(low, high, size, least):
     low = min(low, size - high)
     short = least - (size - 2 * low)
     if short > 0:
-        low -= up_to_grid((short + 1) // 2)
+        low -= row.snap_up((short + 1) // 2)
     return low, size - low
 
 
@@ -233,7 +228,7 @@ class Unit:
                 top[1] + TOP_MIM_GAP]
         if apart:
             need.append(bottom[1] - bottom[0] + BOTTOM_GAP)
-        return up_to_grid(max(need))
+        return row.snap_up(max(need))
 
     def shapes(self):
         """(layer, box) of the unit's MIM, plates and vias."""

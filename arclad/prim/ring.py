@@ -26,6 +26,7 @@ import klayout.db as db
 from arclad import InputError, tech
 from arclad.prim import row
 from arclad.prim.output import render
+from arclad.prim.sizes import cell_name
 from arclad.tech import nm
 
 HELP  = "guard ring around a built cell"
@@ -77,8 +78,7 @@ def add_arguments(command):
 def build(name, arguments):
     inner = Wrapped(arguments.around)
     net = arguments.net or NETS[arguments.kind]
-    if not re.match(r"^[A-Za-z][A-Za-z0-9_]*$", net):
-        raise InputError(f"ring net '{net}' must start with a letter and hold only letters, digits and _")
+    cell_name(net, "ring net")
     if net in inner.ports:
         raise InputError(f"ring net {net} is a port of {inner.name}; this command draws no metal to join them")
     if name == inner.name:
@@ -137,9 +137,7 @@ def hole(inner, kind):
         box = inner.bbox(None if layer == "all" else layer)
         if not box.empty():
             edge += box.enlarged(space, space)
-    grid = nm(tech.GRID)
-    return db.Box(edge.left // grid * grid, edge.bottom // grid * grid,
-                  -(-edge.right // grid) * grid, -(-edge.top // grid) * grid)
+    return db.Box(row.snap(edge.left), row.snap(edge.bottom), row.snap_up(edge.right), row.snap_up(edge.top))
 
 
 # ------------------------------------------------------------------------------

@@ -60,6 +60,11 @@ def snap(value):
     return (value // grid) * grid
 
 
+def snap_up(value):
+    grid = nm(tech.GRID)
+    return -(-value // grid) * grid
+
+
 def contact_starts(low, high):
     """Lower edges of the most contacts that fit from low to high, centred."""
     count = (high - low - CONT) // CONT_PITCH + 1

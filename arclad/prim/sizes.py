@@ -79,9 +79,9 @@ def device(arguments):
     return check(arguments.dev, arguments.w, arguments.l, arguments.nf)
 
 
-def cell_name(text):
+def cell_name(text, what="cell name"):
     if not NAME.match(text):
-        raise InputError(f"cell name '{text}' must start with a letter and hold only letters, digits and _")
+        raise InputError(f"{what} '{text}' must start with a letter and hold only letters, digits and _")
     return text
 
 
