@@ -31,14 +31,27 @@ ARGS_header              := header --w 40u --l 0.5u
 CELLS   := $(patsubst ARGS_%,%,$(filter ARGS_%,$(.VARIABLES)))
 SOURCES := pyproject.toml $(wildcard arclad/*.py arclad/*/*.py arclad/templates/*)
 
-.PHONY: all install test pytest signoff clean
+.PHONY: all install test pytest signoff clean tables size
 
-all: $(CELLS:%=build/%.gds)
+all: $(CELLS:%=build/%.gds) build/lpf5.json
 
 build/%.gds: $(SOURCES)
 	$(ARCLAD) $(ARGS_$*) --out build/$*
 
 build/ring_sub.gds build/ring_nwell.gds: build/pair_ccent.gds
+
+# ------------------------------------------------------------------------------
+# Device tables and sizing
+# ------------------------------------------------------------------------------
+
+# The tables are committed, so make tables runs only when asked.
+tables:
+	$(PYTHON) -m arclad.size.tables --out data --work build/tables
+
+size: build/lpf5.json
+
+build/lpf5.json: $(SOURCES) $(wildcard data/*.csv)
+	$(PYTHON) -m arclad size fdai --fc 20e6 --order 5 --proto butterworth --out $@
 
 # ------------------------------------------------------------------------------
 # Set-up, tests and sign-off

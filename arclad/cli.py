@@ -5,12 +5,17 @@
 
 Each primitive is a module of arclad.prim with a HELP line,
 add_arguments(command) and build(name, arguments), which returns the
-cell's layout canvas and its netlist.
+cell's layout canvas and its netlist. ``arclad size fdai`` sizes the filter
+core and writes its report as JSON.
 """
 
 import argparse
 import importlib
+import json
+import math
+import os
 import sys
+import tempfile
 from pathlib import Path
 
 from arclad import InputError
@@ -43,10 +48,64 @@ def parser():
         command = cells.add_parser(name, help=module.HELP)
         module.add_arguments(command)
         command.add_argument("--out", default=f"build/{name}", help="output path without suffix")
+
+    size = commands.add_parser("size", help="size a filter from the device tables")
+    blocks = size.add_subparsers(dest="block", required=True, parser_class=Parser)
+    fdai = blocks.add_parser("fdai", help="fifth-order ladder of two FDAIs")
+    fdai.add_argument("--fc", type=float, required=True, help="-3 dB frequency in Hz")
+    fdai.add_argument("--order", type=int, default=5, help="filter order, 5")
+    fdai.add_argument("--proto", default="butterworth", help="prototype, butterworth")
+    fdai.add_argument("--gain", type=float, default=-2.5, help="DC gain in dB")
+    fdai.add_argument("--supply", type=float, default=3.2e-3, help="core and replica current in A")
+    fdai.add_argument("--tables", default=None, help="folder of the device tables")
+    fdai.add_argument("--out", default="build/lpf5.json", help="sizing report")
     return top
 
 
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+# Above 3.6 mA of core current, IBIAS 10 % high would take the supply past the 4 mA limit.
+LIMITS = {
+    "fc":     (1e6, 100e6, "Hz"),
+    "gain":   (-6.0, 0.0, "dB"),
+    "supply": (1e-3, 3.6e-3, "A"),
+}
+
+
+def checked_size_arguments(arguments):
+    if arguments.order != 5:
+        raise InputError(f"order {arguments.order} is not built, the core has two FDAIs (order 5)")
+    if arguments.proto != "butterworth":
+        raise InputError(f"prototype {arguments.proto} is not built, only butterworth")
+    for name, (low, high, unit) in LIMITS.items():
+        value = getattr(arguments, name)
+        if not math.isfinite(value) or not low <= value <= high:
+            raise InputError(f"--{name} {value:g} {unit} is outside {low:g} to {high:g} {unit}")
+
+
+def run_size(arguments):
+    from arclad.size import design
+
+    checked_size_arguments(arguments)
+    target = design.Target(fc=arguments.fc, gain_db=arguments.gain, supply=arguments.supply)
+    report = design.size(target, arguments.tables)
+    out = Path(arguments.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.NamedTemporaryFile("w", dir=out.parent, prefix=".arclad-", delete=False) as scratch:
+        json.dump(report, scratch, indent=2)
+        scratch.write("\n")
+    os.replace(scratch.name, out)
+    print(out)
+    for name, met in report["met"].items():
+        if not met:
+            sys.stderr.write(f"arclad: the {name} target is not met, see {out}\n")
+
+
 def run(arguments):
+    if arguments.command == "size":
+        return run_size(arguments)
     name = cell_name(Path(arguments.out).name)
     canvas, netlist = primitive(arguments.cell).build(name, arguments)
     for path in write_cell(arguments.out, canvas, netlist):

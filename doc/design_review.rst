@@ -38,17 +38,22 @@ The findings and their cover are listed below.
      - high
      - Unequal-termination Butterworth. ``arclad size`` solves GA, GB, GC, the
        elements and α together, with gds, for about −2.5 dB.
-     - Sizing cross-check of GA, GB, GC and gain against an ngspice
-       operating point, and the schematic ac bench at typical. Step 3 adds
-       the cross-check and step 5 the bench.
+     - ``arclad size fdai`` solves alpha for −2.5 dB and fits the
+       capacitors with GA, GB and GC. tests/test_size_check.py compares GA,
+       GB, GC, the DC gain, f−3dB and noise of the report with ngspice at
+       typical, and tests/test_size.py checks the gain and f−3dB of the
+       report. The schematic ac bench comes with step 5.
    * - DR3
      - Replica devices in the VINT well. Body effect moves VREF to 1.20 V and
        f−3dB to 28.3 MHz.
      - high
      - Each replica device in its own well, scaled down and budgeted in the
        header current, VCM within 10 mV of the natural common mode.
-     - Operating-point test of VCM and of the header current against the
-       branch currents. Step 3 adds it.
+     - tests/test_size_check.py compares VCM, its offset from the natural
+       input common mode and the header current against the branch currents
+       with ngspice at typical, and holds the offset within 10 mV.
+       tests/test_size.py holds the report's offset within 10 mV at each
+       corner of the tables and the replica at the core's current density.
    * - DR4
      - The model bench needs a model that only ``make views`` builds, from
        figures that the sign-off writes, so the spec check fails on a clean
@@ -87,8 +92,11 @@ The findings and their cover are listed below.
      - high at the crossing
      - VINT at most 2.77 V at ss, 0 °C by lower Vov or shorter L on M1, M5 and
        M9. The crossing is kept as a corner once mended.
-     - Operating point and ac at mos_ss, 0 °C, 2.97 V. Step 3 sizes for it
-       and step 9 runs the crossing.
+     - ``arclad size fdai`` keeps the narrowest unit with VINT at 2.77 V or
+       less at ss and 0 °C, with M1, M5 and M9 at 0.4 µm.
+       tests/test_size_check.py compares VINT with ngspice at ss and 0 °C
+       and holds it at 2.77 V or less. The ac run at 2.97 V comes with the
+       header in step 5, and step 9 runs the crossing.
    * - DR9
      - Sleep with IBIAS still drawing current, and a slow wake because 10 µA
        discharges a large header gate.

@@ -1,6 +1,7 @@
 # ------------------------------------------------------------------------------
 # conftest.py   shared helpers of the arclad tests
 # ------------------------------------------------------------------------------
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +10,18 @@ import klayout.db as db
 import pytest
 
 from arclad import tech
+
+
+SIZE = ["size", "fdai", "--fc", "20e6", "--order", "5", "--proto", "butterworth"]
+
+
+@pytest.fixture(scope="session")
+def sizing(tmp_path_factory):
+    """The sizing report of the fifth-order core, made once per session."""
+    out = tmp_path_factory.mktemp("sizing") / "lpf5.json"
+    result = run_arclad(*SIZE, "--out", str(out))
+    assert result.returncode == 0, result.stderr
+    return json.loads(out.read_text())
 
 
 def run_arclad(*arguments):

@@ -1,0 +1,341 @@
+# ------------------------------------------------------------------------------
+# design.py   sizing of the fifth-order core from the device tables
+# ------------------------------------------------------------------------------
+"""Sizing of the fifth-order core.
+
+The sizing follows arclad architecture, Sections 1.2 to 1.4.
+
+1. The header current is split into twelve unit currents and a replica of a
+   quarter unit. M2, M4, M6, M8, Md and M11 are unit devices, M3 and M7 are
+   two units, and M1, M5 and M9 are alpha units wide.
+2. For each unit width, alpha is solved so that the DC gain at typical is
+   the target. The capacitors are then fitted so that the response of the
+   whole small-signal network, device capacitances and gds included, is
+   the Butterworth response at fc. The unequal-termination prototype with
+   RL/RS = GA/GC is the starting point of the fit.
+3. The narrowest unit that holds VINT at ss and 0 C and the noise at
+   80 C is kept. Where none does, the unit with the least shortfall is kept
+   and the report marks the target as unmet.
+4. Every corner of the tables is solved with the same sizes and
+   capacitors, and the report gives its figures.
+
+M1 carries the current of Md as well as of M2, so equation (4) taken with
+the whole of M1 is negative in the filter. The report gives Q as
+2 pi fc L / Rs beside it, since the port's net conductance is the ladder's
+termination and the FDAI's own loss is its series resistance.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import brentq, least_squares
+
+from arclad import InputError
+from arclad.size import core, fdai, ladder
+from arclad.size.tables import CORNERS, DEVICE, TEMPERATURES, Table
+
+# ------------------------------------------------------------------------------
+# Targets and fixed choices
+# ------------------------------------------------------------------------------
+
+TYPICAL          = ("tt", 27)
+HEADROOM_CORNER  = ("ss", 0)
+NOISE_CORNER     = ("tt", 80)
+
+GAIN_DB          = -2.5
+SUPPLY           = 3.2e-3
+VINT_MAX         = 2.77
+NOISE_MAX        = 24e-9
+NOISE_HZ         = 1e6
+LOAD             = 1e-12
+LENGTH           = 0.5
+NEGATIVE_LENGTH  = 0.4
+FINGER           = 10.0
+FINGER_MAX       = 10.0
+UNIT_FINGERS     = range(4, 41)
+ALPHA_RANGE      = (0.6, 2.0)
+REPLICA_SHARE    = 0.25
+GRID             = 0.005
+FIT_POINTS       = np.concatenate([np.linspace(0.05, 1.6, 32), [2.0, 3.0]])
+FIT_PULL         = 1e-3
+FIT_SLACK_DB     = 0.01
+FIT_LEAN_NONE    = np.ones(5)
+FIT_LEAN_OUTPUT  = np.array([0.3, 1.0, 1.0, 1.0, 3.0])
+
+
+@dataclass
+class Target:
+    fc:              float
+    gain_db:         float = GAIN_DB
+    supply:          float = SUPPLY
+    length:          float = LENGTH
+    negative_length: float = NEGATIVE_LENGTH
+    vint_max:        float = VINT_MAX
+    noise_max:       float = NOISE_MAX
+
+
+# ------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+def spread(width, finger_max=FINGER_MAX):
+    """Fewest fingers of at most FINGER_MAX that make WIDTH, on the grid."""
+    fingers = max(1, math.ceil(width / finger_max - 1e-9))
+    return fingers, snap(width / fingers)
+
+
+def sizes_for(unit_fingers, alpha, length, negative_length, finger=FINGER):
+    unit = unit_fingers * finger
+    sizes = {}
+    for name in ("Md", "M2", "M4", "M6", "M8", "M11"):
+        sizes[name] = core.Size(length, finger, unit_fingers)
+    for name in ("M3", "M7"):
+        sizes[name] = core.Size(length, finger, 2 * unit_fingers)
+    for name in ("M1", "M5", "M9"):
+        fingers, width = spread(alpha * unit)
+        sizes[name] = core.Size(negative_length, width, fingers)
+
+    # Each replica device runs at the density of the core device it copies.
+    replica = {"MR1": ("M1", 2), "MR2": ("M2", 1), "MR3": ("M3", 2)}
+    for name, (copied, units) in replica.items():
+        fingers, finger_width = spread(sizes[copied].width * REPLICA_SHARE / units)
+        sizes[name] = core.Size(sizes[copied].l, finger_width, fingers)
+    return sizes
+
+
+def realised_alpha(sizes):
+    return sizes["M1"].width / sizes["M2"].width
+
+
+# ------------------------------------------------------------------------------
+# Gain and capacitors
+# ------------------------------------------------------------------------------
+
+def dc_gain(state):
+    network = core.Network(state.points, {name: 0.0 for name in core.CAPACITORS}, LOAD)
+    return abs(network.gain(0))
+
+
+def solve_alpha(table, unit_fingers, target):
+    goal = 10 ** (target.gain_db / 20)
+
+    def miss(alpha):
+        sizes = sizes_for(unit_fingers, alpha, target.length, target.negative_length)
+        return dc_gain(core.solve(table, sizes, target.supply)) - goal
+
+    try:
+        return brentq(miss, *ALPHA_RANGE, xtol=1e-6)
+    except ValueError as error:
+        raise InputError(f"no alpha within {ALPHA_RANGE} gives {target.gain_db} dB") from error
+
+
+def prototype(points, fc):
+    """Differential capacitors of the lossless unequal-termination ladder, less the load."""
+    conductances = core.port_conductances(points)
+    source, load = conductances["A"], conductances["C"]
+    elements, _ = ladder.butterworth(5, ratio=source / load)
+    omega = 2 * math.pi * fc
+    c1, l2, c3, l4, c5 = elements
+    gyrator_a = points["M2"].gm * points["M4"].gm
+    gyrator_b = points["M6"].gm * points["M8"].gm
+    single = {
+        "C1":  c1 * source / omega,
+        "CY1": l2 / (source * omega) * gyrator_a,
+        "C3":  c3 * source / omega,
+        "CY2": l4 / (source * omega) * gyrator_b,
+        "C5":  c5 * source / omega - LOAD,
+    }
+    return {name: max(value, LOAD) / 2 for name, value in single.items()}
+
+
+def fit(points, fc):
+    """Differential capacitors that give the Butterworth response at fc."""
+    names = list(core.CAPACITORS)
+    start = prototype(points, fc)
+    frequencies = FIT_POINTS * fc
+    ideal = -10 * np.log10(1 + FIT_POINTS ** 10)
+
+    origin = np.log([start[name] for name in names])
+
+    # Fit in dB, and pull each capacitor weakly towards the prototype. A doubly
+    # terminated ladder keeps its response within 1e-5 dB along a whole family of
+    # element values, and the pull picks the member nearest the prototype.
+    def response(logs):
+        network = core.Network(points, dict(zip(names, np.exp(logs))), LOAD)
+        reference = abs(network.gain(0))
+        return 20 * np.log10([abs(network.gain(f)) / reference for f in frequencies]) - ideal
+
+    def residuals(logs):
+        return np.concatenate([response(logs), FIT_PULL * (logs - origin)])
+
+    # A loss at port B gives two mirror solutions, one with C1 small and one with
+    # C5 small. Start once from the prototype and once leaning towards a large C5,
+    # and keep the fit with the larger C5, so that the load and the wiring to the
+    # output pins add the least to a node that holds the most of its own.
+    solutions = []
+    for lean in (FIT_LEAN_NONE, FIT_LEAN_OUTPUT):
+        result = least_squares(residuals, origin + np.log(lean), xtol=1e-12, ftol=1e-12)
+        if not result.success:
+            raise InputError(f"the capacitor fit did not converge ({result.message})")
+        solutions.append((float(np.max(np.abs(response(result.x)))), result.x))
+    best = min(error for error, _ in solutions)
+    error, logs = max(((error, logs) for error, logs in solutions if error <= best + FIT_SLACK_DB),
+                      key=lambda solution: solution[1][names.index("C5")])
+    return dict(zip(names, np.exp(logs))), error
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def figures(state, capacitors):
+    network = core.Network(state.points, capacitors, LOAD)
+    return {
+        "gain_db":    20 * math.log10(abs(network.gain(0))),
+        "f3db_mhz":   core.f3db(network.gain) / 1e6,
+        "peaking_db": core.peaking_of(network),
+        "noise_nv":   network.noise(NOISE_HZ) * 1e9,
+        "vint_v":     state.nodes["VINT"],
+        "vcm_v":      state.nodes["VCM"],
+        "supply_ma":  state.supply * 1e3,
+    }
+
+
+def fdai_figures(points, capacitors, fc, temperature, first):
+    """Equations (1) to (6) for FDAI 1 (first) or FDAI 2."""
+    m1, m2, m3, m4, cy = ("M1", "M2", "M3", "M4", "CY1") if first else ("M5", "M6", "M7", "M8", "CY2")
+    gm2 = math.sqrt(points[m2].gm * points[m4].gm)
+    cy_single = 2 * capacitors[cy]
+    gamma = fdai.gamma(points[m2].noise, points[m2].gm, temperature)
+    inductance = fdai.inductance(cy_single, gm2)
+    series = fdai.series_resistance(points[m2].gm, points[m3].gm, points[m2].gds, points[m3].gds)
+    return {
+        "cy_f":       cy_single,
+        "l_h":        inductance,
+        "rp_ohm":     fdai.parallel_resistance(points[m2].gm, points[m2].gds),
+        "rs_ohm":     series,
+        "q_series":   2 * math.pi * fc * inductance / series,
+        "q_eq4_port": fdai.enhanced_q(points[m1].gm, points[m2].gm, points[m2].gds, cy_single, fc),
+        "gamma":      gamma,
+        "vn_nv":      math.sqrt(fdai.noise_voltage(points[m2].gm, points[m3].gm, temperature, gamma)) * 1e9,
+        "in_pa":      math.sqrt(fdai.noise_current(points[m3].gm, temperature, gamma)) * 1e12,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Candidate:
+    unit_fingers: int
+    sizes:        dict
+    state:        object
+    capacitors:   dict
+    fit_error:    float
+    vint:         float
+    noise:        float
+
+    def shortfall(self, target):
+        return max(0.0, self.vint - target.vint_max) / target.vint_max \
+            + max(0.0, self.noise - target.noise_max) / target.noise_max
+
+
+def candidate(tables, unit_fingers, target):
+    alpha = solve_alpha(tables[TYPICAL], unit_fingers, target)
+    sizes = sizes_for(unit_fingers, alpha, target.length, target.negative_length)
+    state = core.solve(tables[TYPICAL], sizes, target.supply)
+    capacitors, fit_error = fit(state.points, target.fc)
+    headroom = core.solve(tables[HEADROOM_CORNER], sizes, target.supply)
+    hot = core.solve(tables[NOISE_CORNER], sizes, target.supply)
+    noise = core.Network(hot.points, capacitors, LOAD).noise(NOISE_HZ)
+    return Candidate(unit_fingers, sizes, state, capacitors, fit_error, headroom.nodes["VINT"], noise)
+
+
+def size(target, folder=None):
+    """Sizes, capacitors and predicted figures of the core, as a report dictionary."""
+    arguments = {} if folder is None else {"folder": folder}
+    tables = {(corner, temperature): Table(corner, temperature, **arguments)
+              for corner in CORNERS for temperature in TEMPERATURES}
+
+    chosen, best = None, None
+    for unit_fingers in UNIT_FINGERS:
+        try:
+            trial = candidate(tables, unit_fingers, target)
+        except InputError:
+            continue
+        if best is None or trial.shortfall(target) < best.shortfall(target):
+            best = trial
+        if trial.shortfall(target) == 0:
+            chosen = trial
+            break
+    chosen = chosen or best
+    if chosen is None:
+        raise InputError("no unit width between the table's limits meets the gain target")
+    return report(tables, chosen, target)
+
+
+def report(tables, chosen, target):
+    sizes, state, capacitors = chosen.sizes, chosen.state, chosen.capacitors
+    typical = tables[TYPICAL]
+    conductances = core.port_conductances(state.points)
+    devices = {}
+    for name, size in sizes.items():
+        point = state.points[name]
+        devices[name] = {
+            "model": DEVICE, "w_um": round(size.width, 3), "l_um": size.l, "nf": size.nf,
+            "finger_um": size.w, "role": core.DEVICES[name].role,
+            "drain": core.DEVICES[name].drain, "gate": core.DEVICES[name].gate,
+            "source": core.DEVICES[name].source,
+            "id_ua": state.currents[name] * 1e6, "vsg_v": point.vsg,
+            "gm_us": point.gm * 1e6, "gds_us": point.gds * 1e6,
+        }
+
+    corners = {}
+    for (corner, temperature), table in tables.items():
+        solved = core.solve(table, sizes, target.supply)
+        figures_here = figures(solved, capacitors)
+        figures_here["natural_cm_v"] = core.natural_common_mode(table, sizes, solved)
+        corners[f"{corner}_{temperature}c"] = figures_here
+
+    typical_figures = figures(state, capacitors)
+    hot = core.solve(tables[NOISE_CORNER], sizes, target.supply)
+    return {
+        "block": "lpf5",
+        "fc_hz": target.fc, "order": 5, "proto": "butterworth",
+        "targets": {
+            "gain_db": target.gain_db, "supply_ma": target.supply * 1e3,
+            "vint_max_v": target.vint_max, "headroom_corner": "{}_{}c".format(*HEADROOM_CORNER),
+            "noise_max_nv": target.noise_max * 1e9, "noise_corner": "{}_{}c".format(*NOISE_CORNER),
+        },
+        "met": {
+            "vint": bool(chosen.vint <= target.vint_max),
+            "noise": bool(chosen.noise <= target.noise_max),
+        },
+        "unit_fingers": chosen.unit_fingers,
+        "unit_current_ua": state.currents["M2"] * 1e6,
+        "alpha": realised_alpha(sizes),
+        "vcm_v": state.nodes["VCM"],
+        "natural_cm_v": core.natural_common_mode(typical, sizes, state),
+        "nodes_v": state.nodes,
+        "conductances_us": {f"G{port}": value * 1e6 for port, value in conductances.items()},
+        "inner_conductances_us": {node: value * 1e6
+                                  for node, value in core.inner_conductances(state.points).items()},
+        "capacitors": {name: {"differential_f": float(value),
+                              "between": f"{core.CAPACITORS[name]}P {core.CAPACITORS[name]}N"}
+                       for name, value in capacitors.items()},
+        "load_f": LOAD,
+        "fit_error": chosen.fit_error,
+        "predicted": {**typical_figures, "noise_hot_nv": chosen.noise * 1e9,
+                      "vint_headroom_corner_v": chosen.vint},
+        "fdai": {"1": fdai_figures(state.points, capacitors, target.fc, TYPICAL[1], True),
+                 "2": fdai_figures(state.points, capacitors, target.fc, TYPICAL[1], False),
+                 "1_hot": fdai_figures(hot.points, capacitors, target.fc, NOISE_CORNER[1], True)},
+        "devices": devices,
+        "corners": corners,
+    }

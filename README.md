@@ -20,7 +20,7 @@ The ports of `lpf5` are listed below.
 
 The IBIAS error of ±10 % is part of the interface. A generator outside it, such as an untrimmed resistor-based one, must be trimmed by the receiver. The block is to meet every row of the specification with IBIAS anywhere from 18 µA to 22 µA. The ac bench at both ends at the seven corners is not run yet, and the case stands in `signoff/pending` as `arclad:crossing:ibias_tolerance`.
 
-The filter block is not built yet. The list of what is not built or not met is `signoff/pending`.
+The filter core is sized (Section 3), and its schematic and layout are not built yet. The list of what is not built or not met is `signoff/pending`.
 
 ## 2 Primitives
 
@@ -68,7 +68,73 @@ An unknown device, a size outside these limits or a missing argument stops the c
 
 The rule values that the generators use are in `arclad/tech.py`, each under its name in the SG13G2 Layout Rules, and a test compares each with the kit's KLayout DRC deck.
 
-## 3 Set-up and use
+## 3 Sizing
+
+### 3.1 Method
+
+`arclad size fdai --fc 20e6 --order 5 --proto butterworth` sizes the filter core from the device tables and writes the sizing report `build/lpf5.json`. `make size` runs it, and `make all` runs it too. The report holds every device (model, w, l, nf, finger width, current, gm, gds), every capacitor as a differential value, GA, GB and GC, alpha, the unit current, VCM, the predicted figures at typical, the FDAI figures of equations (1) to (6), and the gain, f−3dB, peaking, noise, VINT and VCM at each corner of the tables.
+
+The core is the device table of arclad architecture, Section 1.2. M2, M4, M6, M8, Md and M11 are unit devices and M3 and M7 are two units. M1, M5 and M9 are alpha units wide and 0.4 µm long, which lowers VINT as the design review asks (DR8). Every other device is 0.5 µm long, and every finger is at most 10 µm wide, the edge of the model's range. The replica is one stack of three diode-connected devices from VINT, copies of M1, M2 and M3 at a quarter of their unit current and at their current density, whose lowest node is VCM. Each device has its bulk on its own source.
+
+The sizing runs in the steps below.
+
+1. The header current of 3.2 mA is split into twelve unit currents and a replica of a quarter unit. At 22 µA of IBIAS this becomes 3.52 mA.
+2. The DC state is solved from the tables, with the header as an ideal current source. Every core device is diode or cross-diode connected at DC, so its source-gate voltage follows from its current. Md and M11 are read from the tables at their source-drain voltage.
+3. For each unit width, alpha is solved so that the DC gain at typical is −2.5 dB. The port conductances are GA = gm_d + gm2 − gm1, GB = gm4 + gm6 − gm5 and GC = gm11 + gm8 − gm9, each with the gds of its three devices.
+4. The five differential capacitors are fitted so that the response of the whole small-signal network of both halves is the Butterworth response at fc. The network holds the device capacitances, gds and the 1 pF load on each output. The unequal-termination prototype of `arclad.size.ladder` with RL/RS = GA/GC is the starting point. GB is a loss at the inner port, which the prototype does not hold and the fit does. The fit works in dB and pulls each capacitor weakly towards the prototype, because a doubly terminated ladder holds its response within 1e-5 dB along a whole family of element values. With the loss at port B the fit has two mirror solutions, one with C1 small and one with C5 small. The sizing keeps the one with the larger C5, so that the load and the wiring to the output pins change the node that holds the most capacitance of its own.
+5. The narrowest unit that holds VINT at 2.77 V or less at ss and 0 °C and the input-referred noise at 1 MHz and 80 °C at 24 nV/√Hz or less is kept. The search runs from 4 to 40 fingers of 10 µm. Where no unit meets both, the report keeps the one with the least shortfall and marks the target as not met.
+
+In the filter, M1 carries the current of Md as well as of M2, so gm1 exceeds gm2 and equation (4) taken with the whole of M1 is negative. The port's net conductance is the source termination of the ladder, and the FDAI's own loss is its series resistance. The report therefore gives Q both as 2πfc·L/Rs (`q_series`) and by equation (4) with the whole of M1 (`q_eq4_port`).
+
+### 3.2 Device tables
+
+`make tables` runs ngspice operating points of one finger of `sg13_hv_pmos`, bulk tied to source, and writes `data/hv_pmos_CORNER_TEMPc.csv` for mos_tt, mos_ss and mos_ff at 0, 27 and 80 °C. The tables are committed with their generator `arclad/size/tables.py`, and their first line says so. The nine tables took 18 s on two workers. The sweep is listed below.
+
+| Axis | Values |
+|------|--------|
+| length | 0.4, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0 µm |
+| finger width | 2, 5, 10 µm |
+| current density | 0.25 to 10 µA/µm, 10 points |
+| drain | diode connected, or held at 1.2, 1.8 and 2.4 V below the source |
+
+Each row gives Vsg, gm, gds, the gate-source, gate-drain and drain-well capacitances and the drain noise current at 1 MHz from an ngspice .noise run. The reader interpolates in current (monotone cubic in log current) and linearly in length, finger width and drain voltage, and refuses any point outside the table. The kit's model has fixed bulk and well resistances outside the fingers, whose noise grows as nf squared, so the table keeps that part apart. The fixed part of the gate resistance is not split, which leaves the noise of an 18-finger device about 1 % low.
+
+### 3.3 Design point
+
+The design point below is the report of `make size` on the committed tables.
+
+| Figure | Value |
+|--------|-------|
+| unit | 18 fingers of 10 µm by 0.5 µm, 258 µA |
+| alpha (W1/W2) | 0.879, M1 16 fingers of 9.885 µm by 0.4 µm |
+| GA, GB, GC | 976, 964, 976 µS |
+| C1, Cy1/2, C3, Cy2/2, C5 (differential) | 1.19, 22.38, 10.42, 18.76, 6.88 pF, 59.6 pF in all |
+| L of FDAI 1 and 2, equation (1) | 9.5 µH and 8.0 µH per half |
+| DC gain, f−3dB, peaking at typical | −2.50 dB, 19.97 MHz, 0.002 dB |
+| noise at 1 MHz, typical and 80 °C | 18.0 and 20.2 nV/√Hz |
+| VINT at typical and at ss, 0 °C | 2.498 V and 2.757 V |
+| VCM at typical | 0.813 V, 3.5 mV below the natural input common mode |
+
+Across the nine corners of the tables, f−3dB runs from 18.0 MHz (ss, 80 °C) to 21.3 MHz (ff, 0 °C), the gain from −2.76 dB to −2.09 dB and the peaking stays at 0.09 dB or less, with the capacitors at their typical value. Those corners are MOS corners at fixed header current, not the supply corners of the specification, which the filter's benches will run.
+
+### 3.4 Cross-check
+
+`arclad.size.check` renders the sized core with kit transistors, ideal capacitors and an ideal header current, runs ngspice at one corner, and compares its figures with the report. The port conductances are measured at 1 kHz with YA and YB of the two halves shorted for AC through 1 F, which cuts each FDAI's coupling between its ports. pytest runs it at typical and at ss and 0 °C. The tolerances and the figures of the run at typical are listed below.
+
+| Figure | Report | ngspice | Tolerance |
+|--------|--------|---------|-----------|
+| GA, GB, GC | 976.2, 964.0, 976.2 µS | 974.1, 961.9, 974.1 µS | 2 % |
+| DC gain | −2.499 dB | −2.481 dB | 0.1 dB |
+| VCM | 0.8131 V | 0.8132 V | 5 mV |
+| VCM below the natural common mode | 3.50 mV | 3.42 mV | 2 mV |
+| VINT | 2.4978 V | 2.4980 V | 10 mV |
+| header against branch currents | 3.200 mA | 3.200 mA | 0.5 % |
+| f−3dB | 19.97 MHz | 20.18 MHz | 2 % |
+| noise at 1 MHz | 17.97 nV/√Hz | 18.22 nV/√Hz | 5 % |
+
+The f−3dB of ngspice is 1.05 % above the report's, because the network takes each device's capacitances as reciprocal and leaves out the model's transcapacitances. The n-well capacitances of the layout are not in the sizing, and the extracted netlist of the block will show them.
+
+## 4 Set-up and use
 
 The project needs the tools of the machine image: `signoff`, KLayout 0.30, Magic 8.3, netgen, ngspice 45 and Python 3.11. The Makefile sets `PDK=ihp-sg13g2` for every tool it calls, because the machine's default kit is sky130A.
 
@@ -80,20 +146,21 @@ The command below runs the tests. It builds every cell, runs pytest, runs the si
 
     make test
 
-`make all` builds the cells alone. `.ci/run` installs what it needs and runs `make test`.
+`make all` builds the cells and the sizing report alone. `make tables` writes the device tables again. `.ci/run` installs what it needs and runs `make test`.
 
-## 4 Sign-off
+## 5 Sign-off
 
 `signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml` and lists each primitive cell for DRC, LVS and extraction. Every cell is extracted with wiring capacitance alone, the command's default, which also suits the MIM arrays that hold no MOS. The configuration lists the planted fault `tests/faults/mim_space.patch`, which cuts the space between neighbouring MIM units of the differential array below MIM.b and must fail DRC. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of unmet figures and of what is not built yet.
 
-## 5 Repository
+## 6 Repository
 
 The folders are listed below.
 
 | Folder | Contents |
 |--------|----------|
-| `arclad/` | the package: `tech`, `prim`, `cli` |
+| `arclad/` | the package: `tech`, `prim`, `size`, `spice`, `cli` |
 | `arclad/templates/` | jinja2 SPICE templates |
+| `data/` | operating-point tables of `sg13_hv_pmos`, written by `make tables` |
 | `signoff/` | `lpf5.toml`, the specification `lpf5.limits.toml`, `pending` |
 | `tests/` | pytest, `tests/cases/` (own inputs), `tests/faults/` (planted faults) |
 | `doc/` | design review table |
