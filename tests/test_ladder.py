@@ -58,8 +58,8 @@ def test_equal_terminations_meet_the_response(order):
     (7 / 9, (2, 4 / 3, 6 / 7)),
     (9 / 7, (2 / 3, 12 / 7, 14 / 9)),
 ])
-def test_order_3_matches_the_recursion_by_hand(ratio, expected):
-    """Order 3 worked by hand from the recursion.
+def test_order_3_matches_the_recursion_written_out(ratio, expected):
+    """Order 3 from the recursion, each step written out below.
 
     For n = 3 the sines are a = (1/2, 1, 1/2), b(1) = 1 - x + x^2 and
     b(2) = 1 + x + x^2.

@@ -139,20 +139,15 @@ def test_port_conductances_by_hand():
     assert conductances == pytest.approx({"A": 1.03e-3, "B": 1.03e-3, "C": 1.03e-3}, rel=1e-9, abs=0)
 
 
-def test_input_referred_noise_of_the_input_pair():
+# Md's noise and M11's both refer to the input as sqrt(2 S)/gm_d, because the
+# ports are tied at DC and each half adds one source.
+@pytest.mark.parametrize("name, tolerance", [("Md", 1e-4), ("M11", 1e-3)])
+def test_input_referred_noise_of_one_device_pair(name, tolerance):
     power = 4e-23
     points = ideal_points(GM)
-    points["Md"] = Point(vsg=1.0, gm=2e-3, gds=1e-9, cgs=0.0, cgd=0.0, cdb=0.0, noise=power)
+    points[name] = Point(vsg=1.0, gm=2e-3, gds=1e-9, cgs=0.0, cgd=0.0, cdb=0.0, noise=power)
     network = core.Network(points, NONE, 0.0)
-    assert network.noise(1e3) == pytest.approx(math.sqrt(2 * power) / 2e-3, rel=1e-4, abs=0)
-
-
-def test_noise_at_the_output_port_refers_alike_at_dc():
-    power = 4e-23
-    points = ideal_points(GM)
-    points["M11"] = Point(vsg=1.0, gm=2e-3, gds=1e-9, cgs=0.0, cgd=0.0, cdb=0.0, noise=power)
-    network = core.Network(points, NONE, 0.0)
-    assert network.noise(1e3) == pytest.approx(math.sqrt(2 * power) / 2e-3, rel=1e-3, abs=0)
+    assert network.noise(1e3) == pytest.approx(math.sqrt(2 * power) / 2e-3, rel=tolerance, abs=0)
 
 
 def test_fit_of_a_lossless_ladder_gives_the_textbook_elements():
