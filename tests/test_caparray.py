@@ -1,21 +1,19 @@
 # ------------------------------------------------------------------------------
 # test_caparray.py   inputs and hand checks of the cap_cmim arrays
 # ------------------------------------------------------------------------------
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from arclad import tech
+from arclad import spice, tech
+from arclad.spice import SpiceError
 from conftest import replaced, run_arclad, stops_cleanly, without, writes_both_views
 
 SINGLE = ["caparray", "--unit", "cap_cmim", "--cells", "4"]
 DIFF   = ["caparray", "--unit", "cap_cmim", "--cells", "8", "--diff"]
 
-MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), tech.KIT, "libs.tech/ngspice/models")
 
 # Sidewall capacitance of cap_cmim, CJSW of cmim_core in capacitors_mod.lib.
 CMIM_FARAD_PER_UM = 0.04e-15
@@ -170,7 +168,6 @@ DECK = """* capacitance of {name} between P and N
 X1 P 0 {name}
 V1 P 0 dc 0 ac 1
 .control
-set num_threads=1
 ac lin 1 {frequency:g} {frequency:g}
 let capacitance = -imag(i(v1)) / (2 * pi * {frequency:g})
 echo "capacitance $&capacitance"
@@ -181,12 +178,9 @@ quit
 
 
 def simulated_capacitance(folder, name):
-    Path(folder, ".spiceinit").write_text("set num_threads=1\n")
-    Path(folder, "deck.cir").write_text(DECK.format(name=name, models=MODELS, frequency=FREQUENCY))
-    result = subprocess.run(["ngspice", "-b", "deck.cir"], cwd=folder, capture_output=True, text=True,
-                            timeout=60, env={**os.environ, "OMP_NUM_THREADS": "1"})
-    found = re.search(r"^capacitance\s+([-+0-9.eE]+)\s*$", result.stdout, re.MULTILINE)
-    assert found, f"ngspice gave no capacitance:\n{result.stdout}\n{result.stderr}"
+    output = spice.run(DECK.format(name=name, models=spice.MODELS / "models", frequency=FREQUENCY), folder)
+    found = re.search(r"^capacitance\s+([-+0-9.eE]+)\s*$", output, re.MULTILINE)
+    assert found, f"ngspice gave no capacitance:\n{output}"
     return float(found.group(1))
 
 
@@ -203,9 +197,15 @@ def test_ngspice_capacitance_is_hand_value(tmp_path, w, l):
     assert simulated == pytest.approx(hand_capacitance(8, w, l), rel=0.01)
 
 
-def test_ngspice_without_value_fails(tmp_path):
+def test_ngspice_with_an_unknown_unit_fails(tmp_path):
     Path(tmp_path, "caparray.spice").write_text(".subckt caparray P N\nXC1 P N nokit_cmim w=10u l=10u\n"
                                                 ".ends caparray\n")
+    with pytest.raises(SpiceError):
+        simulated_capacitance(tmp_path, "caparray")
+
+
+def test_ngspice_without_value_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "run", lambda deck, folder: "capacitance\n")
     with pytest.raises(AssertionError):
         simulated_capacitance(tmp_path, "caparray")
 

@@ -1,19 +1,16 @@
 # ------------------------------------------------------------------------------
 # test_header.py   inputs, hand checks and ngspice run of the sleep header
 # ------------------------------------------------------------------------------
-import os
 import re
-import subprocess
-from pathlib import Path
 
 import pytest
 
-from arclad import tech
+from arclad import spice, tech
+from arclad.spice import SpiceError
 from arclad.prim import header
 from conftest import replaced, run_arclad, stops_cleanly, without, writes_both_views
 
 HEADER = ["header", "--w", "40u", "--l", "0.5u"]
-KIT    = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), tech.KIT, "libs.tech/ngspice")
 
 
 def netlist_lines(netlist):
@@ -181,21 +178,15 @@ LOAD = 50e3
 
 
 def run_bench(folder, netlist):
-    folder.mkdir()
-    spiceinit = (KIT / ".spiceinit").read_text()
-    (folder / ".spiceinit").write_text(spiceinit + "\nset num_threads=1\n")
-    (folder / "bench.sp").write_text(BENCH.format(netlist=netlist))
-    environment = {**os.environ, "PDK": tech.KIT, "PDK_ROOT": str(KIT.parents[2])}
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=120)
+    output = spice.run(BENCH.format(netlist=netlist), folder)
     states = {}
-    for state, vdd, gate, vint in re.findall(r"^(awake|asleep) (\S+) (\S+) (\S+)$", result.stdout, re.M):
+    for state, vdd, gate, vint in re.findall(r"^(awake|asleep) (\S+) (\S+) (\S+)$", output, re.M):
         states[state] = {"drop": float(vdd) - float(gate), "current": float(vint) / LOAD}
-    return states, result
+    return states, output
 
 
-def bench_states(states, result):
-    assert sorted(states) == ["asleep", "awake"], result.stdout[-2000:] + result.stderr[-2000:]
+def bench_states(states, output):
+    assert sorted(states) == ["asleep", "awake"], output[-2000:]
     return states["awake"], states["asleep"]
 
 
@@ -210,8 +201,12 @@ def test_sleep_turns_header_off(cell, tmp_path):
     assert asleep["current"] < 1e-6
 
 
-def test_bench_without_values_fails(tmp_path):
+def test_bench_without_the_cell_fails(tmp_path):
     (tmp_path / "empty.spice").write_text("* no subcircuit\n")
-    states, result = run_bench(tmp_path / "run", tmp_path / "empty.spice")
+    with pytest.raises(SpiceError):
+        run_bench(tmp_path / "run", tmp_path / "empty.spice")
+
+
+def test_output_without_values_fails():
     with pytest.raises(AssertionError):
-        bench_states(states, result)
+        bench_states({}, "")

@@ -67,6 +67,15 @@ PORTS   = {"A": ("Md", "M2", "M1"), "B": ("M4", "M6", "M5"), "C": ("M11", "M8", 
 CAPACITORS = {"C1": "XA", "CY1": "YA", "C3": "XB", "CY2": "YB", "C5": "XC"}
 
 
+def half_node(name, half):
+    """Node NAME of half P or N, with ~ for the opposite half, and shared nodes as they are."""
+    if half is None or name in GROUND:
+        return name
+    if name.endswith("~"):
+        return name[:-1] + ("N" if half == "P" else "P")
+    return name + half
+
+
 @dataclass(frozen=True)
 class Size:
     """Drawn length and finger width in um, and finger count."""
@@ -221,14 +230,7 @@ class Network:
 
     @staticmethod
     def node(name, half):
-        other = "N" if half == "P" else "P"
-        if name in GROUND:
-            return None
-        if name == "IN":
-            return "IN" + half
-        if name.endswith("~"):
-            return name[:-1] + other
-        return name + half
+        return None if name in GROUND else half_node(name, half)
 
     def add(self, matrix, row, column, value):
         if row in self.index and column is not None:

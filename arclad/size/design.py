@@ -31,7 +31,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
-from arclad import InputError
+from arclad import InputError, tech
 from arclad.size import core, fdai, ladder
 from arclad.size.tables import CORNERS, DEVICE, TEMPERATURES, Table
 
@@ -56,7 +56,6 @@ FINGER_MAX       = 10.0
 UNIT_FINGERS     = range(4, 41)
 ALPHA_RANGE      = (0.6, 2.0)
 REPLICA_SHARE    = 0.25
-GRID             = 0.005
 FIT_POINTS       = np.concatenate([np.linspace(0.05, 1.6, 32), [2.0, 3.0]])
 FIT_PULL         = 1e-3
 FIT_SLACK_DB     = 0.01
@@ -80,7 +79,8 @@ class Target:
 # ------------------------------------------------------------------------------
 
 def snap(value):
-    return round(round(value / GRID) * GRID, 3)
+    grid = tech.GRID.value
+    return round(round(value / grid) * grid, 3)
 
 
 def spread(width, finger_max=FINGER_MAX):

@@ -16,12 +16,7 @@ OUTPUTS = {"XCP": "OUTP", "XCN": "OUTN"}
 
 
 def node(name, half):
-    if half is None or name in ("VSS", "VINT", "VCM", "NR"):
-        return name
-    other = "N" if half == "P" else "P"
-    if name.endswith("~"):
-        name, half = name[:-1], other
-    full = name + half
+    full = core.half_node(name, half)
     return OUTPUTS.get(full, full)
 
 
