@@ -31,11 +31,15 @@ ARGS_header              := header --w 40u --l 0.5u
 CELLS   := $(patsubst ARGS_%,%,$(filter ARGS_%,$(.VARIABLES)))
 SOURCES := pyproject.toml $(wildcard arclad/*.py arclad/*/*.py arclad/templates/*)
 
-.PHONY: all install test pytest signoff clean tables size
+.PHONY: all install test pytest signoff clean tables size study-q
 
-all: $(CELLS:%=build/%.gds) build/lpf5.json
+# Every target that runs the package waits for this stamp, so that make test
+# works on a machine where make install was never run.
+INSTALLED := build/.installed
 
-build/%.gds: $(SOURCES)
+all: $(CELLS:%=build/%.gds) build/lpf5.json build/fdai.spice
+
+build/%.gds: $(SOURCES) | $(INSTALLED)
 	$(ARCLAD) $(ARGS_$*) --out build/$*
 
 build/ring_sub.gds build/ring_nwell.gds: build/pair_ccent.gds
@@ -45,13 +49,23 @@ build/ring_sub.gds build/ring_nwell.gds: build/pair_ccent.gds
 # ------------------------------------------------------------------------------
 
 # The tables are committed, so make tables runs only when asked.
-tables:
+tables: | $(INSTALLED)
 	$(PYTHON) -m arclad.size.tables --out data --work build/tables
 
 size: build/lpf5.json
 
-build/lpf5.json: $(SOURCES) $(wildcard data/*.csv)
+build/lpf5.json: $(SOURCES) $(wildcard data/*.csv) | $(INSTALLED)
 	$(PYTHON) -m arclad size fdai --fc 20e6 --order 5 --proto butterworth --out $@
+
+# ------------------------------------------------------------------------------
+# FDAI and its study
+# ------------------------------------------------------------------------------
+
+build/fdai.spice: build/lpf5.json $(SOURCES) | $(INSTALLED)
+	$(PYTHON) -m arclad build fdai --sizing build/lpf5.json --index 1 --out build/fdai
+
+study-q: build/lpf5.json benches/fdai_q.sp | $(INSTALLED)
+	$(PYTHON) -m arclad.study.fdai_q --sizing build/lpf5.json --out build/study/q_w1.csv --work build/study/q
 
 # ------------------------------------------------------------------------------
 # Set-up, tests and sign-off
@@ -59,15 +73,19 @@ build/lpf5.json: $(SOURCES) $(wildcard data/*.csv)
 
 install:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --editable ".[test]"
+	mkdir -p build && touch $(INSTALLED)
 
-pytest:
+$(INSTALLED): pyproject.toml
+	$(MAKE) install
+
+pytest: | $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
 signoff: all
 	signoff run signoff/$(CELL).toml
 
 # Print the pending list whatever the verdict, then return the verdict.
-test: all pytest
+test: all study-q pytest
 	status=0; signoff run signoff/$(CELL).toml || status=$$?; \
 	echo; echo "signoff/pending (unmet rows):"; cat signoff/pending; exit $$status
 

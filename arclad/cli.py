@@ -6,7 +6,8 @@
 Each primitive is a module of arclad.prim with a HELP line,
 add_arguments(command) and build(name, arguments), which returns the
 cell's layout canvas and its netlist. ``arclad size fdai`` sizes the filter
-core and writes its report as JSON.
+core and writes its report as JSON. ``arclad build fdai`` writes the netlist
+of one FDAI of a sizing report.
 """
 
 import argparse
@@ -59,7 +60,18 @@ def parser():
     fdai.add_argument("--supply", type=float, default=3.2e-3, help="core and replica current in A")
     fdai.add_argument("--tables", default=None, help="folder of the device tables")
     fdai.add_argument("--out", default="build/lpf5.json", help="sizing report")
+
+    build = commands.add_parser("build", help="build a cell of the filter from a sizing report")
+    cells = build.add_subparsers(dest="block", required=True, parser_class=Parser)
+    inductor = cells.add_parser("fdai", help="floating differential active inductor and its negative-Gm cell")
+    inductor.add_argument("--sizing", required=True, help="sizing report from arclad size fdai")
+    inductor.add_argument("--index", type=int, required=True, help="FDAI 1 or 2")
+    inductor.add_argument("--out", default="build/fdai", help="output path without suffix")
     return top
+
+
+def fdai_block():
+    return importlib.import_module("arclad.block.fdai")
 
 
 # ------------------------------------------------------------------------------
@@ -91,21 +103,36 @@ def run_size(arguments):
     checked_size_arguments(arguments)
     target = design.Target(fc=arguments.fc, gain_db=arguments.gain, supply=arguments.supply)
     report = design.size(target, arguments.tables)
-    out = Path(arguments.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    with tempfile.NamedTemporaryFile("w", dir=out.parent, prefix=".arclad-", delete=False) as scratch:
-        json.dump(report, scratch, indent=2)
-        scratch.write("\n")
-    os.replace(scratch.name, out)
+    out = write_text(arguments.out, json.dumps(report, indent=2) + "\n")
     print(out)
     for name, met in report["met"].items():
         if not met:
             sys.stderr.write(f"arclad: the {name} target is not met, see {out}\n")
 
 
+def write_text(path, text):
+    """Write TEXT to PATH whole or not at all."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with tempfile.NamedTemporaryFile("w", dir=path.parent, prefix=".arclad-", delete=False) as scratch:
+        scratch.write(text)
+    os.replace(scratch.name, path)
+    return path
+
+
+def run_build(arguments):
+    block = fdai_block()
+    name = cell_name(Path(arguments.out).name)
+    report = block.load(arguments.sizing)
+    netlist = block.netlist(report, arguments.index, sizing=arguments.sizing, name=name)
+    print(write_text(Path(arguments.out).with_suffix(".spice"), netlist))
+
+
 def run(arguments):
     if arguments.command == "size":
         return run_size(arguments)
+    if arguments.command == "build":
+        return run_build(arguments)
     name = cell_name(Path(arguments.out).name)
     canvas, netlist = primitive(arguments.cell).build(name, arguments)
     for path in write_cell(arguments.out, canvas, netlist):

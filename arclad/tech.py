@@ -151,5 +151,7 @@ DEVICES = {
 VMIM_SIZE  = TOPVIA1_SIZE
 VMIM_SPACE = TOPVIA1_SPACE
 
-# Area capacitance of cap_cmim at typical, from the kit's cornerCAP.lib.
+# Area and edge capacitance of cap_cmim at typical, from the kit's
+# cornerCAP.lib and the CJSW of cmim_core in capacitors_mod.lib.
 CMIM_FARAD_PER_UM2 = 1.5e-15
+CMIM_FARAD_PER_UM  = 0.04e-15

@@ -69,8 +69,9 @@ The findings and their cover are listed below.
      - high
      - Every device budgeted at 80 °C, unit gm raised within the current
        limit, 24 nV/√Hz or less planned at 80 °C.
-     - Noise bench at hot on the schematic (step 5) and the equation (5)
-       cross-check (step 7).
+     - ``make study-q`` and tests/test_fdai_q.py compare the noise of one
+       FDAI at its operating point with equations (5) and (6). The noise
+       bench at hot on the schematic comes with step 5.
    * - DR6
      - Fault m1_wide not caught, because the gain above DC up to 15 MHz stays
        at 0 dB after a dip.

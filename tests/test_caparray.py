@@ -15,10 +15,6 @@ SINGLE = ["caparray", "--unit", "cap_cmim", "--cells", "4"]
 DIFF   = ["caparray", "--unit", "cap_cmim", "--cells", "8", "--diff"]
 
 
-# Sidewall capacitance of cap_cmim, CJSW of cmim_core in capacitors_mod.lib.
-CMIM_FARAD_PER_UM = 0.04e-15
-
-
 def units(netlist):
     """Top net, bottom net, w and l (um) of each cap_cmim line."""
     found = []
@@ -185,7 +181,7 @@ def simulated_capacitance(folder, name):
 
 
 def hand_capacitance(count, w, l):
-    return count * (tech.CMIM_FARAD_PER_UM2 * w * l + CMIM_FARAD_PER_UM * 2 * (w + l))
+    return count * (tech.CMIM_FARAD_PER_UM2 * w * l + tech.CMIM_FARAD_PER_UM * 2 * (w + l))
 
 
 @pytest.mark.parametrize("w, l", [(10, 10), (12, 6)])

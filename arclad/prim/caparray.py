@@ -136,6 +136,39 @@ class Plan:
         return [divmod(index, columns) for index in range(self.cells)]
 
 
+def unit_capacitance(width, length):
+    """Capacitance (F) of one cap_cmim unit of WIDTH by LENGTH nm at typical."""
+    return (tech.CMIM_FARAD_PER_UM2 * width * length / 1e6
+            + tech.CMIM_FARAD_PER_UM * 2 * (width + length) / 1e3)
+
+
+# Largest side of a square unit for a given capacitance. Smaller units give a
+# finer checkerboard and more wiring.
+UNIT_MOST = 25_000
+
+
+def differential_plan(capacitance, unit="cap_cmim"):
+    """Differential array of equal square units that makes CAPACITANCE (F) between P and N.
+
+    The count is the fewest multiple of 4 whose units are at most UNIT_MOST
+    on a side and whose checkerboard is at most twice as wide as it is tall.
+    The side is then solved for the capacitance and put on the grid.
+    """
+    if not math.isfinite(capacitance) or capacitance <= 0:
+        raise InputError(f"capacitance {capacitance:g} F is not a positive number")
+    grid = nm(tech.GRID)
+    cells = 4 * max(1, math.ceil(capacitance / unit_capacitance(UNIT_MOST, UNIT_MOST) / 4))
+    while True:
+        rows, columns = Plan(unit, cells, True, UNIT_MOST, UNIT_MOST).grid
+        if columns <= 2 * rows:
+            break
+        cells += 4
+    area, edge = tech.CMIM_FARAD_PER_UM2 / 1e6, 4 * tech.CMIM_FARAD_PER_UM / 1e3
+    side = (-edge + math.sqrt(edge ** 2 + 4 * area * capacitance / cells)) / (2 * area)
+    side = grid * round(side / grid)
+    return Plan(unit, cells, True, side, side)
+
+
 def add_arguments(command):
     command.add_argument("--unit", required=True, help="unit device, cap_cmim")
     command.add_argument("--cells", required=True, type=int, help="number of units")

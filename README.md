@@ -20,7 +20,7 @@ The ports of `lpf5` are listed below.
 
 The IBIAS error of ±10 % is part of the interface. A generator outside it, such as an untrimmed resistor-based one, must be trimmed by the receiver. The block is to meet every row of the specification with IBIAS anywhere from 18 µA to 22 µA. The ac bench at both ends at the seven corners is not run yet, and the case stands in `signoff/pending` as `arclad:crossing:ibias_tolerance`.
 
-The filter core is sized (Section 3), and its schematic and layout are not built yet. The list of what is not built or not met is `signoff/pending`.
+The filter core is sized (Section 3). Its first FDAI has a netlist, and a bench of its own reproduces the source paper's Q trend and checks its noise (Section 4). The FDAI's layout and the filter's schematic and layout are not built yet. The list of what is not built or not met is `signoff/pending`.
 
 ## 2 Primitives
 
@@ -134,7 +134,28 @@ Across the nine corners of the tables, f−3dB runs from 18.0 MHz (ss, 80 °C) t
 
 The f−3dB of ngspice is 1.05 % above the report's, because the network takes each device's capacitances as reciprocal and leaves out the model's transcapacitances. The n-well capacitances of the layout are not in the sizing, and the extracted netlist of the block will show them.
 
-## 4 Set-up and use
+## 4 FDAI
+
+### 4.1 Cell
+
+`arclad build fdai --sizing build/lpf5.json --index 1` writes `build/fdai.spice` from the sizing report, and `--index 2` gives the second FDAI. `make all` builds FDAI 1. The netlist holds two subcircuits, which are listed below.
+
+| Subcircuit | Ports | Contents |
+|------------|-------|----------|
+| `fdai` | XP XN ZP ZN VSS | the gyrators at X and Z (M2 and M4, or M6 and M8), the positive Gm at Y (M3 or M7) of both halves, and Cy/2 between the inner nodes YP and YN |
+| `ngm` | XP XN VINT, parameter nf | the negative-Gm cell of one port, two cross-coupled devices with their sources on VINT |
+
+Every device is `sg13_hv_pmos` with its bulk on its own source. Cy/2 is a differential array of `cap_cmim` units of the kit's model, half with the top plate on YP and half on YN, in the checkerboard that `arclad prim caparray --diff` draws. The units are equal squares, at most 25 µm on a side, and their count is the fewest multiple of 4 whose checkerboard is at most twice as wide as it is tall. For the design point, Cy1/2 is 24 units of 24.88 µm and Cy2/2 is 24 units of 22.775 µm, each within 0.01 % of the sized value at typical.
+
+In the filter the negative-Gm device of a port carries the currents of two units, so `ngm` takes the finger width and length of M1 (or M5 for FDAI 2) and, by default, half its fingers. A size outside the device tables, an odd finger count of that device, a missing or garbled report and an index other than 1 or 2 each stop the command with one line and leave no file.
+
+### 4.2 Q study and noise check
+
+`make study-q` runs the bench `benches/fdai_q.sp` on FDAI 1 at tt and 27 °C and writes `build/study/q_w1.csv`. The bench holds the FDAI between a negative-Gm cell at each port, fed from VINT at the report's level, so that every node sits at its level in the filter. VINT is an ideal source, since the bench studies the FDAI alone and is not part of a signed-off block. Port Z is held for AC through 1 F, and port X is driven differentially through 1 F.
+
+The sweep runs W1 over 0 to 24 fingers of M1's finger at fixed W2, with the cell at Z at its design share. Each row gives L at 1 MHz and 20 MHz, Q at 20 MHz, equations (1) and (4) at the row's own operating point, and whether the port left open is stable. At the design point the same run gives the FDAI's noise at 1 MHz against equations (5) and (6). The command fails when a figure of the design point is outside its tolerance, or when Q does not rise with W1 over the stable rows. `make test` runs it, and pytest runs three points of it. The method, the table and the comparisons are in the FDAI study report.
+
+## 5 Set-up and use
 
 The project needs the tools of the machine image: `signoff`, KLayout 0.30, Magic 8.3, netgen, ngspice 45 and Python 3.11. The Makefile sets `PDK=ihp-sg13g2` for every tool it calls, because the machine's default kit is sky130A.
 
@@ -142,25 +163,26 @@ The command below installs the package and runs the main job, which builds every
 
     make install signoff CELL=lpf5
 
-The command below runs the tests. It builds every cell, runs pytest, runs the sign-off, prints `signoff/pending`, and fails when the verdict is FAIL or ERROR.
+The command below runs the tests. It installs the package first where `make install` has not been run, builds every cell, runs the FDAI study, runs pytest and the sign-off, prints `signoff/pending`, and fails when the verdict is FAIL or ERROR.
 
     make test
 
-`make all` builds the cells and the sizing report alone. `make tables` writes the device tables again. `.ci/run` installs what it needs and runs `make test`.
+`make all` builds the cells, the sizing report and the FDAI netlist alone. `make tables` writes the device tables again. `.ci/run` installs what it needs and runs `make test`.
 
-## 5 Sign-off
+## 6 Sign-off
 
 `signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml` and lists each primitive cell for DRC, LVS and extraction. Every cell is extracted with wiring capacitance alone, the command's default, which also suits the MIM arrays that hold no MOS. The configuration lists the planted fault `tests/faults/mim_space.patch`, which cuts the space between neighbouring MIM units of the differential array below MIM.b and must fail DRC. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of unmet figures and of what is not built yet.
 
-## 6 Repository
+## 7 Repository
 
 The folders are listed below.
 
 | Folder | Contents |
 |--------|----------|
-| `arclad/` | the package: `tech`, `prim`, `size`, `spice`, `cli` |
+| `arclad/` | the package: `tech`, `prim`, `size`, `block`, `study`, `spice`, `cli` |
 | `arclad/templates/` | jinja2 SPICE templates |
+| `benches/` | ngspice benches of the studies |
 | `data/` | operating-point tables of `sg13_hv_pmos`, written by `make tables` |
 | `signoff/` | `lpf5.toml`, the specification `lpf5.limits.toml`, `pending` |
 | `tests/` | pytest, `tests/cases/` (own inputs), `tests/faults/` (planted faults) |
-| `doc/` | design review table |
+| `doc/` | design review table, FDAI study report |
