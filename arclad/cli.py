@@ -70,10 +70,6 @@ def parser():
     return top
 
 
-def fdai_block():
-    return importlib.import_module("arclad.block.fdai")
-
-
 # ------------------------------------------------------------------------------
 # Sizing
 # ------------------------------------------------------------------------------
@@ -121,7 +117,8 @@ def write_text(path, text):
 
 
 def run_build(arguments):
-    block = fdai_block()
+    from arclad.block import fdai as block
+
     name = cell_name(Path(arguments.out).name)
     report = block.load(arguments.sizing)
     netlist = block.netlist(report, arguments.index, sizing=arguments.sizing, name=name)

@@ -194,7 +194,7 @@ def test_missing_impedance_file_fails(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# Noise figures by hand
+# Noise figures against their closed forms
 # ------------------------------------------------------------------------------
 
 def test_equations_and_devices_agree_for_one_gamma():
