@@ -94,4 +94,4 @@ The paper sizes W1/L1 = W2/L2 (12/0.3 µm each), which in the bench is where the
 
 The study runs at tt and 27 °C only, on FDAI 1, with schematic devices and no layout parasitics. The current of the bench follows W1, because VINT is held, so L and Q move together along the sweep.
 
-The stability of the open port is judged from the admittance of the AC run. A transient of the open port after a current kick was tried first, at 8, 14 and 16 fingers. The runs at 8 and 16 fingers did not finish within 600 s. The run at 14 fingers showed a differential ringing whose peak grew from 1.1 mV between 1 and 1.5 µs to 3.9 mV between 2.5 and 3 µs, which the argument principle does not predict for that row. That run is not explained, and no transient stands in the study.
+The stability of the open port is judged from the admittance of the AC run. A transient of the open port after a current kick was tried first, at 8, 14 and 16 fingers. The runs at 8 and 16 fingers did not finish within 600 s. The run at 14 fingers showed a differential ringing whose peak grew from 1.1 mV between 1 and 1.5 µs to 3.9 mV between 2.5 and 3 µs, which the argument principle does not predict for that row. A later run at 12 fingers, stable by the criterion with a port conductance of 189 µS, took about 25 minutes and showed a ringing of about 5 mV that neither grew nor decayed between the same windows. Such a ringing is not what a port with that conductance does, so the transient set-up itself is in doubt. Neither run is explained, and no transient stands in the study.
