@@ -9,6 +9,7 @@ A run that cannot start, crashes, times out, prints an error or drops a
 line of the deck raises SpiceError, never a partial result.
 """
 
+import math
 import os
 import re
 import subprocess
@@ -53,3 +54,17 @@ def run(deck, folder):
         reason = found.group(0) if found else f"exit {result.returncode}"
         raise SpiceError(f"ngspice failed in {folder}: {reason.strip()}")
     return result.stdout
+
+
+def echoed(output, label, count):
+    """The COUNT finite numbers of the single echoed line of OUTPUT that starts with LABEL."""
+    found = [line.split()[1:] for line in output.splitlines() if line.split()[:1] == [label]]
+    if len(found) != 1 or len(found[0]) != count:
+        raise SpiceError(f"no single '{label}' line with {count} values in the output")
+    try:
+        numbers = [float(value) for value in found[0]]
+    except ValueError as error:
+        raise SpiceError(f"unparsed '{label}' line: {' '.join(found[0])}") from error
+    if not all(math.isfinite(number) for number in numbers):
+        raise SpiceError(f"'{label}' line is not finite: {' '.join(found[0])}")
+    return numbers

@@ -3,7 +3,8 @@
 * ------------------------------------------------------------------------------
 * VINT is an ideal source. The bench studies the FDAI alone and is not part
 * of a signed-off block. The run folder holds fdai.spice from arclad build fdai
-* and point.param, which sets vint, nfx and nfz.
+* and point.param, which sets vint, nfx and nfz. The echoes name the devices
+* of FDAI 1 (M1, M2, M4 and M3).
 
 .lib cornerMOShv.lib mos_tt
 .lib cornerCAP.lib cap_typ

@@ -108,6 +108,16 @@ def test_falls_finds_a_drop_in_either_order():
     assert fdai_q.falls(unstable) == []
 
 
+def test_trend_needs_three_stable_rising_rows():
+    rows = [{"w1_um": 10.0 * k, "q_sim": float(k), "rhp": 0, "l_nh": 1.0, "l20_nh": 1.0} for k in (1, 2, 3)]
+    assert fdai_q.trend_misses(rows) == []
+    assert len(fdai_q.trend_misses(rows[:2])) == 1
+    capacitive = [*rows[:2], {**rows[2], "l20_nh": -1.0}]
+    assert len(fdai_q.trend_misses(capacitive)) == 1
+    falling = [*rows[:2], {**rows[2], "q_sim": 1.5}]
+    assert fdai_q.trend_misses(falling) == ["Q does not rise from W1 20 um to 30 um"]
+
+
 # ------------------------------------------------------------------------------
 # Stability by the argument principle
 # ------------------------------------------------------------------------------
@@ -121,7 +131,8 @@ def tank(conductance, capacitance=0.5e-12, inductance=9.5e-6, series=7.6):
     return conductance + omega * capacitance + 1 / (series + omega * inductance)
 
 
-@pytest.mark.parametrize("conductance, zeros", [(480e-6, 0), (20e-6, 0), (-20e-6, 2), (-480e-6, 2)])
+@pytest.mark.parametrize("conductance, zeros", [(480e-6, 0), (20e-6, 0), (-0.3e-6, 0), (-0.5e-6, 2),
+                                               (-20e-6, 2), (-480e-6, 2)])
 def test_open_port_stability_follows_the_tank(conductance, zeros):
     # The tank G + sC + 1/(R + sL) is unstable open when G < -R C / L, about -0.4 uS here.
     assert fdai_q.right_half_plane_zeros(FREQUENCIES, tank(conductance)) == zeros
@@ -166,19 +177,6 @@ def test_output_without_a_value_fails(sizing, tmp_path):
         bench_run(sizing, tmp_path, bench)
 
 
-@pytest.mark.parametrize("output, label, count", [
-    ("levels 1 2 3 4\n", "m1", 3),
-    ("levels 1 2 3\n", "levels", 4),
-    ("levels 1 2 3 four\n", "levels", 4),
-    ("levels 1 2 3 nan\n", "levels", 4),
-    ("levels 1 2 3 4\nlevels 1 2 3 4\n", "levels", 4),
-])
-def test_missing_or_garbled_echo_line_fails(output, label, count):
-    assert fdai_q.values("levels 1 2 3 4\n", "levels", 4) == [1, 2, 3, 4]
-    with pytest.raises(SpiceError):
-        fdai_q.values(output, label, count)
-
-
 @pytest.mark.parametrize("output", ["", "x20m = nan\n", "x20m = 1\nx20m = 2\n", " meas ac x20m find zim at=2e7 failed!\n"])
 def test_missing_or_garbled_measure_fails(output):
     with pytest.raises(SpiceError):
@@ -206,7 +204,7 @@ def test_equations_and_devices_agree_for_one_gamma():
         def __init__(self, transconductance):
             self.gm, self.noise = transconductance, thermal * transconductance
 
-    point = fdai_q.Point(nf1=8, w1_um=80.0, vint=2.5, levels={}, impedance={}, sweep=np.zeros((0, 2)),
+    point = fdai_q.Point(nf1=8, w1_um=80.0, levels={}, impedance={}, sweep=np.zeros((0, 2)),
                          devices={"m2": {"gm": gm}, "m3": {"gm": 2 * gm}}, series=9e-9, shunt=13e-12)
     figures = fdai_q.noise(point, {"m2": Device(gm), "m4": Device(gm), "m3": Device(2 * gm)})
     assert figures["gamma_m2"] == pytest.approx(gamma, rel=1e-12, abs=0)

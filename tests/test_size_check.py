@@ -6,7 +6,7 @@ import copy
 import numpy as np
 import pytest
 
-from arclad import InputError
+from arclad import InputError, spice
 from arclad.size import check
 from arclad.spice import SpiceError
 
@@ -98,10 +98,12 @@ def test_zero_expected_relative_figure_fails():
 # Output parsing
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("output", ["", "level 0.8\n", "level 0.8 2.5\nlevel 0.8 2.5\n", "level 0.8 x\n"])
+@pytest.mark.parametrize("output", ["", "level 0.8\n", "level 0.8 2.5\nlevel 0.8 2.5\n", "level 0.8 x\n",
+                                    "level 0.8 nan\n"])
 def test_output_without_one_good_line_fails(output):
+    assert spice.echoed("level 0.8 2.5\n", "level", 2) == [0.8, 2.5]
     with pytest.raises(SpiceError):
-        check.figure(output, "level", 2)
+        spice.echoed(output, "level", 2)
 
 
 def test_f3db_of_sampled_single_pole():

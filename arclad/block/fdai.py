@@ -89,9 +89,10 @@ def capacitance(report, name):
 
 
 def capacitor_plan(report, index):
-    """The cap_cmim array of Cy/2 of FDAI INDEX and its capacitance (F) at typical."""
-    plan = caparray.differential_plan(capacitance(report, roles(index).capacitor))
-    return plan, plan.cells * caparray.unit_capacitance(plan.width, plan.length)
+    """The cap_cmim array of Cy/2 of FDAI INDEX, its capacitance (F) at typical, and the sized value."""
+    target = capacitance(report, roles(index).capacitor)
+    plan = caparray.differential_plan(target)
+    return plan, plan.cells * caparray.unit_capacitance(plan.width, plan.length), target
 
 
 # ------------------------------------------------------------------------------
@@ -126,8 +127,7 @@ def netlist(report, index, sizing="", name="fdai"):
     if len(models) != 1:
         raise InputError(f"the FDAI's devices use more than one model: {', '.join(sorted(models))}")
 
-    target = capacitance(report, role.capacitor)
-    plan, built = capacitor_plan(report, index)
+    plan, built, target = capacitor_plan(report, index)
     nets = {"P": "YP", "N": "YN"}
     units = []
     for row_index, column in plan.places():

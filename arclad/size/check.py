@@ -99,16 +99,6 @@ echo "ports $&ga $&gb $&gc"
 """
 
 
-def figure(output, label, count):
-    found = [line.split()[1:] for line in output.splitlines() if line.startswith(label + " ")]
-    if len(found) != 1 or len(found[0]) != count:
-        raise spice.SpiceError(f"no single '{label}' line with {count} values in the output")
-    try:
-        return [float(value) for value in found[0]]
-    except ValueError as error:
-        raise spice.SpiceError(f"unparsed '{label}' line: {found[0]}") from error
-
-
 def f3db(frequencies, gains):
     reference = gains[0]
     below = np.nonzero(gains < reference / math.sqrt(2))[0]
@@ -148,9 +138,9 @@ def simulate(report, folder, corner="tt", temperature=27):
 
     currents = " ".join(f"$&@n.x{name.lower()}.nsg13_hv_pmos[ids]" for name in CURRENTS)
     output = spice.run(head + RESPONSE.format(currents=currents), folder / "response")
-    vcm, vint = figure(output, "level", 2)
-    md, m2, m1, m5, m9, replica, gm_md = figure(output, "currents", len(CURRENTS) + 1)
-    (noise,) = figure(output, "noise", 1)
+    vcm, vint = spice.echoed(output, "level", 2)
+    md, m2, m1, m5, m9, replica, gm_md = spice.echoed(output, "currents", len(CURRENTS) + 1)
+    (noise,) = spice.echoed(output, "noise", 1)
     try:
         data = np.loadtxt(folder / "response" / "response.txt")
     except (OSError, ValueError) as error:
@@ -160,7 +150,7 @@ def simulate(report, folder, corner="tt", temperature=27):
     frequencies, gains = data[:, 0], data[:, 1]
 
     output = spice.run(head + PORTS, folder / "ports")
-    ga, gb, gc = figure(output, "ports", 3)
+    ga, gb, gc = spice.echoed(output, "ports", 3)
     return {
         "ga_us": ga * 1e6, "gb_us": gb * 1e6, "gc_us": gc * 1e6,
         "gain_db": 20 * math.log10(gains[0]), "vcm_v": vcm, "vint_v": vint,

@@ -48,7 +48,6 @@ INDEX       = 1
 CORNER      = ("tt", 27)
 LOW_HZ      = 1e6
 HIGH_HZ     = 20e6
-NOISE_HZ    = 1e6
 FINGERS     = (0, 2, 4, 6, 8, 10, 12, 13, 14, 15, 16, 20, 24)
 TEST_POINTS = (4, 8, 12)
 
@@ -74,7 +73,6 @@ class Point:
     """Figures of one run of the bench."""
     nf1:       int
     w1_um:     float
-    vint:      float
     levels:    dict
     devices:   dict
     impedance: dict
@@ -85,20 +83,6 @@ class Point:
 
 DEVICE_LINE = ("ids", "gm", "gds")
 MEASURES    = ("x1m", "r1m", "x20m", "r20m")
-
-
-def values(output, label, count):
-    """The COUNT numbers of the single echoed line that starts with LABEL."""
-    found = [line.split()[1:] for line in output.splitlines() if line.split()[:1] == [label]]
-    if len(found) != 1 or len(found[0]) != count:
-        raise spice.SpiceError(f"no single '{label}' line with {count} values in the output")
-    try:
-        numbers = [float(value) for value in found[0]]
-    except ValueError as error:
-        raise spice.SpiceError(f"unparsed '{label}' line: {' '.join(found[0])}") from error
-    if not all(math.isfinite(number) for number in numbers):
-        raise spice.SpiceError(f"'{label}' line is not finite: {' '.join(found[0])}")
-    return numbers
 
 
 def measure(output, name):
@@ -126,15 +110,15 @@ def sweep(path):
     return np.column_stack([data[:, 0], data[:, 1] + 1j * data[:, 3]])
 
 
-def parse(output, folder, nf1, w1_um, vint):
+def parse(output, folder, nf1, w1_um):
     """A Point from the bench's OUTPUT and the files of its FOLDER."""
-    devices = {name: dict(zip(DEVICE_LINE, values(output, name, 3))) for name in ("m1", "m2", "m4", "m3")}
-    levels = dict(zip(("vint", "x", "y", "z"), values(output, "levels", 4)))
+    devices = {name: dict(zip(DEVICE_LINE, spice.echoed(output, name, 3))) for name in ("m1", "m2", "m4", "m3")}
+    levels = dict(zip(("vint", "x", "y", "z"), spice.echoed(output, "levels", 4)))
     return Point(
-        nf1=nf1, w1_um=w1_um, vint=vint, levels=levels, devices=devices,
+        nf1=nf1, w1_um=w1_um, levels=levels, devices=devices,
         impedance={name: measure(output, name) for name in MEASURES},
         sweep=sweep(Path(folder) / "impedance.txt"),
-        series=values(output, "series", 1)[0], shunt=values(output, "shunt", 1)[0],
+        series=spice.echoed(output, "series", 1)[0], shunt=spice.echoed(output, "shunt", 1)[0],
     )
 
 
@@ -149,7 +133,7 @@ def simulate(netlist, nf1, nfz, finger_um, vint, folder, bench=None):
     (folder / "fdai.spice").write_text(netlist)
     (folder / "point.param").write_text(f".param vint={vint:.6g} nfx={nf1} nfz={nfz}\n")
     output = spice.run(text, folder)
-    return parse(output, folder, nf1, round(nf1 * finger_um, 3), vint)
+    return parse(output, folder, nf1, round(nf1 * finger_um, 3))
 
 
 # ------------------------------------------------------------------------------
@@ -275,11 +259,29 @@ def check(design, figures, tolerances=TOLERANCES):
     return misses
 
 
+def stable_rows(rows):
+    """Rows whose open port is stable and which are inductive at both frequencies, by W1."""
+    kept = [entry for entry in rows if entry["rhp"] == 0 and entry["l_nh"] > 0 and entry["l20_nh"] > 0]
+    return sorted(kept, key=lambda entry: entry["w1_um"])
+
+
 def falls(rows):
     """Pairs of neighbouring stable, inductive rows where Q does not rise with W1."""
-    kept = [entry for entry in rows if entry["rhp"] == 0 and entry["l_nh"] > 0 and entry["l20_nh"] > 0]
-    kept.sort(key=lambda entry: entry["w1_um"])
+    kept = stable_rows(rows)
     return [(low["w1_um"], high["w1_um"]) for low, high in zip(kept, kept[1:]) if high["q_sim"] <= low["q_sim"]]
+
+
+LEAST_STABLE = 3
+
+
+def trend_misses(rows):
+    """Faults of the sweep's trend, one line each."""
+    misses = []
+    count = len(stable_rows(rows))
+    if count < LEAST_STABLE:
+        misses.append(f"{count} stable, inductive rows, fewer than {LEAST_STABLE}")
+    misses += [f"Q does not rise from W1 {low:g} um to {high:g} um" for low, high in falls(rows)]
+    return misses
 
 
 # ------------------------------------------------------------------------------
@@ -298,7 +300,7 @@ class Setting:
 def setting(report):
     """Bench settings of FDAI 1 of REPORT."""
     netlist = block.netlist(report, INDEX)
-    _, built = block.capacitor_plan(report, INDEX)
+    _, built, _ = block.capacitor_plan(report, INDEX)
     negative = block.size(report, block.roles(INDEX).negative)
     try:
         vint = float(report["nodes_v"]["VINT"])
@@ -347,30 +349,26 @@ def main(argv=None):
     try:
         report = block.load(arguments.sizing)
         rows, figures = run(report, arguments.work)
+        design = next(entry for entry in rows if entry["nf1"] == figures["design_nf1"])
+        misses = check(design, figures)
     except (InputError, spice.SpiceError) as error:
         sys.stderr.write(f"study-q: {error}\n")
         return 1
 
     write_rows(arguments.out, rows)
     print(arguments.out)
-    design = next(entry for entry in rows if entry["nf1"] == figures["design_nf1"])
     print(f"design point W1 {design['w1_um']:g} um, gamma of M2 {figures['gamma_m2']:.4f} "
           f"and of M3 {figures['gamma_m3']:.4f}")
     print(f"noise voltage {figures['vn_sim_nv']:.4g} nV/rtHz, {figures['vn_eq5_nv']:.4g} by (5), "
           f"{figures['vn_devices_nv']:.4g} by device")
     print(f"noise current {figures['in_sim_pa']:.4g} pA/rtHz, {figures['in_eq6_pa']:.4g} by (6), "
           f"{figures['in_devices_pa']:.4g} by device")
-    misses = check(design, figures)
     for name, simulated, expected, limit in misses:
         print(f"miss {name}: {simulated:.4g} against {expected:.4g}, beyond {limit:.0%}")
-    stable = [entry for entry in rows if entry["rhp"] == 0 and entry["l_nh"] > 0 and entry["l20_nh"] > 0]
-    if len(stable) < 3:
-        misses.append("stable")
-        print(f"miss: {len(stable)} stable, inductive rows, fewer than three")
-    for low, high in falls(rows):
-        misses.append("rising")
-        print(f"miss: Q does not rise from W1 {low:g} um to {high:g} um")
-    return 1 if misses else 0
+    trend = trend_misses(rows)
+    for line in trend:
+        print(f"miss: {line}")
+    return 1 if misses or trend else 0
 
 
 if __name__ == "__main__":

@@ -153,7 +153,7 @@ In the filter the negative-Gm device of a port carries the currents of two units
 
 `make study-q` runs the bench `benches/fdai_q.sp` on FDAI 1 at tt and 27 °C and writes `build/study/q_w1.csv`. The bench holds the FDAI between a negative-Gm cell at each port, fed from VINT at the report's level, so that every node sits at its level in the filter. VINT is an ideal source, since the bench studies the FDAI alone and is not part of a signed-off block. Port Z is held for AC through 1 F, and port X is driven differentially through 1 F.
 
-The sweep runs W1 over 0 to 24 fingers of M1's finger at fixed W2, with the cell at Z at its design share. Each row gives L at 1 MHz and 20 MHz, Q at 20 MHz, equations (1) and (4) at the row's own operating point, and whether the port left open is stable. At the design point the same run gives the FDAI's noise at 1 MHz against equations (5) and (6). The command fails when a figure of the design point is outside its tolerance, or when Q does not rise with W1 over the stable rows. `make test` runs it, and pytest runs three points of it. The method, the table and the comparisons are in the FDAI study report.
+The sweep runs W1 over 0 to 24 fingers of M1's finger at fixed W2, with the cell at Z at its design share. Each row gives L at 1 MHz and 20 MHz, Q at 20 MHz, equations (1) and (4) at the row's own operating point, and whether the port left open is stable. At the design point the same run gives the FDAI's noise at 1 MHz against equations (5) and (6). The command fails when a figure of the design point is outside its tolerance, when fewer than three rows are stable and inductive, or when Q does not rise with W1 over those rows. `make test` runs it, and pytest runs three points of it. The method, the table and the comparisons are in the FDAI study report.
 
 ## 5 Set-up and use
 
