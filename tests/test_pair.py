@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 from arclad import tech
+from conftest import run_arclad, stops_cleanly
 
 PAIR = ["pair", "--dev", "sg13_hv_pmos", "--w", "6u", "--l", "1u", "--nf", "4"]
 
@@ -110,6 +111,32 @@ def test_interdig_is_not_point_symmetric(cell):
     centre = gds.gates().bbox().center()
     boxes = [box for owner, box in named if owner == "A"]
     assert rotated(boxes, centre) != sorted(boxes, key=str)
+
+
+def test_interdig_in_runs_turns_each_device_onto_the_other(cell):
+    gds, netlist = cell("pair", "--dev", "sg13_hv_pmos", "--w", "12u", "--l", "0.5u", "--nf", "12",
+                        "--style", "interdig", "--group", "3", "--dummies", "1", "--wells", "split")
+    named = fingers(gds)
+    assert [owner for owner, _ in named if owner != "dummy"] == list("AAAAAABBBBBB" * 2)
+    assert gds.region(*tech.NWELL).count() == 4
+    centre = gds.gates().bbox().center()
+    boxes = {device: [box for owner, box in named if owner == device] for device in "AB"}
+    assert rotated(boxes["A"], centre) == sorted(boxes["B"], key=str)
+    assert rotated(boxes["B"], centre) == sorted(boxes["A"], key=str)
+    dummies = [line for line in netlist_lines(netlist) if line[0].startswith("XDUMMY")]
+    assert [line[-1] for line in dummies] == ["ng=4", "ng=4"]
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--style", "interdig", "--group", "4"],
+    ["--style", "interdig", "--group", "0"],
+    ["--style", "ccent", "--group", "3"],
+], ids=["not a divisor", "zero", "ccent"])
+def test_bad_group_stops_cleanly(tmp_path, arguments):
+    out = tmp_path / "out"
+    result = run_arclad("prim", "pair", "--dev", "sg13_hv_pmos", "--w", "12u", "--l", "0.5u", "--nf", "12",
+                        *arguments, "--out", str(out / "cell"))
+    stops_cleanly(result, out)
 
 
 @pytest.mark.parametrize("style", ["ccent", "interdig"])

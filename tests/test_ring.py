@@ -7,7 +7,7 @@ import klayout.db as db
 import pytest
 
 from arclad import tech
-from arclad.prim import row
+from arclad.prim import ring, row
 from conftest import Readback, run_arclad, stops_cleanly
 
 PAIR  = ["pair", "--dev", "sg13_hv_pmos", "--w", "6u", "--l", "1u", "--nf", "4", "--style", "ccent"]
@@ -58,14 +58,19 @@ def test_ring_is_one_closed_loop_round_the_cell(tmp_path, inner, kind):
         assert hole.contains(box.p1) and hole.contains(box.p2), layer
 
 
-@pytest.mark.parametrize("kind", ["sub", "nwell"])
-def test_contacts_run_all_round(tmp_path, inner, kind):
-    """No stretch of the ring's Activ is longer than one contact pitch without a contact."""
+def ring_contacts(tmp_path, inner, kind):
+    """Outer box and hole box of the ring's Activ, and the boxes of its contacts."""
     _, out = wrap(tmp_path, inner, "--kind", kind)
     ringed, wrapped = Readback(out.with_suffix(".gds")), Readback(inner)
     loop = next(ring_only(ringed, wrapped, tech.ACTIV).each())
-    outer, hole = loop.bbox(), hole_box(loop)
     contacts = [shape.bbox() for shape in ring_only(ringed, wrapped, tech.CONT).each()]
+    return loop.bbox(), hole_box(loop), contacts
+
+
+@pytest.mark.parametrize("kind", ["sub", "nwell"])
+def test_contacts_run_all_round(tmp_path, inner, kind):
+    """No stretch of the ring's Activ is longer than one contact pitch without a contact."""
+    outer, hole, contacts = ring_contacts(tmp_path, inner, kind)
     sides = {
         "bottom": sorted(box.left for box in contacts if box.top <= hole.bottom),
         "top":    sorted(box.left for box in contacts if box.bottom >= hole.top),
@@ -78,6 +83,35 @@ def test_contacts_run_all_round(tmp_path, inner, kind):
         assert starts, side
         assert starts[0] - low <= reach and high - starts[-1] <= reach, side
         assert max(b - a for a, b in zip(starts, starts[1:])) == row.CONT_PITCH, side
+
+
+@pytest.mark.parametrize("kind", ["sub", "nwell"])
+def test_contacts_fill_each_side_from_corner_to_corner(tmp_path, inner, kind):
+    """Each line ends in the corners, and each column starts one contact space from the line."""
+    outer, hole, contacts = ring_contacts(tmp_path, inner, kind)
+    space = tech.nm(tech.CONT_SPACE)
+    lines = ([box for box in contacts if box.top <= hole.bottom], [box for box in contacts if box.bottom >= hole.top])
+    for line in lines:
+        starts = sorted(box.left for box in line)
+        assert starts[0] == outer.left + row.CONT_ACTIV
+        assert starts[-1] == outer.right - row.CONT_ACTIV - row.CONT
+        assert {b - a for a, b in zip(starts, starts[1:])} == {row.CONT_PITCH}
+    for column in ([box for box in contacts if box.right <= hole.left and box.bottom >= hole.bottom],
+                   [box for box in contacts if box.left >= hole.right and box.bottom >= hole.bottom]):
+        starts = sorted(box.bottom for box in column if box.top <= hole.top)
+        assert starts[0] == hole.bottom - row.CONT_ACTIV + space
+        assert starts[-1] + row.CONT == hole.top + row.CONT_ACTIV - space
+        assert {b - a for a, b in zip(starts, starts[1:])} == {row.CONT_PITCH}
+
+
+@pytest.mark.parametrize("low, high, spare, fitted", [
+    (0, 1000, -300, (-30, 1030)),
+    (0, 1060, -300, (0, 1060)),
+    (5, 1000, 380, (-25, 1035)),
+], ids=["widened evenly", "already whole", "odd grid steps"])
+def test_hole_is_widened_to_whole_pitches(low, high, spare, fitted):
+    assert ring.fitted(low, high, spare) == fitted
+    assert (fitted[1] - fitted[0] - spare) % row.CONT_PITCH == 0
 
 
 @pytest.mark.parametrize("kind", ["sub", "nwell"])

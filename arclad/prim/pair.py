@@ -6,8 +6,9 @@
 Each device is split into units of two fingers around one drain, so that
 the diffusion between units of different devices is a source. Units are
 placed ABBA (ccent, common-centroid and point-symmetric) or ABAB
-(interdig). Dummy fingers at each end of a well are tied to that well's
-source.
+(interdig). An interdig pair may group its units in runs of a few units of
+one device, AAABBBAAABBB for a group of 3. Dummy fingers at each end of a
+well are tied to that well's source.
 
 With shared wells, A and B share one n-well and one source S. With split
 wells, every run of units of one device has a well of its own, tied to
@@ -17,8 +18,9 @@ middle ones B.
 
 In ccent the gate fingers of A and of B are each point-symmetric about the
 pair's centre, and the wells are mirror images about its vertical centre
-line. The n-well tie below the row and the Metal2 tracks above it are not
-mirrored in y.
+line. In interdig the gate fingers of A turned 180 degrees about the
+pair's centre land on those of B. The n-well tie below the row and the
+Metal2 tracks above it are not mirrored in y.
 
 The Metal2 tracks run GA, DA, DB, GB upward from the row. The two drains
 are neighbours and each gate is next to its own drain, so the wiring
@@ -45,6 +47,7 @@ class Plan:
     style: str
     dummies: int
     wells: str
+    group: int = 1
 
     def __post_init__(self):
         if self.style not in STYLES:
@@ -57,6 +60,13 @@ class Plan:
         if self.sizes.fingers % grouping:
             raise InputError(f"--style {self.style} needs nf a multiple of {grouping}, "
                              f"in units of two fingers around one drain; nf is {self.sizes.fingers}")
+        if self.group < 1:
+            raise InputError(f"group {self.group} is below 1")
+        if self.group > 1 and self.style != "interdig":
+            raise InputError("--group is for --style interdig; ccent places its units ABBA")
+        if (self.sizes.fingers // 2) % self.group:
+            raise InputError(f"--group {self.group} does not divide the {self.sizes.fingers // 2} units "
+                             f"of two fingers of each device")
 
     @property
     def ports(self):
@@ -68,7 +78,9 @@ class Plan:
 
     def units(self):
         count = self.sizes.fingers // 2
-        return list("ABBA" * (count // 2) if self.style == "ccent" else "AB" * count)
+        if self.style == "ccent":
+            return list("ABBA" * (count // 2))
+        return list(("A" * self.group + "B" * self.group) * (count // self.group))
 
 
 def add_arguments(command):
@@ -77,10 +89,11 @@ def add_arguments(command):
     command.add_argument("--dummies", type=int, default=1, help="dummy fingers at each end")
     command.add_argument("--wells", choices=WELLS, default="shared",
                          help="shared: one well, common source; split: wells of each device's own")
+    command.add_argument("--group", type=int, default=1, help="interdig: units of one device in each run")
 
 
 def build(name, arguments):
-    plan = Plan(device(arguments), arguments.style, arguments.dummies, arguments.wells)
+    plan = Plan(device(arguments), arguments.style, arguments.dummies, arguments.wells, arguments.group)
     return layout(name, plan), schematic(name, plan)
 
 
@@ -101,36 +114,48 @@ def runs(units, wells):
     return grouped
 
 
-def make_row(plan, units, x):
-    bus = plan.source(units[0]) if plan.wells == "split" else "S"
+def make_row(plan, units, x, nets):
+    bus = nets[plan.source(units[0]) if plan.wells == "split" else "S"]
     gates = [bus] * plan.dummies
     diffusions = [bus] * (plan.dummies + 1)
     for unit in units:
-        gates += ["G" + unit] * 2
-        diffusions += ["D" + unit, bus]
+        gates += [nets["G" + unit]] * 2
+        diffusions += [nets["D" + unit], bus]
     gates += [bus] * plan.dummies
     diffusions += [bus] * plan.dummies
     return row.Row(gates=gates, diffusions=diffusions, bus=bus,
                    finger_width=plan.sizes.finger_width, length=plan.sizes.length, x=x)
 
 
-def layout(name, plan):
-    canvas = row.Canvas(name)
+def draw(canvas, plan, nets, tracks, labels=True):
+    """Draw the pair's rows with each port on nets[port]; tracks: nets of the Metal2 tracks, upward.
+
+    Returns the rows and the centre line of each Metal2 track by net. With
+    split wells the sources run on Metal2 tracks below the rows.
+    """
     strips = row.Strips()
     rows, x = [], 0
     for units in runs(plan.units(), plan.wells):
-        cell = make_row(plan, units, x)
+        cell = make_row(plan, units, x, nets)
         row.draw_row(canvas, cell, strips)
         rows.append(cell)
         x = cell.well_right + row.WELL_GAP + row.WELL
 
     left, right = rows[0].x, rows[-1].x + rows[-1].activ_width
-    row.draw_tracks(canvas, strips, ["GA", "DA", "DB", "GB"],
-                    plan.sizes.finger_width + row.TRACK_START, left, right)
+    centres = row.draw_tracks(canvas, strips, tracks, plan.sizes.finger_width + row.TRACK_START, left, right,
+                              labels)
+    if plan.wells == "split":
+        centres.update(row.draw_bus_tracks(canvas, rows, [nets["SA"], nets["SB"]], left, right, labels))
+    return rows, centres
+
+
+def layout(name, plan):
+    canvas = row.Canvas(name)
+    nets = {port: port for port in ["DA", "DB", "GA", "GB", "S", "SA", "SB"]}
+    rows, _ = draw(canvas, plan, nets, ["GA", "DA", "DB", "GB"])
     if plan.wells == "shared":
+        left, right = rows[0].x, rows[-1].x + rows[-1].activ_width
         canvas.label(tech.METAL1_TEXT, "S", (left + right) // 2, (row.TIE_TOP + row.TIE_BOTTOM) // 2)
-    else:
-        row.draw_bus_tracks(canvas, rows, ["SA", "SB"], left, right)
     return canvas
 
 
@@ -139,14 +164,12 @@ def layout(name, plan):
 # ------------------------------------------------------------------------------
 
 def dummy_fingers(plan):
-    """Dummy fingers on each source net, counted from the parameters."""
-    per_well = 2 * plan.dummies
-    units = plan.sizes.fingers // 2
-    if plan.wells == "shared":
-        return {"S": per_well}
-    if plan.style == "ccent":
-        return {"SA": per_well * (units // 2 + 1), "SB": per_well * (units // 2)}
-    return {"SA": per_well * units, "SB": per_well * units}
+    """Dummy fingers on each source net, counted from the wells of the plan."""
+    counts = {}
+    for units in runs(plan.units(), plan.wells):
+        net = plan.source(units[0])
+        counts[net] = counts.get(net, 0) + 2 * plan.dummies
+    return counts
 
 
 def schematic(name, plan):

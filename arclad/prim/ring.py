@@ -19,13 +19,12 @@ ring and the cell.
 """
 
 import re
-from pathlib import Path
 
 import klayout.db as db
 
 from arclad import InputError, tech
 from arclad.prim import row
-from arclad.prim.output import render
+from arclad.prim.output import read_cell, render
 from arclad.prim.sizes import cell_name
 from arclad.tech import nm
 
@@ -40,6 +39,11 @@ NETS  = {"nwell": "VDD", "sub": "VSS"}
 TIE       = row.TIE_HEIGHT
 PSD_OVER  = nm(tech.PSD_ENCLOSE_PTIE)
 WELL_OVER = nm(tech.NWELL_ENCLOSE_TIE)
+
+# Hole width and height less these lengths are whole contact pitches when the
+# contacts of a side reach from corner to corner.
+LINE_SPARE   = row.CONT - 2 * (TIE - row.CONT_ACTIV)
+COLUMN_SPARE = row.CONT + 2 * (nm(tech.CONT_SPACE) - row.CONT_ACTIV)
 
 # Least space from the wrapped cell's shapes, by layer, to the inner edge
 # of the ring's Activ and Metal1. "all" is the whole bounding box.
@@ -94,50 +98,49 @@ class Wrapped:
     """The cell to wrap: its layout, name, ports and netlist text."""
 
     def __init__(self, path):
-        path = Path(path)
-        if not path.is_file():
-            raise InputError(f"no GDS at {path}")
-        netlist = path.with_suffix(".spice")
-        if not netlist.is_file():
-            raise InputError(f"no netlist at {netlist} beside the GDS")
-
-        self.layout = db.Layout()
-        try:
-            self.layout.read(str(path))
-        except RuntimeError as error:
-            raise InputError(f"{path} is not a readable GDS: {str(error).splitlines()[0]}") from None
-        tops = list(self.layout.each_top_cell())
-        if len(tops) != 1:
-            raise InputError(f"{path} holds {len(tops)} top cells; one is needed")
-        self.cell = self.layout.cell(tops[0])
+        self.layout, self.cell, netlist, self.netlist = read_cell(path)
         self.name = self.cell.name
         if self.cell.bbox().empty():
             raise InputError(f"{path} holds no shapes")
 
-        self.netlist = netlist.read_text()
         found = [match for match in SUBCKT.finditer(self.netlist) if match.group(1) == self.name]
         if len(found) != 1:
             raise InputError(f"{netlist} holds no single .subckt {self.name}")
         self.ports = found[0].group(2).split()
 
-    def bbox(self, layer=None):
-        """Bounding box in nm, of one layer or of the whole cell."""
-        if layer is None:
-            return self.cell.bbox()
-        index = self.layout.find_layer(*layer)
-        if index is None:
-            return db.Box()
-        return self.cell.bbox(index)
+
+def layer_box(layout, cell, layer=None):
+    """Bounding box in nm of one layer of cell, or of the whole cell."""
+    if layer is None:
+        return cell.bbox()
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Box()
+    return cell.bbox(index)
 
 
-def hole(inner, kind):
-    """Inner edge of the ring's Activ: each layer's box grown by its space."""
+def fitted(low, high, spare):
+    """low and high moved apart until high - low - spare is a whole number of contact pitches."""
+    extra = -(high - low - spare) % row.CONT_PITCH
+    before = row.snap(extra // 2)
+    return low - before, high + extra - before
+
+
+def hole(layout, cell, kind):
+    """Inner edge of the ring's Activ round cell: each layer's box grown by its space.
+
+    The edge is then widened so that the contacts of each side fill it at
+    their pitch from corner to corner, with the end contacts of each line
+    in the corners, one contact space from the end contacts of the columns.
+    """
     edge = db.Box()
     for layer, space in SPACES[kind].items():
-        box = inner.bbox(None if layer == "all" else layer)
+        box = layer_box(layout, cell, None if layer == "all" else layer)
         if not box.empty():
             edge += box.enlarged(space, space)
-    return db.Box(row.snap(edge.left), row.snap(edge.bottom), row.snap_up(edge.right), row.snap_up(edge.top))
+    left, right = fitted(row.snap(edge.left), row.snap_up(edge.right), LINE_SPARE)
+    bottom, top = fitted(row.snap(edge.bottom), row.snap_up(edge.top), COLUMN_SPARE)
+    return db.Box(left, bottom, right, top)
 
 
 # ------------------------------------------------------------------------------
@@ -157,8 +160,12 @@ def layout(name, inner, kind, net):
     canvas = row.Canvas(name)
     canvas.cell.copy_tree(inner.cell)
     canvas.cell.flatten(True)
+    draw(canvas, hole(inner.layout, inner.cell, kind), kind, net)
+    return canvas
 
-    edge = hole(inner, kind)
+
+def draw(canvas, edge, kind, net):
+    """A ring of kind outside edge, the inner edge of its Activ, labelled net."""
     frame(canvas, tech.ACTIV, edge, TIE)
     frame(canvas, tech.METAL1, edge, TIE)
 
@@ -178,7 +185,6 @@ def layout(name, inner, kind, net):
         frame(canvas, tech.NWELL, edge.enlarged(-WELL_OVER, -WELL_OVER), TIE + 2 * WELL_OVER)
 
     canvas.label(tech.METAL1_TEXT, net, row.snap(edge.center().x), edge.bottom - centre)
-    return canvas
 
 
 # ------------------------------------------------------------------------------

@@ -231,7 +231,7 @@ def draw_tracks(canvas, strips, order, first_y, left, right, labels=True):
     return centres
 
 
-def draw_bus_tracks(canvas, rows, order, left, right):
+def draw_bus_tracks(canvas, rows, order, left, right, labels=True):
     """Metal2 tracks below the rows for their buses, one per bus net.
 
     Each row's bus drops on a Metal1 stub at the row's centre to the via on
@@ -249,5 +249,6 @@ def draw_bus_tracks(canvas, rows, order, left, right):
             canvas.box(tech.METAL1, x - half, y - VIA // 2 - VIA_ENDCAP, x + half, TIE_BOTTOM)
             canvas.box(tech.VIA1, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
         canvas.box(tech.METAL2, left, y - TRACK // 2, right, y + TRACK // 2)
-        canvas.label(tech.METAL2_TEXT, net, (left + right) // 2, y)
+        if labels:
+            canvas.label(tech.METAL2_TEXT, net, (left + right) // 2, y)
     return centres
