@@ -29,15 +29,16 @@ ARGS_caparray_single     := caparray --unit cap_cmim --cells 4
 ARGS_header              := header --w 40u --l 0.5u
 
 CELLS   := $(patsubst ARGS_%,%,$(filter ARGS_%,$(.VARIABLES)))
+PAIRS   := $(filter pair_%,$(CELLS))
 SOURCES := pyproject.toml $(wildcard arclad/*.py arclad/*/*.py arclad/templates/*)
 
-.PHONY: all install test pytest signoff clean tables size study-q
+.PHONY: all install test pytest signoff clean tables size study-q check-layout
 
 # Every target that runs the package waits for this stamp, so that make test
 # works on a machine where make install was never run.
 INSTALLED := build/.installed
 
-all: $(CELLS:%=build/%.gds) build/lpf5.json build/fdai.spice
+all: $(CELLS:%=build/%.gds) build/lpf5.json build/fdai.gds
 
 build/%.gds: $(SOURCES) | $(INSTALLED)
 	$(ARCLAD) $(ARGS_$*) --out build/$*
@@ -61,11 +62,22 @@ build/lpf5.json: $(SOURCES) $(wildcard data/*.csv) | $(INSTALLED)
 # FDAI and its study
 # ------------------------------------------------------------------------------
 
-build/fdai.spice: build/lpf5.json $(SOURCES) | $(INSTALLED)
+build/fdai.gds build/fdai.spice &: build/lpf5.json $(SOURCES) | $(INSTALLED)
 	$(PYTHON) -m arclad build fdai --sizing build/lpf5.json --index 1 --out build/fdai
 
 study-q: build/lpf5.json benches/fdai_q.sp | $(INSTALLED)
 	$(PYTHON) -m arclad.study.fdai_q --sizing build/lpf5.json --out build/study/q_w1.csv --work build/study/q
+
+# ------------------------------------------------------------------------------
+# Layout check of the FDAI and the pair cells
+# ------------------------------------------------------------------------------
+
+# Every layout is checked before the verdict, so that one report names all failures.
+check-layout: build/fdai.gds $(PAIRS:%=build/%.gds) | $(INSTALLED)
+	status=0; \
+	$(PYTHON) -m arclad check layout build/fdai.gds --cell fdai || status=1; \
+	for cell in $(PAIRS); do $(PYTHON) -m arclad check layout build/$$cell.gds || status=1; done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Set-up, tests and sign-off
@@ -85,7 +97,7 @@ signoff: all
 	signoff run signoff/$(CELL).toml
 
 # Print the pending list whatever the verdict, then return the verdict.
-test: all study-q pytest
+test: all study-q check-layout pytest
 	status=0; signoff run signoff/$(CELL).toml || status=$$?; \
 	echo; echo "signoff/pending (unmet rows):"; cat signoff/pending; exit $$status
 

@@ -6,8 +6,8 @@
 Each primitive is a module of arclad.prim with a HELP line,
 add_arguments(command) and build(name, arguments), which returns the
 cell's layout canvas and its netlist. ``arclad size fdai`` sizes the filter
-core and writes its report as JSON. ``arclad build fdai`` writes the netlist
-of one FDAI of a sizing report.
+core and writes its report as JSON. ``arclad build fdai`` writes the layout
+and the netlist of one FDAI of a sizing report.
 """
 
 import argparse
@@ -63,10 +63,17 @@ def parser():
 
     build = commands.add_parser("build", help="build a cell of the filter from a sizing report")
     cells = build.add_subparsers(dest="block", required=True, parser_class=Parser)
-    inductor = cells.add_parser("fdai", help="floating differential active inductor and its negative-Gm cell")
+    inductor = cells.add_parser("fdai", help="floating differential active inductor, its layout and netlist")
     inductor.add_argument("--sizing", required=True, help="sizing report from arclad size fdai")
     inductor.add_argument("--index", type=int, required=True, help="FDAI 1 or 2")
     inductor.add_argument("--out", default="build/fdai", help="output path without suffix")
+
+    check = commands.add_parser("check", help="check a built cell")
+    kinds = check.add_subparsers(dest="kind", required=True, parser_class=Parser)
+    layout = kinds.add_parser("layout", help="rings, point symmetry and dummies of FDAIs and matched pairs")
+    layout.add_argument("gds", help="layout, with its netlist beside it as .spice")
+    layout.add_argument("--cell", action="append", default=[],
+                        help="FDAI cell to check in place of the cells named fdai*, repeatable")
     return top
 
 
@@ -118,14 +125,33 @@ def write_text(path, text):
 
 def run_build(arguments):
     from arclad.block import fdai as block
+    from arclad.block import fdai_layout
 
     name = cell_name(Path(arguments.out).name)
     report = block.load(arguments.sizing)
     netlist = block.netlist(report, arguments.index, sizing=arguments.sizing, name=name)
-    print(write_text(Path(arguments.out).with_suffix(".spice"), netlist))
+    canvas = fdai_layout.layout(name, report, arguments.index)
+    for path in write_cell(arguments.out, canvas, netlist):
+        print(path)
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+def run_check(arguments):
+    from arclad.check import layout
+
+    lines = layout.check(arguments.gds, arguments.cell)
+    for line in lines:
+        print(line)
+    if any(line.startswith("FAIL") for line in lines):
+        sys.exit(1)
 
 
 def run(arguments):
+    if arguments.command == "check":
+        return run_check(arguments)
     if arguments.command == "size":
         return run_size(arguments)
     if arguments.command == "build":

@@ -6,7 +6,8 @@ Design review table
 
 This table keeps the project's review of the lpf5 plan. Section 2 carries each
 finding of Design review of the lpf5 plan (Section 2, DR1 to DR10) in short.
-Section 3 carries the cases of the second review that held. A step
+Section 3 carries the later findings of that review (Section 3) that the
+project's work has reached so far, DR11, DR12 and DR17. A step
 named in the last column is a step of arclad architecture, Section 6, and a
 finding whose test does not exist yet names the step that adds it.
 
@@ -115,10 +116,10 @@ The findings and their cover are listed below.
      - Wall time and core-minutes of ``make test`` given at each landing. A
        run pinned to 2 cores is not made yet and comes with step 5.
 
-3 Cases of the second review
-----------------------------
+3 Later findings
+----------------
 
-The cases of the second review that held are listed below.
+The later findings that the project's work has reached are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +130,7 @@ The cases of the second review that held are listed below.
      - Severity
      - Fix
      - Test or run
-   * - 2R1
+   * - DR11
      - IBIAS had no stated tolerance, although it sets both the bandwidth
        and the supply current. A generator 20 % high takes the 3.6 mA budget
        to 4.3 mA, and one 20 % low takes the hot corner below 17 MHz.
@@ -140,3 +141,22 @@ The cases of the second review that held are listed below.
      - ac bench at IBIAS 18 µA and 22 µA at the seven corners. Not run yet,
        listed as ``arclad:crossing:ibias_tolerance`` in ``signoff/pending``.
        Step 5 adds the bench.
+   * - DR12
+     - Wiring capacitance after layout. The hot corner at IBIAS 18 µA has
+       about 3 % of f−3dB margin on ideal capacitors, and some 100 fF of
+       routing at C1 takes it below 17 MHz.
+     - high
+     - The layout flow extracts the capacitance that wiring adds at XA, XB,
+       XC, YA and YB and takes it off C1, C3, C5 and Cy before the arrays
+       are drawn.
+     - The FDAI is extracted by the sign-off as a cell of its own, which
+       gives the wiring at YA of both halves. The fold-back and the extracted
+       f−3dB come with the filter layout in step 7.
+   * - DR17
+     - MIM budget. The sized capacitors add up to 59.6 pF differential,
+       about 39,800 µm² of MIM against 25,000 µm² first budgeted.
+     - low
+     - The budget and the floorplan take the sized total.
+     - The FDAI's area figure from the sign-off, for FDAI 1 with its Cy1/2
+       array of 24 units (arclad, Section 4.2). The block's area figure comes
+       with step 7.

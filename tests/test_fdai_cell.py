@@ -37,7 +37,7 @@ def test_fdai_devices_follow_the_report(sizing, report_file, tmp_path, index):
     out = tmp_path / "out"
     result = build(report_file, out, index)
     assert result.returncode == 0, result.stderr
-    assert sorted(path.name for path in out.iterdir()) == ["fdai.spice"]
+    assert sorted(path.name for path in out.iterdir()) == ["fdai.gds", "fdai.spice"]
     ports, lines = subcircuit((out / "fdai.spice").read_text(), "fdai")
     assert ports == ["XP", "XN", "ZP", "ZN", "VSS"]
 
@@ -47,13 +47,31 @@ def test_fdai_devices_follow_the_report(sizing, report_file, tmp_path, index):
         gyrator_z + "P": ("YP", "YN", "ZP"), gyrator_z + "N": ("YN", "YP", "ZN"),
         positive + "P": ("VSS", "VSS", "YP"), positive + "N": ("VSS", "VSS", "YN"),
     }
-    transistors = {line[0][1:]: line for line in lines if line[5] == "sg13_hv_pmos"}
+    transistors = {line[0][1:]: line for line in lines
+                   if line[5] == "sg13_hv_pmos" and not line[0].startswith("XDUMMY")}
     assert sorted(transistors) == sorted(expected)
     for name, (drain, gate, source) in expected.items():
         line = transistors[name]
         assert line[1:5] == [drain, gate, source, source]
         size = sizing["devices"][name[:-1]]
         assert line[6:] == [f"w={size['w_um']:g}u", f"l={size['l_um']:g}u", f"ng={size['nf']}"]
+
+
+@pytest.mark.parametrize("index", [1, 2])
+def test_dummies_are_declared_for_each_well(sizing, report_file, tmp_path, index):
+    """Units of two fingers in runs of three, one well a run, one dummy finger at each end of a well."""
+    out = tmp_path / "out"
+    assert build(report_file, out, index).returncode == 0
+    _, lines = subcircuit((out / "fdai.spice").read_text(), "fdai")
+    dummies = {line[1]: line for line in lines if line[0].startswith("XDUMMY")}
+    gyrator_x, gyrator_z, positive, _, _ = ROLES[index]
+    wells = {"XP": 9 // 3, "XN": 9 // 3, "ZP": 9 // 3, "ZN": 9 // 3, "YP": 18 // 3, "YN": 18 // 3}
+    assert sorted(dummies) == sorted(wells)
+    for net, count in wells.items():
+        line = dummies[net]
+        assert line[1:5] == [net] * 4
+        finger = sizing["devices"][positive if net[0] == "Y" else gyrator_x]["finger_um"]
+        assert line[6:] == [f"w={2 * count * finger:g}u", "l=0.5u", f"ng={2 * count}"]
 
 
 @pytest.mark.parametrize("index", [1, 2])
@@ -125,11 +143,12 @@ def edited(sizing, change):
     lambda report: report["devices"]["M4"].update(finger_um=12.0),
     lambda report: report["devices"]["M3"].update(nf=0),
     lambda report: report["devices"]["M1"].update(nf=15),
+    lambda report: report["devices"]["M2"].update(nf=17),
     lambda report: report["devices"].pop("M3"),
     lambda report: report["capacitors"].pop("CY1"),
     lambda report: report["capacitors"]["CY1"].update(differential_f=-1e-12),
     lambda report: report.pop("fc_hz"),
-], ids=["length", "finger", "no fingers", "odd M1", "no M3", "no CY1", "negative CY1", "no fc"])
+], ids=["length", "finger", "no fingers", "odd M1", "odd M2", "no M3", "no CY1", "negative CY1", "no fc"])
 def test_bad_report_stops_cleanly(sizing, tmp_path, change):
     path = tmp_path / "report.json"
     path.write_text(json.dumps(edited(sizing, change)))

@@ -9,6 +9,12 @@ first gyrator and port Z the source of the second, and the inner nodes are
 YP and YN. Cy/2 is a differential array of cap_cmim units, laid out as
 arclad.prim.caparray draws it.
 
+Each device and its twin of the other half form a matched pair of
+arclad.prim.pair, interdigitated in runs of a few units, with a well for
+each run tied to the device's source. The turn by 180 degrees about the
+pair's centre takes each device onto its twin. The dummy fingers of the
+wells are declared in the netlist on their well's net.
+
 The subcircuit ngm is the negative-Gm cell at port X of the FDAI, two
 cross-coupled devices with their sources on VINT. Its finger width and
 length are those of the port's device in the core, whose current is two
@@ -21,7 +27,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from arclad import InputError
-from arclad.prim import caparray
+from arclad.prim import caparray, pair, sizes
 from arclad.prim.output import render
 from arclad.size.tables import LENGTHS, WIDTHS
 
@@ -40,6 +46,13 @@ FDAIS = {
     2: Roles("M6", "M8", "M7", "CY2", "M5"),
 }
 
+PORTS = ["XP", "XN", "ZP", "ZN", "VSS"]
+
+# Runs of at most three units keep the centroids of a device and its twin
+# within three units of each other, with a well for each run.
+GROUP_MOST = 3
+DUMMIES    = 1
+
 
 # ------------------------------------------------------------------------------
 # Sizing report
@@ -48,11 +61,14 @@ FDAIS = {
 def load(path):
     """The sizing report at PATH."""
     try:
-        return json.loads(Path(path).read_text())
+        report = json.loads(Path(path).read_text())
     except OSError as error:
         raise InputError(f"cannot read the sizing report {path}: {error.strerror}") from error
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise InputError(f"the sizing report {path} is not JSON") from error
+    if not isinstance(report, dict):
+        raise InputError("the sizing report is not a JSON object")
+    return report
 
 
 def roles(index):
@@ -96,6 +112,63 @@ def capacitor_plan(report, index):
 
 
 # ------------------------------------------------------------------------------
+# Matched pairs
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Pair:
+    """A device of each half as a matched pair: A on the P side, B on the N side."""
+
+    device: str
+    plan: object
+    nets: dict
+    tracks: tuple
+
+    @property
+    def names(self):
+        return self.device + "P", self.device + "N"
+
+    def terminals(self, side):
+        """Drain, gate and source nets of side A or B."""
+        return self.nets["D" + side], self.nets["G" + side], self.nets["S" + side]
+
+    def dummies(self):
+        """Dummy fingers by well net."""
+        return {self.nets[port]: count for port, count in pair.dummy_fingers(self.plan).items()}
+
+
+def group(units):
+    return max(count for count in range(1, GROUP_MOST + 1) if units % count == 0)
+
+
+def pair_plan(name, sized):
+    """Split-well interdigitated pair of the sized device NAME."""
+    try:
+        device = sizes.check(sized["model"], sized["w"] + "u", sized["l"] + "u", sized["nf"])
+    except InputError as error:
+        raise InputError(f"{name} cannot be drawn: {error}") from None
+    if device.fingers % 2:
+        raise InputError(f"{name} has {device.fingers} fingers, which make no whole units of two fingers "
+                         f"around one drain")
+    return pair.Plan(device, "interdig", DUMMIES, "split", group(device.fingers // 2))
+
+
+def pairs(report, index):
+    """The sized device and matched pair of the gyrators at X and Z and the positive Gm at Y, by role."""
+    role = roles(index)
+    gyrator = {"DA": "YP", "GA": "YN", "DB": "YN", "GB": "YP"}
+    sink = {"DA": "VSS", "GA": "VSS", "DB": "VSS", "GB": "VSS"}
+    drawn = {}
+    for name, device, nets, tracks in (
+            ("gyrator_x", role.gyrator_x, {**gyrator, "SA": "XP", "SB": "XN"}, ("YP", "YN")),
+            ("gyrator_z", role.gyrator_z, {**gyrator, "SA": "ZP", "SB": "ZN"}, ("YP", "YN")),
+            ("positive", role.positive, {**sink, "SA": "YP", "SB": "YN"}, ("VSS",))):
+        sized = size(report, device)
+        drawn[name] = sized, Pair(device, pair_plan(device, sized), nets, tracks)
+    return drawn
+
+
+# ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
 
@@ -105,19 +178,16 @@ def netlist(report, index, sizing="", name="fdai"):
     if not isinstance(report, dict):
         raise InputError("the sizing report is not a JSON object")
 
-    devices = []
+    devices, dummies = [], []
     models = set()
-    for device, source in ((role.gyrator_x, "X"), (role.gyrator_z, "Z")):
-        sized = size(report, device)
+    for sized, matched in pairs(report, index).values():
         models.add(sized["model"])
-        for half, other in (("P", "N"), ("N", "P")):
-            devices.append({**sized, "name": device + half, "drain": "Y" + half, "gate": "Y" + other,
-                            "source": source + half})
-    sized = size(report, role.positive)
-    models.add(sized["model"])
-    for half in ("P", "N"):
-        devices.append({**sized, "name": role.positive + half, "drain": "VSS", "gate": "VSS",
-                        "source": "Y" + half})
+        for device, side in zip(matched.names, "AB"):
+            drain, gate, source = matched.terminals(side)
+            devices.append({**sized, "name": device, "drain": drain, "gate": gate, "source": source})
+        for net, count in matched.dummies().items():
+            dummies.append({"net": net, "nf": count, "w": f"{count * float(sized['finger']):.6g}",
+                            "l": sized["l"]})
 
     negative = size(report, role.negative)
     models.add(negative["model"])
@@ -138,9 +208,9 @@ def netlist(report, index, sizing="", name="fdai"):
         fc = report["fc_hz"]
     except KeyError as error:
         raise InputError("the sizing report lacks fc_hz") from error
-    return render("fdai.spice.j2", name=name, index=index, sizing=sizing, fc=fc,
+    return render("fdai.spice.j2", name=name, index=index, sizing=sizing, fc=fc, ports=PORTS,
                   gyrator_x=role.gyrator_x, gyrator_z=role.gyrator_z, positive=role.positive,
-                  devices=devices, model=models.pop(), units=units, cells=plan.cells,
+                  devices=devices, dummies=dummies, model=models.pop(), units=units, cells=plan.cells,
                   side=f"{plan.width / 1000:g}u", capacitance=f"{built:.5g}", target=f"{target:.5g}",
                   ngm={"device": role.negative, "nf": negative["nf"] // 2,
                        "finger": negative["finger"], "l": negative["l"]})

@@ -1,0 +1,571 @@
+# ------------------------------------------------------------------------------
+# layout.py   ring, symmetry and dummy check of FDAIs and pairs
+# ------------------------------------------------------------------------------
+"""Layout check of FDAIs and matched pairs, from the GDS alone.
+
+Each checked cell is copied flat and extracted with KLayout's netlist
+extraction, one PMOS device per gate finger. The fingers are grouped into
+devices by their gate, diffusion and bulk nets. A finger whose gate and
+both diffusions are one net is a dummy. Every other device is paired with
+its twin, whose net names swap a trailing P and N or else a trailing A and
+B, and a device's source is the diffusion net on its bulk.
+
+An FDAI is checked for (a) a closed p+ tap ring tied to VSS round all its
+devices, (b) the point symmetry of each pair and (c) the dummy fingers of
+each pair's wells. A GDS that holds no FDAI has its top cell checked for
+(b) and (c). The dummy fingers found on each bulk net are compared with
+the ng of the dummy devices of the cell's subcircuit in the netlist beside
+the GDS, instances of other subcircuits included.
+"""
+
+import re
+from collections import Counter
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from arclad import tech
+from arclad.prim.output import read_cell
+from arclad.tech import nm
+
+# ------------------------------------------------------------------------------
+# Layers
+# ------------------------------------------------------------------------------
+
+METAL4_TEXT = (50, 25)
+
+# Metal stack from Metal1 up: each metal, the via above it and its labels.
+METALS = (
+    (tech.METAL1,    tech.VIA1,    tech.METAL1_TEXT),
+    (tech.METAL2,    tech.VIA2,    tech.METAL2_TEXT),
+    (tech.METAL3,    tech.VIA3,    tech.METAL3_TEXT),
+    (tech.METAL4,    tech.VIA4,    METAL4_TEXT),
+    (tech.METAL5,    tech.TOPVIA1, tech.METAL5_TEXT),
+    (tech.TOPMETAL1, None,         tech.TOPMETAL1_TEXT),
+)
+
+# ------------------------------------------------------------------------------
+# Check values
+# ------------------------------------------------------------------------------
+
+# The symmetry misfit is shrunk by 2 nm, less than half the 5 nm grid step,
+# so that only shapes off by a whole step or more are left.
+FDAI_PREFIX   = "fdai"
+RING_NET      = "VSS"
+CONTACT_REACH = nm(tech.CONT_SPACE) // 2
+SLIVER        = 2
+CAPACITORS    = ("cap_cmim",)
+SHOWN_GATES   = 2
+
+PARAMETER = re.compile(r"^[A-Za-z_]\w*=\S+$")
+
+
+class NetlistFault(Exception):
+    """A netlist that the dummy count cannot read, with a one-line reason."""
+
+
+# ------------------------------------------------------------------------------
+# Text of the report
+# ------------------------------------------------------------------------------
+
+def um(value):
+    return f"{value * tech.DBU:.3f}".rstrip("0").rstrip(".")
+
+
+def where(box):
+    return f"({um(box.left)}, {um(box.bottom)}; {um(box.right)}, {um(box.top)}) um"
+
+
+def counted(count, noun):
+    return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
+
+
+# ------------------------------------------------------------------------------
+# Extraction
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Finger:
+    """One gate finger: its gate shape in nm, its size in um and its nets by name."""
+
+    gate: db.Polygon
+    width: float
+    length: float
+    gate_net: str
+    diffusions: frozenset
+    bulk: str
+    well: int
+    row: int
+
+    @property
+    def dummy(self):
+        return self.diffusions == {self.gate_net}
+
+    @property
+    def centre(self):
+        return self.gate.bbox().center()
+
+
+def containing(polygons, point):
+    return next(index for index, polygon in enumerate(polygons) if polygon.inside(point))
+
+
+class Extracted:
+    """One cell copied flat, its merged layers and its gate fingers."""
+
+    def __init__(self, source):
+        self.name = source.name
+        self.layout = db.Layout()
+        self.layout.dbu = source.layout().dbu
+        self.top = self.layout.create_cell(source.name)
+        self.top.copy_tree(source)
+        self.top.flatten(True)
+
+        self.wells = list(self.region(tech.NWELL).each())
+        self.rows = list(self.region(tech.ACTIV).each())
+        self.gates = list((self.region(tech.GATPOLY) & self.region(tech.ACTIV) & self.region(tech.PSD)
+                           & self.region(tech.NWELL)).each())
+        self.extraction, self.metal1 = self.extract()
+        self.fingers = self.read_fingers()
+
+    def region(self, layer):
+        return db.Region(self.top.begin_shapes_rec(self.layout.layer(*layer))).merged()
+
+    def extract(self):
+        extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
+
+        def make(layer):
+            return extraction.make_layer(self.layout.layer(*layer), f"{layer[0]}/{layer[1]}")
+
+        activ, poly, cont = make(tech.ACTIV), make(tech.GATPOLY), make(tech.CONT)
+        psd, nwell, mim, vmim = make(tech.PSD), make(tech.NWELL), make(tech.MIM), make(tech.VMIM)
+        metals = [make(metal) for metal, _, _ in METALS]
+
+        # Devices
+        gate = poly & activ & psd & nwell
+        diffusion = (activ & psd) - poly
+        ntap = activ - psd
+        for region, name in ((gate, "gate"), (diffusion, "diffusion"), (ntap, "ntap")):
+            extraction.register(region, name)
+        extraction.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"),
+                                   {"SD": diffusion, "G": gate, "P": poly, "W": nwell})
+
+        # Connectivity
+        for conductor in (poly, diffusion, ntap, nwell, cont, mim, vmim):
+            extraction.connect(conductor)
+        for lower in (poly, diffusion, ntap, metals[0]):
+            extraction.connect(lower, cont)
+        extraction.connect(ntap, nwell)
+        for (_, via, _), metal, upper in zip(METALS, metals, metals[1:]):
+            cut = make(via)
+            extraction.connect(cut)
+            extraction.connect(metal, cut)
+            extraction.connect(cut, upper)
+        for (_, _, text), metal in zip(METALS, metals):
+            extraction.connect(metal)
+            extraction.connect(metal, extraction.make_text_layer(self.layout.layer(*text), f"{text[0]}/{text[1]}"))
+        extraction.connect(mim, vmim)
+        extraction.connect(vmim, metals[-1])
+
+        extraction.extract_netlist()
+        return extraction, metals[0]
+
+    def read_fingers(self):
+        circuit = self.extraction.netlist().circuit_by_name(self.name)
+        fingers = []
+        for device in circuit.each_device() if circuit else []:
+            disp = device.trans.disp
+            centre = db.Point(round(disp.x / self.layout.dbu), round(disp.y / self.layout.dbu))
+            net = {terminal: device.net_for_terminal(terminal).expanded_name() for terminal in "SGDB"}
+            fingers.append(Finger(gate=self.gates[containing(self.gates, centre)],
+                                  width=device.parameter("W"), length=device.parameter("L"),
+                                  gate_net=net["G"], diffusions=frozenset((net["S"], net["D"])), bulk=net["B"],
+                                  well=containing(self.wells, centre), row=containing(self.rows, centre)))
+        return fingers
+
+    def nets_on_metal1(self, region):
+        """Names of the nets whose Metal1 touches region."""
+        circuit = self.extraction.netlist().circuit_by_name(self.name)
+        return sorted({net.expanded_name() for net in circuit.each_net()
+                       if not self.extraction.shapes_of_net(net, self.metal1, True).interacting(region).is_empty()})
+
+
+# ------------------------------------------------------------------------------
+# Devices and pairs
+# ------------------------------------------------------------------------------
+
+# KLayout names a net without a label $n, and a net of two labels A,B.
+def labelled(net):
+    return not net.startswith("$") and "," not in net
+
+
+def label_fault(net):
+    return "is unlabelled" if net.startswith("$") else "carries more than one label"
+
+
+def twin(net):
+    """The net name with a trailing P and N swapped, or else a trailing A and B."""
+    for one, other in (("P", "N"), ("A", "B")):
+        if net.endswith(one):
+            return net[:-1] + other
+        if net.endswith(other):
+            return net[:-1] + one
+    return net
+
+
+@dataclass
+class Device:
+    """Fingers that share their gate, diffusion and bulk nets."""
+
+    gate_net: str
+    diffusions: frozenset
+    bulk: str
+    fingers: list
+
+    @property
+    def key(self):
+        return self.gate_net, self.diffusions, self.bulk
+
+    @property
+    def twin_key(self):
+        return twin(self.gate_net), frozenset(map(twin, self.diffusions)), twin(self.bulk)
+
+    @property
+    def nets(self):
+        return sorted({self.gate_net, *self.diffusions, self.bulk})
+
+    @property
+    def width(self):
+        return round(sum(finger.width for finger in self.fingers), 3)
+
+    @property
+    def lengths(self):
+        return sorted({round(finger.length, 3) for finger in self.fingers})
+
+    @property
+    def label(self):
+        ordered = sorted(self.diffusions, key=lambda net: (net == self.bulk, net))
+        drain, source = ordered[0], ordered[-1]
+        text = f"D={drain} G={self.gate_net} S={source}"
+        return text if source == self.bulk else f"{text} B={self.bulk}"
+
+    @property
+    def size(self):
+        return f"W {self.width:g} um L {' and '.join(f'{length:g}' for length in self.lengths)} um"
+
+    def region(self):
+        return db.Region([finger.gate for finger in self.fingers])
+
+
+def devices(fingers):
+    grouped = {}
+    for finger in fingers:
+        if not finger.dummy:
+            key = finger.gate_net, finger.diffusions, finger.bulk
+            grouped.setdefault(key, Device(*key, [])).fingers.append(finger)
+    return sorted(grouped.values(), key=lambda device: device.label)
+
+
+def pairs(found):
+    """Pairs of twin devices in order, and each device left out with its reason."""
+    by_key = {device.key: device for device in found}
+    paired, left_out = [], []
+    for device in found:
+        unlabelled = [net for net in device.nets if not labelled(net)]
+        other = by_key.get(device.twin_key)
+        if unlabelled:
+            left_out.append((device, f"net {unlabelled[0]} {label_fault(unlabelled[0])}"))
+        elif other is None or other is device:
+            left_out.append((device, "no twin device"))
+        elif device.label < other.label:
+            paired.append((device, other))
+    return paired, left_out
+
+
+# ------------------------------------------------------------------------------
+# (a) Ring
+# ------------------------------------------------------------------------------
+
+def hole(polygon):
+    """The largest hole of polygon as a region."""
+    holes = [db.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes())]
+    return db.Region(max(holes, key=lambda shape: shape.area()))
+
+
+def closed(region):
+    return any(polygon.holes() for polygon in region.each())
+
+
+def largest(region):
+    return max(region.each(), key=lambda polygon: polygon.bbox().area()).bbox()
+
+
+def opening(ring, cover):
+    """Box of the part of ring not under cover that cuts across it, else of the largest part."""
+    bare = db.Region(ring) - cover
+    outline = db.Edges(db.Polygon(list(ring.each_point_hull())))
+    across = bare.interacting(outline).interacting(db.Edges(next(hole(ring).each())))
+    return largest(across if not across.is_empty() else bare)
+
+
+def ring_faults(cell):
+    """Reasons the cell's p+ tap ring fails, and the count of what it holds."""
+    fingers = cell.region(tech.GATPOLY) & cell.region(tech.ACTIV)
+    units = cell.region(tech.MIM)
+    held = f"{counted(fingers.count(), 'finger')} and {counted(units.count(), 'MIM unit')}"
+
+    taps = (cell.region(tech.ACTIV) & cell.region(tech.PSD)) - cell.region(tech.NWELL)
+    loops = [polygon for polygon in taps.each() if polygon.holes()]
+    if taps.is_empty():
+        return ["no p+ tap ring"], held
+    if not loops:
+        return [f"p+ tap ring open, diffusion at {where(largest(taps))}"], held
+    ring = max(loops, key=lambda polygon: polygon.bbox().area())
+    inside = hole(ring)
+    faults = []
+
+    # Devices in the hole
+    for shapes, what in ((fingers, "gate finger"), (units, "MIM unit")):
+        outside = shapes - inside
+        if not outside.is_empty():
+            faults.append(f"{what} outside the ring at {where(largest(outside))}")
+
+    # Metal1 and contacts all round
+    metal = cell.region(tech.METAL1) & db.Region(ring)
+    if not closed(metal):
+        faults.append(f"Metal1 over the ring open, no Metal1 at {where(opening(ring, metal))}")
+    # Grown along each axis alone, neighbours one contact space apart merge along a side and round a corner,
+    # but not past a missing contact, which leaves 0.52 um, nor diagonally past a missing corner contact.
+    drawn = cell.region(tech.CONT) & db.Region(ring)
+    contacts = (drawn.sized(CONTACT_REACH, 0) + drawn.sized(0, CONTACT_REACH)).merged()
+    if not closed(contacts):
+        faults.append(f"contacts round the ring open, no Cont within {um(CONTACT_REACH)} um "
+                      f"of {where(opening(ring, contacts))}")
+
+    # Ring net
+    nets = cell.nets_on_metal1(metal)
+    if nets != [RING_NET]:
+        faults.append(f"ring Metal1 on net {' and '.join(nets) or 'none'}, not {RING_NET}")
+    return faults, held
+
+
+# ------------------------------------------------------------------------------
+# (b) Point symmetry
+# ------------------------------------------------------------------------------
+
+def distinct(first, second):
+    """The first net of first's label that differs from second's, to name it by."""
+    return next(mine for mine, theirs in zip(first.label.split(), second.label.split()) if mine != theirs)
+
+
+def symmetry_fault(first, second):
+    """None where the pair is point-symmetric, else the reason with the gates that miss."""
+    a, b = first.region(), second.region()
+    box = (a + b).bbox()
+    turn = db.Trans(db.Trans.R180, box.left + box.right, box.bottom + box.top)
+
+    # Cross, A onto B, or each onto itself as in common centroid
+    cross = a.transformed(turn) ^ b
+    own = (a.transformed(turn) ^ a) + (b.transformed(turn) ^ b)
+    misfit = min(cross, own, key=lambda region: region.area())
+    residue = misfit.sized(-SLIVER)
+    if residue.is_empty():
+        return None
+
+    zone = residue + residue.transformed(turn)
+    missing = sorted(((finger.gate.bbox(), distinct(device, other))
+                      for device, other in ((first, second), (second, first)) for finger in device.fingers
+                      if not db.Region(finger.gate).interacting(zone).is_empty()),
+                     key=lambda item: (item[0].left, item[0].bottom))
+    shown = ", ".join(f"gate of {name} at {where(gate)}" for gate, name in missing[:SHOWN_GATES])
+    more = f" and {counted(len(missing) - SHOWN_GATES, 'more gate')}" if len(missing) > SHOWN_GATES else ""
+    centre = f"({um((box.left + box.right) // 2)}, {um((box.bottom + box.top) // 2)}) um"
+    return f"not point-symmetric about {centre}, {shown}{more}"
+
+
+# ------------------------------------------------------------------------------
+# (c) Dummies
+# ------------------------------------------------------------------------------
+
+def rows_of(cell, wells):
+    """Fingers of each row in the wells, ordered along the row, with the row's end names."""
+    for well in sorted(wells):
+        in_well = [finger for finger in cell.fingers if finger.well == well]
+        for row in sorted({finger.row for finger in in_well}):
+            line = [finger for finger in in_well if finger.row == row]
+            xs = [finger.centre.x for finger in line]
+            ys = [finger.centre.y for finger in line]
+            along_x = max(xs) - min(xs) >= max(ys) - min(ys)
+            line.sort(key=lambda finger: (finger.centre.x, finger.centre.y) if along_x
+                      else (finger.centre.y, finger.centre.x))
+            yield row, line, ("left", "right") if along_x else ("bottom", "top")
+
+
+def dummy_faults(cell, first, second):
+    """Reasons the dummies of the pair's wells fail, and the dummy count at each end."""
+    wells = {finger.well for device in (first, second) for finger in device.fingers}
+    faults, ends = [], set()
+    for row, line, (low, high) in rows_of(cell, wells):
+        active = [index for index, finger in enumerate(line) if not finger.dummy]
+        if not active:
+            continue
+        left, right = active[0], len(line) - 1 - active[-1]
+        ends.add(left)
+        between = [finger for finger in line[active[0]:active[-1] + 1] if finger.dummy]
+        if between:
+            faults.append(f"dummy finger between active fingers at {where(between[0].gate.bbox())}")
+        if left != right:
+            faults.append(f"{counted(left, 'dummy finger')} at the {low} end and {right} at the {high} end "
+                          f"of the row at {where(cell.rows[row].bbox())}")
+    counts = " or ".join(str(count) for count in sorted(ends))
+    noun = "dummy finger" if ends == {1} else "dummy fingers"
+    summary = f"{counts} {noun} at each end of {counted(len(wells), 'well')}"
+    return faults, summary
+
+
+def total_fault(net, found, declared):
+    if declared is None:
+        return f"dummy fingers on {net} not compared, the netlist is not read"
+    if found[net] != declared[net]:
+        return f"{counted(found[net], 'dummy finger')} on {net}, the netlist declares {declared[net]}"
+    return None
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def subcircuits(text):
+    """Ports and device lines of each subcircuit, by lower-case name."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found, current = {}, None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            current = found[words[1].lower()] = ([word for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            current[1].append(line.strip())
+    return found
+
+
+def declared_dummies(text, name, source):
+    """Dummy fingers by net that subcircuit NAME declares, through its instances."""
+    found = subcircuits(text)
+    if name.lower() not in found:
+        raise NetlistFault(f"no .subckt {name} in {source}")
+    return walk(found, (name.lower(),), {}, "", source)
+
+
+def walk(found, chain, outer, prefix, source):
+    """Dummy fingers by net of the last subcircuit of chain, its ports mapped by outer."""
+    ports, lines = found[chain[-1]]
+    nets = {port: outer.get(port, port) for port in ports}
+    counts = Counter()
+    for line in lines:
+        words = line.split()
+        positional = [word for word in words if "=" not in word]
+        parameters = dict(word.split("=", 1) for word in words if "=" in word)
+        shaped = (words[0][0] in "xX" and len(positional) >= 3 and words[:len(positional)] == positional
+                  and all(PARAMETER.match(word) for word in words[len(positional):]))
+        if not shaped:
+            raise NetlistFault(f"unparsed device line '{line}' in {source}")
+        instance, terminals, model = positional[0], positional[1:-1], positional[-1]
+        mapped = [nets.get(terminal, prefix + terminal) for terminal in terminals]
+
+        inner = model.lower()
+        if inner in found and len(terminals) == len(found[inner][0]) and inner not in chain:
+            connections = dict(zip(found[inner][0], mapped))
+            counts += walk(found, (*chain, inner), connections, f"{prefix}{instance}.", source)
+        elif len(terminals) == 4 and "ng" in parameters:
+            if len(set(mapped)) == 1:
+                if not parameters["ng"].isdigit():
+                    raise NetlistFault(f"unparsed device line '{line}' in {source}")
+                counts[mapped[0]] += int(parameters["ng"])
+        elif not (len(terminals) == 2 and model.lower() in CAPACITORS):
+            raise NetlistFault(f"unparsed device line '{line}' in {source}")
+    return counts
+
+
+# ------------------------------------------------------------------------------
+# Check
+# ------------------------------------------------------------------------------
+
+def verdict(subject, faults, passed):
+    return f"FAIL {subject}: {'; '.join(faults)}" if faults else f"PASS {subject}: {passed}"
+
+
+def check_cell(source, netlist, netlist_name, ring):
+    """Report lines of one cell: its ring when asked, its pairs and dummy totals."""
+    cell = Extracted(source)
+    lines = []
+    if ring:
+        faults, held = ring_faults(cell)
+        lines.append(verdict(cell.name, faults, f"ring closed round {held}"))
+
+    try:
+        declared = declared_dummies(netlist, cell.name, netlist_name)
+    except NetlistFault as fault:
+        declared = None
+        lines.append(f"FAIL {cell.name}: {fault}")
+    found = Counter(finger.bulk for finger in cell.fingers if finger.dummy)
+
+    paired, left_out = pairs(devices(cell.fingers))
+    if not paired:
+        lines.append(f"FAIL {cell.name}: no matched pair")
+    checked = set()
+    for first, second in paired:
+        faults = []
+        if (first.width, first.lengths) != (second.width, second.lengths):
+            faults.append(f"unequal sizes, {first.size} against {second.size}")
+        asymmetry = symmetry_fault(first, second)
+        if asymmetry:
+            faults.append(asymmetry)
+        dummies, summary = dummy_faults(cell, first, second)
+        faults += dummies
+        for net in sorted({first.bulk, second.bulk}):
+            checked.add(net)
+            fault = total_fault(net, found, declared)
+            if fault:
+                faults.append(fault)
+        lines.append(verdict(f"{cell.name} pair {first.label} / {second.label}", faults,
+                             f"point-symmetric, {summary}"))
+
+    for device, reason in left_out:
+        gate = device.fingers[0].gate.bbox()
+        lines.append(f"FAIL {cell.name} device {device.label}: not in a pair, {reason}, gate at {where(gate)}")
+    for net in sorted((set(found) | set(declared or {})) - checked):
+        fault = total_fault(net, found, declared)
+        if fault:
+            lines.append(f"FAIL {cell.name}: {fault}")
+    return lines
+
+
+def check(path, names=()):
+    """Report lines of the GDS at path, one for each FDAI and each pair, PASS or FAIL."""
+    layout, top, netlist_path, netlist = read_cell(path)
+    netlist_name = netlist_path.name
+    if names:
+        lines = []
+        for name in dict.fromkeys(names):
+            cell = layout.cell(name)
+            if cell is None:
+                lines.append(f"FAIL {name}: no FDAI cell {name} in GDS")
+            else:
+                lines += check_cell(cell, netlist, netlist_name, ring=True)
+        return lines
+
+    hierarchy = [top, *(layout.cell(index) for index in top.called_cells())]
+    fdais = sorted((cell for cell in hierarchy if cell.name.startswith(FDAI_PREFIX)), key=lambda cell: cell.name)
+    if not fdais:
+        return check_cell(top, netlist, netlist_name, ring=False)
+    return [line for cell in fdais for line in check_cell(cell, netlist, netlist_name, ring=True)]

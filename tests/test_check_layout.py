@@ -1,0 +1,338 @@
+# ------------------------------------------------------------------------------
+# test_check_layout.py   arclad check layout on clean and defect cells
+# ------------------------------------------------------------------------------
+import json
+import re
+from pathlib import Path
+from types import SimpleNamespace
+
+import klayout.db as db
+import pytest
+
+from arclad import tech
+from arclad.check.layout import Device, Finger, dummy_faults, where
+from cases import layout_cases
+from conftest import run_arclad
+
+ROOT  = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+RING  = "ring_sub"
+
+
+def makefile_pairs():
+    """Generator arguments of each pair cell of the Makefile, by cell name."""
+    values = dict(re.findall(r"^(\w+)\s*:=\s*(.*?)\s*$", (ROOT / "Makefile").read_text(), re.MULTILINE))
+    return {name[len("ARGS_"):]: value.replace("$(HV)", values["HV"]).split()
+            for name, value in values.items() if name.startswith("ARGS_pair")}
+
+
+PAIRS = makefile_pairs()
+
+# A gate finger of device A and one of device B of each pair, counted from
+# the left with the dummies, neither at an end of the pair's gates.
+FINGERS = {
+    "pair_ccent":          {"A": 2, "B": 4},
+    "pair_ccent_split":    {"A": 2, "B": 6},
+    "pair_interdig":       {"A": 2, "B": 4},
+    "pair_interdig_split": {"A": 3, "B": 8},
+}
+
+
+@pytest.fixture(scope="session")
+def built(tmp_path_factory):
+    """Builds a pair cell of the Makefile, or the sub ring round pair_ccent, once per session."""
+    folder = tmp_path_factory.mktemp("clean")
+    cells = {}
+
+    def build(name):
+        if name not in cells:
+            if name == RING:
+                arguments = ["ring", "--around", str(build("pair_ccent")), "--kind", "sub"]
+            else:
+                arguments = PAIRS[name]
+            result = run_arclad("prim", *arguments, "--out", str(folder / name))
+            assert result.returncode == 0, result.stderr
+            cells[name] = folder / f"{name}.gds"
+        return cells[name]
+
+    return build
+
+
+def check(gds, *cells):
+    return run_arclad("check", "layout", str(gds), *(option for cell in cells for option in ("--cell", cell)))
+
+
+def fails_with(result, *texts):
+    """A failed check whose report holds each of texts."""
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert result.stderr == ""
+    for text in texts:
+        assert text in result.stdout, result.stdout
+    return result.stdout
+
+
+def reported_boxes(report):
+    """Every box (x1, y1; x2, y2) um of a report, in nm."""
+    number = r"(-?[\d.]+)"
+    found = re.findall(rf"\({number}, {number}; {number}, {number}\) um", report)
+    return [db.Box(*(tech.nm(float(value)) for value in box)) for box in found]
+
+
+def declared(netlist, net):
+    """Dummy fingers on net in a pair's netlist, read from its one dummy device line."""
+    for words in (line.split() for line in netlist.read_text().splitlines()):
+        if words and words[1:5] == [net] * 4:
+            return int(next(word for word in words if word.startswith("ng="))[3:])
+    raise AssertionError(f"no dummy device on {net} in {netlist}")
+
+
+# ------------------------------------------------------------------------------
+# Clean cells
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", sorted(PAIRS))
+def test_clean_pair_passes(built, name):
+    result = check(built(name))
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.splitlines()
+    assert len(lines) == 1
+    assert lines[0].startswith(f"PASS {name} pair D=DA G=GA S=")
+    assert "point-symmetric" in lines[0]
+
+
+def test_clean_ring_passes(built):
+    result = check(built(RING), RING)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines() == [
+        f"PASS {RING}: ring closed round 10 fingers and 0 MIM units",
+        f"PASS {RING} pair D=DA G=GA S=S / D=DB G=GB S=S: point-symmetric, 1 dummy finger at each end of 1 well",
+    ]
+
+
+def test_fdai_found_by_name_in_the_hierarchy(built, tmp_path):
+    out = tmp_path / "chip.gds"
+    layout_cases.nested_fdai(built(RING), out, "fdai_unit")
+    result = check(out)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.startswith("PASS fdai_unit: ring closed round 10 fingers")
+
+
+@pytest.fixture(scope="session")
+def fdai(sizing, tmp_path_factory):
+    """FDAI 1 of the sizing report, built once per session."""
+    folder = tmp_path_factory.mktemp("fdai")
+    report = folder / "lpf5.json"
+    report.write_text(json.dumps(sizing))
+    result = run_arclad("build", "fdai", "--sizing", str(report), "--index", "1", "--out", str(folder / "fdai"))
+    assert result.returncode == 0, result.stderr
+    return folder / "fdai.gds"
+
+
+def test_clean_fdai_passes(fdai):
+    result = check(fdai)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines() == [
+        "PASS fdai: ring closed round 192 fingers and 24 MIM units",
+        "PASS fdai pair D=VSS G=VSS S=YN / D=VSS G=VSS S=YP: point-symmetric, 1 dummy finger at each end of 12 wells",
+        "PASS fdai pair D=YN G=YP S=XN / D=YP G=YN S=XP: point-symmetric, 1 dummy finger at each end of 6 wells",
+        "PASS fdai pair D=YN G=YP S=ZN / D=YP G=YN S=ZP: point-symmetric, 1 dummy finger at each end of 6 wells",
+    ]
+
+
+@pytest.mark.parametrize("layers", [[tech.ACTIV], [tech.ACTIV, tech.METAL1]], ids=["Activ", "Activ and Metal1"])
+def test_fdai_ring_one_step_gap_fails(fdai, tmp_path, layers):
+    out = tmp_path / "fdai.gds"
+    layout_cases.cut_ring(fdai, out, layers)
+    fails_with(check(out), "FAIL fdai: p+ tap ring open, diffusion at")
+
+
+def test_fdai_ring_missing_a_device_fails(fdai, tmp_path):
+    out = tmp_path / "fdai.gds"
+    copy = layout_cases.finger_outside_ring(fdai, out)
+    fails_with(check(out), f"FAIL fdai: gate finger outside the ring at {where(copy)}")
+
+
+def test_fdai_removed_dummy_fails(fdai, tmp_path):
+    out = tmp_path / "fdai.gds"
+    removed = layout_cases.remove_dummy(fdai, out, "left")
+    report = fails_with(check(out), "0 dummy fingers at the left end and 1 at the right end",
+                        "11 dummy fingers on YP, the netlist declares 12")
+    assert any(box.contains(removed.p1) and box.contains(removed.p2) for box in reported_boxes(report))
+
+
+# ------------------------------------------------------------------------------
+# (b) Point symmetry
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("head", [True, False], ids=["with head", "gate poly alone"])
+@pytest.mark.parametrize("device", ["A", "B"])
+@pytest.mark.parametrize("name", sorted(FINGERS))
+def test_finger_one_step_off_fails(built, tmp_path, name, device, head):
+    out = tmp_path / "moved.gds"
+    moved = layout_cases.move_finger(built(name), out, FINGERS[name][device], head)
+    fails_with(check(out), "not point-symmetric", f"gate of D=D{device} at {where(moved)}")
+
+
+# ------------------------------------------------------------------------------
+# (c) Dummies
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("end, net, ends", [
+    ("left",  "SA", "1 dummy finger at the left end and 2 at the right end"),
+    ("right", "SB", "2 dummy fingers at the left end and 1 at the right end"),
+])
+def test_removed_dummy_fails(built, tmp_path, end, net, ends):
+    clean = built("pair_interdig_split")
+    out = tmp_path / "removed.gds"
+    removed = layout_cases.remove_dummy(clean, out, end)
+    count = declared(clean.with_suffix(".spice"), net)
+    report = fails_with(check(out), ends, f"{count - 1} dummy fingers on {net}, the netlist declares {count}")
+    assert any(box.contains(removed.p1) and box.contains(removed.p2) for box in reported_boxes(report))
+
+
+def test_dummy_between_active_fingers_fails():
+    """A row of dummy, A, dummy, B, dummy in one well, built from fingers directly."""
+    def finger(x, gate, diffusions):
+        box = db.Box(x, 0, x + 500, 10000)
+        return Finger(gate=db.Polygon(box), width=10.0, length=0.5, gate_net=gate,
+                      diffusions=frozenset(diffusions), bulk="S", well=0, row=0)
+
+    line = [finger(0, "S", ["S"]), finger(880, "GA", ["S", "DA"]), finger(1760, "S", ["S"]),
+            finger(2640, "GB", ["S", "DB"]), finger(3520, "S", ["S"])]
+    cell = SimpleNamespace(fingers=line, rows=[db.Polygon(db.Box(-340, 0, 4360, 10000))])
+    first, second = (Device(item.gate_net, item.diffusions, "S", [item]) for item in line[1::2])
+    faults, _ = dummy_faults(cell, first, second)
+    assert faults == [f"dummy finger between active fingers at {where(line[2].gate.bbox())}"]
+
+
+@pytest.mark.parametrize("change", [-1, 1])
+def test_dummy_count_against_netlist_fails(built, tmp_path, change):
+    clean = built("pair_ccent")
+    count = declared(clean.with_suffix(".spice"), "S")
+    out = tmp_path / "pair_ccent.gds"
+    out.write_bytes(clean.read_bytes())
+    netlist = clean.with_suffix(".spice").read_text()
+    out.with_suffix(".spice").write_text(re.sub(r"(XDUMMY_S .*ng=)\d+", rf"\g<1>{count + change}", netlist))
+    fails_with(check(out), f"{count} dummy fingers on S, the netlist declares {count + change}")
+
+
+@pytest.mark.parametrize("netlist, reason", [
+    (".subckt other A\n.ends other\n", "no .subckt pair_ccent in pair_ccent.spice"),
+    (".subckt pair_ccent DA DB GA GB S\nXA DA GA S S\n.ends pair_ccent\n", "unparsed device line 'XA DA GA S S'"),
+    (".subckt pair_ccent DA DB GA GB S\nMA DA GA S S pmos\n.ends pair_ccent\n", "unparsed device line 'MA DA GA S S pmos'"),
+], ids=["subckt missing", "device line short", "device line not X"])
+def test_unread_netlist_fails(built, tmp_path, netlist, reason):
+    out = tmp_path / "pair_ccent.gds"
+    out.write_bytes(built("pair_ccent").read_bytes())
+    out.with_suffix(".spice").write_text(netlist)
+    fails_with(check(out), f"FAIL pair_ccent: {reason}", "dummy fingers on S not compared")
+
+
+# ------------------------------------------------------------------------------
+# Twins
+# ------------------------------------------------------------------------------
+
+def test_device_without_twin_fails(built, tmp_path):
+    out = tmp_path / "relabelled.gds"
+    layout_cases.relabel(built("pair_ccent"), out, "DB", "DX")
+    fails_with(check(out), "FAIL pair_ccent device D=DA G=GA S=S: not in a pair, no twin device",
+               "FAIL pair_ccent device D=DX G=GB S=S: not in a pair, no twin device",
+               "FAIL pair_ccent: no matched pair")
+
+
+# ------------------------------------------------------------------------------
+# (a) Ring
+# ------------------------------------------------------------------------------
+
+def test_ring_diffusion_cut_fails(built, tmp_path):
+    out = tmp_path / "cut.gds"
+    layout_cases.cut_ring(built(RING), out, [tech.ACTIV])
+    fails_with(check(out, RING), f"FAIL {RING}: p+ tap ring open, diffusion at")
+
+
+def test_ring_diffusion_and_metal1_cut_fails(built, tmp_path):
+    out = tmp_path / "cut.gds"
+    layout_cases.cut_ring(built(RING), out, [tech.ACTIV, tech.METAL1])
+    fails_with(check(out, RING), f"FAIL {RING}: p+ tap ring open, diffusion at")
+
+
+def test_ring_metal1_cut_fails(built, tmp_path):
+    out = tmp_path / "cut.gds"
+    slot = layout_cases.cut_ring(built(RING), out, [tech.METAL1])
+    fails_with(check(out, RING), f"FAIL {RING}: Metal1 over the ring open, no Metal1 at {where(slot)}")
+
+
+def test_ring_contact_missing_fails(built, tmp_path):
+    out = tmp_path / "contact.gds"
+    removed = layout_cases.remove_ring_contact(built(RING), out)
+    report = fails_with(check(out, RING), f"FAIL {RING}: contacts round the ring open")
+    assert any(box.contains(removed.p1) and box.contains(removed.p2) for box in reported_boxes(report))
+
+
+def test_ring_corner_contact_missing_fails(built, tmp_path):
+    out = tmp_path / "contact.gds"
+    layout_cases.remove_ring_corner_contact(built(RING), out)
+    fails_with(check(out, RING), f"FAIL {RING}: contacts round the ring open")
+
+
+def test_finger_outside_ring_fails(built, tmp_path):
+    out = tmp_path / "outside.gds"
+    copy = layout_cases.finger_outside_ring(built(RING), out)
+    fails_with(check(out, RING), f"FAIL {RING}: gate finger outside the ring at {where(copy)}")
+
+
+def test_ring_on_another_net_fails(built, tmp_path):
+    out = tmp_path / "relabelled.gds"
+    layout_cases.relabel(built(RING), out, "VSS", "VGUARD")
+    fails_with(check(out, RING), f"FAIL {RING}: ring Metal1 on net VGUARD, not VSS")
+
+
+# ------------------------------------------------------------------------------
+# Cells and inputs
+# ------------------------------------------------------------------------------
+
+def test_unknown_cell_fails(built):
+    report = fails_with(check(built(RING), RING, "fdai_absent"), "FAIL fdai_absent: no FDAI cell fdai_absent in GDS")
+    assert f"PASS {RING}: ring closed" in report
+
+
+def two_top_cells(tmp_path, built):
+    layout = db.Layout()
+    layout.read(str(built("pair_ccent")))
+    layout.create_cell("stray")
+    out = tmp_path / "pair_ccent.gds"
+    layout.write(str(out))
+    out.with_suffix(".spice").write_text(built("pair_ccent").with_suffix(".spice").read_text())
+    return out
+
+
+def no_top_cell(tmp_path, built):
+    out = tmp_path / "empty.gds"
+    layout = db.Layout()
+    layout.write(str(out))
+    out.with_suffix(".spice").write_text("")
+    return out
+
+
+def no_netlist(tmp_path, built):
+    out = tmp_path / "pair_ccent.gds"
+    out.write_bytes(built("pair_ccent").read_bytes())
+    return out
+
+
+BAD = {
+    "missing gds":    lambda tmp_path, built: tmp_path / "absent.gds",
+    "missing netlist": no_netlist,
+    "garbled gds":    lambda tmp_path, built: CASES / "garbled_layout.txt",
+    "two top cells":  two_top_cells,
+    "no top cell":    no_top_cell,
+}
+
+
+@pytest.mark.parametrize("case", sorted(BAD))
+def test_bad_input_stops_with_one_line(built, tmp_path, case):
+    result = check(BAD[case](tmp_path, built))
+    assert result.returncode == 1
+    assert result.stdout == ""
+    message = result.stderr.strip()
+    assert message.startswith("arclad: ") and "\n" not in message and "Traceback" not in message

@@ -20,7 +20,7 @@ The ports of `lpf5` are listed below.
 
 The IBIAS error of ±10 % is part of the interface. A generator outside it, such as an untrimmed resistor-based one, must be trimmed by the receiver. The block is to meet every row of the specification with IBIAS anywhere from 18 µA to 22 µA. The ac bench at both ends at the seven corners is not run yet, and the case stands in `signoff/pending` as `arclad:crossing:ibias_tolerance`.
 
-The filter core is sized (Section 3). Its first FDAI has a netlist, and a bench of its own reproduces the source paper's Q trend and checks its noise (Section 4). The FDAI's layout and the filter's schematic and layout are not built yet. The list of what is not built or not met is `signoff/pending`.
+The filter core is sized (Section 3). Its first FDAI has a netlist and a layout, signed off as a cell of its own and held by the project's layout check, and a bench of its own reproduces the source paper's Q trend and checks its noise (Section 4). The filter's schematic and layout are not built yet. The list of what is not built or not met is `signoff/pending`.
 
 ## 2 Primitives
 
@@ -33,6 +33,7 @@ The commands are listed below.
 | `arclad prim mos --dev sg13_hv_pmos --w 12u --l 0.5u --nf 4` | finger MOS, bulk tied to source in its own n-well | D G S |
 | `arclad prim pair --dev sg13_hv_pmos --w 6u --l 1u --nf 4 --style ccent --dummies 1` | common-centroid pair ABBA, one shared well | DA DB GA GB S |
 | `arclad prim pair ... --style interdig` | interdigitated pair ABAB | DA DB GA GB S |
+| `arclad prim pair ... --style interdig --group 3` | interdigitated pair in runs of three units, AAABBB | DA DB GA GB S |
 | `arclad prim pair ... --wells split` | either pair with a well for each device | DA DB GA GB SA SB |
 | `arclad prim quad --dev sg13_hv_pmos --w 8u --l 0.5u --nf 8 --dummies 1` | cross-coupled pair on two rows, point-symmetric, one shared well | P N S |
 | `arclad prim ring --around build/pair_ccent.gds --kind sub` | substrate guard ring, p+ tap tied to VSS, round a built cell | the cell's ports and VSS |
@@ -41,11 +42,11 @@ The commands are listed below.
 | `arclad prim caparray --unit cap_cmim --cells 8 --diff` | differential cap_cmim array, common-centroid checkerboard | P N |
 | `arclad prim header --w 40u --l 0.5u` | thick-oxide PMOS sleep header with its gate switch | VDD VSS VINT GATE SLEEP |
 
-A pair's `--w` is the total width of each device, split over `--nf` fingers. Each device is built of units of two fingers around one drain, so `ccent` needs nf a multiple of 4 and `interdig` an even nf. `--dummies` gives the dummy fingers at each end of each well, tied to that well's source. `--out` sets the output path without suffix, `build/` and the command's name by default.
+A pair's `--w` is the total width of each device, split over `--nf` fingers. Each device is built of units of two fingers around one drain, so `ccent` needs nf a multiple of 4 and `interdig` an even nf. `--group` sets the units of one device in each run of an `interdig` pair, 1 by default, and must divide the units of each device. In `interdig` the gates of A turned 180° about the pair's centre land on those of B. `--dummies` gives the dummy fingers at each end of each well, tied to that well's source. `--out` sets the output path without suffix, `build/` and the command's name by default.
 
 In the quad, device A has drain P and gate N and device B has drain N and gate P. Each row holds one unit of two fingers of each device per four fingers of nf, so nf is a multiple of 4. The top row is the bottom row turned 180° about the cell's centre, wiring included, so each device lies on the diagonals.
 
-A ring reads the wrapped cell's GDS and the netlist beside it, copies the cell flat into its own top cell and draws a closed ring of tap Activ with contacts and Metal1 all round. `--net` names the ring's net. It must not be a port of the wrapped cell, because the command draws no metal between them. The ring keeps each rule's space to the wrapped cell's shapes of each layer, measured to their bounding box.
+A ring reads the wrapped cell's GDS and the netlist beside it, copies the cell flat into its own top cell and draws a closed ring of tap Activ with contacts and Metal1 all round. `--net` names the ring's net. It must not be a port of the wrapped cell, because the command draws no metal between them. The ring keeps each rule's space to the wrapped cell's shapes of each layer, measured to their bounding box, and then widens its hole until each side holds its contacts at their pitch from corner to corner.
 
 A cap_cmim unit is `--w` by `--l` of MIM, 10 µm by 10 µm by default, on a Metal5 bottom plate with a TopMetal1 top plate over a grid of Vmim. In the differential array, unit A has its top plate on P and unit B on N, so that P and N each carry the same number of top and bottom plates. The units of A and the units of B are each point-symmetric about the array's centre, wiring included, which needs a multiple of 4 cells. The buses of P run on TopMetal1 and those of N on Metal5, so the wiring of the two nets is not alike in layer. The netlist lists each unit with its top plate first.
 
@@ -63,6 +64,7 @@ The limits of the generators are listed below.
 | cap_cmim w, l | 1.14 µm | | least MIM width (MIM.a) |
 | cap_cmim w·l | 1.30 µm² | 5625 µm² | MIM area of one device (MIM.f, MIM.g) |
 | cells | 1 | | with `--diff`, a multiple of 4 |
+| pair group | 1 | | divides nf/2, and only with `--style interdig` |
 
 An unknown device, a size outside these limits or a missing argument stops the command with a one-line message and a non-zero exit, and leaves no file.
 
@@ -138,18 +140,44 @@ The f−3dB of ngspice is 1.05 % above the report's, because the network takes e
 
 ### 4.1 Cell
 
-`arclad build fdai --sizing build/lpf5.json --index 1` writes `build/fdai.spice` from the sizing report, and `--index 2` gives the second FDAI. `make all` builds FDAI 1. The netlist holds two subcircuits, which are listed below.
+`arclad build fdai --sizing build/lpf5.json --index 1` writes the layout `build/fdai.gds` and the netlist `build/fdai.spice` from the sizing report, both or neither, and `--index 2` gives the second FDAI. `make all` builds FDAI 1, and the sign-off checks it as a cell of its own. The netlist holds two subcircuits, which are listed below.
 
 | Subcircuit | Ports | Contents |
 |------------|-------|----------|
 | `fdai` | XP XN ZP ZN VSS | the gyrators at X and Z (M2 and M4, or M6 and M8), the positive Gm at Y (M3 or M7) of both halves, and Cy/2 between the inner nodes YP and YN |
 | `ngm` | XP XN VINT, parameter nf | the negative-Gm cell of one port, two cross-coupled devices with their sources on VINT |
 
-Every device is `sg13_hv_pmos` with its bulk on its own source. Cy/2 is a differential array of `cap_cmim` units of the kit's model, half with the top plate on YP and half on YN, in the checkerboard that `arclad prim caparray --diff` draws. The units are equal squares, at most 25 µm on a side, and their count is the fewest multiple of 4 whose checkerboard is at most twice as wide as it is tall. For the design point, Cy1/2 is 24 units of 24.88 µm and Cy2/2 is 24 units of 22.775 µm, each within 0.01 % of the sized value at typical.
+Every device is `sg13_hv_pmos` with its bulk on its own source. Each device and its twin of the other half are one matched pair, as `arclad prim pair --style interdig --wells split` draws it, in runs of three units, so M2 and M4 each have three wells and M3 six. Every well has one dummy finger at each end, tied to the well's net, and the netlist declares them on that net. Cy/2 is a differential array of `cap_cmim` units of the kit's model, half with the top plate on YP and half on YN, in the checkerboard that `arclad prim caparray --diff` draws. The units are equal squares, at most 25 µm on a side, and their count is the fewest multiple of 4 whose checkerboard is at most twice as wide as it is tall. For the design point, Cy1/2 is 24 units of 24.88 µm and Cy2/2 is 24 units of 22.775 µm, each within 0.01 % of the sized value at typical.
 
 In the filter the negative-Gm device of a port carries the currents of two units, so `ngm` takes the finger width and length of M1 (or M5 for FDAI 2) and, by default, half its fingers. A size outside the device tables, an odd finger count of that device, a missing or garbled report and an index other than 1 or 2 each stop the command with one line and leave no file.
 
-### 4.2 Q study and noise check
+### 4.2 Layout
+
+The layout is flat. The pairs are stacked from the bottom up, the gyrator at Z, the gyrator at X and the positive Gm at Y, each centred on the cell's vertical axis, with the Cy/2 array centred above them. Every device has an n-well of its own source net, and the wells keep NW.b1 between them. Each pair turned 180° about its own centre takes every device onto its twin.
+
+YP and YN run on Metal2 tracks above the gyrator rows and below the positive Gm row. YN is gathered on a Metal3 strap left of the pairs and YP on one right of them, and each strap climbs a via stack below the array to the array's first channel, YN to its Metal5 bus and YP to its TopMetal1 bus. One closed substrate ring of p+ tap, tied to VSS, encloses every device of the cell. The VSS track of the positive Gm row is widened into a Metal2 bar 1.5 µm high, which runs out over the ring's left and right sides with three Via1 on each. The drain current of M3 of both halves, 1.04 mA at typical in the sizing report, thus leaves on Metal2 within the current densities of the SG13G2 Process Specification (Section 2.15), and the ring's Metal1 need carry none of it. The largest current on a track of 0.3 µm is that of M3P or M3N alone, 0.52 mA, on the YP or YN track of its row, against 0.6 mA for Metal2 of that width. XP, XN, ZP and ZN are labelled on their Metal2 source tracks, YP and YN on their Metal3 straps, and VSS on the bar and on the ring's Metal1.
+
+The sign-off run at the commit that added the layout gave FDAI 1 an area of 29,185 µm² and 721 fF of wiring capacitance.
+
+### 4.3 Layout check
+
+`arclad check layout GDS [--cell NAME]` is the project's own check of a layout that holds FDAIs or matched pairs, and `make check-layout` runs it on `build/fdai.gds` and on the four pair cells. It reads the GDS alone, with the schematic netlist beside it for the dummies, and takes the devices and their nets from KLayout's netlist extraction of each cell, one device per gate finger. Labels name the nets. Every device that is not a dummy must have a twin of equal width and length, whose net names swap a trailing P and N, or else a trailing A and B, and the two form a matched pair. An FDAI is each cell whose name starts with `fdai`, or each cell that `--cell` names, which may be given more than once. A GDS with no FDAI is checked for (b) and (c) on its top cell.
+
+The check of an FDAI covers the items below.
+
+| Item | Passes when |
+|------|-------------|
+| (a) ring | a p+ tap ring closed on Activ, on Metal1 over it and on contacts all round encloses every gate finger and MIM unit of the cell, and its Metal1 is labelled VSS |
+| (b) symmetry | each pair's gates turned 180° about the centre of their bounding box land on the twin's gates, or each device on its own as in a common-centroid pair, with no misfit as wide as one grid step |
+| (c) dummies | in every well of a pair, each row has as many dummy fingers at one end as at the other and none between active fingers, and the dummy fingers on each well net add up to the `ng` of the netlist's dummy devices on that net |
+
+The contacts are grown along each axis by half of Cnt.b, so that neighbours at the drawn pitch merge along a side and round a corner, while a missing contact, in a side or at a corner, opens the loop. Every ring that `arclad prim ring` and the FDAI draw therefore has sides of whole contact pitches, with the end contacts of each line in the corners.
+
+The check prints one line for each FDAI ring and each pair, PASS or FAIL with the offending shape in µm, and exits with 1 on any FAIL. A device that can't be paired, a `--cell` name that is not in the GDS and a netlist line that it can't read each fail. A missing or unreadable GDS or netlist stops it with one line and exit 1.
+
+The cases of the check are drawn at test time from clean cells by `tests/cases/layout_cases.py`, because no GDS is committed. They are a one-step gap in a ring on Activ, on Metal1 and on both, a missing contact in a side and at a corner, a device outside the ring, a ring relabelled off VSS, a finger of device A or B moved by one grid step in each pair cell, a dummy removed at either end, the netlist's dummy count one off either way, a device with no twin, and bad inputs. The clean FDAI and pair cells must pass.
+
+### 4.4 Q study and noise check
 
 `make study-q` runs the bench `benches/fdai_q.sp` on FDAI 1 at tt and 27 °C and writes `build/study/q_w1.csv`. The bench holds the FDAI between a negative-Gm cell at each port, fed from VINT at the report's level, so that every node sits at its level in the filter. VINT is an ideal source, since the bench studies the FDAI alone and is not part of a signed-off block. Port Z is held for AC through 1 F, and port X is driven differentially through 1 F.
 
@@ -163,15 +191,23 @@ The command below installs the package and runs the main job, which builds every
 
     make install signoff CELL=lpf5
 
-The command below runs the tests. It installs the package first where `make install` has not been run, builds every cell, runs the FDAI study, runs pytest and the sign-off, prints `signoff/pending`, and fails when the verdict is FAIL or ERROR.
+The command below runs the tests. It installs the package first where `make install` has not been run, builds every cell, runs the FDAI study and the layout check, runs pytest and the sign-off, prints `signoff/pending`, and fails when the verdict is FAIL or ERROR.
 
     make test
 
-`make all` builds the cells, the sizing report and the FDAI netlist alone. `make tables` writes the device tables again. `.ci/run` installs what it needs and runs `make test`.
+`make all` builds the cells, the sizing report and the FDAI alone. `make tables` writes the device tables again. `.ci/run` installs what it needs and runs `make test`.
 
 ## 6 Sign-off
 
-`signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml` and lists each primitive cell for DRC, LVS and extraction. Every cell is extracted with wiring capacitance alone, the command's default, which also suits the MIM arrays that hold no MOS. The configuration lists the planted fault `tests/faults/mim_space.patch`, which cuts the space between neighbouring MIM units of the differential array below MIM.b and must fail DRC. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of unmet figures and of what is not built yet.
+`signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml` and lists each primitive cell and the FDAI for DRC, LVS and extraction. Every cell is extracted with wiring capacitance alone, the command's default, which also suits the MIM arrays that hold no MOS.
+
+The configuration lists the planted faults below. Each was tried before it was listed, and the sign-off catches each.
+
+| Fault | Patch | Must fail |
+|-------|-------|-----------|
+| mim_space | cuts the space between neighbouring MIM units of the differential array below MIM.b | DRC of `caparray` |
+| vx_short | draws a Metal2 bridge between the XP and XN tracks of the FDAI | LVS of `fdai` |
+| ring_missing | leaves the FDAI's substrate ring out | `make check-layout`, with `FAIL fdai: no p+ tap ring` | Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of unmet figures and of what is not built yet.
 
 ## 7 Repository
 
@@ -179,10 +215,10 @@ The folders are listed below.
 
 | Folder | Contents |
 |--------|----------|
-| `arclad/` | the package: `tech`, `prim`, `size`, `block`, `study`, `spice`, `cli` |
+| `arclad/` | the package: `tech`, `prim`, `size`, `block`, `check`, `study`, `spice`, `cli` |
 | `arclad/templates/` | jinja2 SPICE templates |
 | `benches/` | ngspice benches of the studies |
 | `data/` | operating-point tables of `sg13_hv_pmos`, written by `make tables` |
 | `signoff/` | `lpf5.toml`, the specification `lpf5.limits.toml`, `pending` |
-| `tests/` | pytest, `tests/cases/` (own inputs), `tests/faults/` (planted faults) |
+| `tests/` | pytest, `tests/cases/` (own inputs and the script that draws the layout cases), `tests/faults/` (planted faults) |
 | `doc/` | design review table, FDAI study report |
