@@ -157,7 +157,7 @@ The layout is flat. The pairs are stacked from the bottom up, the gyrator at Z, 
 
 YP and YN run on Metal2 tracks above the gyrator rows and below the positive Gm row. YN is gathered on a Metal3 strap left of the pairs and YP on one right of them, and each strap climbs a via stack below the array to the array's first channel, YN to its Metal5 bus and YP to its TopMetal1 bus. One closed substrate ring of p+ tap, tied to VSS, encloses every device of the cell. The VSS track of the positive Gm row is widened into a Metal2 bar 1.5 µm high, which runs out over the ring's left and right sides with three Via1 on each. The drain current of M3 of both halves, 1.04 mA at typical in the sizing report, thus leaves on Metal2 within the current densities of the SG13G2 Process Specification (Section 2.15), and the ring's Metal1 need carry none of it. The largest current on a track of 0.3 µm is that of M3P or M3N alone, 0.52 mA, on the YP or YN track of its row, against 0.6 mA for Metal2 of that width. XP, XN, ZP and ZN are labelled on their Metal2 source tracks, YP and YN on their Metal3 straps, and VSS on the bar and on the ring's Metal1.
 
-The sign-off run at the commit that added the layout gave FDAI 1 an area of 29,185 µm² and 721 fF of wiring capacitance.
+The sign-off run of `make test` at commit dc8846c gave FDAI 1 an area of 29,193 µm² and 722 fF of wiring capacitance. In its extracted netlist, 285 fF of that lies between YP and YN, and YP and YN have 206 fF and 208 fF to the other nets.
 
 ### 4.3 Layout check
 
