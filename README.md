@@ -207,7 +207,9 @@ The configuration lists the planted faults below. Each was tried before it was l
 |-------|-------|-----------|
 | mim_space | cuts the space between neighbouring MIM units of the differential array below MIM.b | DRC of `caparray` |
 | vx_short | draws a Metal2 bridge between the XP and XN tracks of the FDAI | LVS of `fdai` |
-| ring_missing | leaves the FDAI's substrate ring out | `make check-layout`, with `FAIL fdai: no p+ tap ring` | Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of unmet figures and of what is not built yet.
+| ring_missing | leaves the FDAI's substrate ring out | `make check-layout`, with `FAIL fdai: no p+ tap ring` |
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of unmet figures and of what is not built yet.
 
 ## 7 Repository
 
