@@ -24,6 +24,25 @@ def sizing(tmp_path_factory):
     return json.loads(out.read_text())
 
 
+@pytest.fixture(scope="session")
+def fdai_gds(sizing, tmp_path_factory):
+    """Builds FDAI 1 or 2 of the sizing report once per session and returns its GDS path."""
+    built = {}
+
+    def build(index):
+        if index not in built:
+            folder = tmp_path_factory.mktemp(f"fdai{index}")
+            report = folder / "lpf5.json"
+            report.write_text(json.dumps(sizing))
+            result = run_arclad("build", "fdai", "--sizing", str(report), "--index", str(index),
+                                "--out", str(folder / "fdai"))
+            assert result.returncode == 0, result.stderr
+            built[index] = folder / "fdai.gds"
+        return built[index]
+
+    return build
+
+
 def run_arclad(*arguments):
     return subprocess.run([sys.executable, "-m", "arclad", *arguments], capture_output=True, text=True)
 

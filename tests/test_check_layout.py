@@ -1,7 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_check_layout.py   arclad check layout on clean and defect cells
 # ------------------------------------------------------------------------------
-import json
 import re
 from pathlib import Path
 from types import SimpleNamespace
@@ -117,15 +116,9 @@ def test_fdai_found_by_name_in_the_hierarchy(built, tmp_path):
     assert result.stdout.startswith("PASS fdai_unit: ring closed round 10 fingers")
 
 
-@pytest.fixture(scope="session")
-def fdai(sizing, tmp_path_factory):
-    """FDAI 1 of the sizing report, built once per session."""
-    folder = tmp_path_factory.mktemp("fdai")
-    report = folder / "lpf5.json"
-    report.write_text(json.dumps(sizing))
-    result = run_arclad("build", "fdai", "--sizing", str(report), "--index", "1", "--out", str(folder / "fdai"))
-    assert result.returncode == 0, result.stderr
-    return folder / "fdai.gds"
+@pytest.fixture
+def fdai(fdai_gds):
+    return fdai_gds(1)
 
 
 def test_clean_fdai_passes(fdai):

@@ -1,14 +1,12 @@
 # ------------------------------------------------------------------------------
 # test_fdai_layout.py   hand checks of the FDAI layout read back from GDS
 # ------------------------------------------------------------------------------
-import json
-
 import klayout.db as db
 import pytest
 
 from arclad import tech
 from arclad.prim import caparray
-from conftest import Readback, run_arclad
+from conftest import Readback
 
 STACK  = (tech.GATPOLY, tech.CONT, tech.METAL1, tech.VIA1, tech.METAL2, tech.VIA2, tech.METAL3)
 TEXTS  = ((tech.METAL1_TEXT, tech.METAL1), (tech.METAL2_TEXT, tech.METAL2), (tech.METAL3_TEXT, tech.METAL3))
@@ -17,14 +15,8 @@ LABELS = {"XP": tech.METAL2_TEXT, "XN": tech.METAL2_TEXT, "ZP": tech.METAL2_TEXT
 
 
 @pytest.fixture(scope="module", params=[1, 2])
-def built(request, sizing, tmp_path_factory):
-    folder = tmp_path_factory.mktemp(f"fdai{request.param}")
-    report = folder / "lpf5.json"
-    report.write_text(json.dumps(sizing))
-    result = run_arclad("build", "fdai", "--sizing", str(report), "--index", str(request.param),
-                        "--out", str(folder / "fdai"))
-    assert result.returncode == 0, result.stderr
-    return Readback(folder / "fdai.gds"), sizing, request.param
+def built(request, sizing, fdai_gds):
+    return Readback(fdai_gds(request.param)), sizing, request.param
 
 
 def outer_and_hole(polygon):

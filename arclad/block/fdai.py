@@ -61,14 +61,11 @@ DUMMIES    = 1
 def load(path):
     """The sizing report at PATH."""
     try:
-        report = json.loads(Path(path).read_text())
+        return json.loads(Path(path).read_text())
     except OSError as error:
         raise InputError(f"cannot read the sizing report {path}: {error.strerror}") from error
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise InputError(f"the sizing report {path} is not JSON") from error
-    if not isinstance(report, dict):
-        raise InputError("the sizing report is not a JSON object")
-    return report
 
 
 def roles(index):

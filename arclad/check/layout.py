@@ -32,14 +32,12 @@ from arclad.tech import nm
 # Layers
 # ------------------------------------------------------------------------------
 
-METAL4_TEXT = (50, 25)
-
 # Metal stack from Metal1 up: each metal, the via above it and its labels.
 METALS = (
     (tech.METAL1,    tech.VIA1,    tech.METAL1_TEXT),
     (tech.METAL2,    tech.VIA2,    tech.METAL2_TEXT),
     (tech.METAL3,    tech.VIA3,    tech.METAL3_TEXT),
-    (tech.METAL4,    tech.VIA4,    METAL4_TEXT),
+    (tech.METAL4,    tech.VIA4,    tech.METAL4_TEXT),
     (tech.METAL5,    tech.TOPVIA1, tech.METAL5_TEXT),
     (tech.TOPMETAL1, None,         tech.TOPMETAL1_TEXT),
 )
