@@ -7,6 +7,7 @@ export PDK := ihp-sg13g2
 PYTHON ?= python3
 CELL   ?= lpf5
 ARCLAD := $(PYTHON) -m arclad prim
+CHECK  := $(PYTHON) -m arclad check layout
 HV     := --dev sg13_hv_pmos
 
 # ------------------------------------------------------------------------------
@@ -73,10 +74,13 @@ study-q: build/lpf5.json benches/fdai_q.sp | $(INSTALLED)
 # ------------------------------------------------------------------------------
 
 # Every layout is checked before the verdict, so that one report names all failures.
-check-layout: build/fdai.gds $(PAIRS:%=build/%.gds) | $(INSTALLED)
+check-layout: build/fdai.gds $(PAIRS:%=build/%.gds) build/quad.gds build/ring_sub.gds build/ring_nwell.gds \
+              | $(INSTALLED)
 	status=0; \
-	$(PYTHON) -m arclad check layout build/fdai.gds --cell fdai || status=1; \
-	for cell in $(PAIRS); do $(PYTHON) -m arclad check layout build/$$cell.gds || status=1; done; \
+	$(CHECK) build/fdai.gds --cell fdai || status=1; \
+	for cell in $(PAIRS); do $(CHECK) build/$$cell.gds || status=1; done; \
+	$(CHECK) build/quad.gds --point-symmetric || status=1; \
+	for kind in sub nwell; do $(CHECK) build/ring_$$kind.gds --ring $$kind || status=1; done; \
 	exit $$status
 
 # ------------------------------------------------------------------------------

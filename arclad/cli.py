@@ -70,10 +70,14 @@ def parser():
 
     check = commands.add_parser("check", help="check a built cell")
     kinds = check.add_subparsers(dest="kind", required=True, parser_class=Parser)
-    layout = kinds.add_parser("layout", help="rings, point symmetry and dummies of FDAIs and matched pairs")
+    layout = kinds.add_parser("layout", help="rings, point symmetry, dummies and ties of matched devices")
     layout.add_argument("gds", help="layout, with its netlist beside it as .spice")
     layout.add_argument("--cell", action="append", default=[],
-                        help="FDAI cell to check in place of the cells named fdai*, repeatable")
+                        help="cell to check in place of the cells named fdai* or the top cell, repeatable")
+    layout.add_argument("--ring", choices=("sub", "nwell"),
+                        help="tap ring that each checked cell must have, sub for cells named fdai* if not given")
+    layout.add_argument("--point-symmetric", action="store_true",
+                        help="each checked cell must be point-symmetric on every drawn layer")
     return top
 
 
@@ -142,7 +146,7 @@ def run_build(arguments):
 def run_check(arguments):
     from arclad.check import layout
 
-    lines = layout.check(arguments.gds, arguments.cell)
+    lines = layout.check(arguments.gds, arguments.cell, arguments.ring, arguments.point_symmetric)
     for line in lines:
         print(line)
     if any(line.startswith("FAIL") for line in lines):

@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from arclad import tech
-from arclad.check.layout import Device, Finger, dummy_faults, where
+from arclad.check.layout import Finger, dummy_faults, where
 from cases import layout_cases
 from conftest import run_arclad
 
@@ -18,14 +18,15 @@ CASES = Path(__file__).parent / "cases"
 RING  = "ring_sub"
 
 
-def makefile_pairs():
-    """Generator arguments of each pair cell of the Makefile, by cell name."""
+def makefile_cells():
+    """Generator arguments of each pair, quad and ring cell of the Makefile, by cell name."""
     values = dict(re.findall(r"^(\w+)\s*:=\s*(.*?)\s*$", (ROOT / "Makefile").read_text(), re.MULTILINE))
     return {name[len("ARGS_"):]: value.replace("$(HV)", values["HV"]).split()
-            for name, value in values.items() if name.startswith("ARGS_pair")}
+            for name, value in values.items() if re.match(r"ARGS_(pair|quad|ring)", name)}
 
 
-PAIRS = makefile_pairs()
+CELLS = makefile_cells()
+PAIRS = sorted(name for name in CELLS if name.startswith("pair"))
 
 # A gate finger of device A and one of device B of each pair, counted from
 # the left with the dummies, neither at an end of the pair's gates.
@@ -39,16 +40,16 @@ FINGERS = {
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
-    """Builds a pair cell of the Makefile, or the sub ring round pair_ccent, once per session."""
+    """Builds a pair, quad or ring cell of the Makefile once per session, a ring round its own build."""
     folder = tmp_path_factory.mktemp("clean")
     cells = {}
 
     def build(name):
         if name not in cells:
-            if name == RING:
-                arguments = ["ring", "--around", str(build("pair_ccent")), "--kind", "sub"]
-            else:
-                arguments = PAIRS[name]
+            arguments = list(CELLS[name])
+            if "--around" in arguments:
+                around = arguments.index("--around") + 1
+                arguments[around] = str(build(Path(arguments[around]).stem))
             result = run_arclad("prim", *arguments, "--out", str(folder / name))
             assert result.returncode == 0, result.stderr
             cells[name] = folder / f"{name}.gds"
@@ -57,8 +58,13 @@ def built(tmp_path_factory):
     return build
 
 
-def check(gds, *cells):
-    return run_arclad("check", "layout", str(gds), *(option for cell in cells for option in ("--cell", cell)))
+def check(gds, *cells, options=()):
+    named = (option for cell in cells for option in ("--cell", cell))
+    return run_arclad("check", "layout", str(gds), *named, *options)
+
+
+def check_ring(gds, kind="sub"):
+    return check(gds, options=("--ring", kind))
 
 
 def fails_with(result, *texts):
@@ -89,7 +95,7 @@ def declared(netlist, net):
 # Clean cells
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", sorted(PAIRS))
+@pytest.mark.parametrize("name", PAIRS)
 def test_clean_pair_passes(built, name):
     result = check(built(name))
     assert result.returncode == 0, result.stdout + result.stderr
@@ -99,12 +105,25 @@ def test_clean_pair_passes(built, name):
     assert "point-symmetric" in lines[0]
 
 
-def test_clean_ring_passes(built):
-    result = check(built(RING), RING)
+@pytest.mark.parametrize("kind, tap", [("sub", "p+"), ("nwell", "n+")])
+def test_clean_ring_passes(built, kind, tap):
+    name = f"ring_{kind}"
+    result = check_ring(built(name), kind)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.splitlines() == [
-        f"PASS {RING}: ring closed round 10 fingers and 0 MIM units",
-        f"PASS {RING} pair D=DA G=GA S=S / D=DB G=GB S=S: point-symmetric, 1 dummy finger at each end of 1 well",
+        f"PASS {name}: {tap} tap ring closed round 10 fingers and 0 MIM units",
+        f"PASS {name} pair D=DA G=GA S=S / D=DB G=GB S=S: point-symmetric, 1 dummy finger at each end "
+        "and a tie on each row, 1 row in 1 well",
+    ]
+
+
+def test_clean_quad_passes(built):
+    result = check(built("quad"), options=("--point-symmetric",))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.splitlines() == [
+        "PASS quad: 9 drawn layers point-symmetric about (4.55, 2.57) um",
+        "PASS quad pair D=N G=P S=S / D=P G=N S=S: point-symmetric, 1 dummy finger at each end "
+        "and a tie on each row, 2 rows in 1 well",
     ]
 
 
@@ -113,7 +132,7 @@ def test_fdai_found_by_name_in_the_hierarchy(built, tmp_path):
     layout_cases.nested_fdai(built(RING), out, "fdai_unit")
     result = check(out)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert result.stdout.startswith("PASS fdai_unit: ring closed round 10 fingers")
+    assert result.stdout.startswith("PASS fdai_unit: p+ tap ring closed round 10 fingers")
 
 
 @pytest.fixture
@@ -125,18 +144,21 @@ def test_clean_fdai_passes(fdai):
     result = check(fdai)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.splitlines() == [
-        "PASS fdai: ring closed round 192 fingers and 24 MIM units",
-        "PASS fdai pair D=VSS G=VSS S=YN / D=VSS G=VSS S=YP: point-symmetric, 1 dummy finger at each end of 12 wells",
-        "PASS fdai pair D=YN G=YP S=XN / D=YP G=YN S=XP: point-symmetric, 1 dummy finger at each end of 6 wells",
-        "PASS fdai pair D=YN G=YP S=ZN / D=YP G=YN S=ZP: point-symmetric, 1 dummy finger at each end of 6 wells",
+        "PASS fdai: p+ tap ring closed round 192 fingers and 24 MIM units",
+        "PASS fdai pair D=VSS G=VSS S=YN / D=VSS G=VSS S=YP: point-symmetric, 1 dummy finger at each end "
+        "and a tie on each row, 12 rows in 12 wells",
+        "PASS fdai pair D=YN G=YP S=XN / D=YP G=YN S=XP: point-symmetric, 1 dummy finger at each end "
+        "and a tie on each row, 6 rows in 6 wells",
+        "PASS fdai pair D=YN G=YP S=ZN / D=YP G=YN S=ZP: point-symmetric, 1 dummy finger at each end "
+        "and a tie on each row, 6 rows in 6 wells",
     ]
 
 
 @pytest.mark.parametrize("layers", [[tech.ACTIV], [tech.ACTIV, tech.METAL1]], ids=["Activ", "Activ and Metal1"])
 def test_fdai_ring_one_step_gap_fails(fdai, tmp_path, layers):
     out = tmp_path / "fdai.gds"
-    layout_cases.cut_ring(fdai, out, layers)
-    fails_with(check(out), "FAIL fdai: p+ tap ring open, diffusion at")
+    slot = layout_cases.cut_ring(fdai, out, layers)
+    fails_with(check(out), f"FAIL fdai: p+ tap ring open at {where(slot)}")
 
 
 def test_fdai_ring_missing_a_device_fails(fdai, tmp_path):
@@ -193,9 +215,28 @@ def test_dummy_between_active_fingers_fails():
     line = [finger(0, "S", ["S"]), finger(880, "GA", ["S", "DA"]), finger(1760, "S", ["S"]),
             finger(2640, "GB", ["S", "DB"]), finger(3520, "S", ["S"])]
     cell = SimpleNamespace(fingers=line, rows=[db.Polygon(db.Box(-340, 0, 4360, 10000))])
-    first, second = (Device(item.gate_net, item.diffusions, "S", [item]) for item in line[1::2])
-    faults, _ = dummy_faults(cell, first, second)
+    faults, _ = dummy_faults(cell, {0})
     assert faults == [f"dummy finger between active fingers at {where(line[2].gate.bbox())}"]
+
+
+@pytest.mark.parametrize("counts", [(0, 2), (2, 0)], ids=["fewer first", "more first"])
+def test_rows_with_unequal_dummies_fail(counts):
+    """Two rows of one well, A and B between count dummies at each end, the counts unequal."""
+    def finger(x, y, gate, diffusions, row):
+        return Finger(gate=db.Polygon(db.Box(x, y, x + 500, y + 1000)), width=1.0, length=0.5, gate_net=gate,
+                      diffusions=frozenset(diffusions), bulk="S", well=0, row=row)
+
+    fingers = []
+    for row, count in enumerate(counts):
+        y = 3000 * row
+        names = ["dummy"] * count + ["A", "B"] + ["dummy"] * count
+        for index, name in enumerate(names):
+            fingers.append(finger(880 * index, y, "S" if name == "dummy" else f"G{name}",
+                                  ["S"] if name == "dummy" else ["S", f"D{name}"], row))
+    cell = SimpleNamespace(fingers=fingers, rows=[db.Polygon(db.Box(-340, 3000 * row, 8000, 3000 * row + 1000))
+                                                  for row in range(2)])
+    faults, _ = dummy_faults(cell, {0})
+    assert faults == ["rows with 0 and 2 dummy fingers at each end"]
 
 
 @pytest.mark.parametrize("change", [-1, 1])
@@ -240,44 +281,108 @@ def test_device_without_twin_fails(built, tmp_path):
 def test_ring_diffusion_cut_fails(built, tmp_path):
     out = tmp_path / "cut.gds"
     layout_cases.cut_ring(built(RING), out, [tech.ACTIV])
-    fails_with(check(out, RING), f"FAIL {RING}: p+ tap ring open, diffusion at")
+    fails_with(check_ring(out), f"FAIL {RING}: p+ tap ring open at")
 
 
 def test_ring_diffusion_and_metal1_cut_fails(built, tmp_path):
     out = tmp_path / "cut.gds"
-    layout_cases.cut_ring(built(RING), out, [tech.ACTIV, tech.METAL1])
-    fails_with(check(out, RING), f"FAIL {RING}: p+ tap ring open, diffusion at")
+    slot = layout_cases.cut_ring(built(RING), out, [tech.ACTIV, tech.METAL1])
+    fails_with(check_ring(out), f"FAIL {RING}: p+ tap ring open at {where(slot)}")
 
 
 def test_ring_metal1_cut_fails(built, tmp_path):
     out = tmp_path / "cut.gds"
     slot = layout_cases.cut_ring(built(RING), out, [tech.METAL1])
-    fails_with(check(out, RING), f"FAIL {RING}: Metal1 over the ring open, no Metal1 at {where(slot)}")
+    fails_with(check_ring(out), f"FAIL {RING}: Metal1 over the ring open, no Metal1 at {where(slot)}")
 
 
 def test_ring_contact_missing_fails(built, tmp_path):
     out = tmp_path / "contact.gds"
     removed = layout_cases.remove_ring_contact(built(RING), out)
-    report = fails_with(check(out, RING), f"FAIL {RING}: contacts round the ring open")
+    report = fails_with(check_ring(out), f"FAIL {RING}: contacts round the ring open")
     assert any(box.contains(removed.p1) and box.contains(removed.p2) for box in reported_boxes(report))
+
+
+@pytest.mark.parametrize("name, kind", [("ring_sub", "sub"), ("ring_nwell", "nwell")])
+def test_ring_contact_one_step_off_pitch_fails(built, tmp_path, name, kind):
+    out = tmp_path / "contact.gds"
+    layout_cases.move_ring_contact(built(name), out)
+    fails_with(check_ring(out, kind), f"FAIL {name}: contacts round the ring open")
 
 
 def test_ring_corner_contact_missing_fails(built, tmp_path):
     out = tmp_path / "contact.gds"
     layout_cases.remove_ring_corner_contact(built(RING), out)
-    fails_with(check(out, RING), f"FAIL {RING}: contacts round the ring open")
+    fails_with(check_ring(out), f"FAIL {RING}: contacts round the ring open")
 
 
 def test_finger_outside_ring_fails(built, tmp_path):
     out = tmp_path / "outside.gds"
     copy = layout_cases.finger_outside_ring(built(RING), out)
-    fails_with(check(out, RING), f"FAIL {RING}: gate finger outside the ring at {where(copy)}")
+    fails_with(check_ring(out), f"FAIL {RING}: gate finger outside the ring at {where(copy)}")
 
 
 def test_ring_on_another_net_fails(built, tmp_path):
     out = tmp_path / "relabelled.gds"
     layout_cases.relabel(built(RING), out, "VSS", "VGUARD")
-    fails_with(check(out, RING), f"FAIL {RING}: ring Metal1 on net VGUARD, not VSS")
+    fails_with(check_ring(out), f"FAIL {RING}: ring Metal1 on net VGUARD, not VSS")
+
+
+def test_nwell_ring_on_another_net_fails(built, tmp_path):
+    out = tmp_path / "relabelled.gds"
+    layout_cases.relabel(built("ring_nwell"), out, "VDD", "VGUARD")
+    fails_with(check_ring(out, "nwell"), "FAIL ring_nwell: ring Metal1 on net VGUARD, not VDD")
+
+
+@pytest.mark.parametrize("name, kind, tap", [("ring_sub", "nwell", "n+"), ("pair_ccent", "sub", "p+")],
+                         ids=["sub ring checked as nwell", "pair without ring"])
+def test_ring_of_another_kind_fails(built, name, kind, tap):
+    fails_with(check_ring(built(name), kind), f"FAIL {name}: no {tap} tap ring")
+
+
+# ------------------------------------------------------------------------------
+# Ring and quad defects that sign-off passes
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", sorted(layout_cases.DEFECTS))
+def test_defect_passed_by_sign_off_fails_the_check(built, tmp_path, name):
+    defect = layout_cases.DEFECTS[name]
+    out = tmp_path / f"{name}.gds"
+    drawn = defect.draw(built(defect.cell), out, *defect.arguments)
+    report = fails_with(check(out, options=defect.options), *defect.reasons)
+    if isinstance(drawn, db.Box) and "ring open at" in defect.reasons[0]:
+        assert where(drawn) in report
+
+
+def test_ring_side_gap_is_one_micron(built, tmp_path):
+    slot = layout_cases.cut_side(built("ring_sub"), tmp_path / "gap.gds", "left")
+    assert slot.height() == 1000
+
+
+@pytest.mark.parametrize("end, row", [("bottom", "(0, 0; 9.1, 1) um"), ("top", "(0, 4.14; 9.1, 5.14) um")])
+def test_quad_tie_removed_fails_on_its_row(built, tmp_path, end, row):
+    out = tmp_path / "quad.gds"
+    served = layout_cases.remove_tie(built("quad"), out, end)
+    assert where(served) == row
+    report = fails_with(check(out), f"no n+ tie along the whole row at {row}")
+    assert report.count("no n+ tie") == 1
+
+
+def test_quad_tie_one_step_short_fails(built, tmp_path):
+    out = tmp_path / "quad.gds"
+    layout_cases.shorten_tie(built("quad"), out)
+    fails_with(check(out), "no n+ tie along the whole row at (0, 0; 9.1, 1) um")
+
+
+@pytest.mark.parametrize("end", ["left", "right"])
+@pytest.mark.parametrize("layer, name", [(tech.VIA1, "Via1"), (tech.METAL2, "Metal2"), (tech.NWELL, "NWell")])
+def test_quad_shape_one_step_off_fails(built, tmp_path, layer, name, end):
+    """An end shape moved inward, which also moves its layer's bounding box."""
+    out = tmp_path / "quad.gds"
+    layout_cases.move_shape(built("quad"), out, layer, end)
+    report = fails_with(check(out, options=("--point-symmetric",)),
+                        f"FAIL quad: {name} not point-symmetric about (4.55, 2.57) um, no image of the shape at")
+    assert report.count("not point-symmetric") == 1
 
 
 # ------------------------------------------------------------------------------
@@ -285,8 +390,9 @@ def test_ring_on_another_net_fails(built, tmp_path):
 # ------------------------------------------------------------------------------
 
 def test_unknown_cell_fails(built):
-    report = fails_with(check(built(RING), RING, "fdai_absent"), "FAIL fdai_absent: no FDAI cell fdai_absent in GDS")
-    assert f"PASS {RING}: ring closed" in report
+    report = fails_with(check(built(RING), RING, "fdai_absent", options=("--ring", "sub")),
+                        "FAIL fdai_absent: no cell fdai_absent in GDS")
+    assert f"PASS {RING}: p+ tap ring closed" in report
 
 
 def two_top_cells(tmp_path, built):
@@ -320,6 +426,22 @@ BAD = {
     "two top cells":  two_top_cells,
     "no top cell":    no_top_cell,
 }
+
+
+def test_empty_cell_fails_each_item(tmp_path):
+    layout = db.Layout()
+    layout.create_cell("blank")
+    out = tmp_path / "blank.gds"
+    layout.write(str(out))
+    out.with_suffix(".spice").write_text(".subckt blank A\n.ends blank\n")
+    fails_with(check(out, options=("--ring", "sub", "--point-symmetric")),
+               "FAIL blank: no p+ tap ring", "FAIL blank: no drawn shapes", "FAIL blank: no matched pair")
+
+
+def test_unknown_ring_kind_stops(built):
+    result = check_ring(built(RING), "nokind")
+    assert result.returncode == 2
+    assert "invalid choice: 'nokind'" in result.stderr
 
 
 @pytest.mark.parametrize("case", sorted(BAD))

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
-# layout.py   ring, symmetry and dummy check of FDAIs and pairs
+# layout.py   ring, symmetry, dummy and tie check of cells
 # ------------------------------------------------------------------------------
-"""Layout check of FDAIs and matched pairs, from the GDS alone.
+"""Layout check of FDAIs, rings, quads and matched pairs, from the GDS alone.
 
 Each checked cell is copied flat and extracted with KLayout's netlist
 extraction, one PMOS device per gate finger. The fingers are grouped into
@@ -10,14 +10,17 @@ both diffusions are one net is a dummy. Every other device is paired with
 its twin, whose net names swap a trailing P and N or else a trailing A and
 B, and a device's source is the diffusion net on its bulk.
 
-An FDAI is checked for (a) a closed p+ tap ring tied to VSS round all its
-devices, (b) the point symmetry of each pair and (c) the dummy fingers of
-each pair's wells. A GDS that holds no FDAI has its top cell checked for
-(b) and (c). The dummy fingers found on each bulk net are compared with
-the ng of the dummy devices of the cell's subcircuit in the netlist beside
-the GDS, instances of other subcircuits included.
+Each cell is checked for (b) the point symmetry of each pair and (c) the
+dummy fingers and ties of each pair's rows. A cell of a ring kind is also
+checked for (a) a closed tap ring of that kind round all its devices, and
+a cell asked to be point-symmetric for (d) the point symmetry of every
+drawn layer. A cell named fdai* is of the sub kind unless told otherwise.
+The dummy fingers found on each bulk net are compared with the ng of the
+dummy devices of the cell's subcircuit in the netlist beside the GDS,
+instances of other subcircuits included.
 """
 
+import math
 import re
 from collections import Counter
 from dataclasses import dataclass
@@ -49,11 +52,26 @@ METALS = (
 # The symmetry misfit is shrunk by 2 nm, less than half the 5 nm grid step,
 # so that only shapes off by a whole step or more are left.
 FDAI_PREFIX   = "fdai"
-RING_NET      = "VSS"
+FDAI_RING     = "sub"
 CONTACT_REACH = nm(tech.CONT_SPACE) // 2
 SLIVER        = 2
 CAPACITORS    = ("cap_cmim",)
 SHOWN_GATES   = 2
+
+# Tap of each ring kind and the net of its Metal1.
+RINGS = {
+    "sub":   ("p+", "VSS"),
+    "nwell": ("n+", "VDD"),
+}
+
+# Kit names of the drawn layers, for the report.
+LAYER_NAMES = {
+    tech.ACTIV:   "Activ",   tech.GATPOLY: "GatPoly", tech.CONT:        "Cont",        tech.PSD:     "pSD",
+    tech.NWELL:   "NWell",   tech.METAL1:  "Metal1",  tech.VIA1:        "Via1",        tech.METAL2:  "Metal2",
+    tech.VIA2:    "Via2",    tech.METAL3:  "Metal3",  tech.VIA3:        "Via3",        tech.METAL4:  "Metal4",
+    tech.VIA4:    "Via4",    tech.METAL5:  "Metal5",  tech.TOPVIA1:     "TopVia1",     tech.TOPMETAL1: "TopMetal1",
+    tech.MIM:     "MIM",     tech.VMIM:    "Vmim",    tech.THICKGATEOX: "ThickGateOx", tech.PRBOUNDARY: "prBoundary",
+}
 
 PARAMETER = re.compile(r"^[A-Za-z_]\w*=\S+$")
 
@@ -121,6 +139,8 @@ class Extracted:
 
         self.wells = list(self.region(tech.NWELL).each())
         self.rows = list(self.region(tech.ACTIV).each())
+        self.ties = [(tie, self.well_holding(tie))
+                     for tie in ((self.region(tech.ACTIV) - self.region(tech.PSD)) & self.region(tech.NWELL)).each()]
         self.gates = list((self.region(tech.GATPOLY) & self.region(tech.ACTIV) & self.region(tech.PSD)
                            & self.region(tech.NWELL)).each())
         self.extraction, self.metal1 = self.extract()
@@ -128,6 +148,19 @@ class Extracted:
 
     def region(self, layer):
         return db.Region(self.top.begin_shapes_rec(self.layout.layer(*layer))).merged()
+
+    def well_holding(self, polygon):
+        shape = db.Region(polygon)
+        return next((index for index, well in enumerate(self.wells)
+                     if not shape.inside(db.Region(well)).is_empty()), None)
+
+    def drawn(self):
+        """Each layer of the cell that holds shapes, with its merged shapes, labels left out."""
+        for index in self.layout.layer_indexes():
+            region = db.Region(self.top.begin_shapes_rec(index)).merged()
+            if not region.is_empty():
+                info = self.layout.get_info(index)
+                yield (info.layer, info.datatype), region
 
     def extract(self):
         extraction = db.LayoutToNetlist(db.RecursiveShapeIterator(self.layout, self.top, []))
@@ -306,18 +339,51 @@ def opening(ring, cover):
     return largest(across if not across.is_empty() else bare)
 
 
-def ring_faults(cell):
-    """Reasons the cell's p+ tap ring fails, and the count of what it holds."""
+def taps_of(cell, kind):
+    """Tap diffusion of the ring kind: p+ off the n-well, or n+ in it."""
+    activ, psd, well = cell.region(tech.ACTIV), cell.region(tech.PSD), cell.region(tech.NWELL)
+    return (activ & psd) - well if kind == "sub" else (activ - psd) & well
+
+
+def gap(ring):
+    """Box of the widest cut across an open ring, or None.
+
+    The ring's width is taken as twice its area over its perimeter, which is
+    exact for a closed frame and a little less for a cut one, and rounded to
+    the grid, so that the frame of that width inside its bounding box lies
+    on the ring but for the cut.
+    """
+    box = ring.bbox()
+    grid = nm(tech.GRID)
+    width = round(2 * ring.area() / max(ring.perimeter(), 1) / grid) * grid
+    inner = box.enlarged(-width, -width)
+    if width <= 0 or inner.empty():
+        return None
+    bare = db.Region(box) - db.Region(inner) - db.Region(ring)
+    across = bare.interacting(db.Edges(db.Polygon(box))).interacting(db.Edges(db.Polygon(inner)))
+    return None if across.is_empty() else largest(across)
+
+
+def ring_faults(cell, kind):
+    """Reasons the cell's tap ring of kind fails, and what a pass reports."""
+    tap, net = RINGS[kind]
     fingers = cell.region(tech.GATPOLY) & cell.region(tech.ACTIV)
     units = cell.region(tech.MIM)
-    held = f"{counted(fingers.count(), 'finger')} and {counted(units.count(), 'MIM unit')}"
+    summary = (f"{tap} tap ring closed round {counted(fingers.count(), 'finger')} "
+               f"and {counted(units.count(), 'MIM unit')}")
 
-    taps = (cell.region(tech.ACTIV) & cell.region(tech.PSD)) - cell.region(tech.NWELL)
-    loops = [polygon for polygon in taps.each() if polygon.holes()]
-    if taps.is_empty():
-        return ["no p+ tap ring"], held
+    # Tap round the devices, closed or else open
+    taps = list(taps_of(cell, kind).each())
+    loops = [polygon for polygon in taps if polygon.holes()]
+    around = [polygon for polygon in taps
+              if any(polygon.bbox().contains(shape.bbox().center()) for shape in (fingers + units).each())]
+    if not loops and not around:
+        return [f"no {tap} tap ring"], summary
     if not loops:
-        return [f"p+ tap ring open, diffusion at {where(largest(taps))}"], held
+        widest = max(around, key=lambda polygon: polygon.bbox().area())
+        cut = gap(widest)
+        return [f"{tap} tap ring open at {where(cut)}" if cut else
+                f"{tap} tap ring open, diffusion at {where(widest.bbox())}"], summary
     ring = max(loops, key=lambda polygon: polygon.bbox().area())
     inside = hole(ring)
     faults = []
@@ -342,9 +408,9 @@ def ring_faults(cell):
 
     # Ring net
     nets = cell.nets_on_metal1(metal)
-    if nets != [RING_NET]:
-        faults.append(f"ring Metal1 on net {' and '.join(nets) or 'none'}, not {RING_NET}")
-    return faults, held
+    if nets != [net]:
+        faults.append(f"ring Metal1 on net {' and '.join(nets) or 'none'}, not {net}")
+    return faults, summary
 
 
 # ------------------------------------------------------------------------------
@@ -377,12 +443,11 @@ def symmetry_fault(first, second):
                      key=lambda item: (item[0].left, item[0].bottom))
     shown = ", ".join(f"gate of {name} at {where(gate)}" for gate, name in missing[:SHOWN_GATES])
     more = f" and {counted(len(missing) - SHOWN_GATES, 'more gate')}" if len(missing) > SHOWN_GATES else ""
-    centre = f"({um((box.left + box.right) // 2)}, {um((box.bottom + box.top) // 2)}) um"
-    return f"not point-symmetric about {centre}, {shown}{more}"
+    return f"not point-symmetric about {centre_of(box)}, {shown}{more}"
 
 
 # ------------------------------------------------------------------------------
-# (c) Dummies
+# (c) Dummies and ties
 # ------------------------------------------------------------------------------
 
 def rows_of(cell, wells):
@@ -399,26 +464,65 @@ def rows_of(cell, wells):
             yield row, line, ("left", "right") if along_x else ("bottom", "top")
 
 
-def dummy_faults(cell, first, second):
-    """Reasons the dummies of the pair's wells fail, and the dummy count at each end."""
-    wells = {finger.well for device in (first, second) for finger in device.fingers}
+def dummy_faults(cell, wells):
+    """Reasons the dummies of the wells' rows fail, and the dummy count at each end."""
     faults, ends = [], set()
     for row, line, (low, high) in rows_of(cell, wells):
         active = [index for index, finger in enumerate(line) if not finger.dummy]
         if not active:
             continue
         left, right = active[0], len(line) - 1 - active[-1]
-        ends.add(left)
         between = [finger for finger in line[active[0]:active[-1] + 1] if finger.dummy]
         if between:
             faults.append(f"dummy finger between active fingers at {where(between[0].gate.bbox())}")
         if left != right:
             faults.append(f"{counted(left, 'dummy finger')} at the {low} end and {right} at the {high} end "
                           f"of the row at {where(cell.rows[row].bbox())}")
-    counts = " or ".join(str(count) for count in sorted(ends))
+        else:
+            ends.add(left)
+    counts = " and ".join(str(count) for count in sorted(ends))
+    if len(ends) > 1:
+        faults.append(f"rows with {counts} dummy fingers at each end")
     noun = "dummy finger" if ends == {1} else "dummy fingers"
-    summary = f"{counts} {noun} at each end of {counted(len(wells), 'well')}"
-    return faults, summary
+    return faults, f"{counts} {noun} at each end"
+
+
+def distance(first, second):
+    across = max(0, first.left - second.right, second.left - first.right)
+    up = max(0, first.bottom - second.top, second.bottom - first.top)
+    return math.hypot(across, up)
+
+
+def runs_along(tie, row, along_x):
+    if along_x:
+        return tie.left <= row.left and tie.right >= row.right
+    return tie.bottom <= row.bottom and tie.top >= row.top
+
+
+def tie_faults(cell, wells):
+    """Reasons the rows of the wells lack a tie, and the count of rows.
+
+    Each n+ tie of a well belongs to the rows of the well nearest to it, and
+    each row needs one that runs along its whole length.
+    """
+    faults, count = [], 0
+    for well in sorted(wells):
+        rows = {row: low == "left" for row, line, (low, _) in rows_of(cell, {well})
+                if not all(finger.dummy for finger in line)}
+        count += len(rows)
+        tied = set()
+        for tie, holder in cell.ties:
+            if holder != well or not rows:
+                continue
+            box = tie.bbox()
+            nearest = min(distance(box, cell.rows[row].bbox()) for row in rows)
+            for row, along_x in rows.items():
+                span = cell.rows[row].bbox()
+                if distance(box, span) == nearest and runs_along(box, span, along_x):
+                    tied.add(row)
+        for row in sorted(set(rows) - tied, key=lambda row: cell.rows[row].bbox().bottom):
+            faults.append(f"no n+ tie along the whole row at {where(cell.rows[row].bbox())}")
+    return faults, f"a tie on each row, {counted(count, 'row')} in {counted(len(wells), 'well')}"
 
 
 def total_fault(net, found, declared):
@@ -427,6 +531,47 @@ def total_fault(net, found, declared):
     if found[net] != declared[net]:
         return f"{counted(found[net], 'dummy finger')} on {net}, the netlist declares {declared[net]}"
     return None
+
+
+# ------------------------------------------------------------------------------
+# (d) Whole cell
+# ------------------------------------------------------------------------------
+
+def centre_of(box):
+    return f"({um((box.left + box.right) // 2)}, {um((box.bottom + box.top) // 2)}) um"
+
+
+def layer_name(layer):
+    return LAYER_NAMES.get(layer, f"layer {layer[0]}/{layer[1]}")
+
+
+def without_image(region, box):
+    """Shapes of region with no image under the turn about the centre of box, opened by the sliver."""
+    turn = db.Trans(db.Trans.R180, box.left + box.right, box.bottom + box.top)
+    return (region - region.transformed(turn)).sized(-SLIVER).sized(SLIVER)
+
+
+def whole_symmetry_faults(cell):
+    """Reasons the cell's drawn layers are not point-symmetric about one centre.
+
+    The centre is that of the bounding box of one of the layers, the one with
+    the least misfit over all layers, so that a defect at the edge of one
+    layer does not move it.
+    """
+    layers = sorted(cell.drawn())
+    if not layers:
+        return ["no drawn shapes"], ""
+    boxes = sorted({region.bbox() for _, region in layers}, key=lambda box: (box.center().x, box.center().y))
+    box = min(boxes, key=lambda box: sum(without_image(region, box).area() for _, region in layers))
+
+    faults = []
+    for layer, region in layers:
+        alone = without_image(region, box)
+        if not alone.is_empty():
+            more = f" and {counted(alone.count() - 1, 'more shape')}" if alone.count() > 1 else ""
+            faults.append(f"{layer_name(layer)} not point-symmetric about {centre_of(box)}, "
+                          f"no image of the shape at {where(largest(alone))}{more}")
+    return faults, f"{counted(len(layers), 'drawn layer')} point-symmetric about {centre_of(box)}"
 
 
 # ------------------------------------------------------------------------------
@@ -502,13 +647,15 @@ def verdict(subject, faults, passed):
     return f"FAIL {subject}: {'; '.join(faults)}" if faults else f"PASS {subject}: {passed}"
 
 
-def check_cell(source, netlist, netlist_name, ring):
-    """Report lines of one cell: its ring when asked, its pairs and dummy totals."""
+def check_cell(source, netlist, netlist_name, ring, whole):
+    """Report lines of one cell: its ring and whole symmetry when asked, its pairs and dummy totals."""
     cell = Extracted(source)
     lines = []
-    if ring:
-        faults, held = ring_faults(cell)
-        lines.append(verdict(cell.name, faults, f"ring closed round {held}"))
+    kind = ring or (FDAI_RING if cell.name.startswith(FDAI_PREFIX) else None)
+    if kind:
+        lines.append(verdict(cell.name, *ring_faults(cell, kind)))
+    if whole:
+        lines.append(verdict(cell.name, *whole_symmetry_faults(cell)))
 
     try:
         declared = declared_dummies(netlist, cell.name, netlist_name)
@@ -528,15 +675,17 @@ def check_cell(source, netlist, netlist_name, ring):
         asymmetry = symmetry_fault(first, second)
         if asymmetry:
             faults.append(asymmetry)
-        dummies, summary = dummy_faults(cell, first, second)
-        faults += dummies
+        wells = {finger.well for device in (first, second) for finger in device.fingers}
+        dummies, ends = dummy_faults(cell, wells)
+        ties, tied = tie_faults(cell, wells)
+        faults += dummies + ties
         for net in sorted({first.bulk, second.bulk}):
             checked.add(net)
             fault = total_fault(net, found, declared)
             if fault:
                 faults.append(fault)
         lines.append(verdict(f"{cell.name} pair {first.label} / {second.label}", faults,
-                             f"point-symmetric, {summary}"))
+                             f"point-symmetric, {ends} and {tied}"))
 
     for device, reason in left_out:
         gate = device.fingers[0].gate.bbox()
@@ -548,22 +697,27 @@ def check_cell(source, netlist, netlist_name, ring):
     return lines
 
 
-def check(path, names=()):
-    """Report lines of the GDS at path, one for each FDAI and each pair, PASS or FAIL."""
+def check(path, names=(), ring=None, whole=False):
+    """Report lines of the GDS at path, PASS or FAIL.
+
+    The cells checked are those of names, else those named fdai*, else the
+    top cell. ring is the ring kind of every checked cell, and whole asks
+    each for the point symmetry of every drawn layer.
+    """
     layout, top, netlist_path, netlist = read_cell(path)
     netlist_name = netlist_path.name
+    lines = []
     if names:
-        lines = []
         for name in dict.fromkeys(names):
             cell = layout.cell(name)
             if cell is None:
-                lines.append(f"FAIL {name}: no FDAI cell {name} in GDS")
+                lines.append(f"FAIL {name}: no cell {name} in GDS")
             else:
-                lines += check_cell(cell, netlist, netlist_name, ring=True)
+                lines += check_cell(cell, netlist, netlist_name, ring, whole)
         return lines
 
     hierarchy = [top, *(layout.cell(index) for index in top.called_cells())]
     fdais = sorted((cell for cell in hierarchy if cell.name.startswith(FDAI_PREFIX)), key=lambda cell: cell.name)
-    if not fdais:
-        return check_cell(top, netlist, netlist_name, ring=False)
-    return [line for cell in fdais for line in check_cell(cell, netlist, netlist_name, ring=True)]
+    for cell in fdais or [top]:
+        lines += check_cell(cell, netlist, netlist_name, ring, whole)
+    return lines

@@ -7,10 +7,17 @@ Each case reads a clean GDS, edits its shapes with klayout.db, writes the
 defect GDS to out and copies the clean netlist beside it. A case that
 changes one shape returns its box in nm. The cells are flat, as the
 generators write them.
+
+DEFECTS lists the ring and quad defects that sign-off passes, each with the
+cell it is drawn into, the check's options for that cell and the reason
+the check must give. Run as a script, this file draws each of them from
+the clean cells of a build folder into an output folder, to be viewed.
 """
 
 import re
 import shutil
+import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
@@ -45,20 +52,28 @@ class Cell:
         return [shape for shape in self.shapes(layer).each() if shape.bbox().overlaps(box)]
 
     def ring(self):
-        """Outer box and hole box of the p+ tap ring."""
-        taps = (self.region(tech.ACTIV) & self.region(tech.PSD)) - self.region(tech.NWELL)
-        ring = next(polygon for polygon in taps.each() if polygon.holes())
+        """Outer box and hole box of the tap ring, the one Activ shape with a hole."""
+        ring = next(polygon for polygon in self.region(tech.ACTIV).each() if polygon.holes())
         hole = db.Box()
         for point in ring.each_point_hole(0):
             hole += point
         return ring.bbox(), hole
 
-    def right_contacts(self):
-        """Contacts of the ring's right side between its corners, upward."""
-        _, hole = self.ring()
-        column = [shape.bbox() for shape in self.shapes(tech.CONT).each()]
-        return sorted((box for box in column if box.left >= hole.right and hole.bottom <= box.bottom
-                       and box.top <= hole.top), key=lambda box: box.bottom)
+    def side(self, name):
+        """Box of one side of the ring between its corners."""
+        outer, hole = self.ring()
+        return {
+            "left":   db.Box(outer.left, hole.bottom, hole.left, hole.top),
+            "right":  db.Box(hole.right, hole.bottom, outer.right, hole.top),
+            "bottom": db.Box(hole.left, outer.bottom, hole.right, hole.bottom),
+            "top":    db.Box(hole.left, hole.top, hole.right, outer.top),
+        }[name]
+
+    def side_contacts(self, name):
+        """Contacts of one side of the ring between its corners, in order along it."""
+        side = self.side(name)
+        found = [shape for shape in self.shapes(tech.CONT).each() if side.contains(shape.bbox().center())]
+        return sorted(found, key=lambda shape: (shape.bbox().bottom, shape.bbox().left))
 
     def cut(self, layer, slot):
         """Cut slot out of every shape of layer."""
@@ -131,7 +146,7 @@ def remove_dummy(clean, out, end):
 def right_side_gap(cell):
     """A slot one grid step high across the ring's right side, between two of its middle contacts."""
     outer, hole = cell.ring()
-    column = cell.right_contacts()
+    column = [shape.bbox() for shape in cell.side_contacts("right")]
     lower, upper = column[len(column) // 2 - 1], column[len(column) // 2]
     y = (lower.top + upper.bottom) // 2 // STEP * STEP
     return db.Box(hole.right, y, outer.right, y + STEP)
@@ -147,15 +162,29 @@ def cut_ring(clean, out, layers):
     return slot
 
 
-def remove_ring_contact(clean, out):
-    """The middle contact of the ring's right side removed."""
+def edit_ring_contact(clean, out, name, move):
+    """The middle contact of one side of the ring moved one grid step along the side, or else removed."""
     cell = Cell(clean)
-    column = cell.right_contacts()
-    removed = column[len(column) // 2]
-    for shape in cell.under(tech.CONT, removed):
-        shape.delete()
+    contacts = cell.side_contacts(name)
+    middle = contacts[len(contacts) // 2]
+    box = middle.bbox()
+    if move:
+        middle.transform(db.Trans(0, STEP) if name in ("left", "right") else db.Trans(STEP, 0))
+        box = middle.bbox()
+    else:
+        middle.delete()
     cell.write(out)
-    return removed
+    return box
+
+
+def remove_ring_contact(clean, out, name="right"):
+    """The middle contact of one side of the ring removed."""
+    return edit_ring_contact(clean, out, name, move=False)
+
+
+def move_ring_contact(clean, out, name="right"):
+    """The middle contact of one side of the ring moved one grid step along the side."""
+    return edit_ring_contact(clean, out, name, move=True)
 
 
 def finger_outside_ring(clean, out):
@@ -185,6 +214,75 @@ def remove_ring_corner_contact(clean, out):
     return removed
 
 
+def cut_side(clean, out, name, length=1000):
+    """A gap of length cut through the middle of one side of the ring, on Activ and Metal1, with its contacts."""
+    cell = Cell(clean)
+    side = cell.side(name)
+    centre = side.center()
+    half = length // 2
+    if name in ("left", "right"):
+        slot = db.Box(side.left, centre.y - half, side.right, centre.y + half)
+    else:
+        slot = db.Box(centre.x - half, side.bottom, centre.x + half, side.top)
+    for shape in cell.under(tech.CONT, slot):
+        shape.delete()
+    for layer in (tech.ACTIV, tech.METAL1):
+        cell.cut(layer, slot)
+    cell.write(out)
+    return slot
+
+
+def remove_side_contacts(clean, out, name):
+    """Every contact of one side of the ring removed, between its corners, and their count."""
+    cell = Cell(clean)
+    contacts = cell.side_contacts(name)
+    for shape in contacts:
+        shape.delete()
+    cell.write(out)
+    return len(contacts)
+
+
+# ------------------------------------------------------------------------------
+# Quads
+# ------------------------------------------------------------------------------
+
+def remove_tie(clean, out, end):
+    """The n+ tie at the bottom or top of the cell removed with its contacts; the row it served, as a box."""
+    cell = Cell(clean)
+    activ = cell.region(tech.ACTIV)
+    ties = list((activ - cell.region(tech.PSD)).each())
+    tie = (min if end == "bottom" else max)(ties, key=lambda polygon: polygon.bbox().bottom).bbox()
+    rows = [polygon.bbox() for polygon in activ.interacting(cell.region(tech.GATPOLY)).each()]
+    row = min(rows, key=lambda box: abs(box.center().y - tie.center().y))
+    for shape in [*cell.under(tech.ACTIV, tie), *cell.under(tech.CONT, tie)]:
+        shape.delete()
+    cell.write(out)
+    return row
+
+
+def shorten_tie(clean, out):
+    """The bottom n+ tie cut back by one grid step at its right end."""
+    cell = Cell(clean)
+    ties = list((cell.region(tech.ACTIV) - cell.region(tech.PSD)).each())
+    tie = min(ties, key=lambda polygon: polygon.bbox().bottom).bbox()
+    cell.cut(tech.ACTIV, db.Box(tie.right - STEP, tie.bottom, tie.right, tie.top))
+    cell.write(out)
+    return tie
+
+
+def move_shape(clean, out, layer, end="left"):
+    """The leftmost shape of layer moved one grid step right, or the rightmost one step left."""
+    cell = Cell(clean)
+    if end == "left":
+        shape = min(cell.shapes(layer).each(), key=lambda shape: (shape.bbox().left, shape.bbox().bottom))
+    else:
+        shape = max(cell.shapes(layer).each(), key=lambda shape: (shape.bbox().right, shape.bbox().top))
+    shape.transform(db.Trans(STEP if end == "left" else -STEP, 0))
+    moved = shape.bbox()
+    cell.write(out)
+    return moved
+
+
 # ------------------------------------------------------------------------------
 # Hierarchy
 # ------------------------------------------------------------------------------
@@ -200,3 +298,59 @@ def nested_fdai(clean, out, name):
     cell.layout.write(str(out))
     netlist = cell.path.with_suffix(".spice").read_text()
     out.with_suffix(".spice").write_text(re.sub(rf"\b{old}\b", name, netlist))
+
+
+# ------------------------------------------------------------------------------
+# Ring and quad defects that sign-off passes
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Defect:
+    cell: str
+    options: tuple
+    draw: object
+    arguments: tuple
+    reasons: tuple
+
+
+RING_SUB   = ("--ring", "sub")
+RING_NWELL = ("--ring", "nwell")
+WHOLE      = ("--point-symmetric",)
+
+DEFECTS = {
+    "ring_nwell_bottom_gap":
+        Defect("ring_nwell", RING_NWELL, cut_side, ("bottom",),
+               ("FAIL ring_nwell: n+ tap ring open at",)),
+    "ring_sub_left_gap":
+        Defect("ring_sub", RING_SUB, cut_side, ("left",),
+               ("FAIL ring_sub: p+ tap ring open at",)),
+    "ring_nwell_right_contacts":
+        Defect("ring_nwell", RING_NWELL, remove_side_contacts, ("right",),
+               ("FAIL ring_nwell: contacts round the ring open",)),
+    "ring_nwell_top_contact":
+        Defect("ring_nwell", RING_NWELL, remove_ring_contact, ("top",),
+               ("FAIL ring_nwell: contacts round the ring open",)),
+    "quad_dummy_removed":
+        Defect("quad", WHOLE, remove_dummy, ("left",),
+               ("FAIL quad: GatPoly not point-symmetric",
+                "0 dummy fingers at the left end and 1 at the right end",
+                "3 dummy fingers on S, the netlist declares 4")),
+    "quad_bottom_tie_removed":
+        Defect("quad", WHOLE, remove_tie, ("bottom",),
+               ("FAIL quad: Activ not point-symmetric",
+                "no n+ tie along the whole row at (0, 0;")),
+}
+
+
+def main(build, out):
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, defect in DEFECTS.items():
+        defect.draw(Path(build) / f"{defect.cell}.gds", out / f"{name}.gds", *defect.arguments)
+        print(out / f"{name}.gds")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 3:
+        sys.exit("usage: layout_cases.py BUILD_FOLDER OUT_FOLDER")
+    main(*sys.argv[1:])

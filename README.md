@@ -161,21 +161,45 @@ The sign-off run of `make test` at commit dc8846c gave FDAI 1 an area of 29,193 
 
 ### 4.3 Layout check
 
-`arclad check layout GDS [--cell NAME]` is the project's own check of a layout that holds FDAIs or matched pairs, and `make check-layout` runs it on `build/fdai.gds` and on the four pair cells. It reads the GDS alone, with the schematic netlist beside it for the dummies, and takes the devices and their nets from KLayout's netlist extraction of each cell, one device per gate finger. Labels name the nets. Every device that is not a dummy must have a twin of equal width and length, whose net names swap a trailing P and N, or else a trailing A and B, and the two form a matched pair. An FDAI is each cell whose name starts with `fdai`, or each cell that `--cell` names, which may be given more than once. A GDS with no FDAI is checked for (b) and (c) on its top cell.
+`arclad check layout GDS [--cell NAME] [--ring sub|nwell] [--point-symmetric]` is the project's own check of a layout that holds matched devices. It reads the GDS alone, with the schematic netlist beside it for the dummies, and takes the devices and their nets from KLayout's netlist extraction of each cell, one device per gate finger. Labels name the nets. Every device that is not a dummy must have a twin of equal width and length, whose net names swap a trailing P and N, or else a trailing A and B, and the two form a matched pair.
 
-The check of an FDAI covers the items below.
+The cells checked are those that `--cell` names, which may be given more than once, or else every cell whose name starts with `fdai`, or else the top cell. Every checked cell is held to items (b) and (c) below. `--ring` holds each checked cell to item (a) with a ring of that kind, and a cell named `fdai*` is held to it with a sub ring when `--ring` is not given. `--point-symmetric` holds each checked cell to item (d).
+
+`make check-layout` runs the check on the cells below.
+
+| Cell | Options | Items |
+|------|---------|-------|
+| `build/fdai.gds` | `--cell fdai` | (a) sub, (b), (c) |
+| the four pair cells | none | (b), (c) |
+| `build/quad.gds` | `--point-symmetric` | (b), (c), (d) |
+| `build/ring_sub.gds` | `--ring sub` | (a) sub, (b), (c) |
+| `build/ring_nwell.gds` | `--ring nwell` | (a) nwell, (b), (c) |
+
+Each item passes when the layout meets the condition below.
 
 | Item | Passes when |
 |------|-------------|
-| (a) ring | a p+ tap ring closed on Activ, on Metal1 over it and on contacts all round encloses every gate finger and MIM unit of the cell, and its Metal1 is labelled VSS |
+| (a) ring | a tap ring closed on Activ, on Metal1 over it and on contacts all round encloses every gate finger and MIM unit of the cell. A sub ring is p+ tap off the n-well with its Metal1 labelled VSS, and an nwell ring is n+ tap in n-well with its Metal1 labelled VDD |
 | (b) symmetry | each pair's gates turned 180° about the centre of their bounding box land on the twin's gates, or each device on its own as in a common-centroid pair, with no misfit as wide as one grid step |
-| (c) dummies | in every well of a pair, each row has as many dummy fingers at one end as at the other and none between active fingers, and the dummy fingers on each well net add up to the `ng` of the netlist's dummy devices on that net |
+| (c) dummies and ties | in every well of a pair, each row has as many dummy fingers at one end as at the other and none between active fingers, every row has the same count, and the dummy fingers on each well net add up to the `ng` of the netlist's dummy devices on that net. Each row also has an n+ tie of the well along its whole length, one that lies nearer to it than to any other row of the well |
+| (d) whole symmetry | every drawn layer of the cell, labels left out, turned 180° about one centre lands on itself, with no misfit as wide as one grid step |
 
-The contacts are grown along each axis by half of Cnt.b, so that neighbours at the drawn pitch merge along a side and round a corner, while a missing contact, in a side or at a corner, opens the loop. Every ring that `arclad prim ring` and the FDAI draw therefore has sides of whole contact pitches, with the end contacts of each line in the corners.
+The contacts are grown along each axis by half of Cnt.b, so that neighbours at the drawn pitch merge along a side and round a corner, while a missing contact, in a side or at a corner, opens the loop, and so does a contact one grid step off its pitch. Every ring that `arclad prim ring` and the FDAI draw therefore has sides of whole contact pitches, with the end contacts of each line in the corners. An open ring is reported at its cut, found as the part of the ring's frame that the tap leaves bare, the frame's width being twice the tap's area over its perimeter. The centre of item (d) is the centre of the bounding box of one drawn layer, the one that leaves the least misfit over all layers, so that a defect at the edge of one layer does not move it.
 
-The check prints one line for each FDAI ring and each pair, PASS or FAIL with the offending shape in µm, and exits with 1 on any FAIL. A device that can't be paired, a `--cell` name that is not in the GDS and a netlist line that it can't read each fail. A missing or unreadable GDS or netlist stops it with one line and exit 1.
+The check prints one line for each ring, each whole cell and each pair, PASS or FAIL with the offending shape in µm, and exits with 1 on any FAIL. A device that can't be paired, a `--cell` name that is not in the GDS and a netlist line that it can't read each fail. A missing or unreadable GDS or netlist stops it with one line and exit 1, and an unknown ring kind stops it with exit 2.
 
-The cases of the check are drawn at test time from clean cells by `tests/cases/layout_cases.py`, because no GDS is committed. They are a one-step gap in a ring on Activ, on Metal1 and on both, a missing contact in a side and at a corner, a device outside the ring, a ring relabelled off VSS, a finger of device A or B moved by one grid step in each pair cell, a dummy removed at either end, the netlist's dummy count one off either way, a device with no twin, and bad inputs. The clean FDAI and pair cells must pass.
+The cases of the check are drawn at test time from clean cells by `tests/cases/layout_cases.py`, because no GDS is committed. They are a one-step gap in a ring on Activ, on Metal1 and on both, a missing contact in a side and at a corner, a contact one step off its pitch, a device outside the ring, a ring relabelled off its net, a ring of the other kind, a finger of device A or B moved by one grid step in each pair cell, a dummy removed at either end, rows with unequal dummy counts, the netlist's dummy count one off either way, a quad tie removed from either row or cut one step short, a quad shape moved by one step at either end of Via1, Metal2 and NWell, a device with no twin, and bad inputs. The clean FDAI, pair, quad and ring cells must pass.
+
+The same file lists the ring and quad defects that sign-off passes, as a table that the tests run and that, run as a script with a build folder and an output folder, draws them for viewing. Each of the six drawings, put alone in a scratch project with the specification's limits, passed `signoff run --only drc,lvs,pex`. The check catches each of them with the reason below.
+
+| Defect | Reason |
+|--------|--------|
+| ring_nwell, a gap of 1 µm cut through the bottom side, Activ, Metal1 and its contacts removed | n+ tap ring open at the gap |
+| ring_sub, the same gap through the left side | p+ tap ring open at the gap |
+| ring_nwell, the 23 contacts of the right side removed | contacts round the ring open |
+| ring_nwell, the middle contact of the top side removed | contacts round the ring open |
+| quad, the left dummy gate of a row removed with its head contact and Metal1 stub | GatPoly, Cont and Metal1 not point-symmetric, 0 and 1 dummy fingers at the row's ends, 3 dummy fingers on S against 4 declared |
+| quad, the n+ tie of the bottom row removed with its 26 contacts | Activ and Cont not point-symmetric, no n+ tie along the bottom row |
 
 ### 4.4 Q study and noise check
 
