@@ -247,7 +247,7 @@ def remove_side_contacts(clean, out, name):
 # ------------------------------------------------------------------------------
 
 def remove_tie(clean, out, end):
-    """The n+ tie at the bottom or top of the cell removed with its contacts; the row it served, as a box."""
+    """The n+ tie at the bottom or top of the cell removed with its contacts. Returns the row it served."""
     cell = Cell(clean)
     activ = cell.region(tech.ACTIV)
     ties = list((activ - cell.region(tech.PSD)).each())
