@@ -96,6 +96,15 @@ def counted(count, noun):
     return f"{count} {noun}" if count == 1 else f"{count} {noun}s"
 
 
+def centre_of(box):
+    return f"({um((box.left + box.right) // 2)}, {um((box.bottom + box.top) // 2)}) um"
+
+
+def half_turn(box):
+    """Turn by 180 degrees about the centre of box."""
+    return db.Trans(db.Trans.R180, box.left + box.right, box.bottom + box.top)
+
+
 # ------------------------------------------------------------------------------
 # Extraction
 # ------------------------------------------------------------------------------
@@ -139,8 +148,7 @@ class Extracted:
 
         self.wells = list(self.region(tech.NWELL).each())
         self.rows = list(self.region(tech.ACTIV).each())
-        self.ties = [(tie, self.well_holding(tie))
-                     for tie in ((self.region(tech.ACTIV) - self.region(tech.PSD)) & self.region(tech.NWELL)).each()]
+        self.ties = [(tie, self.well_holding(tie)) for tie in self.taps("nwell").each()]
         self.gates = list((self.region(tech.GATPOLY) & self.region(tech.ACTIV) & self.region(tech.PSD)
                            & self.region(tech.NWELL)).each())
         self.extraction, self.metal1 = self.extract()
@@ -148,6 +156,11 @@ class Extracted:
 
     def region(self, layer):
         return db.Region(self.top.begin_shapes_rec(self.layout.layer(*layer))).merged()
+
+    def taps(self, kind):
+        """Tap diffusion of a ring kind: p+ off the n-well for sub, n+ in it for nwell."""
+        activ, psd, well = self.region(tech.ACTIV), self.region(tech.PSD), self.region(tech.NWELL)
+        return (activ & psd) - well if kind == "sub" else (activ - psd) & well
 
     def well_holding(self, polygon):
         shape = db.Region(polygon)
@@ -339,14 +352,8 @@ def opening(ring, cover):
     return largest(across if not across.is_empty() else bare)
 
 
-def taps_of(cell, kind):
-    """Tap diffusion of the ring kind: p+ off the n-well, or n+ in it."""
-    activ, psd, well = cell.region(tech.ACTIV), cell.region(tech.PSD), cell.region(tech.NWELL)
-    return (activ & psd) - well if kind == "sub" else (activ - psd) & well
-
-
 def gap(ring):
-    """Box of the widest cut across an open ring, or None.
+    """Box of the cut across an open ring, or None.
 
     The ring's width is taken as twice its area over its perimeter, which is
     exact for a closed frame and a little less for a cut one, and rounded to
@@ -359,9 +366,10 @@ def gap(ring):
     inner = box.enlarged(-width, -width)
     if width <= 0 or inner.empty():
         return None
-    bare = db.Region(box) - db.Region(inner) - db.Region(ring)
-    across = bare.interacting(db.Edges(db.Polygon(box))).interacting(db.Edges(db.Polygon(inner)))
-    return None if across.is_empty() else largest(across)
+    frame = db.Polygon(box)
+    frame.insert_hole(inner)
+    tap = db.Region(ring)
+    return None if (db.Region(frame) - tap).is_empty() else opening(frame, tap)
 
 
 def ring_faults(cell, kind):
@@ -373,7 +381,7 @@ def ring_faults(cell, kind):
                f"and {counted(units.count(), 'MIM unit')}")
 
     # Tap round the devices, closed or else open
-    taps = list(taps_of(cell, kind).each())
+    taps = list(cell.taps(kind).each())
     loops = [polygon for polygon in taps if polygon.holes()]
     around = [polygon for polygon in taps
               if any(polygon.bbox().contains(shape.bbox().center()) for shape in (fingers + units).each())]
@@ -426,7 +434,7 @@ def symmetry_fault(first, second):
     """None where the pair is point-symmetric, else the reason with the gates that miss."""
     a, b = first.region(), second.region()
     box = (a + b).bbox()
-    turn = db.Trans(db.Trans.R180, box.left + box.right, box.bottom + box.top)
+    turn = half_turn(box)
 
     # Cross, A onto B, or each onto itself as in common centroid
     cross = a.transformed(turn) ^ b
@@ -537,18 +545,13 @@ def total_fault(net, found, declared):
 # (d) Whole cell
 # ------------------------------------------------------------------------------
 
-def centre_of(box):
-    return f"({um((box.left + box.right) // 2)}, {um((box.bottom + box.top) // 2)}) um"
-
-
 def layer_name(layer):
     return LAYER_NAMES.get(layer, f"layer {layer[0]}/{layer[1]}")
 
 
 def without_image(region, box):
     """Shapes of region with no image under the turn about the centre of box, opened by the sliver."""
-    turn = db.Trans(db.Trans.R180, box.left + box.right, box.bottom + box.top)
-    return (region - region.transformed(turn)).sized(-SLIVER).sized(SLIVER)
+    return (region - region.transformed(half_turn(box))).sized(-SLIVER).sized(SLIVER)
 
 
 def whole_symmetry_faults(cell):
