@@ -33,13 +33,13 @@ CELLS   := $(patsubst ARGS_%,%,$(filter ARGS_%,$(.VARIABLES)))
 PAIRS   := $(filter pair_%,$(CELLS))
 SOURCES := pyproject.toml $(wildcard arclad/*.py arclad/*/*.py arclad/templates/*)
 
-.PHONY: all install test pytest signoff clean tables size study-q check-layout
+.PHONY: all install test pytest signoff clean tables size study-q check-layout corners
 
 # Every target that runs the package waits for this stamp, so that make test
 # works on a machine where make install was never run.
 INSTALLED := build/.installed
 
-all: $(CELLS:%=build/%.gds) build/lpf5.json build/fdai.gds
+all: $(CELLS:%=build/%.gds) build/lpf5.json build/fdai.gds build/lpf5.spice
 
 build/%.gds: $(SOURCES) | $(INSTALLED)
 	$(ARCLAD) $(ARGS_$*) --out build/$*
@@ -60,14 +60,36 @@ build/lpf5.json: $(SOURCES) $(wildcard data/*.csv) | $(INSTALLED)
 	$(PYTHON) -m arclad size fdai --fc 20e6 --order 5 --proto butterworth --out $@
 
 # ------------------------------------------------------------------------------
-# FDAI and its study
+# Filter schematic, FDAI and its study
 # ------------------------------------------------------------------------------
+
+build/lpf5.spice: build/lpf5.json $(SOURCES) | $(INSTALLED)
+	$(PYTHON) -m arclad build lpf5 --sizing build/lpf5.json --out build/lpf5
 
 build/fdai.gds build/fdai.spice &: build/lpf5.json $(SOURCES) | $(INSTALLED)
 	$(PYTHON) -m arclad build fdai --sizing build/lpf5.json --index 1 --out build/fdai
 
 study-q: build/lpf5.json benches/fdai_q.sp | $(INSTALLED)
 	$(PYTHON) -m arclad.study.fdai_q --sizing build/lpf5.json --out build/study/q_w1.csv --work build/study/q
+
+# ------------------------------------------------------------------------------
+# Filter benches at the IBIAS corners and crossings
+# ------------------------------------------------------------------------------
+
+CORNERS := tt ss ff vlow vhigh cold hot \
+           $(foreach ibias,18u 22u,$(foreach corner,tt ss ff vlow vhigh cold hot,$(corner)_$(ibias))) \
+           ss_cold_low ff_cold_high_22u cm_up cm_down ff_hot_low ff_hot_high ff_cold_bcs ss_hot_wcs
+
+# Each run prints its figures and the rows it meets into build/corners/BENCH_CORNER.txt.
+# Every corner is run before the verdict, which fails where any row is missed.
+corners: build/lpf5.spice benches/corners.toml | $(INSTALLED)
+	mkdir -p build/corners
+	status=0; \
+	for corner in $(CORNERS); do for bench in ac noise; do \
+	    signoff sim benches/corners.toml $$bench --schematic --corner $$corner --samples 0 \
+	        --out build/signoff/corners > build/corners/$${bench}_$$corner.txt || status=1; \
+	done; done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Layout check of the FDAI and the pair cells

@@ -7,7 +7,8 @@ Each primitive is a module of arclad.prim with a HELP line,
 add_arguments(command) and build(name, arguments), which returns the
 cell's layout canvas and its netlist. ``arclad size fdai`` sizes the filter
 core and writes its report as JSON. ``arclad build fdai`` writes the layout
-and the netlist of one FDAI of a sizing report.
+and the netlist of one FDAI of a sizing report, and ``arclad build lpf5``
+the netlist of the whole filter.
 """
 
 import argparse
@@ -56,7 +57,7 @@ def parser():
     fdai.add_argument("--fc", type=float, required=True, help="-3 dB frequency in Hz")
     fdai.add_argument("--order", type=int, default=5, help="filter order, 5")
     fdai.add_argument("--proto", default="butterworth", help="prototype, butterworth")
-    fdai.add_argument("--gain", type=float, default=-2.5, help="DC gain in dB")
+    fdai.add_argument("--gain", type=float, default=-2.0, help="DC gain in dB")
     fdai.add_argument("--supply", type=float, default=3.2e-3, help="core and replica current in A")
     fdai.add_argument("--tables", default=None, help="folder of the device tables")
     fdai.add_argument("--out", default="build/lpf5.json", help="sizing report")
@@ -67,6 +68,9 @@ def parser():
     inductor.add_argument("--sizing", required=True, help="sizing report from arclad size fdai")
     inductor.add_argument("--index", type=int, required=True, help="FDAI 1 or 2")
     inductor.add_argument("--out", default="build/fdai", help="output path without suffix")
+    lpf5 = cells.add_parser("lpf5", help="fifth-order filter schematic with its replica, header and mirror")
+    lpf5.add_argument("--sizing", required=True, help="sizing report from arclad size fdai")
+    lpf5.add_argument("--out", default="build/lpf5", help="output path without suffix")
 
     check = commands.add_parser("check", help="check a built cell")
     kinds = check.add_subparsers(dest="kind", required=True, parser_class=Parser)
@@ -129,10 +133,16 @@ def write_text(path, text):
 
 def run_build(arguments):
     from arclad.block import fdai as block
-    from arclad.block import fdai_layout
+    from arclad.block import fdai_layout, lpf5
 
     name = cell_name(Path(arguments.out).name)
     report = block.load(arguments.sizing)
+    if arguments.block == "lpf5":
+        netlist, sizes, arrays = lpf5.netlist(report, sizing=arguments.sizing, name=name)
+        for line in lpf5.summary(sizes, arrays):
+            print(line)
+        print(write_text(Path(arguments.out).with_suffix(".spice"), netlist))
+        return
     netlist = block.netlist(report, arguments.index, sizing=arguments.sizing, name=name)
     canvas = fdai_layout.layout(name, report, arguments.index)
     for path in write_cell(arguments.out, canvas, netlist):

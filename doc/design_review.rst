@@ -7,7 +7,7 @@ Design review table
 This table keeps the project's review of the lpf5 plan. Section 2 carries each
 finding of Design review of the lpf5 plan (Section 2, DR1 to DR10) in short.
 Section 3 carries the later findings of that review (Section 3) that the
-project's work has reached so far, DR11, DR12 and DR17. A step
+project's work has reached so far, DR11, DR12, DR14 and DR17. A step
 named in the last column is a step of arclad architecture, Section 6, and a
 finding whose test does not exist yet names the step that adds it.
 
@@ -31,8 +31,12 @@ The findings and their cover are listed below.
      - high
      - VCM output from the replica bias. Every bench drives the input common
        mode from VCM.
-     - ac bench at every corner from VCM, and 50 mV above and below VCM at
-       typical. Step 5 adds them.
+     - ``benches/ac.sp`` drives the input common mode from VCM at every
+       corner. The corners ``cm_up`` and ``cm_down`` of
+       ``signoff/lpf5.toml`` move it 50 mV above and below VCM at typical,
+       where the schematic gives −3.58 dB and −0.59 dB. At the first sizing
+       target of −2.5 dB, ``cm_up`` gave −4.07 dB, so the target is now
+       −2.0 dB, the centre of the gain window.
    * - DR2
      - Equal terminations with α = 1. GA is 0.76 mS instead of 1.43 mS, and
        the DC gain of −4.33 dB fails the −4 dB limit.
@@ -43,7 +47,8 @@ The findings and their cover are listed below.
        capacitors with GA, GB and GC. tests/test_size_check.py compares GA,
        GB, GC, the DC gain, f−3dB and noise of the report with ngspice at
        typical, and tests/test_size.py checks the gain and f−3dB of the
-       report. The schematic ac bench comes with step 5.
+       report. tests/test_block.py compares the filter schematic's gain,
+       f−3dB, noise, VCM and supply current at typical with the report.
    * - DR3
      - Replica devices in the VINT well. Body effect moves VREF to 1.20 V and
        f−3dB to 28.3 MHz.
@@ -55,6 +60,9 @@ The findings and their cover are listed below.
        with ngspice at typical, and holds the offset within 10 mV.
        tests/test_size.py holds the report's offset within 10 mV at each
        corner of the tables and the replica at the core's current density.
+       On the filter schematic, tests/test_block.py holds the offset within
+       10 mV and the header current to the branch currents within 0.5 % at
+       typical.
    * - DR4
      - The model bench needs a model that only ``make views`` builds, from
        figures that the sign-off writes, so the spec check fails on a clean
@@ -71,23 +79,27 @@ The findings and their cover are listed below.
      - Every device budgeted at 80 °C, unit gm raised within the current
        limit, 24 nV/√Hz or less planned at 80 °C.
      - ``make study-q`` and tests/test_fdai_q.py compare the noise of one
-       FDAI at its operating point with equations (5) and (6). The noise
-       bench at hot on the schematic comes with step 5.
+       FDAI at its operating point with equations (5) and (6).
+       ``benches/noise.sp`` holds the schematic to 30 nV/√Hz at 80 °C in the
+       sign-off, 20.25 nV/√Hz at 20 µA and 20.52 nV/√Hz at 18 µA.
    * - DR6
      - Fault m1_wide not caught, because the gain above DC up to 15 MHz stays
        at 0 dB after a dip.
      - high
      - peaking_db is the largest rise of the gain above its lowest value at
        any lower frequency. Each fault is tried before it is listed.
-     - ``signoff run --only faults`` at tt, ss and ff. Step 6 plants m1_wide.
+     - ``benches/ac.sp`` prints peaking_db by this definition. The fault
+       m1_wide is a ``[[fault]]`` of ``signoff/lpf5.toml`` and is caught by
+       peaking/schematic at every corner, 2.1 to 4.0 dB.
    * - DR7
      - MIM against MOS crossings. The spread ratio of 1.46 exceeds the
        window's 1.35, giving 16.3 MHz and 23.7 MHz.
      - high at the crossing
      - f−3dB centred at 20 MHz with the real terminations. The crossing stays
        listed as unmet until the cap_cmim bandwidth trim exists.
-     - Crossing run with ``cap = "bcs"`` and ``"wcs"`` (step 9). Listed under
-       ``arclad:crossing:*`` in ``signoff/pending``.
+     - ``make corners`` runs the crossings with ``cap = "bcs"`` and
+       ``"wcs"`` on the schematic, 23.77 MHz and 16.59 MHz. Both are listed
+       under ``arclad:crossing:`` in ``signoff/pending``.
    * - DR8
      - Stack headroom at ss, 0 °C, 2.97 V. The header goes into triode and the
        core current falls by 15 %.
@@ -97,8 +109,11 @@ The findings and their cover are listed below.
      - ``arclad size fdai`` keeps the narrowest unit with VINT at 2.77 V or
        less at ss and 0 °C, with M1, M5 and M9 at 0.4 µm.
        tests/test_size_check.py compares VINT with ngspice at ss and 0 °C
-       and holds it at 2.77 V or less. The ac run at 2.97 V comes with the
-       header in step 5, and step 9 runs the crossing.
+       and holds it at 2.77 V or less. On the filter schematic the crossing
+       leaves the header 0.241 V, in saturation by 22 mV, and the core
+       current falls 5.7 %. It meets every row and is kept as the corner
+       ``ss_cold_low``. tests/test_block.py holds the header's headroom
+       there at 0.2 V or more.
    * - DR9
      - Sleep with IBIAS still drawing current, and a slow wake because 10 µA
        discharges a large header gate.
@@ -113,8 +128,9 @@ The findings and their cover are listed below.
      - medium
      - CI held to 80 core-minutes, transients kept short, the IIP3 power
        sweep run on the schematic outside the sign-off.
-     - Wall time and core-minutes of ``make test`` given at each landing. A
-       run pinned to 2 cores is not made yet and comes with step 5.
+     - Wall time and core-minutes of ``make test`` given at each landing.
+       From step 5 on, ``.ci/run`` on a clean clone is also run pinned to
+       2 cores with ``taskset -c 0,1``, and its wall time is given.
 
 3 Later findings
 ----------------
@@ -138,9 +154,10 @@ The later findings that the project's work has reached are listed below.
      - IBIAS is 20 µA ±10 % over process, supply and temperature, stated in
        the port table of the README. At +10 % the 3.6 mA budget becomes
        3.96 mA, and at −10 % gm falls by about 5 %.
-     - ac bench at IBIAS 18 µA and 22 µA at the seven corners. Not run yet,
-       listed as ``arclad:crossing:ibias_tolerance`` in ``signoff/pending``.
-       Step 5 adds the bench.
+     - ``make corners`` runs the ac and noise benches at IBIAS 18 µA and
+       22 µA at the seven corners. Every row holds. The worst runs,
+       ``hot_18u``, ``cold_22u`` and ``vhigh_22u``, are corners of
+       ``signoff/lpf5.toml``.
    * - DR12
      - Wiring capacitance after layout. The hot corner at IBIAS 18 µA has
        about 3 % of f−3dB margin on ideal capacitors, and some 100 fF of
@@ -152,11 +169,23 @@ The later findings that the project's work has reached are listed below.
      - The FDAI is extracted by the sign-off as a cell of its own, which
        gives the wiring at YA of both halves. The fold-back and the extracted
        f−3dB come with the filter layout in step 7.
+   * - DR14
+     - Mirror error at MH's real drain voltage. With MH 0.5 µm long the
+       supply reaches 3.63 mA at mos_ff, 80 °C, 3.63 V and 22 µA, and f−3dB
+       comes near 23 MHz at mos_ff, 0 °C, 3.63 V and 22 µA.
+     - medium
+     - MH is 0.7 µm long, which holds the supply within 3.6 mA at 22 µA
+       at every corner. The ac bench prints the core current against IBIAS
+       times the mirror ratio.
+     - tests/test_block.py holds the supply within 3.6 mA at 22 µA at the
+       seven corners and at mos_ff, 3.63 V, 0 °C and 80 °C, 3.577 mA at
+       most. The crossing at mos_ff, 0 °C, 3.63 V and 22 µA meets every row,
+       f−3dB 22.78 MHz, and is kept as the corner ``ff_cold_high_22u``.
    * - DR17
      - MIM budget. The sized capacitors add up to 59.6 pF differential,
        about 39,800 µm² of MIM against 25,000 µm² first budgeted.
      - low
      - The budget and the floorplan take the sized total.
      - The FDAI's area figure from the sign-off, for FDAI 1 with its Cy1/2
-       array of 24 units (arclad, Section 4.2). The block's area figure comes
-       with step 7.
+       array (arclad, Section 4.2). The filter schematic draws 61.12 pF in
+       40,550 µm² of MIM units. The block's area figure comes with step 7.

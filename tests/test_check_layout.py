@@ -144,7 +144,7 @@ def test_clean_fdai_passes(fdai):
     result = check(fdai)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.splitlines() == [
-        "PASS fdai: p+ tap ring closed round 192 fingers and 24 MIM units",
+        "PASS fdai: p+ tap ring closed round 192 fingers and 32 MIM units",
         "PASS fdai pair D=VSS G=VSS S=YN / D=VSS G=VSS S=YP: point-symmetric, 1 dummy finger at each end "
         "and a tie on each row, 12 rows in 12 wells",
         "PASS fdai pair D=YN G=YP S=XN / D=YP G=YN S=XP: point-symmetric, 1 dummy finger at each end "

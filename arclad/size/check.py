@@ -102,8 +102,10 @@ echo "ports $&ga $&gb $&gc"
 def f3db(frequencies, gains):
     reference = gains[0]
     below = np.nonzero(gains < reference / math.sqrt(2))[0]
-    if len(below) == 0 or below[0] == 0:
+    if len(below) == 0:
         raise spice.SpiceError("no -3 dB point in the ac sweep")
+    if below[0] == 1:
+        raise spice.SpiceError("the gain is 3 dB down at the sweep's second point, so its first does not stand for DC")
     high = below[0]
     low = high - 1
     target = 20 * math.log10(reference / math.sqrt(2))

@@ -43,7 +43,9 @@ TYPICAL          = ("tt", 27)
 HEADROOM_CORNER  = ("ss", 0)
 NOISE_CORNER     = ("tt", 80)
 
-GAIN_DB          = -2.5
+# The centre of the gain window, because 50 mV of input common-mode error
+# moves the gain by about 1.5 dB (design review, DR1).
+GAIN_DB          = -2.0
 SUPPLY           = 3.2e-3
 VINT_MAX         = 2.77
 NOISE_MAX        = 24e-9
@@ -83,9 +85,9 @@ def snap(value):
     return round(round(value / grid) * grid, 3)
 
 
-def spread(width, finger_max=FINGER_MAX):
-    """Fewest fingers of at most FINGER_MAX that make WIDTH, on the grid."""
-    fingers = max(1, math.ceil(width / finger_max - 1e-9))
+def spread(width, finger_max=FINGER_MAX, step=1):
+    """Fewest fingers, a multiple of STEP, of at most FINGER_MAX that make WIDTH, on the grid."""
+    fingers = step * max(1, math.ceil(width / finger_max / step - 1e-9))
     return fingers, snap(width / fingers)
 
 
@@ -96,8 +98,9 @@ def sizes_for(unit_fingers, alpha, length, negative_length, finger=FINGER):
         sizes[name] = core.Size(length, finger, unit_fingers)
     for name in ("M3", "M7"):
         sizes[name] = core.Size(length, finger, 2 * unit_fingers)
+    # Each FDAI cell draws half of a negative-Gm device, so its fingers are even.
     for name in ("M1", "M5", "M9"):
-        fingers, width = spread(alpha * unit)
+        fingers, width = spread(alpha * unit, step=2)
         sizes[name] = core.Size(negative_length, width, fingers)
 
     # Each replica device runs at the density of the core device it copies.

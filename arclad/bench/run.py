@@ -1,0 +1,84 @@
+# ------------------------------------------------------------------------------
+# run.py   one bench of the filter at one corner
+# ------------------------------------------------------------------------------
+"""A bench of benches/ run on a netlist at one corner, outside sign-off.
+
+The deck is the bench as it stands, after the kit's corner libraries, the
+temperature, the supply parameter and the netlist, with the corner's own
+parameters set after it, since ngspice keeps the last value of a parameter.
+Every line that the bench prints as ``name = number`` is a figure. When the
+run leaves ac.txt, the figures of arclad.bench.response are added.
+"""
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from arclad import spice
+from arclad.bench import response
+
+PROCESSES = ("tt", "ss", "ff")
+CAPS      = ("typ", "bcs", "wcs")
+FIGURE    = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
+
+
+@dataclass(frozen=True)
+class Corner:
+    process: str   = "tt"
+    vdd:     float = 3.3
+    temp:    float = 27
+    cap:     str   = "typ"
+    params:  dict  = field(default_factory=dict)
+
+    def __post_init__(self):
+        if self.process not in PROCESSES or self.cap not in CAPS:
+            raise ValueError(f"unknown corner {self.process} with cap_{self.cap}")
+
+
+def deck(bench, netlist, corner):
+    """Text of BENCH (a path) on NETLIST at CORNER."""
+    lines = [f"* {Path(bench).name} at mos_{corner.process}, {corner.vdd:g} V, {corner.temp:g} C",
+             f".lib cornerMOShv.lib mos_{corner.process}",
+             f".lib cornerCAP.lib cap_{corner.cap}",
+             f".temp {corner.temp:g}",
+             f".param vdd = {corner.vdd:g}",
+             f".include {Path(netlist).resolve()}"]
+    body = Path(bench).read_text().splitlines()
+    end = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
+    if not end:
+        raise spice.SpiceError(f"{bench} has no .end line")
+    settings = [f".param {name} = {value:g}" for name, value in corner.params.items()]
+    return "\n".join(lines + body[:end[-1]] + settings + [".end", ""])
+
+
+def printed(output):
+    """Figures printed as name = number."""
+    figures = {}
+    for line in output.splitlines():
+        found = FIGURE.match(line.strip())
+        if not found:
+            continue
+        name, text = found.groups()
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise spice.SpiceError(f"figure {name} is not a number: {text}") from error
+        if not math.isfinite(value) or name in figures:
+            raise spice.SpiceError(f"figure {name} is not finite or is printed twice")
+        figures[name] = value
+    return figures
+
+
+def simulate(bench, netlist, corner, folder):
+    """Figures of BENCH on NETLIST at CORNER, run in FOLDER."""
+    folder = Path(folder)
+    sweep = folder / "ac.txt"
+    sweep.unlink(missing_ok=True)
+    figures = printed(spice.run(deck(bench, netlist, corner), folder))
+    if sweep.exists():
+        try:
+            figures.update(response.figures(*response.read(sweep)))
+        except response.ResponseError as error:
+            raise spice.SpiceError(str(error)) from error
+    return figures

@@ -1,0 +1,174 @@
+# ------------------------------------------------------------------------------
+# lpf5.py   the filter schematic drawn from the sizing report
+# ------------------------------------------------------------------------------
+"""Schematic of the fifth-order filter lpf5, every element a kit device.
+
+The subcircuit holds both halves of the core and the VCM replica at the
+sizes of the sizing report, the five differential capacitors as the cap_cmim
+units that arclad.prim.caparray draws for them, and the sleep header of
+arclad.prim.header. MB is the header's mirror reference, a diode from VDD
+whose drain and gate are the IBIAS pin, so that the receiver's sink draws
+IBIAS out of the block through it.
+
+MH is RATIO fingers of MB's finger, where RATIO is the report's core current
+over the nominal IBIAS. Its length comes from the mirror error at MH's real
+source-drain voltage (design review, DR14), which runs from about 0.24 V to
+1.42 V over the corners while MB sits near 0.93 V. The runs of the filter
+schematic's datasheet, Section 2, drew 3.625 mA at mos_ff, 80 C, 3.63 V and
+22 uA with MH 0.5 um long, and 3.577 mA at 0.7 um. A length of 1 um gained
+18 uA more there for twice the gate area.
+"""
+
+import math
+from dataclasses import dataclass
+
+from arclad import InputError
+from arclad.block import fdai
+from arclad.prim import caparray, header
+from arclad.prim.output import render
+from arclad.prim.sizes import Sizes, check, spice_length
+from arclad.size import core
+from arclad.size.netlist import node
+
+PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "SLEEP", "IBIAS"]
+
+# ------------------------------------------------------------------------------
+# Header and mirror, finger width in um
+# ------------------------------------------------------------------------------
+
+IBIAS         = 20e-6
+MIRROR_LENGTH = "0.7u"
+MIRROR_FINGER = 10.0
+QUANTISED     = 0.01
+
+
+@dataclass(frozen=True)
+class Mirror:
+    """MH and its reference MB, with the ratio of their widths."""
+
+    header:    Sizes
+    reference: Sizes
+    ratio:     int
+
+
+def mirror(report):
+    """MH sized so that the core current is the report's at the nominal IBIAS."""
+    try:
+        supply = float(report["predicted"]["supply_ma"]) * 1e-3
+    except (KeyError, TypeError, ValueError) as error:
+        raise InputError(f"the sizing report lacks the supply current ({error})") from error
+    if not math.isfinite(supply) or supply <= 0:
+        raise InputError(f"the supply current {supply:g} A of the sizing report is not a positive number")
+
+    ratio = round(supply / IBIAS)
+    reference = check("sg13_hv_pmos", f"{MIRROR_FINGER:g}u", MIRROR_LENGTH, 1)
+    feed = check("sg13_hv_pmos", f"{MIRROR_FINGER * ratio:g}u", MIRROR_LENGTH, ratio)
+    return Mirror(feed, reference, ratio)
+
+
+# ------------------------------------------------------------------------------
+# Capacitors
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Capacitor:
+    """One differential cap_cmim array between the two halves of a core node."""
+
+    name:  str
+    inner: str
+    plan:  object
+    sized: float
+
+    @property
+    def nets(self):
+        return node(self.inner, "P"), node(self.inner, "N")
+
+    @property
+    def drawn(self):
+        return self.plan.cells * caparray.unit_capacitance(self.plan.width, self.plan.length)
+
+    @property
+    def error(self):
+        return self.drawn / self.sized - 1
+
+    def units(self):
+        """Top and bottom plate nets of each unit, in caparray's order."""
+        placed = []
+        for row_index, column in self.plan.places():
+            top, bottom = self.plan.nets(self.plan.kind(row_index, column))
+            placed.append({"top": node(self.inner, top), "bottom": node(self.inner, bottom)})
+        return placed
+
+
+def capacitors(report):
+    """The five arrays, each within QUANTISED of its sized value."""
+    arrays = []
+    for name, inner in core.CAPACITORS.items():
+        sized = fdai.capacitance(report, name)
+        arrays.append(checked(Capacitor(name, inner, caparray.differential_plan(sized), sized)))
+    return arrays
+
+
+def checked(array):
+    """ARRAY, if its drawn value lies within QUANTISED of its sized value."""
+    if abs(array.error) > QUANTISED:
+        raise InputError(f"{array.name} is {array.drawn:.4g} F drawn against {array.sized:.4g} F sized, "
+                         f"more than {QUANTISED:.0%} apart")
+    return array
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def devices(report):
+    """Core and replica devices, both halves of the core, with their nets."""
+    placed = []
+    for device in core.CORE + core.REPLICA:
+        sized = fdai.size(report, device.name)
+        halves = core.HALVES if device in core.CORE else (None,)
+        for half in halves:
+            placed.append({**sized, "name": device.name + (half or ""), "drain": node(device.drain, half),
+                           "gate": node(device.gate, half), "source": node(device.source, half)})
+    return placed
+
+
+def header_devices(sizes):
+    """MH, its switch and inverter as arclad.prim.header has them, and MB, with GATE on IBIAS."""
+    return [header.instance("XMH", "VINT",   "IBIAS",  "VDD", sizes.header),
+            header.instance("XMS", "IBIAS",  "SLEEPB", "VDD", header.SWITCH),
+            header.instance("XMP", "SLEEPB", "SLEEP",  "VDD", header.PULLUP),
+            header.instance("XMN", "SLEEPB", "SLEEP",  "VSS", header.PULLDOWN),
+            header.instance("XMB", "IBIAS",  "IBIAS",  "VDD", sizes.reference)]
+
+
+def netlist(report, sizing="", name="lpf5"):
+    """Subcircuit NAME of the filter of REPORT, and its capacitor arrays."""
+    if not isinstance(report, dict):
+        raise InputError("the sizing report is not a JSON object")
+    try:
+        fc = float(report["fc_hz"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise InputError(f"the sizing report lacks fc_hz ({error})") from error
+
+    sizes = mirror(report)
+    arrays = capacitors(report)
+    text = render("lpf5.spice.j2", name=name, sizing=sizing, fc=fc, ports=PORTS, devices=devices(report),
+                  header=header_devices(sizes), mirror=sizes, length=spice_length(sizes.header.length),
+                  arrays=arrays)
+    return text, sizes, arrays
+
+
+def summary(sizes, arrays):
+    """Lines that give each array's sized and drawn value, and the mirror."""
+    lines = [f"{'Array':<6}{'Units':>6}{'Side um':>10}{'Sized pF':>11}{'Drawn pF':>11}{'Error %':>9}"]
+    for array in arrays:
+        lines.append(f"{array.name:<6}{array.plan.cells:>6}{array.plan.width / 1000:>10.3f}"
+                     f"{array.sized * 1e12:>11.4f}{array.drawn * 1e12:>11.4f}{array.error * 100:>9.3f}")
+    total = sum(array.drawn for array in arrays)
+    area = sum(array.plan.cells * array.plan.width * array.plan.length for array in arrays) / 1e6
+    lines.append(f"MIM total {total * 1e12:.2f} pF in {area:,.0f} um2")
+    lines.append(f"MH {sizes.ratio} fingers of {sizes.header.finger_width / 1000:g} um by "
+                 f"{sizes.header.length / 1000:g} um, mirror ratio {sizes.ratio}, "
+                 f"core current {sizes.ratio * IBIAS * 1e3:.2f} mA at IBIAS {IBIAS * 1e6:g} uA")
+    return lines

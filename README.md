@@ -18,9 +18,9 @@ The ports of `lpf5` are listed below.
 | SLEEP      | input     | high (VDD) puts the block to sleep, low (VSS) wakes it |
 | IBIAS      | input     | 20 µA ±10 % over process, supply and temperature, drawn out of the block by the receiver's bias generator and switched off whenever SLEEP is high |
 
-The IBIAS error of ±10 % is part of the interface. A generator outside it, such as an untrimmed resistor-based one, must be trimmed by the receiver. The block is to meet every row of the specification with IBIAS anywhere from 18 µA to 22 µA. The ac bench at both ends at the seven corners is not run yet, and the case stands in `signoff/pending` as `arclad:crossing:ibias_tolerance`.
+The IBIAS error of ±10 % is part of the interface. A generator outside it, such as an untrimmed resistor-based one, must be trimmed by the receiver. The block is to meet every row of the specification with IBIAS anywhere from 18 µA to 22 µA, and the filter schematic does at the seven corners (Section 5.4).
 
-The filter core is sized (Section 3). Its first FDAI has a netlist and a layout, signed off as a cell of its own and held by the project's layout check, and a bench of its own reproduces the source paper's Q trend and checks its noise (Section 4). The filter's schematic and layout are not built yet. The list of what is not built or not met is `signoff/pending`.
+The filter core is sized (Section 3). Its first FDAI has a netlist and a layout, signed off as a cell of its own and held by the project's layout check, and a bench of its own reproduces the source paper's Q trend and checks its noise (Section 4). The filter's schematic is built and held to the binding rows of the ac and noise benches (Section 5). Its layout is not drawn yet. The list of what is not built or not met is `signoff/pending`.
 
 ## 2 Primitives
 
@@ -82,7 +82,7 @@ The sizing runs in the steps below.
 
 1. The header current of 3.2 mA is split into twelve unit currents and a replica of a quarter unit. At 22 µA of IBIAS this becomes 3.52 mA.
 2. The DC state is solved from the tables, with the header as an ideal current source. Every core device is diode or cross-diode connected at DC, so its source-gate voltage follows from its current. Md and M11 are read from the tables at their source-drain voltage.
-3. For each unit width, alpha is solved so that the DC gain at typical is −2.5 dB. The port conductances are GA = gm_d + gm2 − gm1, GB = gm4 + gm6 − gm5 and GC = gm11 + gm8 − gm9, each with the gds of its three devices.
+3. For each unit width, alpha is solved so that the DC gain at typical is −2.0 dB, the centre of the gain window, because 50 mV of input common-mode error moves the gain by about 1.5 dB (the filter schematic's datasheet, Section 6). The port conductances are GA = gm_d + gm2 − gm1, GB = gm4 + gm6 − gm5 and GC = gm11 + gm8 − gm9, each with the gds of its three devices.
 4. The five differential capacitors are fitted so that the response of the whole small-signal network of both halves is the Butterworth response at fc. The network holds the device capacitances, gds and the 1 pF load on each output. The unequal-termination prototype of `arclad.size.ladder` with RL/RS = GA/GC is the starting point. GB is a loss at the inner port, which the prototype does not hold and the fit does. The fit works in dB and pulls each capacitor weakly towards the prototype, because a doubly terminated ladder holds its response within 1e-5 dB along a whole family of element values. With the loss at port B the fit has two mirror solutions, one with C1 small and one with C5 small. The sizing keeps the one with the larger C5, so that the load and the wiring to the output pins change the node that holds the most capacitance of its own.
 5. The narrowest unit that holds VINT at 2.77 V or less at ss and 0 °C and the input-referred noise at 1 MHz and 80 °C at 24 nV/√Hz or less is kept. The search runs from 4 to 40 fingers of 10 µm. Where no unit meets both, the report keeps the one with the least shortfall and marks the target as not met.
 
@@ -108,16 +108,16 @@ The design point below is the report of `make size` on the committed tables.
 | Figure | Value |
 |--------|-------|
 | unit | 18 fingers of 10 µm by 0.5 µm, 258 µA |
-| alpha (W1/W2) | 0.879, M1 16 fingers of 9.885 µm by 0.4 µm |
-| GA, GB, GC | 976, 964, 976 µS |
-| C1, Cy1/2, C3, Cy2/2, C5 (differential) | 1.19, 22.38, 10.42, 18.76, 6.88 pF, 59.6 pF in all |
-| L of FDAI 1 and 2, equation (1) | 9.5 µH and 8.0 µH per half |
-| DC gain, f−3dB, peaking at typical | −2.50 dB, 19.97 MHz, 0.002 dB |
-| noise at 1 MHz, typical and 80 °C | 18.0 and 20.2 nV/√Hz |
-| VINT at typical and at ss, 0 °C | 2.498 V and 2.757 V |
-| VCM at typical | 0.813 V, 3.5 mV below the natural input common mode |
+| alpha (W1/W2) | 0.911, M1 18 fingers of 9.105 µm by 0.4 µm |
+| GA, GB, GC | 921, 909, 921 µS |
+| C1, Cy1/2, C3, Cy2/2, C5 (differential) | 1.09, 23.86, 9.76, 19.98, 6.43 pF, 61.1 pF in all |
+| L of FDAI 1 and 2, equation (1) | 10.2 µH and 8.5 µH per half |
+| DC gain, f−3dB, peaking at typical | −2.00 dB, 19.97 MHz, 0.002 dB |
+| noise at 1 MHz, typical and 80 °C | 17.7 and 20.0 nV/√Hz |
+| VINT at typical and at ss, 0 °C | 2.492 V and 2.751 V |
+| VCM at typical | 0.814 V, 3.0 mV below the natural input common mode |
 
-Across the nine corners of the tables, f−3dB runs from 18.0 MHz (ss, 80 °C) to 21.3 MHz (ff, 0 °C), the gain from −2.76 dB to −2.09 dB and the peaking stays at 0.09 dB or less, with the capacitors at their typical value. Those corners are MOS corners at fixed header current, not the supply corners of the specification, which the filter's benches will run.
+The negative-Gm devices M1, M5 and M9 have an even finger count, because each FDAI cell draws half of one. Across the nine corners of the tables, f−3dB runs from 18.1 MHz (ss, 80 °C) to 21.3 MHz (ff, 0 °C), the gain from −2.27 dB to −1.57 dB and the peaking stays at 0.09 dB or less, with the capacitors at their typical value. Those corners are MOS corners at fixed header current, not the supply corners of the specification, which the filter's benches will run.
 
 ### 3.4 Cross-check
 
@@ -125,14 +125,14 @@ Across the nine corners of the tables, f−3dB runs from 18.0 MHz (ss, 80 °C) t
 
 | Figure | Report | ngspice | Tolerance |
 |--------|--------|---------|-----------|
-| GA, GB, GC | 976.2, 964.0, 976.2 µS | 974.1, 961.9, 974.1 µS | 2 % |
-| DC gain | −2.499 dB | −2.481 dB | 0.1 dB |
-| VCM | 0.8131 V | 0.8132 V | 5 mV |
-| VCM below the natural common mode | 3.50 mV | 3.42 mV | 2 mV |
-| VINT | 2.4978 V | 2.4980 V | 10 mV |
+| GA, GB, GC | 920.7, 909.3, 920.7 µS | 918.6, 907.1, 918.6 µS | 2 % |
+| DC gain | −2.001 dB | −1.980 dB | 0.1 dB |
+| VCM | 0.8137 V | 0.8137 V | 5 mV |
+| VCM below the natural common mode | 3.00 mV | 3.02 mV | 2 mV |
+| VINT | 2.4922 V | 2.4925 V | 10 mV |
 | header against branch currents | 3.200 mA | 3.200 mA | 0.5 % |
 | f−3dB | 19.97 MHz | 20.18 MHz | 2 % |
-| noise at 1 MHz | 17.97 nV/√Hz | 18.22 nV/√Hz | 5 % |
+| noise at 1 MHz | 17.74 nV/√Hz | 18.03 nV/√Hz | 5 % |
 
 The f−3dB of ngspice is 1.05 % above the report's, because the network takes each device's capacitances as reciprocal and leaves out the model's transcapacitances. The n-well capacitances of the layout are not in the sizing, and the extracted netlist of the block will show them.
 
@@ -147,7 +147,7 @@ The f−3dB of ngspice is 1.05 % above the report's, because the network takes e
 | `fdai` | XP XN ZP ZN VSS | the gyrators at X and Z (M2 and M4, or M6 and M8), the positive Gm at Y (M3 or M7) of both halves, and Cy/2 between the inner nodes YP and YN |
 | `ngm` | XP XN VINT, parameter nf | the negative-Gm cell of one port, two cross-coupled devices with their sources on VINT |
 
-Every device is `sg13_hv_pmos` with its bulk on its own source. Each device and its twin of the other half are one matched pair, as `arclad prim pair --style interdig --wells split` draws it, in runs of three units, so M2 and M4 each have three wells and M3 six. Every well has one dummy finger at each end, tied to the well's net, and the netlist declares them on that net. Cy/2 is a differential array of `cap_cmim` units of the kit's model, half with the top plate on YP and half on YN, in the checkerboard that `arclad prim caparray --diff` draws. The units are equal squares, at most 25 µm on a side, and their count is the fewest multiple of 4 whose checkerboard is at most twice as wide as it is tall. For the design point, Cy1/2 is 24 units of 24.88 µm and Cy2/2 is 24 units of 22.775 µm, each within 0.01 % of the sized value at typical.
+Every device is `sg13_hv_pmos` with its bulk on its own source. Each device and its twin of the other half are one matched pair, as `arclad prim pair --style interdig --wells split` draws it, in runs of three units, so M2 and M4 each have three wells and M3 six. Every well has one dummy finger at each end, tied to the well's net, and the netlist declares them on that net. Cy/2 is a differential array of `cap_cmim` units of the kit's model, half with the top plate on YP and half on YN, in the checkerboard that `arclad prim caparray --diff` draws. The units are equal squares, at most 25 µm on a side, and their count is the fewest multiple of 4 whose checkerboard is at most twice as wide as it is tall. For the design point, Cy1/2 is 32 units of 22.245 µm and Cy2/2 is 24 units of 23.505 µm, each within 0.02 % of the sized value at typical.
 
 In the filter the negative-Gm device of a port carries the currents of two units, so `ngm` takes the finger width and length of M1 (or M5 for FDAI 2) and, by default, half its fingers. A size outside the device tables, an odd finger count of that device, a missing or garbled report and an index other than 1 or 2 each stop the command with one line and leave no file.
 
@@ -157,7 +157,7 @@ The layout is flat. The pairs are stacked from the bottom up, the gyrator at Z, 
 
 YP and YN run on Metal2 tracks above the gyrator rows and below the positive Gm row. YN is gathered on a Metal3 strap left of the pairs and YP on one right of them, and each strap climbs a via stack below the array to the array's first channel, YN to its Metal5 bus and YP to its TopMetal1 bus. One closed substrate ring of p+ tap, tied to VSS, encloses every device of the cell. The VSS track of the positive Gm row is widened into a Metal2 bar 1.5 µm high, which runs out over the ring's left and right sides with three Via1 on each. The drain current of M3 of both halves, 1.04 mA at typical in the sizing report, thus leaves on Metal2 within the current densities of the SG13G2 Process Specification (Section 2.15), and the ring's Metal1 need carry none of it. The largest current on a track of 0.3 µm is that of M3P or M3N alone, 0.52 mA, on the YP or YN track of its row, against 0.6 mA for Metal2 of that width. XP, XN, ZP and ZN are labelled on their Metal2 source tracks, YP and YN on their Metal3 straps, and VSS on the bar and on the ring's Metal1.
 
-The sign-off run of `make test` at commit dc8846c gave FDAI 1 an area of 29,193 µm² and 722 fF of wiring capacitance. In its extracted netlist, 285 fF of that lies between YP and YN, and YP and YN have 206 fF and 208 fF to the other nets.
+The sign-off run of `make test` at commit dc8846c gave FDAI 1 an area of 29,193 µm² and 722 fF of wiring capacitance. In its extracted netlist, 285 fF of that lies between YP and YN, and YP and YN have 206 fF and 208 fF to the other nets. Cy1/2 has held 32 units since the gain target moved to −2.0 dB, and the sign-off run of `make test` in the working tree of the commit that adds the filter schematic gave FDAI 1 an area of 32,545 µm² and 798 fF of wiring capacitance.
 
 ### 4.3 Layout check
 
@@ -207,7 +207,53 @@ The same file lists the ring and quad defects that sign-off passes, as a table t
 
 The sweep runs W1 over 0 to 24 fingers of M1's finger at fixed W2, with the cell at Z at its design share. Each row gives L at 1 MHz and 20 MHz, Q at 20 MHz, equations (1) and (4) at the row's own operating point, and whether the port left open is stable. At the design point the same run gives the FDAI's noise at 1 MHz against equations (5) and (6). The command fails when a figure of the design point is outside its tolerance, when fewer than three rows are stable and inductive, or when Q does not rise with W1 over those rows. `make test` runs it, and pytest runs three points of it. The method, the table and the comparisons are in the FDAI study report.
 
-## 5 Set-up and use
+## 5 Filter
+
+### 5.1 Netlist
+
+`arclad build lpf5 --sizing build/lpf5.json` writes `build/lpf5.spice`, the subcircuit `lpf5` with the ports of Section 1, in that order. Its contents are listed below. Every element is a kit device, and every PMOS has its bulk on its own source.
+
+| Part | Devices |
+|------|---------|
+| core | Md, M1 to M9 and M11 of both halves at the sizes of the sizing report, OUTP and OUTN being XC of each half |
+| VCM replica | MR1, MR2 and MR3, the replica stack of the sizing report |
+| capacitors | C1, CY1, C3, CY2 and C5, each the differential `cap_cmim` array that `arclad prim caparray --diff` draws for its sized value, unit by unit |
+| header | MH, 160 fingers of 10 µm by 0.7 µm from VDD to VINT, with the sleep switch MS and the inverter MP and MN of `arclad prim header` |
+| mirror reference | MB, one finger of 10 µm by 0.7 µm from VDD, its drain and gate on IBIAS, which is also MH's gate |
+
+The command prints each array's unit count, side, sized and drawn capacitance, the MIM total and the mirror. It stops when an array lies more than 1 % from its sized value, and on a missing or garbled report, with one line and no file. `make all` builds it. The filter schematic's datasheet gives the header's length, the arrays and every run below.
+
+### 5.2 Benches
+
+The sign-off runs the two benches below on the schematic until the layout exists. Each drives INP and INN from an ideal buffer of VCM plus the signal, loads each output with 1 pF and draws IBIAS through a sink of `{ibias}`, 20 µA by default, whose current falls to zero over the last 50 mV above VSS.
+
+| Bench | Analysis | Figures |
+|-------|----------|---------|
+| `benches/ac.sp` | op, ac from 10 kHz to 200 MHz | gain_db, f3db_mhz, peaking_db, idd_ma, and the core current against IBIAS times the mirror ratio |
+| `benches/noise.sp` | noise at 1 MHz | vn_nv, input referred |
+
+The ac bench's post script, `python3 -m arclad.bench.response`, reads its sweep and prints gain_db, f3db_mhz and peaking_db. `benches/operating.sp` is the project's own operating-point deck, with device probes of the schematic, for the tests of Section 5.3.
+
+### 5.3 Tests
+
+tests/test_block.py compares the schematic at typical with the sizing report (f−3dB within 3 %, gain within 0.2 dB, noise within 5 %, VCM within 5 mV, supply current within 2 % of the report's core current plus IBIAS). It also holds VCM within 10 mV of the natural input common mode, the header current to the branch currents, the header's headroom at mos_ss, 0 °C and 2.97 V at 0.2 V or more, and the supply current within 3.6 mA at 22 µA at the seven corners and at mos_ff, 3.63 V.
+
+### 5.4 Corners
+
+`signoff/lpf5.toml` adds the corners below to the seven of the specification.
+
+| Corner | Process, VDD, temperature | Setting | Reason |
+|--------|---------------------------|---------|--------|
+| `hot_18u` | tt, 3.3 V, 80 °C | IBIAS 18 µA | lowest f−3dB of the IBIAS runs (DR11) |
+| `cold_22u` | tt, 3.3 V, 0 °C | IBIAS 22 µA | highest f−3dB of the IBIAS runs |
+| `vhigh_22u` | tt, 3.63 V, 27 °C | IBIAS 22 µA | highest supply current of the IBIAS runs |
+| `ss_cold_low` | ss, 2.97 V, 0 °C | | the header's headroom (DR8) |
+| `ff_cold_high_22u` | ff, 3.63 V, 0 °C | IBIAS 22 µA | mirror error with the fast corner (DR14) |
+| `cm_up`, `cm_down` | tt, 3.3 V, 27 °C | input common mode 50 mV above or below VCM | the driver's tolerance (DR1) |
+
+`make corners` runs both benches once at the seven corners at 18 µA and 22 µA, at the kept corners and at the crossings of arclad architecture (Section 3.1), from `benches/corners.toml`. Every row holds at each of them apart from the two MIM crossings of DR7, at mos_ff, 0 °C with `cap_bcs` and at mos_ss, 80 °C with `cap_wcs`, which stay in `signoff/pending`. The target runs every corner and then fails where any row is missed, so it fails on those two.
+
+## 6 Set-up and use
 
 The project needs the tools of the machine image: `signoff`, KLayout 0.30, Magic 8.3, netgen, ngspice 45 and Python 3.11. The Makefile sets `PDK=ihp-sg13g2` for every tool it calls, because the machine's default kit is sky130A.
 
@@ -219,11 +265,11 @@ The command below runs the tests. It installs the package first where `make inst
 
     make test
 
-`make all` builds the cells, the sizing report and the FDAI alone. `make tables` writes the device tables again. `.ci/run` installs what it needs and runs `make test`.
+`make all` builds the cells, the sizing report, the FDAI and the filter netlist alone. `make corners` runs the filter's benches at the IBIAS corners and crossings. `make tables` writes the device tables again. `.ci/run` installs what it needs and runs `make test`.
 
-## 6 Sign-off
+## 7 Sign-off
 
-`signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml` and lists each primitive cell and the FDAI for DRC, LVS and extraction. Every cell is extracted with wiring capacitance alone, the command's default, which also suits the MIM arrays that hold no MOS.
+`signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml`, lists each primitive cell and the FDAI for DRC, LVS and extraction, and lists `lpf5` with no layout yet, so that the rows of the ac and noise benches hold its schematic. Every cell is extracted with wiring capacitance alone, the command's default, which also suits the MIM arrays that hold no MOS.
 
 The configuration lists the planted faults below. Each was tried before it was listed, and the sign-off catches each.
 
@@ -232,19 +278,21 @@ The configuration lists the planted faults below. Each was tried before it was l
 | mim_space | cuts the space between neighbouring MIM units of the differential array below MIM.b | DRC of `caparray` |
 | vx_short | draws a Metal2 bridge between the XP and XN tracks of the FDAI | LVS of `fdai` |
 | ring_missing | leaves the FDAI's substrate ring out | `make check-layout`, with `FAIL fdai: no p+ tap ring` |
+| m1_wide | widens M1 of both halves of the filter schematic to twice the width of M2 | peaking of `lpf5`, on the schematic |
+| cy_half | halves CY1 and CY2 of the filter schematic | f3db of `lpf5`, on the schematic |
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of unmet figures and of what is not built yet.
 
-## 7 Repository
+## 8 Repository
 
 The folders are listed below.
 
 | Folder | Contents |
 |--------|----------|
-| `arclad/` | the package: `tech`, `prim`, `size`, `block`, `check`, `study`, `spice`, `cli` |
+| `arclad/` | the package: `tech`, `prim`, `size`, `block`, `bench`, `check`, `study`, `spice`, `cli` |
 | `arclad/templates/` | jinja2 SPICE templates |
-| `benches/` | ngspice benches of the studies |
+| `benches/` | ngspice benches of the filter and the studies, and the corners run once outside sign-off |
 | `data/` | operating-point tables of `sg13_hv_pmos`, written by `make tables` |
 | `signoff/` | `lpf5.toml`, the specification `lpf5.limits.toml`, `pending` |
 | `tests/` | pytest, `tests/cases/` (own inputs and the script that draws the layout cases), `tests/faults/` (planted faults) |
-| `doc/` | design review table, FDAI study report |
+| `doc/` | design review table, FDAI study report, filter schematic datasheet |
