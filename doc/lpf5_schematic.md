@@ -20,7 +20,7 @@ The supply current at the corners that set MH's length is listed below, with MH 
 | mos_ff, 0 °C, 3.63 V | 22 µA | 3.599 mA | 3.565 mA | 3.552 mA |
 | mos_ss, 0 °C, 2.97 V | 20 µA | 2.994 mA | 3.038 mA | 3.037 mA |
 
-MH is 0.7 µm long, the shortest of the three that holds the plan's budget of 3.6 mA at 22 µA at every corner. A length of 1 µm gains 18 µA at the worst corner and doubles MH's gate area, which the wake from sleep has to charge.
+MH is 0.7 µm long, the shortest of the three that holds the supply budget of arclad architecture (Section 1.4), 3.6 mA at 22 µA, at every corner. A length of 1 µm gains 18 µA at the worst corner and doubles MH's gate area, which the wake from sleep has to charge.
 
 The sleep switch MS, the inverter MP and MN, and MH's fingers are those of `arclad prim header`. Every PMOS has its bulk on its own source, and MN's bulk is VSS.
 
