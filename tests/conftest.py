@@ -43,6 +43,17 @@ def fdai_gds(sizing, tmp_path_factory):
     return build
 
 
+@pytest.fixture(scope="session")
+def lpf5_netlist(sizing, tmp_path_factory):
+    """Builds the filter netlist of the session's sizing report once; returns the command's output and the path."""
+    folder = tmp_path_factory.mktemp("lpf5")
+    report = folder / "lpf5.json"
+    report.write_text(json.dumps(sizing))
+    result = run_arclad("build", "lpf5", "--sizing", str(report), "--out", str(folder / "lpf5"))
+    assert result.returncode == 0, result.stderr
+    return result.stdout, folder / "lpf5.spice"
+
+
 def run_arclad(*arguments):
     return subprocess.run([sys.executable, "-m", "arclad", *arguments], capture_output=True, text=True)
 

@@ -1,15 +1,15 @@
 # ------------------------------------------------------------------------------
 # test_block.py   the filter schematic against sizing and design review
 # ------------------------------------------------------------------------------
-import json
+import re
 from pathlib import Path
 
 import pytest
 
 from arclad import InputError
 from arclad.bench import run, sizing as against
+from arclad.block import lpf5
 from arclad.block.lpf5 import IBIAS
-from tests.conftest import run_arclad
 
 BENCHES = Path(__file__).resolve().parent.parent / "benches"
 
@@ -36,14 +36,8 @@ BRANCHES         = 0.005
 
 
 @pytest.fixture(scope="session")
-def block(sizing, tmp_path_factory):
-    """The filter netlist of the session's sizing report."""
-    folder = tmp_path_factory.mktemp("lpf5")
-    report = folder / "lpf5.json"
-    report.write_text(json.dumps(sizing))
-    result = run_arclad("build", "lpf5", "--sizing", str(report), "--out", str(folder / "lpf5"))
-    assert result.returncode == 0, result.stderr
-    return folder / "lpf5.spice"
+def block(lpf5_netlist):
+    return lpf5_netlist[1]
 
 
 @pytest.fixture(scope="session")
@@ -88,6 +82,12 @@ def test_a_figure_just_past_its_tolerance_is_a_miss(sizing, name, steps):
 def test_a_figure_just_inside_its_tolerance_passes(sizing, name, steps):
     expected = against.expected(sizing)
     assert against.check.compare(expected, shifted(expected, name, steps), against.TOLERANCES) == []
+
+
+def test_the_ac_bench_takes_the_netlist_s_mirror_ratio(sizing):
+    """The ac bench writes the ratio out, since a deck cannot read it from the netlist."""
+    bench = (BENCHES / "ac.sp").read_text()
+    assert int(re.search(r"^\.param ratio\s*=\s*(\d+)$", bench, re.M).group(1)) == lpf5.mirror(sizing).ratio
 
 
 def test_the_supply_includes_the_mirror_branch(sizing):

@@ -11,7 +11,7 @@ from arclad import InputError
 from arclad.block import lpf5
 from arclad.prim import caparray, header
 from arclad.size import core
-from tests.conftest import run_arclad
+from conftest import run_arclad, stops_cleanly
 
 KIT_DEVICES = {"sg13_hv_pmos", "sg13_hv_nmos", "cap_cmim"}
 README      = Path(__file__).resolve().parent.parent / "README.md"
@@ -24,11 +24,9 @@ def build(folder, report):
 
 
 @pytest.fixture(scope="module")
-def built(sizing, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("lpf5")
-    result = build(folder, sizing)
-    assert result.returncode == 0, result.stderr
-    return result.stdout, (folder / "out" / "lpf5.spice").read_text()
+def built(lpf5_netlist):
+    output, path = lpf5_netlist
+    return output, path.read_text()
 
 
 def instances(netlist):
@@ -126,8 +124,8 @@ def test_a_report_without_supply_current_stops(sizing, tmp_path):
     report = json.loads(json.dumps(sizing))
     del report["predicted"]["supply_ma"]
     result = build(tmp_path, report)
+    stops_cleanly(result, tmp_path / "out")
     assert result.returncode == 1 and "supply current" in result.stderr
-    assert not (tmp_path / "out").exists()
 
 
 # ------------------------------------------------------------------------------
@@ -187,8 +185,8 @@ def test_an_array_just_inside_its_quantisation_passes(error):
 ])
 def test_an_unreadable_report_stops(tmp_path, report, message):
     result = build(tmp_path, report)
+    stops_cleanly(result, tmp_path / "out")
     assert result.returncode == 1 and message in result.stderr
-    assert not (tmp_path / "out").exists()
 
 
 @pytest.mark.parametrize("part, key, message", [
@@ -199,10 +197,12 @@ def test_a_report_missing_a_part_stops(sizing, tmp_path, part, key, message):
     report = json.loads(json.dumps(sizing))
     del report[part][key]
     result = build(tmp_path, report)
+    stops_cleanly(result, tmp_path / "out")
     assert result.returncode == 1 and message in result.stderr
-    assert not (tmp_path / "out").exists()
 
 
 def test_a_missing_report_stops(tmp_path):
-    result = run_arclad("build", "lpf5", "--sizing", str(tmp_path / "none.json"), "--out", str(tmp_path / "out"))
+    result = run_arclad("build", "lpf5", "--sizing", str(tmp_path / "none.json"),
+                        "--out", str(tmp_path / "out" / "lpf5"))
+    stops_cleanly(result, tmp_path / "out")
     assert result.returncode == 1 and "cannot read" in result.stderr

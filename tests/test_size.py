@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from arclad import InputError
+from arclad import InputError, tech
 from arclad.size import core, design, ladder
 from arclad.size.tables import DATA, Point, table_name
 from conftest import SIZE, replaced, run_arclad, stops_cleanly, without
@@ -199,3 +199,25 @@ def test_peaking(case):
 def test_peaking_refuses_garbled_gains(gains):
     with pytest.raises(InputError):
         core.peaking(gains)
+
+
+# ------------------------------------------------------------------------------
+# Finger counts
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("width, step, fingers", [
+    (160.0, 1, 16),
+    (164.0, 1, 17),
+    (164.0, 2, 18),
+    (160.0, 2, 16),
+    (10.0,  2, 2),
+])
+def test_spread_takes_the_fewest_fingers_of_its_step(width, step, fingers):
+    count, finger = design.spread(width, finger_max=10.0, step=step)
+    assert count == fingers
+    assert count * finger == pytest.approx(width, abs=count * tech.GRID.value)
+
+
+def test_negative_gm_devices_have_even_fingers(report):
+    for name in ("M1", "M5", "M9"):
+        assert report["devices"][name]["nf"] % 2 == 0
