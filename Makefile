@@ -33,7 +33,7 @@ CELLS   := $(patsubst ARGS_%,%,$(filter ARGS_%,$(.VARIABLES)))
 PAIRS   := $(filter pair_%,$(CELLS))
 SOURCES := pyproject.toml $(wildcard arclad/*.py arclad/*/*.py arclad/templates/*)
 
-.PHONY: all install test pytest signoff clean tables size study-q check-layout corners
+.PHONY: all install test pytest signoff clean tables size study-q check-layout corners xcheck-f3db
 
 # Every target that runs the package waits for this stamp, so that make test
 # works on a machine where make install was never run.
@@ -85,11 +85,18 @@ CORNERS := tt ss ff vlow vhigh cold hot \
 corners: build/lpf5.spice benches/corners.toml | $(INSTALLED)
 	mkdir -p build/corners
 	status=0; \
-	for corner in $(CORNERS); do for bench in ac noise; do \
+	for corner in $(CORNERS); do for bench in ac noise wake; do \
 	    signoff sim benches/corners.toml $$bench --schematic --corner $$corner --samples 0 \
 	        --out build/signoff/corners > build/corners/$${bench}_$$corner.txt || status=1; \
 	done; done; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Transient check of f-3dB, on the schematic at typical
+# ------------------------------------------------------------------------------
+
+xcheck-f3db: build/lpf5.spice benches/ac.sp benches/tone.sp | $(INSTALLED)
+	$(PYTHON) -m arclad.bench.tone --netlist build/lpf5.spice --work build/xcheck/f3db
 
 # ------------------------------------------------------------------------------
 # Layout check of the FDAI and the pair cells
@@ -123,7 +130,7 @@ signoff: all
 	signoff run signoff/$(CELL).toml
 
 # Print the pending list whatever the verdict, then return the verdict.
-test: all study-q check-layout pytest
+test: all study-q check-layout xcheck-f3db pytest
 	status=0; signoff run signoff/$(CELL).toml || status=$$?; \
 	echo; echo "signoff/pending (unmet rows):"; cat signoff/pending; exit $$status
 

@@ -7,7 +7,7 @@ Design review table
 This table keeps the project's review of the lpf5 plan. Section 2 carries each
 finding of Design review of the lpf5 plan (Section 2, DR1 to DR10) in short.
 Section 3 carries the later findings of that review (Section 3) that the
-project's work has reached so far, DR11, DR12, DR14 and DR17. A step
+project's work has reached so far, DR11, DR12, DR14, DR15 and DR17. A step
 named in the last column is a step of arclad architecture, Section 6, and a
 finding whose test does not exist yet names the step that adds it.
 
@@ -90,7 +90,8 @@ The findings and their cover are listed below.
        any lower frequency. Each fault is tried before it is listed.
      - ``benches/ac.sp`` prints peaking_db by this definition. The fault
        m1_wide is a ``[[fault]]`` of ``signoff/lpf5.toml`` and is caught by
-       peaking/schematic at every corner, 2.1 to 4.0 dB.
+       peaking/schematic at every corner, 2.1 to 4.0 dB on the first
+       schematic, with MH 0.7 µm long.
    * - DR7
      - MIM against MOS crossings. The spread ratio of 1.46 exceeds the
        window's 1.35, giving 16.3 MHz and 23.7 MHz.
@@ -98,7 +99,7 @@ The findings and their cover are listed below.
      - f−3dB centred at 20 MHz with the real terminations. The crossing stays
        listed as unmet until the cap_cmim bandwidth trim exists.
      - ``make corners`` runs the crossings with ``cap = "bcs"`` and
-       ``"wcs"`` on the schematic, 23.77 MHz and 16.59 MHz. Both are listed
+       ``"wcs"`` on the schematic, 23.79 MHz and 16.58 MHz. Both are listed
        under ``arclad:crossing:`` in ``signoff/pending``.
    * - DR8
      - Stack headroom at ss, 0 °C, 2.97 V. The header goes into triode and the
@@ -110,8 +111,8 @@ The findings and their cover are listed below.
        less at ss and 0 °C, with M1, M5 and M9 at 0.4 µm.
        tests/test_size_check.py compares VINT with ngspice at ss and 0 °C
        and holds it at 2.77 V or less. On the filter schematic the crossing
-       leaves the header 0.241 V, in saturation by 22 mV, and the core
-       current falls 5.7 %. It meets every row and is kept as the corner
+       leaves the header 0.242 V, in saturation by 34 mV, and the core
+       current falls 6.1 %. It meets every row and is kept as the corner
        ``ss_cold_low``. tests/test_block.py holds the header's headroom
        there at 0.2 V or more.
    * - DR9
@@ -120,8 +121,17 @@ The findings and their cover are listed below.
      - medium
      - IBIAS is off whenever SLEEP is high. IBIAS is 20 µA and the header
        gate node is 5 pF or less, or a wake boost pulls it down.
-     - Wake bench at ss, 0 °C, 2.97 V and at ff, 80 °C, 3.63 V, with the
-       IBIAS pin checked between the rails in sleep. Step 5 adds it.
+     - ``benches/wake.sp`` draws IBIAS through a sink that follows SLEEP,
+       and its post script fails a run whose IBIAS pin leaves the rails.
+       ``make corners`` ran it at both crossings of the review. At mos_ss,
+       0 °C and 2.97 V (``ss_cold_low``) the block woke in 0.350 µs, the
+       gate settled in 0.192 µs, the gate read 4.36 pF and the sleep current
+       was 1.1 pA with IBIAS at 2.97 V. At mos_ff, 80 °C and 3.63 V it woke
+       in 0.352 µs, the gate settled in 0.170 µs, the gate read 4.21 pF and
+       the sleep current was 20.1 nA with IBIAS at 3.63 V. Both meet the
+       wake and isleep rows. No wake boost is drawn. tests/test_wake.py
+       holds the gate at 5 pF or less at mos_ss, 0 °C and 2.97 V at 20 µA
+       and 22 µA.
    * - DR10
      - CI on a 2-core machine runs over an hour at the first estimate of 65 to
        115 core-minutes.
@@ -174,13 +184,25 @@ The later findings that the project's work has reached are listed below.
        supply reaches 3.63 mA at mos_ff, 80 °C, 3.63 V and 22 µA, and f−3dB
        comes near 23 MHz at mos_ff, 0 °C, 3.63 V and 22 µA.
      - medium
-     - MH is 0.7 µm long, which holds the supply within 3.6 mA at 22 µA
-       at every corner. The ac bench prints the core current against IBIAS
-       times the mirror ratio.
+     - MH is 0.6 µm long, which holds the supply within 3.6 mA at 22 µA
+       at every corner and its gate within the 5 pF of DR9. The ac bench
+       prints the core current against IBIAS times the mirror ratio.
      - tests/test_block.py holds the supply within 3.6 mA at 22 µA at the
-       seven corners and at mos_ff, 3.63 V, 0 °C and 80 °C, 3.577 mA at
+       seven corners and at mos_ff, 3.63 V, 0 °C and 80 °C, 3.593 mA at
        most. The crossing at mos_ff, 0 °C, 3.63 V and 22 µA meets every row,
-       f−3dB 22.78 MHz, and is kept as the corner ``ff_cold_high_22u``.
+       f−3dB 22.82 MHz, and is kept as the corner ``ff_cold_high_22u``.
+   * - DR15
+     - Wake measurement and header gate. The differential output settles
+       near zero, so a 1 % band of it has no width, and a gate capacitance
+       read in sleep is about half of the awake one.
+     - medium
+     - The wake bench judges the DC level on each output's own level. It
+       reads the gate capacitance awake with VINT free, as an ac admittance
+       at 1 MHz, and prints the gate's settling time after the SLEEP edge.
+     - tests/test_wake.py holds the reading on synthetic waveforms,
+       among them one whose differential level settles at zero, and reads
+       the typical run a second time cycle by cycle. The gate reads 3.97 to
+       4.36 pF awake over every run of ``make corners``.
    * - DR17
      - MIM budget. The sized capacitors add up to 59.6 pF differential,
        about 39,800 µm² of MIM against 25,000 µm² first budgeted.

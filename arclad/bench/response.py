@@ -14,13 +14,11 @@ no figure exits 1 with the reason.
 """
 
 import math
-import os
 import sys
-import warnings
-from pathlib import Path
 
 import numpy as np
 
+from arclad.bench import post
 from arclad.size.check import f3db
 from arclad.size.core import peaking
 from arclad.spice import SpiceError
@@ -40,23 +38,11 @@ class ResponseError(Exception):
 
 def read(path):
     """Frequencies and gain magnitudes of the sweep at PATH."""
-    # numpy warns on a file with no data; the size check below names that fault instead.
-    try:
-        with warnings.catch_warnings():
-            warnings.simplefilter("ignore", UserWarning)
-            data = np.loadtxt(path, ndmin=2)
-    except OSError as error:
-        raise ResponseError(f"cannot read {path}: {error.strerror or error}") from error
-    except ValueError as error:
-        raise ResponseError(f"{path} holds a line that is not two numbers: {error}") from error
-    if data.size == 0:
-        raise ResponseError(f"{path} holds no data")
+    data = post.load(path, ResponseError, "two numbers")
     if data.shape[1] != 2 or len(data) < POINTS_LEAST:
         raise ResponseError(f"{path} holds {data.shape[0]} lines of {data.shape[1]} columns; "
                             f"{POINTS_LEAST} or more lines of frequency and gain are needed")
     frequencies, gains = data[:, 0], data[:, 1]
-    if not np.all(np.isfinite(data)):
-        raise ResponseError(f"{path} holds a value that is not finite")
     if not (np.all(frequencies > 0) and np.all(np.diff(frequencies) > 0)):
         raise ResponseError(f"{path} has frequencies that are not positive and rising")
     if not np.all(gains > 0):
@@ -88,24 +74,7 @@ def figures(frequencies, gains):
 
 
 def main(argv):
-    if len(argv) > 2:
-        sys.stderr.write("arclad.bench.response: usage: python3 -m arclad.bench.response [ac.txt]\n")
-        return 2
-    if len(argv) == 2:
-        path = Path(argv[1])
-    elif "SIGNOFF_DIR" in os.environ:
-        path = Path(os.environ["SIGNOFF_DIR"]) / "ac.txt"
-    else:
-        sys.stderr.write("arclad.bench.response: no path given and SIGNOFF_DIR is not set\n")
-        return 2
-    try:
-        values = figures(*read(path))
-    except ResponseError as error:
-        sys.stderr.write(f"arclad.bench.response: {error}\n")
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.main(argv, "arclad.bench.response", "ac.txt", lambda path: figures(*read(path)), ResponseError)
 
 
 if __name__ == "__main__":

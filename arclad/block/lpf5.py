@@ -15,8 +15,9 @@ over the nominal IBIAS. Its length comes from the mirror error at MH's real
 source-drain voltage (design review, DR14), which runs from about 0.24 V to
 1.42 V over the corners while MB sits near 0.93 V. The runs of the filter
 schematic's datasheet, Section 2, drew 3.625 mA at mos_ff, 80 C, 3.63 V and
-22 uA with MH 0.5 um long, and 3.577 mA at 0.7 um. A length of 1 um gained
-18 uA more there for twice the gate area.
+22 uA with MH 0.5 um long, and 3.593 mA at 0.6 um. A longer MH loads its
+gate, which IBIAS must discharge on wake, and at 0.7 um the gate reached
+5.16 pF at mos_ss, 0 C, 2.97 V and 22 uA, above the 5 pF of DR9.
 """
 
 import math
@@ -37,7 +38,7 @@ PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "SLEEP", "IBIAS"]
 # ------------------------------------------------------------------------------
 
 IBIAS         = 20e-6
-MIRROR_LENGTH = "0.7u"
+MIRROR_LENGTH = "0.6u"
 MIRROR_FINGER = 10.0
 QUANTISED     = 0.01
 

@@ -1,0 +1,65 @@
+* ------------------------------------------------------------------------------
+* wake.sp   sleep current, wake from sleep and header gate of lpf5
+* ------------------------------------------------------------------------------
+* The driver, loads and IBIAS sink are those of the ac bench, except that the
+* sink follows SLEEP as the receiver's bias generator does. It is off while
+* SLEEP is high and turns on within SLEEP's falling edge.
+* The op in sleep prints isleep_ua, the whole current drawn from VDD, and
+* ibias_sleep_v. The transient starts in sleep with a differential tone on
+* the input and releases SLEEP at {edge}, for 3 us. The post script arclad.bench.wake
+* reads wake.txt and prints wake_us and gate_us. The ac run at the awake
+* operating point prints cgate_pf, the capacitance on IBIAS, which is MH's
+* gate, with VINT free (design review, DR9 and DR15).
+
+.param ibias          = 20u
+.param cm_offset      = 0
+.param edge           = 0.2u
+.param tone_amplitude = 0.1
+.param tone_frequency = 5e6
+
+* Block
+XDUT VDD VSS INP INN OUTP OUTN VCM SLEEP IBIAS lpf5
+
+* Supplies and sleep
+VDD    VDD   0 {vdd}
+VSS    VSS   0 0
+VSLEEP SLEEP 0 dc {vdd} pwl(0 {vdd} {edge} {vdd} {edge + 1n} 0)
+
+* Driver
+EBUF  VCMB 0 VCM 0 1
+VCMOS VCMS VCMB {cm_offset}
+VIN   VIN  0 dc 0 sin(0 {tone_amplitude} {tone_frequency})
+ESIGP INP VCMS VIN 0 0.5
+ESIGN INN VCMS VIN 0 -0.5
+
+* Loads
+CLDP OUTP 0 1p
+CLDN OUTN 0 1p
+
+* IBIAS sink, on while SLEEP is low
+VSENSE IBIAS SINK 0
+BSINK  SINK  0 I = {ibias} * max(min(1 - V(SLEEP) / V(VDD), 1), 0)
++                  * (1 - exp(-max(V(SINK), 0) / 0.05))
+
+* Probe of the header gate, for the ac run alone
+IGATE 0 IBIAS dc 0 ac 1
+
+.control
+* Sleep
+op
+let isleep_ua     = -i(VDD) * 1e6
+let ibias_sleep_v = v(IBIAS)
+print isleep_ua ibias_sleep_v
+
+* Wake, on a uniform step for the post script
+tran 0.5n 3.2u 0 0.5n
+linearize
+wrdata wake.txt v(SLEEP) v(INP)-v(INN) v(OUTP) v(OUTN) v(IBIAS) v(VDD)
+
+* Header gate, awake
+alter VSLEEP dc = 0
+ac lin 1 1e6 1e6
+let cgate_pf = real(imag(1 / v(IBIAS)) / (2 * pi * frequency)) * 1e12
+print cgate_pf
+.endc
+.end

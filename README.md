@@ -20,7 +20,7 @@ The ports of `lpf5` are listed below.
 
 The IBIAS error of ±10 % is part of the interface. A generator outside it, such as an untrimmed resistor-based one, must be trimmed by the receiver. The block is to meet every row of the specification with IBIAS anywhere from 18 µA to 22 µA, and the filter schematic does at the seven corners (Section 5.4).
 
-The filter core is sized (Section 3). Its first FDAI has a netlist and a layout, signed off as a cell of its own and held by the project's layout check, and a bench of its own reproduces the source paper's Q trend and checks its noise (Section 4). The filter's schematic is built and held to the binding rows of the ac and noise benches (Section 5). Its layout is not drawn yet. The list of what is not built or not met is `signoff/pending`.
+The filter core is sized (Section 3). Its first FDAI has a netlist and a layout, signed off as a cell of its own and held by the project's layout check, and a bench of its own reproduces the source paper's Q trend and checks its noise (Section 4). The filter's schematic is built and held to the binding rows of the ac, noise and wake benches (Section 5). Its layout is not drawn yet. The list of what is not built or not met is `signoff/pending`.
 
 ## 2 Primitives
 
@@ -218,25 +218,30 @@ The sweep runs W1 over 0 to 24 fingers of M1's finger at fixed W2, with the cell
 | core | Md, M1 to M9 and M11 of both halves at the sizes of the sizing report, OUTP and OUTN being XC of each half |
 | VCM replica | MR1, MR2 and MR3, the replica stack of the sizing report |
 | capacitors | C1, CY1, C3, CY2 and C5, each the differential `cap_cmim` array that `arclad prim caparray --diff` draws for its sized value, unit by unit |
-| header | MH, 160 fingers of 10 µm by 0.7 µm from VDD to VINT, with the sleep switch MS and the inverter MP and MN of `arclad prim header` |
-| mirror reference | MB, one finger of 10 µm by 0.7 µm from VDD, its drain and gate on IBIAS, which is also MH's gate |
+| header | MH, 160 fingers of 10 µm by 0.6 µm from VDD to VINT, with the sleep switch MS and the inverter MP and MN of `arclad prim header` |
+| mirror reference | MB, one finger of 10 µm by 0.6 µm from VDD, its drain and gate on IBIAS, which is also MH's gate |
 
 The command prints each array's unit count, side, sized and drawn capacitance, the MIM total and the mirror. It stops when an array lies more than 1 % from its sized value, and on a missing or garbled report, with one line and no file. `make all` builds it. The filter schematic's datasheet gives the header's length, the arrays and every run below.
 
 ### 5.2 Benches
 
-The sign-off runs the two benches below on the schematic until the layout exists. Each drives INP and INN from an ideal buffer of VCM plus the signal, loads each output with 1 pF and draws IBIAS through a sink of `{ibias}`, 20 µA by default, whose current falls to zero over the last 50 mV above VSS.
+The sign-off runs the three benches below on the schematic until the layout exists. Each drives INP and INN from an ideal buffer of VCM plus the signal, loads each output with 1 pF and draws IBIAS through a sink of `{ibias}`, 20 µA by default, whose current falls to zero over the last 50 mV above VSS. The wake bench's sink is off while SLEEP is high and turns on within SLEEP's falling edge.
 
 | Bench | Analysis | Figures |
 |-------|----------|---------|
 | `benches/ac.sp` | op, ac from 10 kHz to 200 MHz | gain_db, f3db_mhz, peaking_db, idd_ma, and the core current against IBIAS times the mirror ratio |
 | `benches/noise.sp` | noise at 1 MHz | vn_nv, input referred |
+| `benches/wake.sp` | op in sleep, tran from sleep with a 5 MHz tone and SLEEP released at 0.2 µs, ac at the awake operating point | isleep_ua, wake_us, gate_us, cgate_pf |
 
-The ac bench's post script, `python3 -m arclad.bench.response`, reads its sweep and prints gain_db, f3db_mhz and peaking_db. `benches/operating.sp` is the project's own operating-point deck, with device probes of the schematic, for the tests of Section 5.3.
+The ac bench's post script, `python3 -m arclad.bench.response`, reads its sweep and prints gain_db, f3db_mhz and peaking_db. The wake bench's post script, `python3 -m arclad.bench.wake`, reads its transient and prints wake_us and gate_us. `benches/operating.sp` and `benches/leakage.sp` are the project's own operating-point decks, with device probes of the schematic, and `benches/tone.sp` is the transient of one sine, all for the checks of Section 5.3.
 
 ### 5.3 Tests
 
 tests/test_block.py compares the schematic at typical with the sizing report (f−3dB within 3 %, gain within 0.2 dB, noise within 5 %, VCM within 5 mV, supply current within 2 % of the report's core current plus IBIAS). It also holds VCM within 10 mV of the natural input common mode, the header current to the branch currents, the header's headroom at mos_ss, 0 °C and 2.97 V at 0.2 V or more, and the supply current within 3.6 mA at 22 µA at the seven corners and at mos_ff, 3.63 V.
+
+tests/test_wake.py tests the wake reading on synthetic waveforms and reads the typical run a second time, cycle by cycle. It holds the header's gate capacitance at 5 pF or less at mos_ss, 0 °C and 2.97 V, at 20 µA and 22 µA (DR9).
+
+`make xcheck-f3db`, which `make test` runs, is the transient check of f−3dB. At typical it runs the ac bench and a 10 mV sine at 1 MHz, at the .ac f−3dB and at 1.5 times it. Each tone's gain must lie within 0.2 dB of the .ac gain at its frequency, and the −3 dB point on the line through the two upper tones within 2 % of the .ac f−3dB. tests/test_tone.py holds its cases.
 
 ### 5.4 Corners
 
@@ -251,7 +256,11 @@ tests/test_block.py compares the schematic at typical with the sizing report (f�
 | `ff_cold_high_22u` | ff, 3.63 V, 0 °C | IBIAS 22 µA | mirror error with the fast corner (DR14) |
 | `cm_up`, `cm_down` | tt, 3.3 V, 27 °C | input common mode 50 mV above or below VCM | the driver's tolerance (DR1) |
 
-`make corners` runs both benches once at the seven corners at 18 µA and 22 µA, at the kept corners and at the crossings of arclad architecture (Section 3.1), from `benches/corners.toml`. Every row holds at each of them apart from the two MIM crossings of DR7, at mos_ff, 0 °C with `cap_bcs` and at mos_ss, 80 °C with `cap_wcs`, which stay in `signoff/pending`. The target runs every corner and then fails where any row is missed, so it fails on those two.
+`make corners` runs the three benches once at the seven corners at 18 µA and 22 µA, at the kept corners and at the crossings of arclad architecture (Section 3.1), from `benches/corners.toml`. Every row holds at each of them apart from the two MIM crossings of DR7, at mos_ff, 0 °C with `cap_bcs` and at mos_ss, 80 °C with `cap_wcs`, which stay in `signoff/pending`. The target runs every corner and then fails where any row is missed, so it fails on those two.
+
+### 5.5 Sleep
+
+With SLEEP high and IBIAS off, the block draws 20.1 nA at its worst, at mos_ff, 80 °C and 3.63 V, against the stretch row's 1 µA. MH carries it all. About a third is MH's channel current at zero gate drive and two thirds its gate-induced drain leakage, across the 3.49 V between VDD and a VINT that sleeps near 0.14 V. The inverter's MP adds 33 pA, while MS and MB, with no voltage across them, add nothing. The filter schematic's datasheet, Section 9, gives the run.
 
 ## 6 Set-up and use
 
@@ -261,7 +270,7 @@ The command below installs the package and runs the main job, which builds every
 
     make install signoff CELL=lpf5
 
-The command below runs the tests. It installs the package first where `make install` has not been run, builds every cell, runs the FDAI study and the layout check, runs pytest and the sign-off, prints `signoff/pending`, and fails when the verdict is FAIL or ERROR.
+The command below runs the tests. It installs the package first where `make install` has not been run, builds every cell, runs the FDAI study, the layout check and the transient check of f−3dB, runs pytest and the sign-off, prints `signoff/pending`, and fails when the verdict is FAIL or ERROR.
 
     make test
 
@@ -269,7 +278,7 @@ The command below runs the tests. It installs the package first where `make inst
 
 ## 7 Sign-off
 
-`signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml`, lists each primitive cell and the FDAI for DRC, LVS and extraction, and lists `lpf5` with no layout yet, so that the rows of the ac and noise benches hold its schematic. Every cell is extracted with wiring capacitance alone, the command's default, which also suits the MIM arrays that hold no MOS.
+`signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml`, lists each primitive cell and the FDAI for DRC, LVS and extraction, and lists `lpf5` with no layout yet, so that the rows of the ac, noise and wake benches hold its schematic. Every cell is extracted with wiring capacitance alone, the command's default, which also suits the MIM arrays that hold no MOS.
 
 The configuration lists the planted faults below. Each was tried before it was listed, and the sign-off catches each.
 

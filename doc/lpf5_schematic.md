@@ -2,25 +2,37 @@
 
 ## 1 Scope
 
-This datasheet gives the schematic of `lpf5`, the fifth-order filter of arclad architecture (Sections 1.1 to 1.4), at the sizing of `make size`, before its layout exists. It follows arclad architecture, Sections 3.1, 3.2 and 3.5, and the design review cases DR1, DR3, DR5, DR8, DR11 and DR14.
+This datasheet gives the schematic of `lpf5`, the fifth-order filter of arclad architecture (Sections 1.1 to 1.4), at the sizing of `make size`, before its layout exists. It follows arclad architecture, Sections 3.1 to 3.3 and 3.5, and the design review cases DR1, DR3, DR5, DR8, DR9, DR11, DR14 and DR15.
 
-The figures of Sections 5 to 7 come from `make corners` in the working tree of the commit that adds this datasheet. That target runs `signoff sim benches/corners.toml BENCH --schematic --corner NAME --samples 0` for the ac and noise benches at each corner, and writes each run's output to `build/corners/`. The figures of Section 2 come from the operating-point bench run by `arclad.bench.run` on copies of the netlist with MH's length changed. No figure here is from an extracted netlist.
+The figures of Sections 5 to 7 and 10 come from `make corners` in the working tree of the commit that adds the wake bench, with MH 0.6 µm long. That target runs `signoff sim benches/corners.toml BENCH --schematic --corner NAME --samples 0` for the ac, noise and wake benches at each corner, and writes each run's output to `build/corners/`. The figures of Section 2 come from the ac and wake benches run by `arclad.bench.run` on copies of the netlist with the length of MH and MB changed. The sleep current by device in Section 10 comes from `benches/leakage.sp` run the same way, and Section 11 from `make xcheck-f3db`. No figure here is from an extracted netlist.
 
 ## 2 Header and mirror
 
 MH feeds VINT from VDD and mirrors IBIAS from its reference MB, a diode from VDD whose drain and gate are the IBIAS pin. MH is 160 fingers of MB's finger of 10 µm, so that the core draws 3.2 mA, the sizing report's current, at 20 µA. MB sits near 0.93 V of source-drain voltage at typical, while MH sees 0.24 V at mos_ss, 0 °C and 2.97 V and 1.42 V at mos_ff, 80 °C and 3.63 V, so its output conductance moves the core current (DR14).
 
-The supply current at the corners that set MH's length is listed below, with MH and MB at 1600 µm and 10 µm and three lengths.
+The supply current at the corners that set MH's length is listed below, with MH and MB at 1600 µm and 10 µm and four lengths.
 
-| Corner | IBIAS | 0.5 µm | 0.7 µm | 1.0 µm |
-|--------|-------|--------|--------|--------|
-| tt, 27 °C, 3.3 V | 20 µA | 3.214 mA | 3.212 mA | 3.212 mA |
-| tt, 27 °C, 3.63 V | 22 µA | 3.573 mA | 3.552 mA | 3.545 mA |
-| mos_ff, 80 °C, 3.63 V | 22 µA | 3.625 mA | 3.577 mA | 3.559 mA |
-| mos_ff, 0 °C, 3.63 V | 22 µA | 3.599 mA | 3.565 mA | 3.552 mA |
-| mos_ss, 0 °C, 2.97 V | 20 µA | 2.994 mA | 3.038 mA | 3.037 mA |
+| Corner | IBIAS | 0.5 µm | 0.6 µm | 0.7 µm | 1.0 µm |
+|--------|-------|--------|--------|--------|--------|
+| tt, 27 °C, 3.3 V | 20 µA | 3.214 mA | 3.212 mA | 3.212 mA | 3.212 mA |
+| tt, 27 °C, 3.63 V | 22 µA | 3.573 mA | 3.559 mA | 3.552 mA | 3.545 mA |
+| mos_ff, 80 °C, 3.63 V | 22 µA | 3.625 mA | 3.593 mA | 3.577 mA | 3.559 mA |
+| mos_ff, 0 °C, 3.63 V | 22 µA | 3.599 mA | 3.576 mA | 3.565 mA | 3.552 mA |
+| mos_ss, 0 °C, 2.97 V | 20 µA | 2.995 mA | 3.026 mA | 3.038 mA | 3.037 mA |
+| mos_ss, 0 °C, 2.97 V | 22 µA | 3.221 mA | 3.250 mA | 3.259 mA | 3.236 mA |
 
-MH is 0.7 µm long, the shortest of the three that holds the supply budget of arclad architecture (Section 1.4), 3.6 mA at 22 µA, at every corner. A length of 1 µm gains 18 µA at the worst corner and doubles MH's gate area, which the wake from sleep has to charge.
+The capacitance on MH's gate, the IBIAS pin, awake with VINT free, is listed below for the same runs. It is read from the wake bench's ac admittance at 1 MHz (Section 10).
+
+| Corner | IBIAS | 0.5 µm | 0.6 µm | 0.7 µm | 1.0 µm |
+|--------|-------|--------|--------|--------|--------|
+| tt, 27 °C, 3.3 V | 20 µA | 3.64 pF | 4.13 pF | 4.62 pF | 6.15 pF |
+| tt, 27 °C, 3.63 V | 22 µA | 3.64 pF | 4.13 pF | 4.62 pF | 6.15 pF |
+| mos_ff, 80 °C, 3.63 V | 22 µA | 3.74 pF | 4.23 pF | 4.73 pF | 6.31 pF |
+| mos_ff, 0 °C, 3.63 V | 22 µA | 3.79 pF | 4.29 pF | 4.80 pF | 6.38 pF |
+| mos_ss, 0 °C, 2.97 V | 20 µA | 3.79 pF | 4.36 pF | 4.96 pF | 6.92 pF |
+| mos_ss, 0 °C, 2.97 V | 22 µA | 3.88 pF | 4.51 pF | 5.16 pF | 7.27 pF |
+
+MH is 0.6 µm long. That length holds the supply budget of arclad architecture (Section 1.4), 3.6 mA at 22 µA, at every corner, with 7 µA to spare at mos_ff, 80 °C and 3.63 V. It also holds the gate at 4.51 pF or less against the 5 pF of DR9, which leaves about 0.5 pF for the wiring that the layout adds to the gate of 160 fingers. At 0.5 µm the supply exceeds the budget. At 0.7 µm, the length of the first schematic, the gate reached 4.96 pF at mos_ss, 0 °C and 2.97 V and 5.16 pF there at 22 µA, where MH sits nearest triode.
 
 The sleep switch MS, the inverter MP and MN, and MH's fingers are those of `arclad prim header`. Every PMOS has its bulk on its own source, and MN's bulk is VSS.
 
@@ -46,7 +58,10 @@ The benches below instantiate `lpf5`, drive INP and INN from an ideal buffer of 
 |-------|----------|---------|
 | `benches/ac.sp` | op, ac from 10 kHz to 200 MHz | gain_db, f3db_mhz, peaking_db, idd_ma, icore_ma against imirror_ma, vibias_v, vint_v, headroom_v, vcm_v |
 | `benches/noise.sp` | noise at 1 MHz | vn_nv, referred to the differential input |
+| `benches/wake.sp` | op in sleep, tran from sleep, ac at the awake operating point | isleep_ua, ibias_sleep_v, wake_us, gate_us, cgate_pf |
 | `benches/operating.sp` | op, schematic only | cm_offset_mv, header_ma against branches_ma, headroom_v, MH's vds against its vdss |
+| `benches/leakage.sp` | op in sleep, schematic only | isleep_ua, and the drain current of MH, MP, MS and MB |
+| `benches/tone.sp` | tran of one sine | the input and the differential output, for the transient check of f−3dB |
 
 The post script `python3 -m arclad.bench.response` reads the ac bench's sweep and prints gain_db at 10 kHz, f3db_mhz as the first fall 3 dB below it, and peaking_db as the largest rise of the gain above its lowest value at any lower frequency, up to 15 MHz (DR6). `imirror_ma` is IBIAS times the mirror ratio, and `icore_ma` is the supply current less IBIAS. Each bench sets the operating point's start with `.nodeset` at the typical node levels, because the cross-coupled negative-Gm pairs leave ngspice's gmin and source stepping without a solution, and its transient fallback left the gain up to 0.05 dB away.
 
@@ -56,27 +71,27 @@ The seven corners of the specification at each IBIAS are listed below (DR11). Th
 
 | Corner | IBIAS | Gain | f−3dB | Peaking | Noise | Supply | Mirror error |
 |--------|-------|------|-------|---------|-------|--------|--------------|
-| tt | 18 µA | −1.945 dB | 19.01 MHz | 0.021 dB | 18.25 nV/√Hz | 2.894 mA | −0.13 % |
-| ss | 18 µA | −1.929 dB | 18.47 MHz | 0.017 dB | 18.67 nV/√Hz | 2.876 mA | −0.76 % |
-| ff | 18 µA | −1.881 dB | 19.49 MHz | 0.038 dB | 17.88 nV/√Hz | 2.910 mA | 0.41 % |
-| vlow | 18 µA | −1.942 dB | 18.91 MHz | 0.022 dB | 18.27 nV/√Hz | 2.866 mA | −1.11 % |
-| vhigh | 18 µA | −1.947 dB | 19.08 MHz | 0.021 dB | 18.23 nV/√Hz | 2.913 mA | 0.50 % |
-| cold | 18 µA | −2.136 dB | 19.70 MHz | 0.000 dB | 17.17 nV/√Hz | 2.889 mA | −0.30 % |
-| hot | 18 µA | −1.482 dB | 17.54 MHz | 0.138 dB | 20.52 nV/√Hz | 2.904 mA | 0.22 % |
+| tt | 18 µA | −1.945 dB | 19.01 MHz | 0.021 dB | 18.25 nV/√Hz | 2.896 mA | −0.09 % |
+| ss | 18 µA | −1.927 dB | 18.45 MHz | 0.017 dB | 18.68 nV/√Hz | 2.872 mA | −0.92 % |
+| ff | 18 µA | −1.883 dB | 19.52 MHz | 0.037 dB | 17.88 nV/√Hz | 2.916 mA | 0.64 % |
+| vlow | 18 µA | −1.941 dB | 18.88 MHz | 0.022 dB | 18.27 nV/√Hz | 2.860 mA | −1.33 % |
+| vhigh | 18 µA | −1.948 dB | 19.11 MHz | 0.021 dB | 18.23 nV/√Hz | 2.920 mA | 0.76 % |
+| cold | 18 µA | −2.136 dB | 19.70 MHz | 0.000 dB | 17.17 nV/√Hz | 2.889 mA | −0.32 % |
+| hot | 18 µA | −1.483 dB | 17.55 MHz | 0.137 dB | 20.52 nV/√Hz | 2.909 mA | 0.38 % |
 | tt | 20 µA | −1.980 dB | 20.15 MHz | 0.015 dB | 18.03 nV/√Hz | 3.212 mA | −0.25 % |
-| ss | 20 µA | −2.021 dB | 19.62 MHz | 0.004 dB | 18.45 nV/√Hz | 3.190 mA | −0.93 % |
-| ff | 20 µA | −1.952 dB | 20.69 MHz | 0.024 dB | 17.65 nV/√Hz | 3.229 mA | 0.29 % |
-| vlow | 20 µA | −1.976 dB | 20.02 MHz | 0.016 dB | 18.05 nV/√Hz | 3.176 mA | −1.39 % |
-| vhigh | 20 µA | −1.982 dB | 20.23 MHz | 0.015 dB | 18.02 nV/√Hz | 3.233 mA | 0.40 % |
-| cold | 20 µA | −2.207 dB | 20.93 MHz | 0.000 dB | 16.93 nV/√Hz | 3.207 mA | −0.42 % |
-| hot | 20 µA | −1.580 dB | 18.64 MHz | 0.109 dB | 20.25 nV/√Hz | 3.223 mA | 0.09 % |
-| tt | 22 µA | −2.019 dB | 21.30 MHz | 0.009 dB | 17.84 nV/√Hz | 3.529 mA | −0.38 % |
-| ss | 22 µA | −2.095 dB | 20.67 MHz | 0.000 dB | 18.25 nV/√Hz | 3.502 mA | −1.13 % |
-| ff | 22 µA | −2.018 dB | 21.85 MHz | 0.014 dB | 17.45 nV/√Hz | 3.549 mA | 0.19 % |
-| vlow | 22 µA | −2.013 dB | 21.13 MHz | 0.010 dB | 17.87 nV/√Hz | 3.482 mA | −1.70 % |
-| vhigh | 22 µA | −2.022 dB | 21.39 MHz | 0.009 dB | 17.83 nV/√Hz | 3.552 mA | 0.30 % |
-| cold | 22 µA | −2.274 dB | 22.09 MHz | 0.000 dB | 16.76 nV/√Hz | 3.523 mA | −0.55 % |
-| hot | 22 µA | −1.672 dB | 19.68 MHz | 0.084 dB | 20.04 nV/√Hz | 3.541 mA | −0.03 % |
+| ss | 20 µA | −2.019 dB | 19.60 MHz | 0.004 dB | 18.45 nV/√Hz | 3.184 mA | −1.12 % |
+| ff | 20 µA | −1.953 dB | 20.71 MHz | 0.024 dB | 17.64 nV/√Hz | 3.236 mA | 0.49 % |
+| vlow | 20 µA | −1.975 dB | 19.99 MHz | 0.016 dB | 18.06 nV/√Hz | 3.167 mA | −1.65 % |
+| vhigh | 20 µA | −1.983 dB | 20.25 MHz | 0.015 dB | 18.01 nV/√Hz | 3.240 mA | 0.62 % |
+| cold | 20 µA | −2.207 dB | 20.93 MHz | 0.000 dB | 16.93 nV/√Hz | 3.205 mA | −0.48 % |
+| hot | 20 µA | −1.582 dB | 18.66 MHz | 0.108 dB | 20.25 nV/√Hz | 3.227 mA | 0.22 % |
+| tt | 22 µA | −2.019 dB | 21.30 MHz | 0.009 dB | 17.84 nV/√Hz | 3.528 mA | −0.40 % |
+| ss | 22 µA | −2.092 dB | 20.64 MHz | 0.000 dB | 18.26 nV/√Hz | 3.494 mA | −1.36 % |
+| ff | 22 µA | −2.019 dB | 21.87 MHz | 0.014 dB | 17.45 nV/√Hz | 3.554 mA | 0.35 % |
+| vlow | 22 µA | −2.011 dB | 21.09 MHz | 0.010 dB | 17.87 nV/√Hz | 3.472 mA | −2.00 % |
+| vhigh | 22 µA | −2.023 dB | 21.42 MHz | 0.009 dB | 17.82 nV/√Hz | 3.559 mA | 0.48 % |
+| cold | 22 µA | −2.274 dB | 22.07 MHz | 0.000 dB | 16.76 nV/√Hz | 3.520 mA | −0.63 % |
+| hot | 22 µA | −1.673 dB | 19.69 MHz | 0.084 dB | 20.04 nV/√Hz | 3.544 mA | 0.06 % |
 
 Every row holds at every one of these runs. The worst are hot at 18 µA (lowest f−3dB, highest gain, peaking and noise), cold at 22 µA (highest f−3dB, lowest gain) and vhigh at 22 µA (highest supply current). `signoff/lpf5.toml` keeps these three as the corners `hot_18u`, `cold_22u` and `vhigh_22u`.
 
@@ -88,16 +103,16 @@ The runs below are the design review's cases on the schematic at IBIAS 20 µA un
 |------|--------|------|-------|---------|-------|--------|---------|
 | DR1, input common mode 50 mV above VCM | `cm_up`, tt | −3.577 dB | 20.82 MHz | 0.256 dB | 21.90 nV/√Hz | 3.211 mA | met, kept as a corner |
 | DR1, input common mode 50 mV below VCM | `cm_down`, tt | −0.588 dB | 19.47 MHz | 0.095 dB | 15.26 nV/√Hz | 3.213 mA | met, kept as a corner |
-| DR8, slow cold low | `ss_cold_low`, mos_ss, 0 °C, 2.97 V | −2.212 dB | 19.80 MHz | 0.000 dB | 17.42 nV/√Hz | 3.038 mA | met, kept as a corner |
-| DR14, fast cold high at 22 µA | `ff_cold_high_22u`, mos_ff, 0 °C, 3.63 V | −2.232 dB | 22.78 MHz | 0.000 dB | 16.36 nV/√Hz | 3.565 mA | met, kept as a corner |
-| fast hot low | mos_ff, 80 °C, 2.97 V | −1.549 dB | 19.02 MHz | 0.124 dB | 19.86 nV/√Hz | 3.218 mA | met |
-| fast hot high | mos_ff, 80 °C, 3.63 V | −1.560 dB | 19.15 MHz | 0.121 dB | 19.84 nV/√Hz | 3.255 mA | met |
-| DR7, fast cold, small C | mos_ff, 0 °C, 3.3 V, cap_bcs | −2.167 dB | 23.77 MHz | 0.008 dB | 16.56 nV/√Hz | 3.225 mA | f−3dB above 23 MHz, listed |
-| DR7, slow hot, large C | mos_ss, 80 °C, 3.3 V, cap_wcs | −1.602 dB | 16.59 MHz | 0.079 dB | 20.68 nV/√Hz | 3.204 mA | f−3dB below 17 MHz, listed |
+| DR8, slow cold low | `ss_cold_low`, mos_ss, 0 °C, 2.97 V | −2.211 dB | 19.76 MHz | 0.000 dB | 17.43 nV/√Hz | 3.026 mA | met, kept as a corner |
+| DR14, fast cold high at 22 µA | `ff_cold_high_22u`, mos_ff, 0 °C, 3.63 V | −2.234 dB | 22.82 MHz | 0.000 dB | 16.36 nV/√Hz | 3.576 mA | met, kept as a corner |
+| fast hot low | mos_ff, 80 °C, 2.97 V | −1.550 dB | 19.03 MHz | 0.124 dB | 19.86 nV/√Hz | 3.221 mA | met |
+| fast hot high | mos_ff, 80 °C, 3.63 V | −1.565 dB | 19.21 MHz | 0.120 dB | 19.82 nV/√Hz | 3.271 mA | met |
+| DR7, fast cold, small C | mos_ff, 0 °C, 3.3 V, cap_bcs | −2.168 dB | 23.79 MHz | 0.008 dB | 16.55 nV/√Hz | 3.229 mA | f−3dB above 23 MHz, listed |
+| DR7, slow hot, large C | mos_ss, 80 °C, 3.3 V, cap_wcs | −1.602 dB | 16.58 MHz | 0.079 dB | 20.69 nV/√Hz | 3.203 mA | f−3dB below 17 MHz, listed |
 
 At the first sizing target of −2.5 dB, `cm_up` gave −4.07 dB, below the −4 dB limit, and `cm_down` −1.05 dB. The sizing now targets −2.0 dB, the centre of the gain window, which leaves 0.42 dB at `cm_up` and 0.59 dB at `cm_down`.
 
-At `ss_cold_low` the header keeps 0.241 V, and MH's vds exceeds its vdss by 22 mV, so it stays in saturation while the core current falls 5.7 % below IBIAS times 160. At `ff_cold_high_22u` f−3dB is 0.22 MHz below the 23 MHz limit, the least margin of any row at a kept corner. The two MIM crossings of DR7 stay listed in `signoff/pending` until the cap_cmim bandwidth trim exists.
+At `ss_cold_low` the header keeps 0.242 V, and MH's vds exceeds its vdss by 34 mV, so it stays in saturation while the core current falls 6.1 % below IBIAS times 160. At `ff_cold_high_22u` f−3dB is 0.18 MHz below the 23 MHz limit, the least margin of any row at a kept corner. The two MIM crossings of DR7 stay listed in `signoff/pending` until the cap_cmim bandwidth trim exists.
 
 ## 7 Worst figures at the sign-off corners
 
@@ -105,13 +120,15 @@ The worst figure of each row over the fourteen corners of `signoff/lpf5.toml` is
 
 | Row | Worst | Corner | Limit | Margin |
 |-----|-------|--------|-------|--------|
-| f3db, low end | 17.54 MHz | `hot_18u` | 17 MHz | 0.54 MHz |
-| f3db, high end | 22.78 MHz | `ff_cold_high_22u` | 23 MHz | 0.22 MHz |
+| f3db, low end | 17.55 MHz | `hot_18u` | 17 MHz | 0.55 MHz |
+| f3db, high end | 22.82 MHz | `ff_cold_high_22u` | 23 MHz | 0.18 MHz |
 | dc_gain, low end | −3.577 dB | `cm_up` | −4 dB | 0.42 dB |
 | dc_gain, high end | −0.588 dB | `cm_down` | 0 dB | 0.59 dB |
 | peaking | 0.256 dB | `cm_up` | 1 dB | 0.74 dB |
 | noise | 21.90 nV/√Hz | `cm_up` | 30 nV/√Hz | 8.1 nV/√Hz |
-| idd | 3.565 mA | `ff_cold_high_22u` | 4 mA | 0.435 mA |
+| idd | 3.576 mA | `ff_cold_high_22u` | 4 mA | 0.424 mA |
+| wake | 0.370 µs | `hot_18u` | 2 µs | 1.630 µs |
+| isleep, stretch | 3.53 nA | `hot` | 1 µA | 0.996 µA |
 
 ## 8 Against the sizing report
 
@@ -127,9 +144,68 @@ tests/test_block.py runs the ac, noise and operating-point benches on the schema
 
 The same file holds VCM within 10 mV of the natural input common mode and the header current within 0.5 % of the branch currents (DR3), the header's headroom at `ss_cold_low` at 0.2 V or more (DR8), and the supply within 3.6 mA at 22 µA at the seven corners and at mos_ff, 3.63 V, at 0 °C and 80 °C (DR14).
 
-## 9 Faults
+## 9 Sleep and wake
 
-The two faults below are patches of `arclad/block/lpf5.py`, listed in `signoff/lpf5.toml`. Each is judged on the schematic's item of its row, since the block has no layout.
+The wake bench holds SLEEP high with the IBIAS sink off and reads the block's operating point. It then runs a transient from that state with a 5 MHz tone of 0.1 V differential peak on the input, and releases SLEEP at 0.2 µs with a fall of 1 ns, within which the sink turns on. The run lasts 3 µs past the edge on a step of 0.5 ns. Last, an ac current into IBIAS at the awake operating point gives the capacitance on MH's gate from the admittance at 1 MHz, with VINT free (DR15).
+
+The post script `python3 -m arclad.bench.wake` reads each output's DC level and the differential tone's fundamental over every window of one tone period, and counts each window at its end. The settled values are those of the run's last four periods. wake_us runs from the SLEEP edge to the end of the first window from which every later window lies within 1 % of each output's own level and within 0.5 dB of the settled tone. It is one period, 0.2 µs, at least, and errs late by one period at most. gate_us runs from the edge until IBIAS stays within 1 % of its settled level. A run gives no figure when it has not settled before its last four periods, when it still drifts over them by a tenth of a band, when its IBIAS pin leaves the rails by more than 0.1 V, or when its output carries no tone.
+
+The figures at the fourteen sign-off corners and at the two crossings of DR9 are listed below. The gate column is the awake capacitance on MH's gate, and the sleep current is the whole current drawn from VDD.
+
+| Corner | wake_us | gate_us | Gate | Sleep current | IBIAS in sleep |
+|--------|---------|---------|------|---------------|----------------|
+| `tt` | 0.350 µs | 0.178 µs | 4.13 pF | 0.219 nA | 3.30 V |
+| `ss` | 0.354 µs | 0.186 µs | 4.01 pF | 0.0169 nA | 3.30 V |
+| `ff` | 0.344 µs | 0.170 µs | 4.26 pF | 2.62 nA | 3.30 V |
+| `vlow` | 0.350 µs | 0.184 µs | 4.18 pF | 0.119 nA | 2.97 V |
+| `vhigh` | 0.348 µs | 0.174 µs | 4.11 pF | 0.402 nA | 3.63 V |
+| `cold` | 0.346 µs | 0.176 µs | 4.15 pF | 0.059 nA | 3.30 V |
+| `hot` | 0.354 µs | 0.182 µs | 4.09 pF | 3.53 nA | 3.30 V |
+| `hot_18u` | 0.370 µs | 0.194 µs | 4.07 pF | 3.53 nA | 3.30 V |
+| `cold_22u` | 0.336 µs | 0.164 µs | 4.17 pF | 0.059 nA | 3.30 V |
+| `vhigh_22u` | 0.338 µs | 0.162 µs | 4.13 pF | 0.402 nA | 3.63 V |
+| `ss_cold_low`, mos_ss, 0 °C, 2.97 V (DR9) | 0.350 µs | 0.192 µs | 4.36 pF | 0.00112 nA | 2.97 V |
+| `ff_cold_high_22u` | 0.330 µs | 0.152 µs | 4.29 pF | 2.12 nA | 3.63 V |
+| `cm_up` | 0.350 µs | 0.178 µs | 4.13 pF | 0.215 nA | 3.30 V |
+| `cm_down` | 0.350 µs | 0.178 µs | 4.13 pF | 0.226 nA | 3.30 V |
+| mos_ff, 80 °C, 3.63 V (DR9) | 0.352 µs | 0.170 µs | 4.21 pF | 20.1 nA | 3.63 V |
+
+The slowest wake is 0.370 µs at `hot_18u`, 1.63 µs inside the 2 µs limit and within the budget of 0.5 µs in arclad architecture, Section 1.4. The sleep current is 3.53 nA at most over the sign-off corners, at `hot`. The worst case is mos_ff, 80 °C and 3.63 V, at 20.1 nA against the stretch row's 1 µA. The gate reads 4.36 pF at most, at `ss_cold_low`, and 4.51 pF at mos_ss, 0 °C, 2.97 V and 22 µA (Section 2), so no wake boost is drawn. At mos_ss and 0 °C the sleep current is about 1 pA, and the sleep operating point is reached only through ngspice's gmin stepping.
+
+The sleep current at mos_ff, 80 °C and 3.63 V is listed below by device, from `benches/leakage.sp`.
+
+| Device | Drain current in sleep |
+|--------|------------------------|
+| MH | 20.06 nA, of which 6.32 nA is channel current and 13.43 nA gate-induced drain leakage at 3.49 V of drain-source voltage |
+| MP | 0.033 nA |
+| MS, MB | below 0.001 nA, with no voltage across them |
+| whole block, from VDD | 20.09 nA |
+
+tests/test_wake.py holds MH's drain current within 1 % of the whole sleep current there, and the leakage deck's supply current within 1 % of the wake bench's. At mos_ss, 0 °C and 2.97 V the leakage deck's operating point fails gmin and source stepping, and ngspice's transient fallback then prints a supply current of about 10 µA that no device carries, so the deck is run at mos_ff, 80 °C and 3.63 V alone.
+
+The two readings below check the wake bench's figures once, at typical, in tests/test_wake.py.
+
+| Figure | Wake bench | Second reading | Method of the second reading |
+|--------|------------|----------------|------------------------------|
+| wake_us | 0.350 µs | 0.399 µs | peak-to-peak amplitude and mean of each tone cycle between the input's rising zero crossings, held within one period |
+| gate_us | 0.178 µs | 0.177 µs | the raw samples of IBIAS, held within 5 ns |
+| gate_us | 0.178 µs | 0.184 µs | the gate's 4.13 pF moved from 3.3 V to its level of 2.407 V by 20 µA, held within 30 % |
+
+## 10 Transient check of f−3dB
+
+`make xcheck-f3db` runs the ac bench at typical and `benches/tone.sp` with a sine of 10 mV differential peak at 1 MHz, at the .ac f−3dB and at 1.5 times it. Each tone's gain is read over the whole periods from 1 µs to the end of a 3 µs run, with the wake bench's reading of the fundamental. A sine of 50 mV compressed the gain at 1.5 times f−3dB by 0.2 dB against the .ac gain, so the check uses 10 mV. Its output at typical is listed below.
+
+| Frequency | .ac gain | Transient gain | Error |
+|-----------|----------|----------------|-------|
+| 1.000 MHz | −1.981 dB | −1.978 dB | +0.003 dB |
+| 20.152 MHz | −4.990 dB | −4.991 dB | −0.001 dB |
+| 30.227 MHz | −19.705 dB | −19.727 dB | −0.022 dB |
+
+The transient's −3 dB point, 3 dB below its gain at 1 MHz on the line through the two upper tones, is 20.144 MHz against the .ac 20.152 MHz, 0.04 % below. The check allows 0.2 dB at each tone and 2 % on the −3 dB point. tests/test_tone.py holds cases just inside and just past each tolerance, a pair of tones with their frequencies swapped, and missing and garbled runs.
+
+## 11 Faults
+
+The two faults below are patches of `arclad/block/lpf5.py`, listed in `signoff/lpf5.toml`. Each is judged on the schematic's item of its row, since the block has no layout. The ranges were read on the first schematic, with MH 0.7 µm long, and were not run again at 0.6 µm. The sign-off catches both faults on every run.
 
 | Fault | Patch | Caught by |
 |-------|-------|-----------|
