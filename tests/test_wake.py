@@ -184,6 +184,17 @@ def test_ibias_below_the_rail_fails():
         wake.figures(waves)
 
 
+@pytest.mark.parametrize("offset, leaves", [(-0.09, False), (-0.11, True), (VDD + 0.09, False), (VDD + 0.11, True)])
+def test_ibias_rail_margin_is_a_tenth_of_a_volt(offset, leaves):
+    waves = waveform()
+    waves["ibias"] = np.where(waves["time"] < EDGE / 2, offset, waves["ibias"])
+    if leaves:
+        with pytest.raises(wake.WakeError, match="leaves the rails"):
+            wake.figures(waves)
+    else:
+        assert wake.figures(waves)["wake_us"] < 1
+
+
 def test_truncated_file_fails(tmp_path):
     path = write(tmp_path / "wake.txt", waveform())
     text = path.read_text()
