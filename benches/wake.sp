@@ -6,10 +6,10 @@
 * SLEEP is high and turns on within SLEEP's falling edge.
 * The op in sleep prints isleep_ua, the whole current drawn from VDD, and
 * ibias_sleep_v. The transient starts in sleep with a differential tone on
-* the input and releases SLEEP at {edge}, for 3 us. The post script arclad.bench.wake
-* reads wake.txt and prints wake_us and gate_us. The ac run at the awake
-* operating point prints cgate_pf, the capacitance on IBIAS, which is MH's
-* gate, with VINT free (design review, DR9 and DR15).
+* the input, releases SLEEP at {edge} and runs 3 us past it. The post script
+* arclad.bench.wake reads wake.txt and prints wake_us and gate_us. The ac run
+* at the awake operating point prints cgate_pf, the capacitance on IBIAS,
+* which is MH's gate, with VINT free (design review, DR9 and DR15).
 
 .param ibias          = 20u
 .param cm_offset      = 0

@@ -56,10 +56,10 @@ def stepped(before, after, until):
     return lambda time: np.where(time < AWAKE, 0.1, np.where(time < until, before, after))
 
 
-def settles(figures, start, periods=1):
+def settles(figures, start):
     """wake_us lies from START to one period later."""
     value = figures["wake_us"] * 1e-6 + EDGE
-    return start <= value <= start + periods * PERIOD + STEP
+    return start <= value <= start + PERIOD + STEP
 
 
 # ------------------------------------------------------------------------------

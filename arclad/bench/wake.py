@@ -170,7 +170,6 @@ def figures(waves):
 
     tone = sampled("outp") - sampled("outn")
     _, tone_amplitude = windows(grid, tone, WINDOW_SAMPLES, frequency)
-    _, input_amplitude = windows(grid, sampled("input"), WINDOW_SAMPLES, frequency)
     means = {name: windows(grid, sampled(name), WINDOW_SAMPLES, frequency)[0] for name in ("outp", "outn")}
     ends = grid[WINDOW_SAMPLES:]
 
