@@ -6,6 +6,7 @@ export PDK := ihp-sg13g2
 
 PYTHON ?= python3
 CELL   ?= lpf5
+JOBS   ?= 2
 ARCLAD := $(PYTHON) -m arclad prim
 CHECK  := $(PYTHON) -m arclad check layout
 HV     := --dev sg13_hv_pmos
@@ -33,7 +34,8 @@ CELLS   := $(patsubst ARGS_%,%,$(filter ARGS_%,$(.VARIABLES)))
 PAIRS   := $(filter pair_%,$(CELLS))
 SOURCES := pyproject.toml $(wildcard arclad/*.py arclad/*/*.py arclad/templates/*)
 
-.PHONY: all install test pytest signoff clean tables size study-q check-layout corners xcheck-f3db
+.PHONY: all install test pytest signoff clean tables size study-q study-alpha check-layout corners \
+        xcheck-f3db xcheck-iip3
 
 # Every target that runs the package waits for this stamp, so that make test
 # works on a machine where make install was never run.
@@ -72,6 +74,11 @@ build/fdai.gds build/fdai.spice &: build/lpf5.json $(SOURCES) | $(INSTALLED)
 study-q: build/lpf5.json benches/fdai_q.sp | $(INSTALLED)
 	$(PYTHON) -m arclad.study.fdai_q --sizing build/lpf5.json --out build/study/q_w1.csv --work build/study/q
 
+# The fixed and the re-sized run of alpha, JOBS ngspice runs at once.
+study-alpha: build/lpf5.json benches/ac.sp benches/noise.sp benches/iip3.sp | $(INSTALLED)
+	$(PYTHON) -m arclad.study.alpha --sizing build/lpf5.json --out build/study/alpha.csv \
+	    --work build/study/alpha --freedoms build/study/freedoms.csv --jobs $(JOBS)
+
 # ------------------------------------------------------------------------------
 # Filter benches at the IBIAS corners and crossings
 # ------------------------------------------------------------------------------
@@ -85,18 +92,21 @@ CORNERS := tt ss ff vlow vhigh cold hot \
 corners: build/lpf5.spice benches/corners.toml | $(INSTALLED)
 	mkdir -p build/corners
 	status=0; \
-	for corner in $(CORNERS); do for bench in ac noise wake; do \
+	for corner in $(CORNERS); do for bench in ac noise wake iip3; do \
 	    signoff sim benches/corners.toml $$bench --schematic --corner $$corner --samples 0 \
 	        --out build/signoff/corners > build/corners/$${bench}_$$corner.txt || status=1; \
 	done; done; \
 	exit $$status
 
 # ------------------------------------------------------------------------------
-# Transient check of f-3dB, on the schematic at typical
+# Transient check of f-3dB and power-sweep check of IIP3, on the schematic at typical
 # ------------------------------------------------------------------------------
 
 xcheck-f3db: build/lpf5.spice benches/ac.sp benches/tone.sp | $(INSTALLED)
 	$(PYTHON) -m arclad.bench.tone --netlist build/lpf5.spice --work build/xcheck/f3db
+
+xcheck-iip3: build/lpf5.spice benches/iip3.sp | $(INSTALLED)
+	$(PYTHON) -m arclad.bench.sweep --netlist build/lpf5.spice --work build/xcheck/iip3
 
 # ------------------------------------------------------------------------------
 # Layout check of the FDAI and the pair cells
@@ -130,7 +140,7 @@ signoff: all
 	signoff run signoff/$(CELL).toml
 
 # Print the pending list whatever the verdict, then return the verdict.
-test: all study-q check-layout xcheck-f3db pytest
+test: all study-q study-alpha check-layout xcheck-f3db xcheck-iip3 pytest
 	status=0; signoff run signoff/$(CELL).toml || status=$$?; \
 	echo; echo "signoff/pending (unmet rows):"; cat signoff/pending; exit $$status
 

@@ -57,7 +57,7 @@ def parser():
     fdai.add_argument("--fc", type=float, required=True, help="-3 dB frequency in Hz")
     fdai.add_argument("--order", type=int, default=5, help="filter order, 5")
     fdai.add_argument("--proto", default="butterworth", help="prototype, butterworth")
-    fdai.add_argument("--gain", type=float, default=-2.0, help="DC gain in dB")
+    fdai.add_argument("--gain", type=float, default=None, help="DC gain in dB at typical, -2.1 unless given")
     fdai.add_argument("--supply", type=float, default=3.2e-3, help="core and replica current in A")
     fdai.add_argument("--tables", default=None, help="folder of the device tables")
     fdai.add_argument("--out", default="build/lpf5.json", help="sizing report")
@@ -111,6 +111,8 @@ def checked_size_arguments(arguments):
 def run_size(arguments):
     from arclad.size import design
 
+    if arguments.gain is None:
+        arguments.gain = design.GAIN_DB
     checked_size_arguments(arguments)
     target = design.Target(fc=arguments.fc, gain_db=arguments.gain, supply=arguments.supply)
     report = design.size(target, arguments.tables)

@@ -7,7 +7,8 @@ The deck is the bench as it stands, after the kit's corner libraries, the
 temperature, the supply parameter and the netlist, with the corner's own
 parameters set after it, since ngspice keeps the last value of a parameter.
 Every line that the bench prints as ``name = number`` is a figure. When the
-run leaves ac.txt, the figures of arclad.bench.response are added.
+run leaves ac.txt, the figures of arclad.bench.response are added, and when
+it leaves iip3.txt, those of arclad.bench.iip3.
 """
 
 import math
@@ -16,7 +17,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from arclad import spice
-from arclad.bench import response
+from arclad.bench import iip3, response
 
 PROCESSES = ("tt", "ss", "ff")
 CAPS      = ("typ", "bcs", "wcs")
@@ -73,12 +74,15 @@ def printed(output):
 def simulate(bench, netlist, corner, folder):
     """Figures of BENCH on NETLIST at CORNER, run in FOLDER."""
     folder = Path(folder)
-    sweep = folder / "ac.txt"
+    sweep, tones = folder / "ac.txt", folder / "iip3.txt"
     sweep.unlink(missing_ok=True)
+    tones.unlink(missing_ok=True)
     figures = printed(spice.run(deck(bench, netlist, corner), folder))
-    if sweep.exists():
-        try:
+    try:
+        if sweep.exists():
             figures.update(response.figures(*response.read(sweep)))
-        except response.ResponseError as error:
-            raise spice.SpiceError(str(error)) from error
+        if tones.exists():
+            figures.update(iip3.figures(*iip3.read(tones)))
+    except (response.ResponseError, iip3.Iip3Error) as error:
+        raise spice.SpiceError(str(error)) from error
     return figures

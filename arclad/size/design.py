@@ -43,9 +43,10 @@ TYPICAL          = ("tt", 27)
 HEADROOM_CORNER  = ("ss", 0)
 NOISE_CORNER     = ("tt", 80)
 
-# The centre of the gain window, because 50 mV of input common-mode error
-# moves the gain by about 1.5 dB (design review, DR1).
-GAIN_DB          = -2.0
+# The lowest gain that keeps the robustness case 50 mV above VCM, which
+# loses about 1.6 dB, three sigma of mismatch above the gain row, because
+# IIP3 rises as the gain falls (alpha study, Section 4).
+GAIN_DB          = -2.1
 SUPPLY           = 3.2e-3
 VINT_MAX         = 2.77
 NOISE_MAX        = 24e-9
@@ -249,22 +250,30 @@ class Candidate:
             + max(0.0, self.noise - target.noise_max) / target.noise_max
 
 
-def candidate(tables, unit_fingers, target):
-    alpha = solve_alpha(tables[TYPICAL], unit_fingers, target)
+def candidate(tables, unit_fingers, target, alpha=None, capacitors=None):
+    """The core at ALPHA, or at the alpha of the target gain, with CAPACITORS kept or fitted anew."""
+    if alpha is None:
+        alpha = solve_alpha(tables[TYPICAL], unit_fingers, target)
     sizes = sizes_for(unit_fingers, alpha, target.length, target.negative_length)
     state = core.solve(tables[TYPICAL], sizes, target.supply)
-    capacitors, fit_error = fit(state.points, target.fc)
+    fit_error = None
+    if capacitors is None:
+        capacitors, fit_error = fit(state.points, target.fc)
     headroom = core.solve(tables[HEADROOM_CORNER], sizes, target.supply)
     hot = core.solve(tables[NOISE_CORNER], sizes, target.supply)
     noise = core.Network(hot.points, capacitors, LOAD).noise(NOISE_HZ)
     return Candidate(unit_fingers, sizes, state, capacitors, fit_error, headroom.nodes["VINT"], noise)
 
 
+def load_tables(folder=None):
+    arguments = {} if folder is None else {"folder": folder}
+    return {(corner, temperature): Table(corner, temperature, **arguments)
+            for corner in CORNERS for temperature in TEMPERATURES}
+
+
 def size(target, folder=None):
     """Sizes, capacitors and predicted figures of the core, as a report dictionary."""
-    arguments = {} if folder is None else {"folder": folder}
-    tables = {(corner, temperature): Table(corner, temperature, **arguments)
-              for corner in CORNERS for temperature in TEMPERATURES}
+    tables = load_tables(folder)
 
     chosen, best = None, None
     for unit_fingers in UNIT_FINGERS:

@@ -1,0 +1,52 @@
+* ------------------------------------------------------------------------------
+* iip3.sp   in-band two-tone intermodulation of lpf5
+* ------------------------------------------------------------------------------
+* The driver, loads and IBIAS sink are those of the ac bench. Two tones at 7
+* and 8 MHz, each of {tone_amplitude} differential peak, drive the input
+* about VCM. The run settles for 1 us and then saves two whole periods of
+* 1 MHz, the tones' spacing, on a uniform 0.25 ns step. The tone level
+* sits where the third-order products rise 3 dB per dB, which make
+* xcheck-iip3 checks against a level 6 dB lower. The post script
+* arclad.bench.iip3 reads iip3.txt and prints iip3_dbm, the lesser of the
+* two products' intercepts.
+
+.param ibias          = 20u
+.param cm_offset      = 0
+.param tone_amplitude = 0.025
+
+* Block
+XDUT VDD VSS INP INN OUTP OUTN VCM SLEEP IBIAS lpf5
+
+* Supplies and sleep
+VDD    VDD   0 {vdd}
+VSS    VSS   0 0
+VSLEEP SLEEP 0 0
+
+* Driver
+EBUF  VCMB  0    VCM 0 1
+VCMOS VCMS  VCMB {cm_offset}
+VLOW  VIN   VMID dc 0 sin(0 {tone_amplitude} 7e6)
+VHIGH VMID  0    dc 0 sin(0 {tone_amplitude} 8e6)
+ESIGP INP   VCMS VIN 0 0.5
+ESIGN INN   VCMS VIN 0 -0.5
+
+* Loads
+CLDP OUTP 0 1p
+CLDN OUTN 0 1p
+
+* IBIAS sink
+VSENSE IBIAS SINK 0
+BSINK  SINK  0 I = {ibias} * (1 - exp(-max(V(SINK), 0) / 0.05))
+
+* Start of the operating point at the typical levels, as in the ac bench.
+.nodeset v(xdut.vint)=2.49 v(xdut.ibias)=2.38 v(xdut.xap)=1.63 v(xdut.xan)=1.63
++ v(xdut.xbp)=1.63 v(xdut.xbn)=1.63 v(xdut.outp)=1.63 v(xdut.outn)=1.63
++ v(xdut.yap)=0.81 v(xdut.yan)=0.81 v(xdut.ybp)=0.81 v(xdut.ybn)=0.81
++ v(xdut.nr)=1.63 v(xdut.vcm)=0.81
+
+.control
+tran 0.25n 3u 1u 0.25n
+linearize
+wrdata iip3.txt v(INP)-v(INN) v(OUTP)-v(OUTN)
+.endc
+.end
