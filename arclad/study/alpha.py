@@ -50,16 +50,17 @@ CHANGES = ("change", "unit_fingers", "alpha") + FIGURES + ("note",)
 
 # One change to the sizing's target a row, the first row the sizing itself.
 FREEDOMS = (
-    ("none",                      {}),
-    ("gain -2.4 dB",              {"gain_db": -2.4}),
-    ("unit of 14 fingers",        {"unit_fingers": 14}),
-    ("unit of 16 fingers",        {"unit_fingers": 16}),
-    ("unit of 20 fingers",        {"unit_fingers": 20}),
-    ("unit of 24 fingers",        {"unit_fingers": 24}),
-    ("unit length 0.6 um",        {"length": 0.6}),
-    ("unit length 0.45 um",       {"length": 0.45}),
-    ("M1, M5, M9 length 0.5 um",  {"negative_length": 0.5}),
-    ("supply 3.4 mA",             {"supply": 3.4e-3}),
+    ("none",                       {}),
+    ("gain -2.0 dB, first sizing", {"gain_db": -2.0}),
+    ("gain -2.4 dB",               {"gain_db": -2.4}),
+    ("unit of 14 fingers",         {"unit_fingers": 14}),
+    ("unit of 16 fingers",         {"unit_fingers": 16}),
+    ("unit of 20 fingers",         {"unit_fingers": 20}),
+    ("unit of 24 fingers",         {"unit_fingers": 24}),
+    ("unit length 0.6 um",         {"length": 0.6}),
+    ("unit length 0.45 um",        {"length": 0.45}),
+    ("M1, M5, M9 length 0.5 um",   {"negative_length": 0.5}),
+    ("supply 3.4 mA",              {"supply": 3.4e-3}),
 )
 
 # Bench, corner and the figures that each run gives to the row.
