@@ -44,6 +44,14 @@ BSINK  SINK  0 I = {ibias} * max(min(1 - V(SLEEP) / V(VDD), 1), 0)
 * Probe of the header gate, for the ac run alone
 IGATE 0 IBIAS dc 0 ac 1
 
+* Start of the sleep operating point at the sleep levels, because at mos_ss
+* and 0 C the sub-picoampere leakage leaves gmin and source stepping without
+* a solution, and ngspice's transient fallback then prints a supply current
+* of some microamperes that no device carries.
+.nodeset v(xdut.vint)=0.02 v(xdut.xap)=0.004 v(xdut.xan)=0.004 v(xdut.xbp)=0.004 v(xdut.xbn)=0.004
++ v(outp)=0.004 v(outn)=0.004 v(xdut.yap)=0.001 v(xdut.yan)=0.001 v(xdut.ybp)=0.001
++ v(xdut.ybn)=0.001 v(xdut.nr)=0.002 v(vcm)=0.0002
+
 .control
 * Sleep
 op

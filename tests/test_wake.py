@@ -318,6 +318,11 @@ def test_header_gate_capacitance_where_mh_is_nearest_triode(lpf5_netlist, corner
     figures = run.simulate(BENCHES / "wake.sp", lpf5_netlist[1], corner, tmp_path)
     assert figures["cgate_pf"] <= GATE_MOST_PF
 
+    # The sleep op must reach its own solution, about 1 pA, and not the
+    # transient fallback, which prints microamperes that no device carries.
+    assert "Transient op started" not in (tmp_path / "deck.out").read_text()
+    assert figures["isleep_ua"] < 1e-3
+
 
 def test_sleep_current_at_fast_hot_high_is_the_drain_current_of_mh(lpf5_netlist, tmp_path):
     corner = run.Corner("ff", 3.63, 80)
