@@ -7,7 +7,7 @@ Design review table
 This table keeps the project's review of the lpf5 plan. Section 2 carries each
 finding of Design review of the lpf5 plan (Section 2, DR1 to DR10) in short.
 Section 3 carries the later findings of that review (Section 3) that the
-project's work has reached so far, DR11, DR12, DR14, DR15 and DR17. A step
+project's work has reached so far, DR11 to DR15 and DR17. A step
 named in the last column is a step of arclad architecture, Section 6, and a
 finding whose test does not exist yet names the step that adds it.
 
@@ -125,7 +125,7 @@ The findings and their cover are listed below.
        and its post script fails a run whose IBIAS pin leaves the rails.
        ``make corners`` ran it at both crossings of the review. At mos_ss,
        0 °C and 2.97 V (``ss_cold_low``) the block woke in 0.350 µs, the
-       gate settled in 0.192 µs, the gate read 4.36 pF and the sleep current
+       gate settled in 0.192 µs, the gate read 4.37 pF and the sleep current
        was 1.1 pA with IBIAS at 2.97 V. At mos_ff, 80 °C and 3.63 V it woke
        in 0.352 µs, the gate settled in 0.170 µs, the gate read 4.21 pF and
        the sleep current was 20.1 nA with IBIAS at 3.63 V. Both meet the
@@ -179,6 +179,20 @@ The later findings that the project's work has reached are listed below.
      - The FDAI is extracted by the sign-off as a cell of its own, which
        gives the wiring at YA of both halves. The fold-back and the extracted
        f−3dB come with the filter layout in step 7.
+   * - DR13
+     - In-band IIP3 of the sized core, about +6.5 dBm against the stretch
+       row's +10 dBm, with the unit width held by VINT at mos_ss and 0 °C.
+     - medium
+     - The alpha study sweeps alpha and the sizing's other freedoms against
+       gain, noise, VINT and IIP3. The gain target moves from −2.0 dB to
+       −2.1 dB, the lowest that keeps the case 50 mV above VCM three sigma
+       of mismatch above −4 dB. The stretch row stays listed with its best
+       figure, +6.53 dBm at typical.
+     - The iip3 bench at every sign-off corner, ``make xcheck-iip3`` in
+       ``make test`` (+6.586 dBm by the sweep against +6.530 dBm at commit
+       606b3cf), and
+       ``make study-alpha`` at commit e382f9a, whose rows are in the alpha
+       study report, Sections 4 and 5.
    * - DR14
      - Mirror error at MH's real drain voltage. With MH 0.5 µm long the
        supply reaches 3.63 mA at mos_ff, 80 °C, 3.63 V and 22 µA, and f−3dB
@@ -190,7 +204,7 @@ The later findings that the project's work has reached are listed below.
      - tests/test_block.py holds the supply within 3.6 mA at 22 µA at the
        seven corners and at mos_ff, 3.63 V, 0 °C and 80 °C, 3.593 mA at
        most. The crossing at mos_ff, 0 °C, 3.63 V and 22 µA meets every row,
-       f−3dB 22.82 MHz, and is kept as the corner ``ff_cold_high_22u``.
+       f−3dB 22.83 MHz, and is kept as the corner ``ff_cold_high_22u``.
    * - DR15
      - Wake measurement and header gate. The differential output settles
        near zero, so a 1 % band of it has no width, and a gate capacitance
@@ -202,12 +216,12 @@ The later findings that the project's work has reached are listed below.
      - tests/test_wake.py holds the reading on synthetic waveforms,
        among them one whose differential level settles at zero, and reads
        the typical run a second time cycle by cycle. The gate reads 3.97 to
-       4.36 pF awake over every run of ``make corners``.
+       4.37 pF awake over every run of ``make corners``.
    * - DR17
      - MIM budget. The sized capacitors add up to 59.6 pF differential,
        about 39,800 µm² of MIM against 25,000 µm² first budgeted.
      - low
      - The budget and the floorplan take the sized total.
      - The FDAI's area figure from the sign-off, for FDAI 1 with its Cy1/2
-       array (arclad, Section 4.2). The filter schematic draws 61.12 pF in
-       40,550 µm² of MIM units. The block's area figure comes with step 7.
+       array (arclad, Section 4.2). The filter schematic draws 60.82 pF in
+       40,352 µm² of MIM units. The block's area figure comes with step 7.

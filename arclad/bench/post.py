@@ -1,14 +1,18 @@
 # ------------------------------------------------------------------------------
 # post.py   files and command line of the benches' post scripts
 # ------------------------------------------------------------------------------
-"""What the benches' post scripts share.
+"""What the benches' post scripts and the checks that run benches share.
 
 ``load`` reads the columns that a bench writes with wrdata. ``main`` reads
 the file named on the command line, or the bench's file in $SIGNOFF_DIR,
 and prints each figure as ``name = number``. It exits 1 with the reason on
 an input that gives no figure, and 2 on a wrong command line.
+``check_main`` is the command line of a check that runs benches on a
+netlist in a work folder. It prints the check's lines and its verdict, and
+exits 1 with the reason on a miss.
 """
 
+import argparse
 import os
 import sys
 import warnings
@@ -54,4 +58,20 @@ def main(argv, program, filename, evaluate, error):
         return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    return 0
+
+
+def check_main(argv, program, description, check, error, verdict):
+    """CHECK(netlist, work) from the command line ARGV; the exit status of PROGRAM."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {program}", description=description)
+    parser.add_argument("--netlist", required=True, help="netlist of lpf5")
+    parser.add_argument("--work", required=True, help="folder for the runs")
+    arguments = parser.parse_args(argv)
+    try:
+        lines = check(arguments.netlist, arguments.work)
+    except error as fault:
+        sys.stderr.write(f"{program}: FAIL {fault}\n")
+        return 1
+    print("\n".join(lines))
+    print(f"PASS {verdict}")
     return 0

@@ -21,7 +21,6 @@ SLOPE_TOLERANCE from 3 dB per dB between the bench's level and the level
 6 dB below it, or when the two figures differ by more than TOLERANCE_DB.
 """
 
-import argparse
 import math
 import re
 import sys
@@ -30,7 +29,7 @@ from pathlib import Path
 
 import numpy as np
 
-from arclad.bench import iip3, post, run
+from arclad.bench import post, run
 from arclad.spice import SpiceError
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
@@ -146,6 +145,7 @@ def compare(levels, bench_dbm):
         sides[product], cubic = intercept(ordered, fundamental, product)
         lines.append(f"{product:5} product  slope {cubic:.3f} dB/dB  intercept {sides[product]:+.3f} dBm")
 
+    # The highest level is the bench's own.
     bench_level = ordered[-1]
     lower = min(ordered, key=lambda level: abs(level.pin_dbm - (bench_level.pin_dbm + CHECK_DB)))
     for product in ("lower", "upper"):
@@ -204,18 +204,8 @@ def check(netlist, work):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m arclad.bench.sweep", description=__doc__.splitlines()[0])
-    parser.add_argument("--netlist", required=True, help="netlist of lpf5")
-    parser.add_argument("--work", required=True, help="folder for the runs")
-    arguments = parser.parse_args(argv)
-    try:
-        lines = check(arguments.netlist, arguments.work)
-    except SweepError as error:
-        sys.stderr.write(f"arclad.bench.sweep: FAIL {error}\n")
-        return 1
-    print("\n".join(lines))
-    print("PASS power-sweep check of IIP3")
-    return 0
+    return post.check_main(argv, "arclad.bench.sweep", __doc__.splitlines()[0], check, SweepError,
+                           "power-sweep check of IIP3")
 
 
 if __name__ == "__main__":

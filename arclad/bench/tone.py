@@ -16,7 +16,6 @@ of the .ac f-3dB. The command prints each figure and exits 1 on a miss or on
 a run that gives no figure.
 """
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass
@@ -145,18 +144,8 @@ def check(netlist, work):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m arclad.bench.tone", description=__doc__.splitlines()[0])
-    parser.add_argument("--netlist", required=True, help="netlist of lpf5")
-    parser.add_argument("--work", required=True, help="folder for the runs")
-    arguments = parser.parse_args(argv)
-    try:
-        lines = check(arguments.netlist, arguments.work)
-    except ToneError as error:
-        sys.stderr.write(f"arclad.bench.tone: FAIL {error}\n")
-        return 1
-    print("\n".join(lines))
-    print("PASS transient check of f-3dB")
-    return 0
+    return post.check_main(argv, "arclad.bench.tone", __doc__.splitlines()[0], check, ToneError,
+                           "transient check of f-3dB")
 
 
 if __name__ == "__main__":

@@ -82,7 +82,7 @@ The sizing runs in the steps below.
 
 1. The header current of 3.2 mA is split into twelve unit currents and a replica of a quarter unit. At 22 µA of IBIAS this becomes 3.52 mA.
 2. The DC state is solved from the tables, with the header as an ideal current source. Every core device is diode or cross-diode connected at DC, so its source-gate voltage follows from its current. Md and M11 are read from the tables at their source-drain voltage.
-3. For each unit width, alpha is solved so that the DC gain at typical is −2.0 dB, the centre of the gain window, because 50 mV of input common-mode error moves the gain by about 1.5 dB (the filter schematic's datasheet, Section 6). The port conductances are GA = gm_d + gm2 − gm1, GB = gm4 + gm6 − gm5 and GC = gm11 + gm8 − gm9, each with the gds of its three devices.
+3. For each unit width, alpha is solved so that the DC gain at typical is −2.1 dB. IIP3 rises as the gain falls, and 50 mV of input common-mode error above VCM costs about 1.6 dB, so −2.1 dB is the lowest gain that keeps that case three sigma of mismatch above the −4 dB row (the alpha study, Section 4). The port conductances are GA = gm_d + gm2 − gm1, GB = gm4 + gm6 − gm5 and GC = gm11 + gm8 − gm9, each with the gds of its three devices.
 4. The five differential capacitors are fitted so that the response of the whole small-signal network of both halves is the Butterworth response at fc. The network holds the device capacitances, gds and the 1 pF load on each output. The unequal-termination prototype of `arclad.size.ladder` with RL/RS = GA/GC is the starting point. GB is a loss at the inner port, which the prototype does not hold and the fit does. The fit works in dB and pulls each capacitor weakly towards the prototype, because a doubly terminated ladder holds its response within 1e-5 dB along a whole family of element values. With the loss at port B the fit has two mirror solutions, one with C1 small and one with C5 small. The sizing keeps the one with the larger C5, so that the load and the wiring to the output pins change the node that holds the most capacitance of its own.
 5. The narrowest unit that holds VINT at 2.77 V or less at ss and 0 °C and the input-referred noise at 1 MHz and 80 °C at 24 nV/√Hz or less is kept. The search runs from 4 to 40 fingers of 10 µm. Where no unit meets both, the report keeps the one with the least shortfall and marks the target as not met.
 
@@ -108,16 +108,16 @@ The design point below is the report of `make size` on the committed tables.
 | Figure | Value |
 |--------|-------|
 | unit | 18 fingers of 10 µm by 0.5 µm, 258 µA |
-| alpha (W1/W2) | 0.911, M1 18 fingers of 9.105 µm by 0.4 µm |
-| GA, GB, GC | 921, 909, 921 µS |
-| C1, Cy1/2, C3, Cy2/2, C5 (differential) | 1.09, 23.86, 9.76, 19.98, 6.43 pF, 61.1 pF in all |
-| L of FDAI 1 and 2, equation (1) | 10.2 µH and 8.5 µH per half |
-| DC gain, f−3dB, peaking at typical | −2.00 dB, 19.97 MHz, 0.002 dB |
-| noise at 1 MHz, typical and 80 °C | 17.7 and 20.0 nV/√Hz |
-| VINT at typical and at ss, 0 °C | 2.492 V and 2.751 V |
+| alpha (W1/W2) | 0.904, M1 18 fingers of 9.04 µm by 0.4 µm |
+| GA, GB, GC | 931, 920, 931 µS |
+| C1, Cy1/2, C3, Cy2/2, C5 (differential) | 1.11, 23.58, 9.88, 19.74, 6.51 pF, 60.8 pF in all |
+| L of FDAI 1 and 2, equation (1) | 10.0 µH and 8.4 µH per half |
+| DC gain, f−3dB, peaking at typical | −2.10 dB, 19.97 MHz, 0.002 dB |
+| noise at 1 MHz, typical and 80 °C | 17.8 and 20.0 nV/√Hz |
+| VINT at typical and at ss, 0 °C | 2.493 V and 2.752 V |
 | VCM at typical | 0.814 V, 3.0 mV below the natural input common mode |
 
-The negative-Gm devices M1, M5 and M9 have an even finger count, because each FDAI cell draws half of one. Across the nine corners of the tables, f−3dB runs from 18.1 MHz (ss, 80 °C) to 21.3 MHz (ff, 0 °C), the gain from −2.27 dB to −1.57 dB and the peaking stays at 0.09 dB or less, with the capacitors at their typical value. Those corners are MOS corners at fixed header current, not the supply corners of the specification, which the filter's benches will run.
+The negative-Gm devices M1, M5 and M9 have an even finger count, because each FDAI cell draws half of one. Across the nine corners of the tables, f−3dB runs from 18.0 MHz (ss, 80 °C) to 21.3 MHz (ff, 0 °C), the gain from −2.37 dB to −1.68 dB and the peaking stays at 0.09 dB or less, with the capacitors at their typical value. Those corners are MOS corners at fixed header current, not the supply corners of the specification, which the filter's benches will run.
 
 ### 3.4 Cross-check
 
@@ -125,14 +125,14 @@ The negative-Gm devices M1, M5 and M9 have an even finger count, because each FD
 
 | Figure | Report | ngspice | Tolerance |
 |--------|--------|---------|-----------|
-| GA, GB, GC | 920.7, 909.3, 920.7 µS | 918.6, 907.1, 918.6 µS | 2 % |
-| DC gain | −2.001 dB | −1.980 dB | 0.1 dB |
+| GA, GB, GC | 931.0, 919.6, 931.0 µS | 928.9, 917.3, 928.9 µS | 2 % |
+| DC gain | −2.099 dB | −2.077 dB | 0.1 dB |
 | VCM | 0.8137 V | 0.8137 V | 5 mV |
-| VCM below the natural common mode | 3.00 mV | 3.02 mV | 2 mV |
-| VINT | 2.4922 V | 2.4925 V | 10 mV |
+| VCM below the natural common mode | 3.01 mV | 3.03 mV | 2 mV |
+| VINT | 2.4932 V | 2.4936 V | 10 mV |
 | header against branch currents | 3.200 mA | 3.200 mA | 0.5 % |
 | f−3dB | 19.97 MHz | 20.18 MHz | 2 % |
-| noise at 1 MHz | 17.74 nV/√Hz | 18.03 nV/√Hz | 5 % |
+| noise at 1 MHz | 17.79 nV/√Hz | 18.08 nV/√Hz | 5 % |
 
 The f−3dB of ngspice is 1.05 % above the report's, because the network takes each device's capacitances as reciprocal and leaves out the model's transcapacitances. The n-well capacitances of the layout are not in the sizing, and the extracted netlist of the block will show them.
 
@@ -225,21 +225,24 @@ The command prints each array's unit count, side, sized and drawn capacitance, t
 
 ### 5.2 Benches
 
-The sign-off runs the three benches below on the schematic until the layout exists. Each drives INP and INN from an ideal buffer of VCM plus the signal, loads each output with 1 pF and draws IBIAS through a sink of `{ibias}`, 20 µA by default, whose current falls to zero over the last 50 mV above VSS. The wake bench's sink is off while SLEEP is high and turns on within SLEEP's falling edge.
+The sign-off runs the four benches below on the schematic until the layout exists. Each drives INP and INN from an ideal buffer of VCM plus the signal, loads each output with 1 pF and draws IBIAS through a sink of `{ibias}`, 20 µA by default, whose current falls to zero over the last 50 mV above VSS. The wake bench's sink is off while SLEEP is high and turns on within SLEEP's falling edge.
 
 | Bench | Analysis | Figures |
 |-------|----------|---------|
 | `benches/ac.sp` | op, ac from 10 kHz to 200 MHz | gain_db, f3db_mhz, peaking_db, idd_ma, and the core current against IBIAS times the mirror ratio |
 | `benches/noise.sp` | noise at 1 MHz | vn_nv, input referred |
 | `benches/wake.sp` | op in sleep, tran from sleep with a 5 MHz tone and SLEEP released at 0.2 µs, ac at the awake operating point | isleep_ua, wake_us, gate_us, cgate_pf |
+| `benches/iip3.sp` | tran of two tones at 7 and 8 MHz, 25 mV differential peak each, over two whole periods of 1 MHz after 1 µs | iip3_dbm, the lesser intercept of the products at 6 and 9 MHz |
 
-The ac bench's post script, `python3 -m arclad.bench.response`, reads its sweep and prints gain_db, f3db_mhz and peaking_db. The wake bench's post script, `python3 -m arclad.bench.wake`, reads its transient and prints wake_us and gate_us. `benches/operating.sp` and `benches/leakage.sp` are the project's own operating-point decks, with device probes of the schematic, and `benches/tone.sp` is the transient of one sine, all for the checks of Section 5.3.
+The ac bench's post script, `python3 -m arclad.bench.response`, reads its sweep and prints gain_db, f3db_mhz and peaking_db. The wake bench's post script, `python3 -m arclad.bench.wake`, reads its transient and prints wake_us and gate_us. The iip3 bench's post script, `python3 -m arclad.bench.iip3`, takes the FFT of its input and output and prints iip3_dbm, with one tone's power as its differential peak amplitude referred to 50 Ω. `benches/operating.sp` and `benches/leakage.sp` are the project's own operating-point decks, with device probes of the schematic, and `benches/tone.sp` is the transient of one sine, all for the checks of Section 5.3.
 
 ### 5.3 Tests
 
 tests/test_block.py compares the schematic at typical with the sizing report (f−3dB within 3 %, gain within 0.2 dB, noise within 5 %, VCM within 5 mV, supply current within 2 % of the report's core current plus IBIAS). It also holds VCM within 10 mV of the natural input common mode, the header current to the branch currents, the header's headroom at mos_ss, 0 °C and 2.97 V at 0.2 V or more, and the supply current within 3.6 mA at 22 µA at the seven corners and at mos_ff, 3.63 V.
 
-tests/test_wake.py tests the wake reading on synthetic waveforms and reads the typical run a second time, cycle by cycle. It holds the header's gate capacitance at 5 pF or less at mos_ss, 0 °C and 2.97 V, at 20 µA and 22 µA (DR9).
+tests/test_wake.py tests the wake reading on synthetic waveforms and reads the typical run a second time, cycle by cycle. It holds the header's gate capacitance at 5 pF or less at mos_ss, 0 °C and 2.97 V, at 20 µA and 22 µA (DR9), and fails there when the sleep operating point falls to ngspice's transient fallback.
+
+tests/test_iip3.py holds the IIP3 reading against the closed form of a cubic, for equal and unequal tones, and on records that give no figure. `make xcheck-iip3`, which `make test` runs, is the power-sweep check of IIP3. It runs the iip3 bench at typical at seven levels, intersects the lines of slope 1 and 3 fitted through the fundamentals and the products, and holds the bench's figure within 1 dB of the sweep's. tests/test_sweep.py holds its cases.
 
 `make xcheck-f3db`, which `make test` runs, is the transient check of f−3dB. At typical it runs the ac bench and a 10 mV sine at 1 MHz, at the .ac f−3dB and at 1.5 times it. Each tone's gain must lie within 0.2 dB of the .ac gain at its frequency, and the −3 dB point on the line through the two upper tones within 2 % of the .ac f−3dB. tests/test_tone.py holds its cases.
 
@@ -256,11 +259,15 @@ tests/test_wake.py tests the wake reading on synthetic waveforms and reads the t
 | `ff_cold_high_22u` | ff, 3.63 V, 0 °C | IBIAS 22 µA | mirror error with the fast corner (DR14) |
 | `cm_up`, `cm_down` | tt, 3.3 V, 27 °C | input common mode 50 mV above or below VCM | the driver's tolerance (DR1) |
 
-`make corners` runs the three benches once at the seven corners at 18 µA and 22 µA, at the kept corners and at the crossings of arclad architecture (Section 3.1), from `benches/corners.toml`. Every row holds at each of them apart from the two MIM crossings of DR7, at mos_ff, 0 °C with `cap_bcs` and at mos_ss, 80 °C with `cap_wcs`, which stay in `signoff/pending`. The target runs every corner and then fails where any row is missed, so it fails on those two.
+`make corners` runs the four benches once at the seven corners at 18 µA and 22 µA, at the kept corners and at the crossings of arclad architecture (Section 3.1), from `benches/corners.toml`. Every binding row holds at each of them apart from the two MIM crossings of DR7, at mos_ff, 0 °C with `cap_bcs` and at mos_ss, 80 °C with `cap_wcs`, which stay in `signoff/pending`. The stretch row of IIP3 is printed at each and met at none. The target runs every corner and then fails where any row is missed, so it fails on those two.
 
 ### 5.5 Sleep
 
 With SLEEP high and IBIAS off, the block draws 20.1 nA at its worst, at mos_ff, 80 °C and 3.63 V, against the stretch row's 1 µA. MH carries it all. About a third is MH's channel current at zero gate drive and two thirds its gate-induced drain leakage, across the 3.49 V between VDD and a VINT that sleeps near 0.14 V. The inverter's MP adds 33 pA, while MS and MB, with no voltage across them, add nothing. The filter schematic's datasheet, Section 9, gives the run.
+
+### 5.6 Linearity
+
+The in-band IIP3 of the schematic is +6.53 dBm at typical, against the stretch row's +10 dBm. `make study-alpha` sweeps alpha from 0.6 to 1.4 at fixed capacitors and with the ladder re-sized, and runs the sizing's other freedoms one at a time. The gain rises and IIP3 falls with alpha, as in the source paper's Fig. 7. Every change that raises IIP3 also lowers the gain at the robustness case 50 mV above VCM or raises VINT at mos_ss and 0 °C beyond its budget, so the stretch row is out of reach and stays in `signoff/pending` with its figure. The alpha study report gives the runs and the choice of the gain target.
 
 ## 6 Set-up and use
 
@@ -270,15 +277,15 @@ The command below installs the package and runs the main job, which builds every
 
     make install signoff CELL=lpf5
 
-The command below runs the tests. It installs the package first where `make install` has not been run, builds every cell, runs the FDAI study, the layout check and the transient check of f−3dB, runs pytest and the sign-off, prints `signoff/pending`, and fails when the verdict is FAIL or ERROR.
+The command below runs the tests. It installs the package first where `make install` has not been run, builds every cell, runs the FDAI study and the alpha study, the layout check, the transient check of f−3dB and the power-sweep check of IIP3, runs pytest and the sign-off, prints `signoff/pending`, and fails when the verdict is FAIL or ERROR.
 
     make test
 
-`make all` builds the cells, the sizing report, the FDAI and the filter netlist alone. `make corners` runs the filter's benches at the IBIAS corners and crossings. `make tables` writes the device tables again. `.ci/run` installs what it needs and runs `make test`.
+`make all` builds the cells, the sizing report, the FDAI and the filter netlist alone. `make corners` runs the filter's benches at the IBIAS corners and crossings. `make study-alpha` runs the alpha study with `JOBS` ngspice runs at once, two unless set. `make tables` writes the device tables again. `.ci/run` installs what it needs and runs `make test`.
 
 ## 7 Sign-off
 
-`signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml`, lists each primitive cell and the FDAI for DRC, LVS and extraction, and lists `lpf5` with no layout yet, so that the rows of the ac, noise and wake benches hold its schematic. Every cell is extracted with wiring capacitance alone, the command's default, which also suits the MIM arrays that hold no MOS.
+`signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml`, lists each primitive cell and the FDAI for DRC, LVS and extraction, and lists `lpf5` with no layout yet, so that the rows of the ac, noise, wake and iip3 benches hold its schematic. Every cell is extracted with wiring capacitance alone, the command's default, which also suits the MIM arrays that hold no MOS.
 
 The configuration lists the planted faults below. Each was tried before it was listed, and the sign-off catches each.
 
@@ -304,4 +311,4 @@ The folders are listed below.
 | `data/` | operating-point tables of `sg13_hv_pmos`, written by `make tables` |
 | `signoff/` | `lpf5.toml`, the specification `lpf5.limits.toml`, `pending` |
 | `tests/` | pytest, `tests/cases/` (own inputs and the script that draws the layout cases), `tests/faults/` (planted faults) |
-| `doc/` | design review table, FDAI study report, filter schematic datasheet |
+| `doc/` | design review table, FDAI study report, filter schematic datasheet, alpha study report |

@@ -4,7 +4,7 @@
 
 This datasheet gives the schematic of `lpf5`, the fifth-order filter of arclad architecture (Sections 1.1 to 1.4), at the sizing of `make size`, before its layout exists. It follows arclad architecture, Sections 3.1 to 3.3 and 3.5, and the design review cases DR1, DR3, DR5, DR8, DR9, DR11, DR14 and DR15.
 
-The figures of Sections 5 to 7 and 10 come from `make corners` in the working tree of the commit that adds the wake bench, with MH 0.6 µm long. That target runs `signoff sim benches/corners.toml BENCH --schematic --corner NAME --samples 0` for the ac, noise and wake benches at each corner, and writes each run's output to `build/corners/`. The figures of Section 2 come from the ac and wake benches run by `arclad.bench.run` on copies of the netlist with the length of MH and MB changed. The sleep current by device in Section 10 comes from `benches/leakage.sp` run the same way, and Section 11 from `make xcheck-f3db`. No figure here is from an extracted netlist.
+The figures of Sections 5 to 7 and 9 come from `make corners` at commit 606b3cf, on the sizing whose gain target is −2.1 dB (the alpha study, Section 4). That target runs `signoff sim benches/corners.toml BENCH --schematic --corner NAME --samples 0` for the ac, noise, wake and iip3 benches at each corner, and writes each run's output to `build/corners/`. Section 3 is the output of `arclad build lpf5` and Section 10 of `make xcheck-f3db`, both at that commit. The sleep current by device in Section 9, the second readings of the wake bench and MH's operating point at `ss_cold_low` in Section 6 come from `benches/leakage.sp`, the wake bench and `benches/operating.sp` run by `arclad.bench.run` on the netlist of that commit. The figures of Section 2 come from the ac and wake benches run the same way on copies of the netlist of the first sizing, whose gain target was −2.0 dB, with the length of MH and MB changed, and were not run again on the present sizing. No figure here is from an extracted netlist.
 
 ## 2 Header and mirror
 
@@ -21,7 +21,7 @@ The supply current at the corners that set MH's length is listed below, with MH 
 | mos_ss, 0 °C, 2.97 V | 20 µA | 2.995 mA | 3.026 mA | 3.038 mA | 3.037 mA |
 | mos_ss, 0 °C, 2.97 V | 22 µA | 3.221 mA | 3.250 mA | 3.259 mA | 3.236 mA |
 
-The capacitance on MH's gate, the IBIAS pin, awake with VINT free, is listed below for the same runs. It is read from the wake bench's ac admittance at 1 MHz (Section 10).
+The capacitance on MH's gate, the IBIAS pin, awake with VINT free, is listed below for the same runs. It is read from the wake bench's ac admittance at 1 MHz (Section 9).
 
 | Corner | IBIAS | 0.5 µm | 0.6 µm | 0.7 µm | 1.0 µm |
 |--------|-------|--------|--------|--------|--------|
@@ -42,13 +42,13 @@ Each capacitor is a differential array of `cap_cmim` units in the checkerboard t
 
 | Array | Nodes | Units | Side | Sized | Drawn | Error |
 |-------|-------|-------|------|-------|-------|-------|
-| C1 | XAP, XAN | 4 | 13.400 µm | 1.0861 pF | 1.0859 pF | −0.019 % |
-| CY1 | YAP, YAN | 32 | 22.245 µm | 23.8616 pF | 23.8662 pF | 0.019 % |
-| C3 | XBP, XBN | 16 | 20.115 µm | 9.7620 pF | 9.7622 pF | 0.002 % |
-| CY2 | YBP, YBN | 24 | 23.505 µm | 19.9785 pF | 19.9797 pF | 0.006 % |
-| C5 | OUTP, OUTN | 8 | 23.085 µm | 6.4254 pF | 6.4246 pF | −0.013 % |
+| C1 | XAP, XAN | 4 | 13.525 µm | 1.1059 pF | 1.1062 pF | 0.025 % |
+| CY1 | YAP, YAN | 32 | 22.110 µm | 23.5818 pF | 23.5781 pF | −0.016 % |
+| C3 | XBP, XBN | 16 | 20.240 µm | 9.8826 pF | 9.8836 pF | 0.010 % |
+| CY2 | YBP, YBN | 24 | 23.365 µm | 19.7447 pF | 19.7430 pF | −0.009 % |
+| C5 | OUTP, OUTN | 8 | 23.240 µm | 6.5105 pF | 6.5109 pF | 0.007 % |
 
-The MIM total is 61.12 pF in 40,550 µm² of MIM. `arclad build lpf5` stops when an array lies more than 1 % from its sized value.
+The MIM total is 60.82 pF in 40,352 µm² of MIM. `arclad build lpf5` stops when an array lies more than 1 % from its sized value.
 
 ## 4 Benches
 
@@ -62,6 +62,7 @@ The benches below instantiate `lpf5`, drive INP and INN from an ideal buffer of 
 | `benches/operating.sp` | op, schematic only | cm_offset_mv, header_ma against branches_ma, headroom_v, MH's vds against its vdss |
 | `benches/leakage.sp` | op in sleep, schematic only | isleep_ua, and the drain current of MH, MP, MS and MB |
 | `benches/tone.sp` | tran of one sine | the input and the differential output, for the transient check of f−3dB |
+| `benches/iip3.sp` | tran of two tones at 7 and 8 MHz | iip3_dbm, for the stretch row, and the records of the power-sweep check |
 
 The post script `python3 -m arclad.bench.response` reads the ac bench's sweep and prints gain_db at 10 kHz, f3db_mhz as the first fall 3 dB below it, and peaking_db as the largest rise of the gain above its lowest value at any lower frequency, up to 15 MHz (DR6). `imirror_ma` is IBIAS times the mirror ratio, and `icore_ma` is the supply current less IBIAS. Each bench sets the operating point's start with `.nodeset` at the typical node levels, because the cross-coupled negative-Gm pairs leave ngspice's gmin and source stepping without a solution, and its transient fallback left the gain up to 0.05 dB away.
 
@@ -71,27 +72,27 @@ The seven corners of the specification at each IBIAS are listed below (DR11). Th
 
 | Corner | IBIAS | Gain | f−3dB | Peaking | Noise | Supply | Mirror error |
 |--------|-------|------|-------|---------|-------|--------|--------------|
-| tt | 18 µA | −1.945 dB | 19.01 MHz | 0.021 dB | 18.25 nV/√Hz | 2.896 mA | −0.09 % |
-| ss | 18 µA | −1.927 dB | 18.45 MHz | 0.017 dB | 18.68 nV/√Hz | 2.872 mA | −0.92 % |
-| ff | 18 µA | −1.883 dB | 19.52 MHz | 0.037 dB | 17.88 nV/√Hz | 2.916 mA | 0.64 % |
-| vlow | 18 µA | −1.941 dB | 18.88 MHz | 0.022 dB | 18.27 nV/√Hz | 2.860 mA | −1.33 % |
-| vhigh | 18 µA | −1.948 dB | 19.11 MHz | 0.021 dB | 18.23 nV/√Hz | 2.920 mA | 0.76 % |
-| cold | 18 µA | −2.136 dB | 19.70 MHz | 0.000 dB | 17.17 nV/√Hz | 2.889 mA | −0.32 % |
-| hot | 18 µA | −1.483 dB | 17.55 MHz | 0.137 dB | 20.52 nV/√Hz | 2.909 mA | 0.38 % |
-| tt | 20 µA | −1.980 dB | 20.15 MHz | 0.015 dB | 18.03 nV/√Hz | 3.212 mA | −0.25 % |
-| ss | 20 µA | −2.019 dB | 19.60 MHz | 0.004 dB | 18.45 nV/√Hz | 3.184 mA | −1.12 % |
-| ff | 20 µA | −1.953 dB | 20.71 MHz | 0.024 dB | 17.64 nV/√Hz | 3.236 mA | 0.49 % |
-| vlow | 20 µA | −1.975 dB | 19.99 MHz | 0.016 dB | 18.06 nV/√Hz | 3.167 mA | −1.65 % |
-| vhigh | 20 µA | −1.983 dB | 20.25 MHz | 0.015 dB | 18.01 nV/√Hz | 3.240 mA | 0.62 % |
-| cold | 20 µA | −2.207 dB | 20.93 MHz | 0.000 dB | 16.93 nV/√Hz | 3.205 mA | −0.48 % |
-| hot | 20 µA | −1.582 dB | 18.66 MHz | 0.108 dB | 20.25 nV/√Hz | 3.227 mA | 0.22 % |
-| tt | 22 µA | −2.019 dB | 21.30 MHz | 0.009 dB | 17.84 nV/√Hz | 3.528 mA | −0.40 % |
-| ss | 22 µA | −2.092 dB | 20.64 MHz | 0.000 dB | 18.26 nV/√Hz | 3.494 mA | −1.36 % |
-| ff | 22 µA | −2.019 dB | 21.87 MHz | 0.014 dB | 17.45 nV/√Hz | 3.554 mA | 0.35 % |
-| vlow | 22 µA | −2.011 dB | 21.09 MHz | 0.010 dB | 17.87 nV/√Hz | 3.472 mA | −2.00 % |
-| vhigh | 22 µA | −2.023 dB | 21.42 MHz | 0.009 dB | 17.82 nV/√Hz | 3.559 mA | 0.48 % |
-| cold | 22 µA | −2.274 dB | 22.07 MHz | 0.000 dB | 16.76 nV/√Hz | 3.520 mA | −0.63 % |
-| hot | 22 µA | −1.673 dB | 19.69 MHz | 0.084 dB | 20.04 nV/√Hz | 3.544 mA | 0.06 % |
+| tt | 18 µA | −2.044 dB | 19.01 MHz | 0.022 dB | 18.30 nV/√Hz | 2.895 mA | −0.09 % |
+| ss | 18 µA | −2.025 dB | 18.45 MHz | 0.018 dB | 18.73 nV/√Hz | 2.872 mA | −0.92 % |
+| ff | 18 µA | −1.981 dB | 19.52 MHz | 0.038 dB | 17.92 nV/√Hz | 2.916 mA | 0.64 % |
+| vlow | 18 µA | −2.041 dB | 18.88 MHz | 0.023 dB | 18.32 nV/√Hz | 2.860 mA | −1.34 % |
+| vhigh | 18 µA | −2.046 dB | 19.10 MHz | 0.021 dB | 18.28 nV/√Hz | 2.920 mA | 0.76 % |
+| cold | 18 µA | −2.228 dB | 19.70 MHz | 0.000 dB | 17.21 nV/√Hz | 2.889 mA | −0.32 % |
+| hot | 18 µA | −1.586 dB | 17.55 MHz | 0.137 dB | 20.57 nV/√Hz | 2.909 mA | 0.38 % |
+| tt | 20 µA | −2.075 dB | 20.15 MHz | 0.016 dB | 18.07 nV/√Hz | 3.212 mA | −0.25 % |
+| ss | 20 µA | −2.116 dB | 19.60 MHz | 0.005 dB | 18.50 nV/√Hz | 3.184 mA | −1.13 % |
+| ff | 20 µA | −2.051 dB | 20.71 MHz | 0.025 dB | 17.69 nV/√Hz | 3.236 mA | 0.49 % |
+| vlow | 20 µA | −2.071 dB | 20.00 MHz | 0.017 dB | 18.11 nV/√Hz | 3.167 mA | −1.66 % |
+| vhigh | 20 µA | −2.079 dB | 20.25 MHz | 0.016 dB | 18.06 nV/√Hz | 3.240 mA | 0.62 % |
+| cold | 20 µA | −2.301 dB | 20.93 MHz | 0.000 dB | 16.98 nV/√Hz | 3.205 mA | −0.48 % |
+| hot | 20 µA | −1.685 dB | 18.65 MHz | 0.108 dB | 20.30 nV/√Hz | 3.227 mA | 0.22 % |
+| tt | 22 µA | −2.112 dB | 21.30 MHz | 0.011 dB | 17.88 nV/√Hz | 3.528 mA | −0.41 % |
+| ss | 22 µA | −2.190 dB | 20.65 MHz | 0.000 dB | 18.31 nV/√Hz | 3.494 mA | −1.37 % |
+| ff | 22 µA | −2.117 dB | 21.87 MHz | 0.014 dB | 17.50 nV/√Hz | 3.554 mA | 0.35 % |
+| vlow | 22 µA | −2.105 dB | 21.10 MHz | 0.012 dB | 17.92 nV/√Hz | 3.471 mA | −2.01 % |
+| vhigh | 22 µA | −2.115 dB | 21.42 MHz | 0.010 dB | 17.87 nV/√Hz | 3.559 mA | 0.48 % |
+| cold | 22 µA | −2.368 dB | 22.08 MHz | 0.000 dB | 16.80 nV/√Hz | 3.520 mA | −0.63 % |
+| hot | 22 µA | −1.776 dB | 19.69 MHz | 0.083 dB | 20.09 nV/√Hz | 3.544 mA | 0.06 % |
 
 Every row holds at every one of these runs. The worst are hot at 18 µA (lowest f−3dB, highest gain, peaking and noise), cold at 22 µA (highest f−3dB, lowest gain) and vhigh at 22 µA (highest supply current). `signoff/lpf5.toml` keeps these three as the corners `hot_18u`, `cold_22u` and `vhigh_22u`.
 
@@ -101,18 +102,18 @@ The runs below are the design review's cases on the schematic at IBIAS 20 µA un
 
 | Case | Corner | Gain | f−3dB | Peaking | Noise | Supply | Outcome |
 |------|--------|------|-------|---------|-------|--------|---------|
-| DR1, input common mode 50 mV above VCM | `cm_up`, tt | −3.577 dB | 20.82 MHz | 0.256 dB | 21.90 nV/√Hz | 3.211 mA | met, kept as a corner |
-| DR1, input common mode 50 mV below VCM | `cm_down`, tt | −0.588 dB | 19.47 MHz | 0.095 dB | 15.26 nV/√Hz | 3.213 mA | met, kept as a corner |
-| DR8, slow cold low | `ss_cold_low`, mos_ss, 0 °C, 2.97 V | −2.211 dB | 19.76 MHz | 0.000 dB | 17.43 nV/√Hz | 3.026 mA | met, kept as a corner |
-| DR14, fast cold high at 22 µA | `ff_cold_high_22u`, mos_ff, 0 °C, 3.63 V | −2.234 dB | 22.82 MHz | 0.000 dB | 16.36 nV/√Hz | 3.576 mA | met, kept as a corner |
-| fast hot low | mos_ff, 80 °C, 2.97 V | −1.550 dB | 19.03 MHz | 0.124 dB | 19.86 nV/√Hz | 3.221 mA | met |
-| fast hot high | mos_ff, 80 °C, 3.63 V | −1.565 dB | 19.21 MHz | 0.120 dB | 19.82 nV/√Hz | 3.271 mA | met |
-| DR7, fast cold, small C | mos_ff, 0 °C, 3.3 V, cap_bcs | −2.168 dB | 23.79 MHz | 0.008 dB | 16.55 nV/√Hz | 3.229 mA | f−3dB above 23 MHz, listed |
-| DR7, slow hot, large C | mos_ss, 80 °C, 3.3 V, cap_wcs | −1.602 dB | 16.58 MHz | 0.079 dB | 20.69 nV/√Hz | 3.203 mA | f−3dB below 17 MHz, listed |
+| DR1, input common mode 50 mV above VCM | `cm_up`, tt | −3.674 dB | 20.82 MHz | 0.256 dB | 21.94 nV/√Hz | 3.211 mA | met, kept as a corner |
+| DR1, input common mode 50 mV below VCM | `cm_down`, tt | −0.683 dB | 19.48 MHz | 0.095 dB | 15.30 nV/√Hz | 3.213 mA | met, kept as a corner |
+| DR8, slow cold low | `ss_cold_low`, mos_ss, 0 °C, 2.97 V | −2.305 dB | 19.76 MHz | 0.000 dB | 17.47 nV/√Hz | 3.025 mA | met, kept as a corner |
+| DR14, fast cold high at 22 µA | `ff_cold_high_22u`, mos_ff, 0 °C, 3.63 V | −2.329 dB | 22.83 MHz | 0.000 dB | 16.40 nV/√Hz | 3.576 mA | met, kept as a corner |
+| fast hot low | mos_ff, 80 °C, 2.97 V | −1.653 dB | 19.03 MHz | 0.124 dB | 19.91 nV/√Hz | 3.221 mA | met |
+| fast hot high | mos_ff, 80 °C, 3.63 V | −1.668 dB | 19.20 MHz | 0.120 dB | 19.88 nV/√Hz | 3.271 mA | met |
+| DR7, fast cold, small C | mos_ff, 0 °C, 3.3 V, cap_bcs | −2.263 dB | 23.79 MHz | 0.009 dB | 16.60 nV/√Hz | 3.229 mA | f−3dB above 23 MHz, listed |
+| DR7, slow hot, large C | mos_ss, 80 °C, 3.3 V, cap_wcs | −1.705 dB | 16.58 MHz | 0.079 dB | 20.74 nV/√Hz | 3.202 mA | f−3dB below 17 MHz, listed |
 
-At the first sizing target of −2.5 dB, `cm_up` gave −4.07 dB, below the −4 dB limit, and `cm_down` −1.05 dB. The sizing now targets −2.0 dB, the centre of the gain window, which leaves 0.42 dB at `cm_up` and 0.59 dB at `cm_down`.
+At the first sizing target of −2.5 dB, `cm_up` gave −4.07 dB, below the −4 dB limit, and `cm_down` −1.05 dB. The target then moved to −2.0 dB, the centre of the gain window, and now to −2.1 dB for IIP3 (the alpha study, Section 4), which leaves 0.33 dB at `cm_up`, 3.4 sigma of its mismatch, and 0.68 dB at `cm_down`.
 
-At `ss_cold_low` the header keeps 0.242 V, and MH's vds exceeds its vdss by 34 mV, so it stays in saturation while the core current falls 6.1 % below IBIAS times 160. At `ff_cold_high_22u` f−3dB is 0.18 MHz below the 23 MHz limit, the least margin of any row at a kept corner. The two MIM crossings of DR7 stay listed in `signoff/pending` until the cap_cmim bandwidth trim exists.
+At `ss_cold_low` the header keeps 0.241 V, and MH's vds exceeds its vdss by 33 mV, so it stays in saturation while the core current falls 6.1 % below IBIAS times 160. At `ff_cold_high_22u` f−3dB is 0.17 MHz below the 23 MHz limit, the least margin of any binding row at a kept corner. The two MIM crossings of DR7 stay listed in `signoff/pending` until the cap_cmim bandwidth trim exists.
 
 ## 7 Worst figures at the sign-off corners
 
@@ -121,14 +122,17 @@ The worst figure of each row over the fourteen corners of `signoff/lpf5.toml` is
 | Row | Worst | Corner | Limit | Margin |
 |-----|-------|--------|-------|--------|
 | f3db, low end | 17.55 MHz | `hot_18u` | 17 MHz | 0.55 MHz |
-| f3db, high end | 22.82 MHz | `ff_cold_high_22u` | 23 MHz | 0.18 MHz |
-| dc_gain, low end | −3.577 dB | `cm_up` | −4 dB | 0.42 dB |
-| dc_gain, high end | −0.588 dB | `cm_down` | 0 dB | 0.59 dB |
+| f3db, high end | 22.83 MHz | `ff_cold_high_22u` | 23 MHz | 0.17 MHz |
+| dc_gain, low end | −3.674 dB | `cm_up` | −4 dB | 0.33 dB |
+| dc_gain, high end | −0.683 dB | `cm_down` | 0 dB | 0.68 dB |
 | peaking | 0.256 dB | `cm_up` | 1 dB | 0.74 dB |
-| noise | 21.90 nV/√Hz | `cm_up` | 30 nV/√Hz | 8.1 nV/√Hz |
+| noise | 21.94 nV/√Hz | `cm_up` | 30 nV/√Hz | 8.1 nV/√Hz |
 | idd | 3.576 mA | `ff_cold_high_22u` | 4 mA | 0.424 mA |
 | wake | 0.370 µs | `hot_18u` | 2 µs | 1.630 µs |
 | isleep, stretch | 3.53 nA | `hot` | 1 µA | 0.996 µA |
+| iip3, stretch | +4.42 dBm | `cm_down` | +10 dBm | unmet by 5.58 dB |
+
+The alpha study report, Section 6, gives IIP3 at each sign-off corner, and its Section 5 the analysis that puts the stretch row out of reach.
 
 ## 8 Against the sizing report
 
@@ -156,21 +160,23 @@ The figures at the fourteen sign-off corners and at the two crossings of DR9 are
 |--------|---------|---------|------|---------------|----------------|
 | `tt` | 0.350 µs | 0.178 µs | 4.13 pF | 0.219 nA | 3.30 V |
 | `ss` | 0.354 µs | 0.186 µs | 4.01 pF | 0.0169 nA | 3.30 V |
-| `ff` | 0.344 µs | 0.170 µs | 4.26 pF | 2.62 nA | 3.30 V |
+| `ff` | 0.344 µs | 0.170 µs | 4.26 pF | 2.61 nA | 3.30 V |
 | `vlow` | 0.350 µs | 0.184 µs | 4.18 pF | 0.119 nA | 2.97 V |
-| `vhigh` | 0.348 µs | 0.174 µs | 4.11 pF | 0.402 nA | 3.63 V |
-| `cold` | 0.346 µs | 0.176 µs | 4.15 pF | 0.059 nA | 3.30 V |
+| `vhigh` | 0.348 µs | 0.174 µs | 4.11 pF | 0.401 nA | 3.63 V |
+| `cold` | 0.346 µs | 0.176 µs | 4.15 pF | 0.0589 nA | 3.30 V |
 | `hot` | 0.354 µs | 0.182 µs | 4.09 pF | 3.53 nA | 3.30 V |
 | `hot_18u` | 0.370 µs | 0.194 µs | 4.07 pF | 3.53 nA | 3.30 V |
-| `cold_22u` | 0.336 µs | 0.164 µs | 4.17 pF | 0.059 nA | 3.30 V |
-| `vhigh_22u` | 0.338 µs | 0.162 µs | 4.13 pF | 0.402 nA | 3.63 V |
-| `ss_cold_low`, mos_ss, 0 °C, 2.97 V (DR9) | 0.350 µs | 0.192 µs | 4.36 pF | 0.00112 nA | 2.97 V |
+| `cold_22u` | 0.336 µs | 0.164 µs | 4.17 pF | 0.0589 nA | 3.30 V |
+| `vhigh_22u` | 0.338 µs | 0.162 µs | 4.13 pF | 0.401 nA | 3.63 V |
+| `ss_cold_low`, mos_ss, 0 °C, 2.97 V (DR9) | 0.350 µs | 0.192 µs | 4.37 pF | 0.00112 nA | 2.97 V |
 | `ff_cold_high_22u` | 0.330 µs | 0.152 µs | 4.29 pF | 2.12 nA | 3.63 V |
 | `cm_up` | 0.350 µs | 0.178 µs | 4.13 pF | 0.215 nA | 3.30 V |
 | `cm_down` | 0.350 µs | 0.178 µs | 4.13 pF | 0.226 nA | 3.30 V |
 | mos_ff, 80 °C, 3.63 V (DR9) | 0.352 µs | 0.170 µs | 4.21 pF | 20.1 nA | 3.63 V |
 
-The slowest wake is 0.370 µs at `hot_18u`, 1.63 µs inside the 2 µs limit and within the budget of 0.5 µs in arclad architecture, Section 1.4. The sleep current is 3.53 nA at most over the sign-off corners, at `hot`. The worst case is mos_ff, 80 °C and 3.63 V, at 20.1 nA against the stretch row's 1 µA. The gate reads 4.36 pF at most, at `ss_cold_low`, and 4.51 pF at mos_ss, 0 °C, 2.97 V and 22 µA (Section 2), so no wake boost is drawn. At mos_ss and 0 °C the sleep current is about 1 pA, and the sleep operating point is reached only through ngspice's gmin stepping.
+The slowest wake is 0.370 µs at `hot_18u`, 1.63 µs inside the 2 µs limit and within the budget of 0.5 µs in arclad architecture, Section 1.4. The sleep current is 3.53 nA at most over the sign-off corners, at `hot` and `hot_18u`. The worst case is mos_ff, 80 °C and 3.63 V, at 20.1 nA against the stretch row's 1 µA. The gate reads 4.37 pF at most, at `ss_cold_low`, and 4.51 pF at mos_ss, 0 °C, 2.97 V and 22 µA on the first sizing (Section 2), so no wake boost is drawn.
+
+At mos_ss and 0 °C the sleep current is about 1 pA. The bench starts the sleep operating point from `.nodeset` at the sleep levels, because on the present sizing gmin and source stepping found no solution there, and ngspice's transient fallback then printed 10.8 µA that no device carries. tests/test_wake.py fails when the wake bench at `ss_cold_low` takes that fallback.
 
 The sleep current at mos_ff, 80 °C and 3.63 V is listed below by device, from `benches/leakage.sp`.
 
@@ -197,15 +203,15 @@ The two readings below check the wake bench's figures once, at typical, in tests
 
 | Frequency | .ac gain | Transient gain | Error |
 |-----------|----------|----------------|-------|
-| 1.000 MHz | −1.981 dB | −1.978 dB | +0.003 dB |
-| 20.152 MHz | −4.990 dB | −4.991 dB | −0.001 dB |
-| 30.227 MHz | −19.705 dB | −19.727 dB | −0.022 dB |
+| 1.000 MHz | −2.077 dB | −2.076 dB | +0.001 dB |
+| 20.154 MHz | −5.086 dB | −5.090 dB | −0.004 dB |
+| 30.231 MHz | −19.803 dB | −19.828 dB | −0.025 dB |
 
-The transient's −3 dB point, 3 dB below its gain at 1 MHz on the line through the two upper tones, is 20.144 MHz against the .ac 20.152 MHz, 0.04 % below. The check allows 0.2 dB at each tone and 2 % on the −3 dB point. tests/test_tone.py holds cases just inside and just past each tolerance, a pair of tones with their frequencies swapped, and missing and garbled runs.
+The transient's −3 dB point, 3 dB below its gain at 1 MHz on the line through the two upper tones, is 20.146 MHz against the .ac 20.154 MHz, 0.04 % below. The check allows 0.2 dB at each tone and 2 % on the −3 dB point. tests/test_tone.py holds cases just inside and just past each tolerance, a pair of tones with their frequencies swapped, and missing and garbled runs.
 
 ## 11 Faults
 
-The two faults below are patches of `arclad/block/lpf5.py`, listed in `signoff/lpf5.toml`. Each is judged on the schematic's item of its row, since the block has no layout. The ranges were read on the first schematic, with MH 0.7 µm long, and were not run again at 0.6 µm. The sign-off catches both faults on every run.
+The two faults below are patches of `arclad/block/lpf5.py`, listed in `signoff/lpf5.toml`. Each is judged on the schematic's item of its row, since the block has no layout. The ranges were read on the first schematic, with MH 0.7 µm long and the gain target at −2.0 dB, and were not run again since. The sign-off catches both faults on every run.
 
 | Fault | Patch | Caught by |
 |-------|-------|-----------|
