@@ -101,7 +101,7 @@ The study also runs the sizing's other freedoms, one change to the sizing's targ
 | M1, M5, M9 0.5 µm long | 1.161 | −2.01 dB | 17.50 nV/√Hz | +6.53 dBm | 2.759 V | −3.62 dB | 3.210 mA |
 | header current 3.4 mA | 0.906 | −2.06 dB | 17.94 nV/√Hz | +6.78 dBm | 2.769 V | −3.63 dB | 3.409 mA |
 
-Every change that raises IIP3 raises the overdrive of the unit devices, and with it VINT at mos_ss and 0 °C. IIP3 rises by about 10 dB for each volt of VINT, +1.00 dB for 96 mV with a unit of 14 fingers and +0.83 dB for 88 mV with units 0.6 µm long. The VINT budget of arclad architecture, Section 1.4, is 2.77 V, which leaves the header 0.2 V at 2.97 V, and the sizing sits at 2.747 V. The units of 14 and 16 fingers and of 0.6 µm length break it. A longer M1, M5 and M9 changes nothing, because alpha rises with it to keep the gain. A header current of 3.4 mA gains 0.25 dB but brings VINT to 2.769 V and the core current at 22 µA of IBIAS to 3.74 mA, beyond the plan's 3.6 mA.
+Apart from the gain target of Section 4, every change that raises IIP3 also raises VINT at mos_ss and 0 °C. IIP3 rises by about 10 dB for each volt of VINT, +1.00 dB for 96 mV with a unit of 14 fingers and +0.83 dB for 88 mV with units 0.6 µm long. The VINT budget of arclad architecture, Section 1.4, is 2.77 V, which leaves the header 0.2 V at 2.97 V, and the sizing sits at 2.747 V. The units of 14 and 16 fingers and of 0.6 µm length break it. A longer M1, M5 and M9 changes nothing, because alpha rises with it to keep the gain. A header current of 3.4 mA gains 0.25 dB but brings VINT to 2.769 V and the core current at 22 µA of IBIAS to 3.74 mA, beyond the budget of 3.6 mA in arclad architecture, Section 1.4.
 
 The stretch row of +10 dBm is out of reach with every binding row and budget held. The attempts are recorded below.
 
