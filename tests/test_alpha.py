@@ -68,3 +68,38 @@ def test_rows_write_blank_figures_for_a_point_not_drawn(tmp_path):
         read = list(csv.DictReader(handle))
     assert read[0]["iip3_dbm"] == "1.25" and read[0]["note"] == ""
     assert read[1]["iip3_dbm"] == "" and read[1]["note"] == "no Butterworth ladder"
+
+
+# ------------------------------------------------------------------------------
+# Trend of the paper's Fig. 7
+# ------------------------------------------------------------------------------
+
+def rows(gains=(-4.0, -2.0, 0.0), iip3s=(9.0, 7.0, 5.0)):
+    return [{"mode": mode, "alpha": 0.7 + 0.1 * index, "gain_db": gain, "iip3_dbm": iip3}
+            for mode in study.MODES for index, (gain, iip3) in enumerate(zip(gains, iip3s))]
+
+
+def test_rising_gain_and_falling_iip3_meet_the_trend():
+    assert study.trend_misses(rows()) == []
+
+
+@pytest.mark.parametrize("gains, iip3s, miss", [
+    ((-4.0, -2.0, -2.0), (9.0, 7.0, 5.0), "gain does not rise from alpha 0.800"),
+    ((-4.0, -4.5, 0.0), (9.0, 7.0, 5.0), "gain does not rise from alpha 0.700"),
+    ((-4.0, -2.0, 0.0), (9.0, 9.5, 5.0), "IIP3 does not fall from alpha 0.700"),
+    ((-4.0, -2.0, 0.0), (9.0, 7.0, 7.0), "IIP3 does not fall from alpha 0.800"),
+], ids=["flat_gain_last", "dip_gain_first", "iip3_rise_first", "flat_iip3_last"])
+def test_a_break_in_the_trend_is_a_miss_in_each_run(gains, iip3s, miss):
+    misses = study.trend_misses(rows(gains, iip3s))
+    assert len(misses) == 2 and all(miss in line for line in misses)
+    assert {line.split()[2] for line in misses} == set(study.MODES)
+
+
+def test_rows_out_of_order_are_judged_by_alpha():
+    assert study.trend_misses(list(reversed(rows()))) == []
+
+
+def test_a_run_without_two_points_drawn_is_a_miss():
+    one = [row for row in rows() if row["mode"] == "fixed"]
+    one += [{"mode": "resized", "alpha": 0.7, "note": "no Butterworth ladder"}]
+    assert study.trend_misses(one) == ["the resized run has 0 points drawn, too few for a trend"]

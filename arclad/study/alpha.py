@@ -11,7 +11,9 @@ so that the ladder keeps its Butterworth response at fc. Each point is
 drawn as a filter schematic and run through the ac, noise and iip3 benches
 at typical, through the ac bench at ss and 0 C for VINT, and through the ac
 bench with the input common mode 50 mV above and below VCM for the gain.
-The rows go to one CSV file, the fixed run first.
+The rows go to one CSV file, the fixed run first. The command fails when,
+in either run, the gain does not rise or IIP3 does not fall with alpha over
+the points drawn, the trend of the paper's Fig. 7.
 
 With ``--freedoms`` the study also runs the sizing's other freedoms, one
 change to the report's target at a time (FREEDOMS), each with alpha solved
@@ -40,13 +42,13 @@ from arclad.size import design
 
 BENCHES = Path(__file__).resolve().parents[2] / "benches"
 
-ALPHAS  = (0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4)
-MODES   = ("fixed", "resized")
+ALPHAS      = (0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4)
+MODES       = ("fixed", "resized")
 FIT_MOST_DB = 0.2
-FIGURES = ("gain_db", "f3db_mhz", "peaking_db", "noise_nv", "iip3_dbm", "vint_ss_cold_v",
-           "gain_cm_up_db", "gain_cm_down_db", "idd_ma")
-COLUMNS = ("mode", "alpha") + FIGURES + ("note",)
-CHANGES = ("change", "unit_fingers", "alpha") + FIGURES + ("note",)
+FIGURES     = ("gain_db", "f3db_mhz", "peaking_db", "noise_nv", "iip3_dbm", "vint_ss_cold_v",
+               "gain_cm_up_db", "gain_cm_down_db", "idd_ma")
+COLUMNS     = ("mode", "alpha") + FIGURES + ("note",)
+CHANGES     = ("change", "unit_fingers", "alpha") + FIGURES + ("note",)
 
 # One change to the sizing's target a row, the first row the sizing itself.
 FREEDOMS = (
@@ -152,10 +154,8 @@ def simulated(points, jobs):
     return [{**row, "note": note, **results.get(folder, {})} for row, folder, note in points]
 
 
-def study(sizing, work, alphas=ALPHAS, jobs=1):
-    """Rows of the fixed and the re-sized run."""
-    report = block.load(sizing)
-    tables = design.load_tables()
+def study(report, tables, work, alphas=ALPHAS, jobs=1):
+    """Rows of the fixed and the re-sized run of REPORT."""
     points = []
     for mode in MODES:
         for alpha in alphas:
@@ -165,10 +165,8 @@ def study(sizing, work, alphas=ALPHAS, jobs=1):
     return simulated(points, jobs)
 
 
-def freedoms(sizing, work, jobs=1):
-    """Rows of the sizing's other freedoms."""
-    report = block.load(sizing)
-    tables = design.load_tables()
+def freedoms(report, tables, work, jobs=1):
+    """Rows of the other freedoms of REPORT."""
     points = []
     for index, (change, changes) in enumerate(FREEDOMS):
         point = freedom_report(tables, report, changes)
@@ -176,6 +174,23 @@ def freedoms(sizing, work, jobs=1):
         points.append(({"change": change, "unit_fingers": point["unit_fingers"], "alpha": point["alpha"]},
                        folder, note))
     return simulated(points, jobs)
+
+
+def trend_misses(rows):
+    """Lines where, in a run, the gain does not rise or IIP3 does not fall with alpha over its drawn points."""
+    misses = []
+    for mode in MODES:
+        drawn = sorted((row for row in rows if row["mode"] == mode and "iip3_dbm" in row),
+                       key=lambda row: row["alpha"])
+        if len(drawn) < 2:
+            misses.append(f"the {mode} run has {len(drawn)} points drawn, too few for a trend")
+        for before, after in zip(drawn, drawn[1:]):
+            span = f"from alpha {before['alpha']:.3f} to {after['alpha']:.3f}"
+            if not after["gain_db"] > before["gain_db"]:
+                misses.append(f"in the {mode} run the gain does not rise {span}")
+            if not after["iip3_dbm"] < before["iip3_dbm"]:
+                misses.append(f"in the {mode} run IIP3 does not fall {span}")
+    return misses
 
 
 def write(rows, out, columns=COLUMNS):
@@ -200,15 +215,19 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         jobs = max(1, arguments.jobs)
-        rows = study(arguments.sizing, arguments.work, jobs=jobs)
-        others = freedoms(arguments.sizing, arguments.work, jobs=jobs) if arguments.freedoms else None
+        report = block.load(arguments.sizing)
+        tables = design.load_tables()
+        rows = study(report, tables, arguments.work, jobs=jobs)
+        print(write(rows, arguments.out))
+        if arguments.freedoms:
+            print(write(freedoms(report, tables, arguments.work, jobs=jobs), arguments.freedoms, CHANGES))
     except (InputError, spice.SpiceError) as error:
         sys.stderr.write(f"arclad.study.alpha: {error}\n")
         return 1
-    print(write(rows, arguments.out))
-    if others is not None:
-        print(write(others, arguments.freedoms, CHANGES))
-    return 0
+    misses = trend_misses(rows)
+    for line in misses:
+        print(f"miss: {line}")
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":

@@ -79,7 +79,7 @@ The re-sized run is listed below.
 
 At alpha 1.4 the fit misses the Butterworth response by 1.24 dB, because the port conductance at XA has fallen so far that the devices' own capacitance there exceeds the C1 that the ladder needs. At 1.3 the fitted C1 is 34 fF.
 
-Both runs reproduce the trend of the source paper's Fig. 7. The gain rises with alpha, from −6.27 dB at 0.6 to +9.66 dB at 1.4, and IIP3 falls, from +10.27 dBm to +3.53 dBm in the fixed run and from +9.54 dBm to −1.42 dBm in the re-sized run. The gain and VINT do not depend on the capacitors, so the two runs share them. In the fixed run the response also moves, with f−3dB from 15.76 to 21.10 MHz and peaking above the 1 dB row from alpha 1.1 on. In the re-sized run IIP3 falls faster above alpha 1, where the fit takes ever larger Cy and smaller C1, Cy1 from 23.4 pF at alpha 0.9 to 61.5 pF at 1.3. The study does not separate the cause. The source paper chose alpha 1 for −2.1 dB of gain and +16 dBm. Here alpha 1 gives −0.56 dB, and −2.1 dB comes at alpha 0.904.
+Both runs reproduce the trend of the source paper's Fig. 7, and `make study-alpha` fails when either run breaks it over its drawn points. The gain rises with alpha, from −6.27 dB at 0.6 to +9.66 dB at 1.4, and IIP3 falls, from +10.27 dBm to +3.53 dBm in the fixed run and from +9.54 dBm to −1.42 dBm in the re-sized run. The gain and VINT do not depend on the capacitors, so the two runs share them. In the fixed run the response also moves, with f−3dB from 15.76 to 21.10 MHz and peaking above the 1 dB row from alpha 1.1 on. In the re-sized run IIP3 falls faster above alpha 1, where the fit takes ever larger Cy and smaller C1, Cy1 from 23.4 pF at alpha 0.9 to 61.5 pF at 1.3. The study does not separate the cause. The source paper chose alpha 1 for −2.1 dB of gain and +16 dBm. Here alpha 1 gives −0.56 dB, and −2.1 dB comes at alpha 0.904.
 
 The gain row and the robustness cases set the lowest alpha. From alpha 0.6 to 1.0 the input common mode 50 mV above VCM costs 1.58 to 1.60 dB of gain, and 50 mV below adds 1.37 to 1.39 dB. Twenty mismatch samples at `cm_up` on the sizing below gave a gain sigma of 0.096 dB, from −3.796 dB to −3.507 dB. The sizing targets −2.1 dB at typical, which puts `cm_up` at −3.674 dB, 3.4 sigma above the −4 dB limit, and `cm_down` at −0.683 dB. A target of −2.2 dB gave −3.769 dB at `cm_up`, only 2.4 sigma above the limit, and −2.4 dB gave −3.972 dB.
 
