@@ -24,6 +24,7 @@ ARGS_pair_ccent_split    := pair $(HV) --w 6u     --l 1u     --nf 4 --style ccen
 ARGS_pair_interdig       := pair $(HV) --w 6u     --l 1u     --nf 4 --style interdig --dummies 1
 ARGS_pair_interdig_split := pair $(HV) --w 8u     --l 0.4u   --nf 4 --style interdig --dummies 2 --wells split
 ARGS_quad                := quad $(HV) --w 8u     --l 0.5u   --nf 8 --dummies 1
+ARGS_quad_odd            := quad $(HV) --w 24u    --l 0.4u   --nf 6 --dummies 1
 ARGS_ring_sub            := ring --around build/pair_ccent.gds --kind sub
 ARGS_ring_nwell          := ring --around build/pair_ccent.gds --kind nwell
 ARGS_caparray            := caparray --unit cap_cmim --cells 8 --diff
@@ -41,7 +42,7 @@ SOURCES := pyproject.toml $(wildcard arclad/*.py arclad/*/*.py arclad/templates/
 # works on a machine where make install was never run.
 INSTALLED := build/.installed
 
-all: $(CELLS:%=build/%.gds) build/lpf5.json build/fdai.gds build/lpf5.spice
+all: $(CELLS:%=build/%.gds) build/lpf5.json build/fdai.gds build/lpf5.gds build/lpf5.spice
 
 build/%.gds: $(SOURCES) | $(INSTALLED)
 	$(ARCLAD) $(ARGS_$*) --out build/$*
@@ -65,7 +66,7 @@ build/lpf5.json: $(SOURCES) $(wildcard data/*.csv) | $(INSTALLED)
 # Filter schematic, FDAI and its study
 # ------------------------------------------------------------------------------
 
-build/lpf5.spice: build/lpf5.json $(SOURCES) | $(INSTALLED)
+build/lpf5.gds build/lpf5.spice &: build/lpf5.json $(SOURCES) | $(INSTALLED)
 	$(PYTHON) -m arclad build lpf5 --sizing build/lpf5.json --out build/lpf5
 
 build/fdai.gds build/fdai.spice &: build/lpf5.json $(SOURCES) | $(INSTALLED)
@@ -113,14 +114,22 @@ xcheck-iip3: build/lpf5.spice benches/iip3.sp | $(INSTALLED)
 # ------------------------------------------------------------------------------
 
 # Every layout is checked before the verdict, so that one report names all failures.
-check-layout: build/fdai.gds $(PAIRS:%=build/%.gds) build/quad.gds build/ring_sub.gds build/ring_nwell.gds \
-              | $(INSTALLED)
+check-layout: build/fdai.gds $(PAIRS:%=build/%.gds) build/quad.gds build/quad_odd.gds build/ring_sub.gds \
+              build/ring_nwell.gds | $(INSTALLED)
 	status=0; \
 	$(CHECK) build/fdai.gds --cell fdai || status=1; \
 	for cell in $(PAIRS); do $(CHECK) build/$$cell.gds || status=1; done; \
-	$(CHECK) build/quad.gds --point-symmetric || status=1; \
+	for cell in quad quad_odd; do $(CHECK) build/$$cell.gds --point-symmetric || status=1; done; \
 	for kind in sub nwell; do $(CHECK) build/ring_$$kind.gds --ring $$kind || status=1; done; \
 	exit $$status
+
+# ------------------------------------------------------------------------------
+# Extracted filter, the netlist that sign-off simulates
+# ------------------------------------------------------------------------------
+
+# The tests of the extracted operating point, supply drops and wiring read it.
+build/extracted/lpf5.spice: build/lpf5.gds build/lpf5.spice | $(INSTALLED)
+	signoff extract signoff/lpf5.toml lpf5
 
 # ------------------------------------------------------------------------------
 # Set-up, tests and sign-off
@@ -133,7 +142,7 @@ install:
 $(INSTALLED): pyproject.toml
 	$(MAKE) install
 
-pytest: | $(INSTALLED)
+pytest: build/lpf5.json build/extracted/lpf5.spice | $(INSTALLED)
 	$(PYTHON) -m pytest -q
 
 signoff: all

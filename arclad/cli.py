@@ -68,7 +68,7 @@ def parser():
     inductor.add_argument("--sizing", required=True, help="sizing report from arclad size fdai")
     inductor.add_argument("--index", type=int, required=True, help="FDAI 1 or 2")
     inductor.add_argument("--out", default="build/fdai", help="output path without suffix")
-    lpf5 = cells.add_parser("lpf5", help="fifth-order filter schematic with its replica, header and mirror")
+    lpf5 = cells.add_parser("lpf5", help="fifth-order filter, its layout and netlist")
     lpf5.add_argument("--sizing", required=True, help="sizing report from arclad size fdai")
     lpf5.add_argument("--out", default="build/lpf5", help="output path without suffix")
 
@@ -135,18 +135,20 @@ def write_text(path, text):
 
 def run_build(arguments):
     from arclad.block import fdai as block
-    from arclad.block import fdai_layout, lpf5
+    from arclad.block import fdai_layout, lpf5, lpf5_layout
 
     name = cell_name(Path(arguments.out).name)
     report = block.load(arguments.sizing)
     if arguments.block == "lpf5":
         netlist, sizes, arrays = lpf5.netlist(report, sizing=arguments.sizing, name=name)
+        canvas = lpf5_layout.layout(name, report, sizes, arrays)
         for line in lpf5.summary(sizes, arrays):
             print(line)
-        print(write_text(Path(arguments.out).with_suffix(".spice"), netlist))
+        for path in write_cell(arguments.out, canvas, netlist):
+            print(path)
         return
     netlist = block.netlist(report, arguments.index, sizing=arguments.sizing, name=name)
-    canvas = fdai_layout.layout(name, report, arguments.index)
+    canvas, _ = fdai_layout.layout(name, report, arguments.index)
     for path in write_cell(arguments.out, canvas, netlist):
         print(path)
 

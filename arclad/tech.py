@@ -55,6 +55,9 @@ METAL5_TEXT    = (67, 25)
 TOPVIA1        = (125, 0)
 TOPMETAL1      = (126, 0)
 TOPMETAL1_TEXT = (126, 25)
+TOPVIA2        = (133, 0)
+TOPMETAL2      = (134, 0)
+TOPMETAL2_TEXT = (134, 25)
 VMIM           = (129, 0)
 PRBOUNDARY     = (189, 0)
 
@@ -119,10 +122,14 @@ METAL2_SPACE            = Rule("M2.b", 0.21)
 METAL2_ENCLOSE_VIA1     = Rule("M2.c", 0.005)
 METAL2_ENDCAP_VIA1      = Rule("M2.c1", 0.05)
 
+METALN_WIDTH            = Rule("Mn.a", 0.20)
+METALN_SPACE            = Rule("Mn.b", 0.21)
+METALN_SPACE_WIDE       = Rule("Mn.e", 0.24)
 METAL5_SPACE_10UM       = Rule("M5.f", 0.60)
 
 VIAN_SIZE               = Rule("Vn.a", 0.19)
 VIAN_SPACE              = Rule("Vn.b", 0.22)
+VIAN_SPACE_ARRAY        = Rule("Vn.b1", 0.29)
 
 TOPVIA1_SIZE            = Rule("TV1.a", 0.42)
 TOPVIA1_SPACE           = Rule("TV1.b", 0.42)
@@ -131,6 +138,14 @@ TOPMETAL1_ENCLOSE_TV1   = Rule("TV1.d", 0.42)
 
 TOPMETAL1_WIDTH         = Rule("TM1.a", 1.64)
 TOPMETAL1_SPACE         = Rule("TM1.b", 1.64)
+
+TOPVIA2_SIZE            = Rule("TV2.a", 0.90)
+TOPVIA2_SPACE           = Rule("TV2.b", 1.06)
+TOPMETAL1_ENCLOSE_TV2   = Rule("TV2.c", 0.50)
+TOPMETAL2_ENCLOSE_TV2   = Rule("TV2.d", 0.50)
+
+TOPMETAL2_WIDTH         = Rule("TM2.a", 2.00)
+TOPMETAL2_SPACE         = Rule("TM2.b", 2.00)
 
 MIM_WIDTH               = Rule("MIM.a", 1.14)
 MIM_SPACE               = Rule("MIM.b", 0.60)

@@ -3,8 +3,9 @@
 * ------------------------------------------------------------------------------
 * The driver, loads and IBIAS sink are those of the ac bench. Two tones at 7
 * and 8 MHz, each of {tone_amplitude} differential peak, drive the input
-* about VCM. The run settles for 1 us and then saves two whole periods of
-* 1 MHz, the tones' spacing, on a uniform 0.25 ns step. The tone level
+* about VCM. The run settles for 0.4 us and then saves two whole periods of
+* 1 MHz, the tones' spacing, on a uniform 1 ns step from steps of at most
+* 2 ns, the short form of the layout datasheet, Section 7. The tone level
 * sits where the third-order products rise 3 dB per dB, which make
 * xcheck-iip3 checks against a level 6 dB lower. The post script
 * arclad.bench.iip3 reads iip3.txt and prints iip3_dbm, the lesser of the
@@ -39,13 +40,11 @@ VSENSE IBIAS SINK 0
 BSINK  SINK  0 I = {ibias} * (1 - exp(-max(V(SINK), 0) / 0.05))
 
 * Start of the operating point at the typical levels, as in the ac bench.
-.nodeset v(xdut.vint)=2.49 v(xdut.ibias)=2.38 v(xdut.xap)=1.63 v(xdut.xan)=1.63
-+ v(xdut.xbp)=1.63 v(xdut.xbn)=1.63 v(xdut.outp)=1.63 v(xdut.outn)=1.63
-+ v(xdut.yap)=0.81 v(xdut.yan)=0.81 v(xdut.ybp)=0.81 v(xdut.ybn)=0.81
-+ v(xdut.nr)=1.63 v(xdut.vcm)=0.81
+.nodeset v(xdut.vint)=2.49 v(xdut.xap)=1.63 v(xdut.xan)=1.63 v(xdut.xbp)=1.63 v(xdut.xbn)=1.63
++ v(xdut.yap)=0.81 v(xdut.yan)=0.81 v(xdut.ybp)=0.81 v(xdut.ybn)=0.81 v(xdut.nr)=1.63
 
 .control
-tran 0.25n 3u 1u 0.25n
+tran 1n 2.4u 0.4u 2n
 linearize
 wrdata iip3.txt v(INP)-v(INN) v(OUTP)-v(OUTN)
 .endc

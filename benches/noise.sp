@@ -32,10 +32,8 @@ BSINK IBIAS 0 I = {ibias} * (1 - exp(-max(V(IBIAS), 0) / 0.05))
 * Start of the operating point at the typical levels, because the
 * cross-coupled negative-Gm pairs leave ngspice's gmin and source stepping
 * without a solution.
-.nodeset v(xdut.vint)=2.49 v(xdut.ibias)=2.38 v(xdut.xap)=1.63 v(xdut.xan)=1.63
-+ v(xdut.xbp)=1.63 v(xdut.xbn)=1.63 v(xdut.outp)=1.63 v(xdut.outn)=1.63
-+ v(xdut.yap)=0.81 v(xdut.yan)=0.81 v(xdut.ybp)=0.81 v(xdut.ybn)=0.81
-+ v(xdut.nr)=1.63 v(xdut.vcm)=0.81
+.nodeset v(xdut.vint)=2.49 v(xdut.xap)=1.63 v(xdut.xan)=1.63 v(xdut.xbp)=1.63 v(xdut.xbn)=1.63
++ v(xdut.yap)=0.81 v(xdut.yan)=0.81 v(xdut.ybp)=0.81 v(xdut.ybn)=0.81 v(xdut.nr)=1.63
 
 .control
 noise v(OUTP, OUTN) VIN lin 1 1e6 1e6

@@ -6,7 +6,10 @@
 * SLEEP is high and turns on within SLEEP's falling edge.
 * The op in sleep prints isleep_ua, the whole current drawn from VDD, and
 * ibias_sleep_v. The transient starts in sleep with a differential tone on
-* the input, releases SLEEP at {edge} and runs 3 us past it. The post script
+* the input, releases SLEEP at {edge} and runs 1.5 us past it, saved on a
+* 1 ns step from steps of at most 2 ns. This is the short form of the layout
+* datasheet, Section 7, since a timepoint of the extracted netlist costs some
+* 30 times one of the schematic. The post script
 * arclad.bench.wake reads wake.txt and prints wake_us and gate_us. The ac run
 * at the awake operating point prints cgate_pf, the capacitance on IBIAS,
 * which is MH's gate, with VINT free (design review, DR9 and DR15).
@@ -47,10 +50,11 @@ IGATE 0 IBIAS dc 0 ac 1
 * Start of the sleep operating point at the sleep levels, because at mos_ss
 * and 0 C the sub-picoampere leakage leaves gmin and source stepping without
 * a solution, and ngspice's transient fallback then prints a supply current
-* of some microamperes that no device carries.
+* of some microamperes that no device carries. IBIAS starts at VDD, where
+* the sleep switch holds it. A port is set by its name in the bench.
 .nodeset v(xdut.vint)=0.02 v(xdut.xap)=0.004 v(xdut.xan)=0.004 v(xdut.xbp)=0.004 v(xdut.xbn)=0.004
 + v(outp)=0.004 v(outn)=0.004 v(xdut.yap)=0.001 v(xdut.yan)=0.001 v(xdut.ybp)=0.001
-+ v(xdut.ybn)=0.001 v(xdut.nr)=0.002 v(vcm)=0.0002
++ v(xdut.ybn)=0.001 v(xdut.nr)=0.002 v(vcm)=0.0002 v(ibias)={vdd}
 
 .control
 * Sleep
@@ -60,7 +64,7 @@ let ibias_sleep_v = v(IBIAS)
 print isleep_ua ibias_sleep_v
 
 * Wake, on a uniform step for the post script
-tran 0.5n 3.2u 0 0.5n
+tran 1n 1.7u 0 2n
 linearize
 wrdata wake.txt v(SLEEP) v(INP)-v(INN) v(OUTP) v(OUTN) v(IBIAS) v(VDD)
 

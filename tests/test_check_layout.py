@@ -127,6 +127,13 @@ def test_clean_quad_passes(built):
     ]
 
 
+def test_crossed_quad_passes(built):
+    result = check(built("quad_odd"), options=("--point-symmetric",))
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "point-symmetric, 1 dummy finger at each end and a tie on each row, 2 rows in 1 well" in result.stdout
+
+
+
 def test_fdai_found_by_name_in_the_hierarchy(built, tmp_path):
     out = tmp_path / "chip.gds"
     layout_cases.nested_fdai(built(RING), out, "fdai_unit")

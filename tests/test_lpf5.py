@@ -66,7 +66,8 @@ def test_every_element_is_a_kit_device(built):
 def test_every_mos_bulk_sits_on_its_source(built):
     _, netlist = built
     transistors = [fields for fields in instances(netlist) if fields[5].startswith("sg13_")]
-    assert len(transistors) == 2 * len(core.CORE) + len(core.REPLICA) + 5
+    working = [fields for fields in transistors if not fields[0].startswith("XDUMMY")]
+    assert len(working) == 2 * len(core.CORE) + len(core.REPLICA) + 5
     for fields in transistors:
         assert fields[4] == fields[3], fields
 

@@ -120,7 +120,7 @@ def test_netlist_is_cross_coupled(cell):
 
 @pytest.mark.parametrize("arguments", [
     QUAD[:-1] + ["6"],
-    QUAD[:-1] + ["2"],
+    ["quad", "--dev", "sg13_hv_pmos", "--w", "9u", "--l", "0.5u", "--nf", "3"],
     QUAD + ["--dummies", "-1"],
     QUAD[:-2],
 ])
@@ -132,3 +132,15 @@ def test_bad_input_stops_cleanly(tmp_path, arguments):
 def test_least_quad_builds(tmp_path):
     result = run_arclad("prim", *QUAD[:-1], "4", "--dummies", "0", "--out", str(tmp_path / "cell"))
     assert result.returncode == 0, result.stderr
+
+
+# ------------------------------------------------------------------------------
+# Crossed straps
+# ------------------------------------------------------------------------------
+
+def test_an_odd_count_of_units_on_a_row_crosses_the_straps():
+    from arclad.prim import quad, sizes
+    odd = quad.Plan(sizes.check("sg13_hv_pmos", "24u", "0.4u", 6), 1)
+    even = quad.Plan(sizes.check("sg13_hv_pmos", "8u", "0.5u", 8), 1)
+    assert (odd.crossed, even.crossed) == (True, False)
+    assert quad.bottom_row(odd).gates[1:-1] == ["N", "N", "P", "P", "N", "N"]

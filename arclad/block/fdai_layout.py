@@ -22,6 +22,8 @@ Coordinates are in nm, with the cell's vertical axis at x = 0 and the
 lowest pair's bounding box at y = 0.
 """
 
+from dataclasses import dataclass
+
 import klayout.db as db
 
 from arclad import tech
@@ -50,8 +52,16 @@ VIA_COUNT  = 3
 # end tie it to the ring.
 VSS_BAR    = 1500
 VIA1_PITCH = nm(tech.VIA1_SIZE) + nm(tech.VIA1_SPACE)
+VIA1_SPACE_ARRAY = nm(tech.VIAN_SPACE_ARRAY)
 
 LOWER_PAIRS = ("gyrator_z", "gyrator_x", "positive")
+
+# The source tracks below each pair carry a device's whole current, and any
+# resistance there degenerates its gm, so they are wide and meet the Y straps
+# on three rows of vias.
+BUS_TRACK     = 1200
+BUS_VIAS      = 3
+OVERLAY_PITCH = 2000
 
 
 # ------------------------------------------------------------------------------
@@ -65,6 +75,15 @@ def via_row(canvas, layer, x_centre, y_centre, rows=1):
             x = x_centre + (column - VIA_COUNT // 2) * VIA_PITCH
             y = y_centre + (level - rows // 2) * VIA_PITCH
             canvas.box(layer, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+
+
+def via_fill(canvas, layer, box):
+    """Vias of VIAN_SIZE at the array space over box, 50 nm inside it."""
+    left, bottom, right, top = box
+    pitch = VIA + VIA1_SPACE_ARRAY
+    for x in range(left + 50, right - 50 - VIA + 1, pitch):
+        for y in range(bottom + 50, top - 50 - VIA + 1, pitch):
+            canvas.box(layer, x, y, x + VIA, y + VIA)
 
 
 def stack(canvas, left, bottom, top_layer):
@@ -89,7 +108,10 @@ class Placed:
 
     def __init__(self, canvas, matched, y):
         cell = row.Canvas(f"{canvas.cell.name}_{matched.device}", canvas.layout)
-        rows, self.tracks = pair.draw(cell, matched.plan, matched.nets, list(matched.tracks), labels=False)
+        self.rows, self.tracks = pair.draw(cell, matched.plan, matched.nets, list(matched.tracks), labels=False,
+                                           bus_width=BUS_TRACK)
+        self.buses = {matched.nets["SA"], matched.nets["SB"]}
+        rows = self.rows
         self.width = rows[-1].x + rows[-1].activ_width
         box = cell.cell.bbox()
         self.x = row.snap(-self.width // 2)
@@ -101,11 +123,30 @@ class Placed:
         return self.y + self.tracks[net]
 
 
-def layout(name, report, index):
-    """The FDAI INDEX of REPORT as cell NAME, flat, in its guard ring."""
+@dataclass
+class Places:
+    """Where the filter joins an FDAI drawn in its cell (nm).
+
+    tracks gives the centre line and x extent of the source track of each
+    port net, bar the VSS bar's lower and upper edge and x extent, and
+    ring the outer edge of the guard ring.
+    """
+
+    tracks: dict
+    bar:    tuple
+    ring:   db.Box
+
+
+def layout(name, report, index, names=None, layout=None):
+    """The FDAI INDEX of REPORT as cell NAME, flat, in its guard ring.
+
+    names gives the label of each net, the net itself unless given; a net
+    named None is not labelled. Returns the canvas and the Places.
+    """
+    names = {**{net: net for net in ("XP", "XN", "ZP", "ZN", "YP", "YN", "VSS")}, **(names or {})}
     drawn = {role: matched for role, (_, matched) in fdai.pairs(report, index).items()}
     plan, _, _ = fdai.capacitor_plan(report, index)
-    canvas = row.Canvas(name)
+    canvas = row.Canvas(name, layout)
 
     # Pairs, bottom up
     placed, y = {}, 0
@@ -138,33 +179,76 @@ def layout(name, report, index):
         canvas.box(top_layer, min(strap, end), bus, max(strap + STACK, end), bus + caparray.BUS)
 
         # Metal2 tracks of the net out to the strap
-        centres = [item.track(net) for item in placed.values() if net in item.tracks]
+        lowest = stack_y
         for item in placed.values():
             if net not in item.tracks:
                 continue
             y_centre = item.track(net)
+            wide = net in item.buses
+            half = (BUS_TRACK if wide else row.TRACK) // 2
             near = item.x if net == "YN" else item.x + item.width
-            canvas.box(tech.METAL2, min(strap, near), y_centre - row.TRACK // 2,
-                       max(strap + STACK, near), y_centre + row.TRACK // 2)
-            via_row(canvas, tech.VIA2, strap + STACK // 2, y_centre)
-        canvas.box(tech.METAL3, strap, min(centres) - row.TRACK // 2, strap + STACK, stack_y + STACK)
-        canvas.label(tech.METAL3_TEXT, net, strap + STACK // 2, stack_y + STACK // 2)
+            canvas.box(tech.METAL2, min(strap, near), y_centre - half, max(strap + STACK, near), y_centre + half)
+            via_row(canvas, tech.VIA2, strap + STACK // 2, y_centre, BUS_VIAS if wide else 1)
+            lowest = min(lowest, y_centre - half)
+        canvas.box(tech.METAL3, strap, lowest, strap + STACK, stack_y + STACK)
+        if names[net]:
+            canvas.label(tech.METAL3_TEXT, names[net], strap + STACK // 2, stack_y + STACK // 2)
+
+    # Metal3 over each track of Y from the pair to its strap and over each
+    # source track of X and Z along its pair, with Via2 along the pair, halves
+    # the resistance that the core's current meets between its devices, and
+    # with it the rise of VINT.
+    for item in placed.values():
+        for net in item.tracks:
+            if net not in ("YP", "YN", "XP", "XN", "ZP", "ZN"):
+                continue
+            y_centre = item.track(net)
+            half = (BUS_TRACK if net in item.buses else row.TRACK) // 2
+            low, high = item.x, item.x + item.width
+            if net == "YN":
+                low = left
+            elif net == "YP":
+                high = right + STACK
+            canvas.box(tech.METAL3, low, y_centre - half, high, y_centre + half)
+            via_fill(canvas, tech.VIA2, (item.x + OVERLAY_PITCH, y_centre - half,
+                                         item.x + item.width - OVERLAY_PITCH, y_centre + half))
 
     # Port labels
+    tracks = {}
     for role, nets in (("gyrator_x", ("XP", "XN")), ("gyrator_z", ("ZP", "ZN"))):
         item = placed[role]
         for net in nets:
-            canvas.label(tech.METAL2_TEXT, net, item.x + row.snap(item.width // 2), item.track(net))
+            tracks[net] = (item.track(net), item.x, item.x + item.width)
+            if names[net]:
+                canvas.label(tech.METAL2_TEXT, names[net], item.x + row.snap(item.width // 2), item.track(net))
 
     # Guard ring, and the VSS bar over the VSS track out to its sides
     canvas.cell.flatten(True)
     edge = ring.hole(canvas.layout, canvas.cell, "sub")
-    ring.draw(canvas, edge, "sub", "VSS")
+    ring.draw(canvas, edge, "sub", names["VSS"])
     bottom = placed["positive"].track("VSS") - row.TRACK // 2
     canvas.box(tech.METAL2, edge.left - ring.TIE, bottom, edge.right + ring.TIE, bottom + VSS_BAR)
     for x in (edge.left - ring.TIE // 2, edge.right + ring.TIE // 2):
         for level in range(-1, 2):
             y = bottom + VSS_BAR // 2 + level * VIA1_PITCH
             canvas.box(tech.VIA1, x - row.VIA // 2, y - row.VIA // 2, x + row.VIA // 2, y + row.VIA // 2)
-    canvas.label(tech.METAL2_TEXT, "VSS", 0, bottom + VSS_BAR // 2)
-    return canvas
+    if names["VSS"]:
+        canvas.label(tech.METAL2_TEXT, names["VSS"], 0, bottom + VSS_BAR // 2)
+
+    # Metal3 over the bar between the straps, and three vias up each drain of the positive Gm pair
+    bar_metal3 = (left + STACK + SIDE_GAP, bottom, right - SIDE_GAP, bottom + VSS_BAR)
+    canvas.box(tech.METAL3, *bar_metal3)
+    via_fill(canvas, tech.VIA2, bar_metal3)
+    item = placed["positive"]
+    track = item.track("VSS")
+    for cell in item.rows:
+        for position, net in enumerate(cell.diffusions):
+            if net != "VSS":
+                continue
+            x = item.x + cell.diffusion_centre(position)
+            canvas.box(tech.METAL1, x - row.STRIP // 2, track, x + row.STRIP // 2, bottom + VSS_BAR - 50)
+            low = track + row.VIA // 2 + VIA1_SPACE_ARRAY
+            for y in range(low, bottom + VSS_BAR - 100 - row.VIA + 1, row.VIA + VIA1_SPACE_ARRAY):
+                canvas.box(tech.VIA1, x - row.VIA // 2, y, x + row.VIA // 2, y + row.VIA)
+    bar = (bottom, bottom + VSS_BAR, edge.left - ring.TIE, edge.right + ring.TIE)
+    return canvas, Places(tracks, bar, edge.enlarged(ring.TIE, ring.TIE))

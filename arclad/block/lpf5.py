@@ -25,7 +25,7 @@ from dataclasses import dataclass
 
 from arclad import InputError
 from arclad.block import fdai
-from arclad.prim import caparray, header
+from arclad.prim import caparray, header, pair, quad
 from arclad.prim.output import render
 from arclad.prim.sizes import Sizes, check, spice_length
 from arclad.size import core
@@ -119,6 +119,93 @@ def checked(array):
 
 
 # ------------------------------------------------------------------------------
+# Drawn plans and their dummies
+# ------------------------------------------------------------------------------
+
+QUAD_DUMMIES    = 1
+REPLICA_DUMMIES = 1
+PAIRS           = {"Md": ("INP", "INN", "XAP", "XAN"), "M11": ("VCM", "VCM", "OUTP", "OUTN")}
+QUADS           = {"M1": ("XAP", "XAN"), "M5": ("XBP", "XBN"), "M9": ("OUTP", "OUTN")}
+FDAI_NETS       = {
+    1: {"XP": "XAP", "XN": "XAN", "ZP": "XBP", "ZN": "XBN", "YP": "YAP", "YN": "YAN", "VSS": "VSS"},
+    2: {"XP": "XBP", "XN": "XBN", "ZP": "OUTP", "ZN": "OUTN", "YP": "YBP", "YN": "YBN", "VSS": "VSS"},
+}
+
+
+def sized(report, name):
+    """Size of device NAME of the report, as both the schematic and the layout draw it."""
+    return fdai.size(report, name)
+
+
+def pair_plan(report, name):
+    """Md or M11 and its twin as a split-well interdigitated pair, as the FDAI draws its pairs."""
+    return fdai.pair_plan(name, sized(report, name))
+
+
+def pair_nets(name):
+    """Nets of the pair's ports; the drains are on VSS."""
+    gate_a, gate_b, source_a, source_b = PAIRS[name]
+    return {"DA": "VSS", "DB": "VSS", "GA": gate_a, "GB": gate_b, "SA": source_a, "SB": source_b}
+
+
+def quad_plan(report, name):
+    """M1, M5 or M9 and its twin as a cross-coupled quad."""
+    size = sized(report, name)
+    try:
+        device = check(size["model"], size["w"] + "u", size["l"] + "u", size["nf"])
+        return quad.Plan(device, QUAD_DUMMIES)
+    except InputError as error:
+        raise InputError(f"{name} cannot be drawn as a quad: {error}") from None
+
+
+def replica_sizes(report):
+    """MR1, MR2 and MR3 with their drain, gate and source nets, in drawing order."""
+    placed = []
+    for device in core.REPLICA:
+        size = sized(report, device.name)
+        placed.append((device, check(size["model"], size["w"] + "u", size["l"] + "u", size["nf"])))
+    return placed
+
+
+def dummy(name, net, sizes, count, drain=None):
+    """COUNT dummy fingers of SIZES' finger on NET; a drain other than NET makes an off device."""
+    return {"name": name, "drain": drain or net, "gate": net, "source": net, "model": sizes.device,
+            "w": spice_length(count * sizes.finger_width), "l": spice_length(sizes.length), "ng": count}
+
+
+def dummies(report, mirror_sizes):
+    """Every dummy finger that the layout draws, on its well's net."""
+    listed = []
+    for index, nets in FDAI_NETS.items():
+        for sized, matched in fdai.pairs(report, index).values():
+            device = matched.plan.sizes
+            for net, count in matched.dummies().items():
+                listed.append(dummy(f"XDUMMY_{matched.device}_{nets[net]}", nets[net], device, count))
+    for name in PAIRS:
+        plan = pair_plan(report, name)
+        nets = pair_nets(name)
+        for port, count in pair.dummy_fingers(plan).items():
+            listed.append(dummy(f"XDUMMY_{name}_{nets[port]}", nets[port], plan.sizes, count))
+    for name in QUADS:
+        plan = quad_plan(report, name)
+        listed.append(dummy(f"XDUMMY_{name}", "VINT", plan.sizes, 4 * plan.dummies))
+    # A row of odd fingers ends on a drain, so its dummy on that end is an off device.
+    for device, sizes in replica_sizes(report):
+        if sizes.fingers % 2:
+            listed.append(dummy(f"XDUMMY_{device.name}", device.source, sizes, REPLICA_DUMMIES))
+            listed.append(dummy(f"XDUMMY_{device.name}_OFF", device.source, sizes, REPLICA_DUMMIES,
+                                drain=device.drain))
+        else:
+            listed.append(dummy(f"XDUMMY_{device.name}", device.source, sizes, 2 * REPLICA_DUMMIES))
+
+    # MB ends the header's row on its drain. A dummy beyond it would be an off
+    # device from IBIAS to VDD, which left the sleep operating point at mos_ss
+    # and 0 C without a solution, so that end has none.
+    listed.append(dummy("XDUMMY_MH", "VDD", mirror_sizes.reference, 1))
+    return listed
+
+
+# ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
 
@@ -126,10 +213,10 @@ def devices(report):
     """Core and replica devices, both halves of the core, with their nets."""
     placed = []
     for device in core.CORE + core.REPLICA:
-        sized = fdai.size(report, device.name)
+        size = sized(report, device.name)
         halves = core.HALVES if device in core.CORE else (None,)
         for half in halves:
-            placed.append({**sized, "name": device.name + (half or ""), "drain": node(device.drain, half),
+            placed.append({**size, "name": device.name + (half or ""), "drain": node(device.drain, half),
                            "gate": node(device.gate, half), "source": node(device.source, half)})
     return placed
 
@@ -156,7 +243,7 @@ def netlist(report, sizing="", name="lpf5"):
     arrays = capacitors(report)
     text = render("lpf5.spice.j2", name=name, sizing=sizing, fc=fc, ports=PORTS, devices=devices(report),
                   header=header_devices(sizes), mirror=sizes, length=spice_length(sizes.header.length),
-                  arrays=arrays)
+                  arrays=arrays, dummies=dummies(report, sizes))
     return text, sizes, arrays
 
 

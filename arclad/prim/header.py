@@ -114,8 +114,8 @@ def pmos_rows(sizes):
     return rows
 
 
-def draw_pulldown(canvas, x, strips):
-    """MN with its gate head up and its source down to a p+ tap; returns its right edge."""
+def draw_pulldown(canvas, x, strips, label=True):
+    """MN with its gate head up and its source down to a p+ tap, labelled VSS if label; returns its right edge."""
     width, length = PULLDOWN.finger_width, PULLDOWN.length
     right = x + 2 * row.DIFF_END + length
     half = row.STRIP // 2
@@ -143,7 +143,8 @@ def draw_pulldown(canvas, x, strips):
     canvas.box(tech.PSD, x - TAP_PSD, TAP_BOTTOM - TAP_PSD, right + TAP_PSD, TAP_TOP + TAP_PSD)
     canvas.contact_line((TAP_BOTTOM + TAP_TOP) // 2, x + row.CONT_ACTIV, right - row.CONT_ACTIV)
     canvas.box(tech.METAL1, x, TAP_BOTTOM, right, TAP_TOP)
-    canvas.label(tech.METAL1_TEXT, "VSS", (x + right) // 2, (TAP_BOTTOM + TAP_TOP) // 2)
+    if label:
+        canvas.label(tech.METAL1_TEXT, "VSS", (x + right) // 2, (TAP_BOTTOM + TAP_TOP) // 2)
     return right
 
 

@@ -127,11 +127,11 @@ def make_row(plan, units, x, nets):
                    finger_width=plan.sizes.finger_width, length=plan.sizes.length, x=x)
 
 
-def draw(canvas, plan, nets, tracks, labels=True):
+def draw(canvas, plan, nets, tracks, labels=True, bus_width=row.TRACK):
     """Draw the pair's rows with each port on nets[port]; tracks: nets of the Metal2 tracks, upward.
 
     Returns the rows and the centre line of each Metal2 track by net. With
-    split wells the sources run on Metal2 tracks below the rows.
+    split wells the sources run on Metal2 tracks of bus_width below the rows.
     """
     strips = row.Strips()
     rows, x = [], 0
@@ -145,7 +145,7 @@ def draw(canvas, plan, nets, tracks, labels=True):
     centres = row.draw_tracks(canvas, strips, tracks, plan.sizes.finger_width + row.TRACK_START, left, right,
                               labels)
     if plan.wells == "split":
-        centres.update(row.draw_bus_tracks(canvas, rows, [nets["SA"], nets["SB"]], left, right, labels))
+        centres.update(row.draw_bus_tracks(canvas, rows, [nets["SA"], nets["SB"]], left, right, labels, bus_width))
     return rows, centres
 
 

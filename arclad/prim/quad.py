@@ -18,6 +18,12 @@ P, N, N, P upward. Each row reaches the two tracks on its side, and
 vertical Metal1 straps beyond the row ends join the two P tracks (outer
 strap) and the two N tracks (inner strap). The end source strip of each
 row runs on to the other row's tie, which joins the two ties as S.
+
+With an odd count of units on each row (nf twice an odd number), the
+straps are crossed: the outer strap joins the lower P track to the upper
+track of the other pair, so the tracks run P, N, P, N upward and the top
+row holds the units of the other device. A turned onto B, the drawing
+stays point-symmetric, and each device has nf / 2 units.
 """
 
 from dataclasses import dataclass
@@ -34,7 +40,7 @@ HELP  = "cross-coupled pair as a point-symmetric quad"
 PORTS = ["P", "N", "S"]
 DRAIN = {"A": "P", "B": "N"}
 GATE  = {"A": "N", "B": "P"}
-GROUP = 4
+GROUP = 2
 
 # ------------------------------------------------------------------------------
 # Strap positions (nm, from the left end of the bottom row's Activ)
@@ -58,8 +64,17 @@ class Plan:
         if self.dummies < 0:
             raise InputError(f"dummies {self.dummies} is below 0")
         if self.sizes.fingers % GROUP:
-            raise InputError(f"quad needs nf a multiple of {GROUP}, a unit of two fingers of each device "
-                             f"on each row; nf is {self.sizes.fingers}")
+            raise InputError(f"quad needs nf a multiple of {GROUP}, in units of two fingers around one drain; "
+                             f"nf is {self.sizes.fingers}")
+
+    @property
+    def units(self):
+        """Units of two fingers on each row."""
+        return self.sizes.fingers // 2
+
+    @property
+    def crossed(self):
+        return self.units % 2 == 1
 
 
 def add_arguments(command):
@@ -79,7 +94,7 @@ def build(name, arguments):
 def bottom_row(plan):
     gates = ["S"] * plan.dummies
     diffusions = ["S"] * (plan.dummies + 1)
-    for unit in "AB" * (plan.sizes.fingers // GROUP):
+    for unit in ("AB" * plan.units)[:plan.units]:
         gates += [GATE[unit]] * 2
         diffusions += [DRAIN[unit], "S"]
     gates += ["S"] * plan.dummies
@@ -88,20 +103,29 @@ def bottom_row(plan):
                    finger_width=plan.sizes.finger_width, length=plan.sizes.length)
 
 
-def draw_half(half, bottom, tracks, centre_y):
-    """The bottom row, its two tracks and the left straps, for one half."""
+def draw_half(half, bottom, tracks, centre_y, crossed=False):
+    """The bottom row, its two tracks and the left straps, for one half.
+
+    Crossed, each strap joins its track to the other net's track of the
+    turned half, and each track runs on to the turned half's strap of the
+    other kind on the right.
+    """
     strips = row.Strips()
     row.draw_row(half, bottom, strips)
     width = bottom.activ_width
     turn = 2 * centre_y
+    other = {"P": "N", "N": "P"}
+    straps = {"P": OUTER_X, "N": INNER_X}
 
     # Tracks and straps
-    for net, strap_x in (("P", OUTER_X), ("N", INNER_X)):
+    for net, strap_x in straps.items():
         y = tracks[net]
+        upper = turn - tracks[other[net]] if crossed else turn - y
         left = strap_x - TRACK_END
-        row.draw_tracks(half, strips, [net], y, left, width - left, labels=False)
-        half.box(tech.METAL1, strap_x - HALF, y - VIA_REACH, strap_x + HALF, turn - y + VIA_REACH)
-        for via_y in (y, turn - y):
+        right = width - (straps[other[net]] if crossed else strap_x) + TRACK_END
+        row.draw_tracks(half, strips, [net], y, left, right, labels=False)
+        half.box(tech.METAL1, strap_x - HALF, min(y, upper) - VIA_REACH, strap_x + HALF, max(y, upper) + VIA_REACH)
+        for via_y in (y, upper):
             half.box(tech.VIA1, strap_x - row.VIA // 2, via_y - row.VIA // 2,
                      strap_x + row.VIA // 2, via_y + row.VIA // 2)
 
@@ -109,16 +133,25 @@ def draw_half(half, bottom, tracks, centre_y):
     half.box(tech.METAL1, SOURCE_X - HALF, row.TIE_BOTTOM, SOURCE_X + HALF, turn - row.TIE_BOTTOM)
 
 
-def layout(name, plan):
+@dataclass(frozen=True)
+class Drawn:
+    """Extents of a drawn quad (nm): its Activ width, the centre of the turn and the lower tracks."""
+
+    width:    int
+    centre_y: int
+    tracks:   dict
+
+
+def draw(canvas, plan):
+    """Both rows, their tracks and straps and the well into canvas, without labels."""
     bottom = bottom_row(plan)
     width = bottom.activ_width
     first = plan.sizes.finger_width + row.TRACK_START
     tracks = {"P": first, "N": first + row.TRACK_PITCH}
     centre_y = first + row.TRACK_PITCH + row.TRACK_PITCH // 2
 
-    canvas = row.Canvas(name)
-    half = row.Canvas(name + "_half", canvas.layout)
-    draw_half(half, bottom, tracks, centre_y)
+    half = row.Canvas(canvas.cell.name + "_half", canvas.layout)
+    draw_half(half, bottom, tracks, centre_y, plan.crossed)
     canvas.cell.insert(db.CellInstArray(half.cell.cell_index(), db.Trans()))
     canvas.cell.insert(db.CellInstArray(half.cell.cell_index(), db.Trans(db.Trans.R180, width, 2 * centre_y)))
     canvas.cell.flatten(True)
@@ -127,11 +160,17 @@ def layout(name, plan):
     well = (-row.WELL, row.TIE_BOTTOM - row.WELL, width + row.WELL, 2 * centre_y - row.TIE_BOTTOM + row.WELL)
     canvas.box(tech.NWELL, *well)
     canvas.box(tech.THICKGATEOX, *well)
+    return Drawn(width, centre_y, tracks)
+
+
+def layout(name, plan):
+    canvas = row.Canvas(name)
+    drawn = draw(canvas, plan)
 
     # Port labels
-    middle = row.snap(width // 2)
-    canvas.label(tech.METAL2_TEXT, "P", middle, tracks["P"])
-    canvas.label(tech.METAL2_TEXT, "N", middle, tracks["N"])
+    middle = row.snap(drawn.width // 2)
+    canvas.label(tech.METAL2_TEXT, "P", middle, drawn.tracks["P"])
+    canvas.label(tech.METAL2_TEXT, "N", middle, drawn.tracks["N"])
     canvas.label(tech.METAL1_TEXT, "S", middle, (row.TIE_TOP + row.TIE_BOTTOM) // 2)
     return canvas
 

@@ -165,7 +165,7 @@ def layout(name, inner, kind, net):
 
 
 def draw(canvas, edge, kind, net):
-    """A ring of kind outside edge, the inner edge of its Activ, labelled net."""
+    """A ring of kind outside edge, the inner edge of its Activ, labelled net unless net is None."""
     frame(canvas, tech.ACTIV, edge, TIE)
     frame(canvas, tech.METAL1, edge, TIE)
 
@@ -184,7 +184,8 @@ def draw(canvas, edge, kind, net):
     else:
         frame(canvas, tech.NWELL, edge.enlarged(-WELL_OVER, -WELL_OVER), TIE + 2 * WELL_OVER)
 
-    canvas.label(tech.METAL1_TEXT, net, row.snap(edge.center().x), edge.bottom - centre)
+    if net:
+        canvas.label(tech.METAL1_TEXT, net, row.snap(edge.center().x), edge.bottom - centre)
 
 
 # ------------------------------------------------------------------------------

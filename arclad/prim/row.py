@@ -231,24 +231,29 @@ def draw_tracks(canvas, strips, order, first_y, left, right, labels=True):
     return centres
 
 
-def draw_bus_tracks(canvas, rows, order, left, right, labels=True):
-    """Metal2 tracks below the rows for their buses, one per bus net.
+def draw_bus_tracks(canvas, rows, order, left, right, labels=True, width=TRACK):
+    """Metal2 tracks of width below the rows for their buses, one per bus net.
 
-    Each row's bus drops on a Metal1 stub at the row's centre to the via on
-    its net's track.
+    Each diffusion on a row's bus drops on a Metal1 stub through the tie to
+    a via on its net's track, so that a source reaches its track through as
+    many vias as the row has sources.
     """
     half = STRIP // 2
+    gap = TRACK_PITCH - TRACK
     centres = {}
     for index, net in enumerate(order):
-        y = TIE_BOTTOM - WELL - TRACK_PITCH // 2 - index * TRACK_PITCH
+        y = TIE_BOTTOM - WELL - gap // 2 - width // 2 - index * (width + gap)
         centres[net] = y
         for row in rows:
             if row.bus != net:
                 continue
-            x = snap(row.x + row.activ_width // 2)
-            canvas.box(tech.METAL1, x - half, y - VIA // 2 - VIA_ENDCAP, x + half, TIE_BOTTOM)
-            canvas.box(tech.VIA1, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
-        canvas.box(tech.METAL2, left, y - TRACK // 2, right, y + TRACK // 2)
+            for position, diffusion in enumerate(row.diffusions):
+                if diffusion != net:
+                    continue
+                x = row.diffusion_centre(position)
+                canvas.box(tech.METAL1, x - half, y - VIA // 2 - VIA_ENDCAP, x + half, TIE_BOTTOM)
+                canvas.box(tech.VIA1, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+        canvas.box(tech.METAL2, left, y - width // 2, right, y + width // 2)
         if labels:
             canvas.label(tech.METAL2_TEXT, net, (left + right) // 2, y)
     return centres

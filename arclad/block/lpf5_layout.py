@@ -1,0 +1,662 @@
+# ------------------------------------------------------------------------------
+# lpf5_layout.py   the filter layout drawn whole from the sizing report
+# ------------------------------------------------------------------------------
+"""Layout of lpf5, drawn from the same sizing report as its schematic.
+
+The parts follow the floorplan of arclad architecture, Section 1.5, from
+the top edge down, each centred on the block's vertical axis with the
+p half on the left:
+
+    header      MH and MB in one row, MS and MP in its well, MN, the VCM replica
+    row 2       Md as a pair, M1 as a quad, C1
+    row 3       FDAI 1 in its substrate ring
+    row 4       M5 as a quad, C3
+    row 5       FDAI 2 in its substrate ring
+    row 6       M9 as a quad, M11 as a pair, C5
+
+The header is drawn with its n-well tie down and turned over, so that the
+VDD rail lies on the top edge and the VINT rail faces the core. The X
+nets of the p half run on a Metal3 channel left of the parts and those of
+the n half on one right of them. Each part meets its channel on a Metal2
+feeder, and each array on its P bus (TopMetal1) or its N bus (Metal5).
+INP and INN run down outer channels from the top edge to Md.
+
+VINT, VSS and VCM run down the axis on TopMetal2: VCM on the axis, a VINT
+spine on each side of it and a VSS spine outside each VINT spine. Each
+quad lies under a plate of Metal3 to TopMetal1 on its source, and each VSS
+bar, the header's VINT rail and the two VCM tracks climb via stacks to
+their spines. Every port is labelled on metal on the top edge, the
+outputs on the bottom edge, and VINT and VCM on their spines.
+
+Coordinates are in nm, with the axis at x = 0 and the top edge at y = 0.
+"""
+
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from arclad import InputError, tech
+from arclad.block import fdai, fdai_layout, lpf5
+from arclad.prim import caparray, header, pair, quad, row
+from arclad.tech import nm
+
+# ------------------------------------------------------------------------------
+# Dimensions (nm)
+# ------------------------------------------------------------------------------
+
+GAP        = 4000
+BAR        = 1500
+TIE_BAR    = 1500
+RAIL       = 6000
+CHANNEL    = 6000
+CHANNEL_IN = 4000
+CHANNEL_UP = 3000
+FEEDER     = row.TRACK
+FEED       = 4000
+NECK       = 1000
+PORT_GAP   = 2000
+EDGE       = 1000
+
+# Lanes of TopMetal2 as (net, left, right); the n-side lanes mirror them.
+# Lanes wider than 2.5 um keep 5 um apart over their long parallel runs (TM2.bR).
+SPINES = (("VCM", -1000, 1000), ("VINT", 6000, 12000), ("VSS", 17000, 23000))
+
+# Via stacks from Metal1 up to TopMetal2: each cut with its size, its space
+# in an array (Vn.b1 for the lower cuts) and its enclosure by the metal below and above.
+LADDER = (tech.METAL1, tech.METAL2, tech.METAL3, tech.METAL4, tech.METAL5, tech.TOPMETAL1, tech.TOPMETAL2)
+CUTS = (
+    (tech.VIA1,    nm(tech.VIA1_SIZE),    nm(tech.VIAN_SPACE_ARRAY), 50,  50),
+    (tech.VIA2,    nm(tech.VIAN_SIZE),    nm(tech.VIAN_SPACE_ARRAY), 50,  50),
+    (tech.VIA3,    nm(tech.VIAN_SIZE),    nm(tech.VIAN_SPACE_ARRAY), 50,  50),
+    (tech.VIA4,    nm(tech.VIAN_SIZE),    nm(tech.VIAN_SPACE_ARRAY), 50,  50),
+    (tech.TOPVIA1, nm(tech.TOPVIA1_SIZE), nm(tech.TOPVIA1_SPACE), nm(tech.METAL5_ENCLOSE_TV1),
+     nm(tech.TOPMETAL1_ENCLOSE_TV1)),
+    (tech.TOPVIA2, nm(tech.TOPVIA2_SIZE), nm(tech.TOPVIA2_SPACE), nm(tech.TOPMETAL1_ENCLOSE_TV2),
+     nm(tech.TOPMETAL2_ENCLOSE_TV2)),
+)
+M2, M3, M4, M5, TM1, TM2 = range(1, 7)
+PAD = nm(tech.TOPMETAL2_WIDTH)
+
+
+# ------------------------------------------------------------------------------
+# Via arrays and stacks
+# ------------------------------------------------------------------------------
+
+def spread(low, high, size, pitch):
+    """Lower edges of the most cuts of size at pitch from low to high, centred."""
+    if high - low < size:
+        return []
+    count = (high - low - size) // pitch + 1
+    first = row.snap(low + (high - low - (count - 1) * pitch - size) // 2)
+    return [first + index * pitch for index in range(count)]
+
+
+def cuts(canvas, level, box):
+    """An array of the cut above LADDER[level] filling box within both enclosures; its count."""
+    layer, size, space, below, above = CUTS[level]
+    margin = max(below, above)
+    left, bottom, right, top = box
+    xs = spread(left + margin, right - margin, size, size + space)
+    ys = spread(bottom + margin, top - margin, size, size + space)
+    if not xs or not ys:
+        raise InputError(f"no {layer} cut fits in {(right - left) / 1000:g} by {(top - bottom) / 1000:g} um")
+    for x in xs:
+        for y in ys:
+            canvas.box(layer, x, y, x + size, y + size)
+    return len(xs) * len(ys)
+
+
+def stack(canvas, box, low, high):
+    """Plates of every metal from LADDER[low] to LADDER[high] on box, with full cut arrays between."""
+    for level in range(low, high + 1):
+        canvas.box(LADDER[level], *box)
+    for level in range(low, high):
+        cuts(canvas, level, box)
+
+
+def centred_box(x, y, width, height):
+    return (x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+
+def lanes(net):
+    """x extents of the TopMetal2 lanes of net, p side first."""
+    found = [(left, right) for name, left, right in SPINES if name == net]
+    left, right = found[0]
+    if left < 0:
+        return [(left, right)]
+    return [(-right, -left), (left, right)]
+
+
+# ------------------------------------------------------------------------------
+# Parts
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Part:
+    """A part drawn in a cell of its own, with named places in its own frame."""
+
+    cell: object
+    places: dict = field(default_factory=dict)
+    trans: db.Trans = field(default_factory=db.Trans)
+
+    @property
+    def box(self):
+        return self.cell.bbox().transformed(self.trans)
+
+    def y(self, name):
+        return self.trans.trans(db.Point(0, self.places[name])).y
+
+    def point(self, x, y):
+        moved = self.trans.trans(db.Point(x, y))
+        return moved.x, moved.y
+
+    def span(self, name):
+        """A named (low y, high y) of the part in the block's frame."""
+        low, high = self.places[name]
+        ends = sorted((self.y_of(low), self.y_of(high)))
+        return ends[0], ends[1]
+
+    def y_of(self, value):
+        return self.trans.trans(db.Point(0, value)).y
+
+
+def centred(canvas, width):
+    """Shift that centres a drawing of width drawn from x = 0."""
+    return row.snap(-width // 2)
+
+
+def insert(parent, cell, dx, dy=0):
+    parent.cell.insert(db.CellInstArray(cell.cell_index(), db.Trans(dx, dy)))
+
+
+# Header ------------------------------------------------------------------------
+
+def header_part(layout, report, mirror):
+    """MH with MB, MS, MP and MN, the VDD and VINT rails, the ports on Metal3 and the replica.
+
+    Drawn with the tie down; the block turns it over. MB is the last
+    finger of MH's row and shares its source diffusion with MH's last finger,
+    so that its source is tapped at MH's source (design review, DR22). The
+    row's dummy stands at MH's end, and the schematic says why MB's end has none.
+    """
+    canvas = row.Canvas("lpf5_header", layout)
+    strips = row.Strips()
+    mh, mb = mirror.header, mirror.reference
+
+    # MH and MB, then MS and MP in the same well
+    diffusions = ["VDD", "VDD"] + ["VINT" if finger % 2 == 0 else "VDD" for finger in range(mh.fingers)]
+    main = row.Row(gates=["VDD"] + ["IBIAS"] * (mh.fingers + 1),
+                   diffusions=diffusions + ["IBIAS"], bus="VDD",
+                   finger_width=mh.finger_width, length=mh.length)
+    main.x = centred(canvas, main.activ_width)
+    switch = row.Row(gates=["SLEEPB"] * header.SWITCH.fingers,
+                     diffusions=["VDD" if index % 2 == 0 else "IBIAS" for index in range(header.SWITCH.fingers + 1)],
+                     bus="VDD", finger_width=header.SWITCH.finger_width, length=header.SWITCH.length,
+                     x=main.well_right + row.WELL)
+    pullup = row.Row(gates=["SLEEP"], diffusions=["VDD", "SLEEPB"], bus="VDD",
+                     finger_width=header.PULLUP.finger_width, length=header.PULLUP.length,
+                     x=switch.well_right + row.WELL)
+    rows = [main, switch, pullup]
+    for cell in rows:
+        row.draw_row(canvas, cell, strips)
+    tallest = max(cell.finger_width for cell in rows)
+    well = (main.well_left, row.TIE_BOTTOM - row.WELL, pullup.well_right, tallest + row.WELL)
+    canvas.box(tech.NWELL, *well)
+    canvas.box(tech.METAL1, main.x, row.TIE_BOTTOM, pullup.x + pullup.activ_width, row.TIE_TOP)
+
+    # MN in the substrate
+    pulldown_left = well[2] + header.WELL_TO_NMOS
+    pulldown_right = header.draw_pulldown(canvas, pulldown_left, strips, label=False)
+    canvas.box(tech.THICKGATEOX, well[0], well[1], pulldown_right + header.THICKOX, well[3])
+
+    # Thin tracks and the port lines
+    first = tallest + row.TRACK_START
+    ibias_x = pulldown_right + PORT_GAP
+    sleep_x = ibias_x + PORT_GAP
+    spans = {"IBIAS": (main.x, ibias_x + 2 * FEEDER),
+             "SLEEPB": (switch.x, pulldown_right),
+             "SLEEP": (pullup.x, sleep_x + 2 * FEEDER)}
+    edge = row.TIE_BOTTOM - RAIL
+    for index, (net, (left, right)) in enumerate(spans.items()):
+        y = first + index * row.TRACK_PITCH
+        row.draw_tracks(canvas, strips, [net], y, left, right, labels=False)
+        if net in ("IBIAS", "SLEEP"):
+            x = ibias_x if net == "IBIAS" else sleep_x
+            canvas.box(tech.VIA2, *centred_box(x, y, row.VIA, row.VIA))
+            canvas.box(tech.METAL3, x - FEEDER // 2, edge, x + FEEDER // 2, y + FEEDER // 2 + 50)
+            canvas.label(tech.METAL3_TEXT, net, x, edge + FEEDER)
+
+    # VINT rail over MH's drains
+    rail = first + 3 * row.TRACK_PITCH - row.TRACK // 2
+    left, right = main.x, main.x + main.activ_width
+    # The replica's VINT track lies on the rail's upper edge, so the strips' vias keep below it.
+    for x, start in strips.starts["VINT"]:
+        half = row.STRIP // 2
+        canvas.box(tech.METAL1, x - half, start, x + half, rail + RAIL - 2 * row.TRACK + 50)
+        via_column(canvas, x, rail + 100, rail + RAIL - 2 * row.TRACK)
+    stack(canvas, (left, rail, right, rail + RAIL), M2, M3)
+
+    # VDD rail under the tie, each source of MH and MB reached below it
+    for index, net in enumerate(main.diffusions):
+        if net == "VDD":
+            x = main.diffusion_centre(index)
+            canvas.box(tech.METAL1, x - row.STRIP // 2, edge + 50, x + row.STRIP // 2, row.TIE_BOTTOM)
+            via_column(canvas, x, edge + 100, row.TIE_BOTTOM - 100)
+    stack(canvas, (left, edge, right, row.TIE_BOTTOM), M2, M3)
+    canvas.label(tech.METAL3_TEXT, "VDD", 0, edge + RAIL // 2)
+
+    # Replica above the VINT rail, its VINT bus track on the rail
+    replica, places = replica_part(layout, report)
+    dy = rail + RAIL - places["VINT"] - row.TRACK // 2
+    insert(canvas, replica, 0, dy)
+
+    # MN's tap down to the replica's VSS bar on Metal4
+    tap_x = row.snap((pulldown_left + pulldown_right) // 2)
+    tap_y = (header.TAP_BOTTOM + header.TAP_TOP) // 2
+    canvas.box(tech.VIA1, *centred_box(tap_x, tap_y, row.VIA, row.VIA))
+    for layer in (tech.METAL2, tech.METAL3):
+        canvas.box(layer, *centred_box(tap_x, tap_y, 600, 600))
+    canvas.box(tech.VIA2, *centred_box(tap_x, tap_y, row.VIA, row.VIA))
+    canvas.box(tech.VIA3, *centred_box(tap_x, tap_y, row.VIA, row.VIA))
+    bar_low, bar_high = places["BAR"]
+    bar_y = dy + (bar_low + bar_high) // 2
+    vss_right = lanes("VSS")[1][1]
+    canvas.box(tech.METAL4, tap_x - 300, tap_y - 300, tap_x + 300, bar_y + 300)
+    canvas.box(tech.METAL4, vss_right - 300, bar_y - 300, tap_x + 300, bar_y + 300)
+
+    places = {"VDD_RAIL": (edge, row.TIE_BOTTOM), "VINT_RAIL": (rail, rail + RAIL),
+              "VSS_BAR": (dy + bar_low, dy + bar_high), "VCM": dy + places["VCM"],
+              "LEFT": left, "RIGHT": right}
+    return Part(canvas.cell, places)
+
+
+def via_column(canvas, x, low, high):
+    """Via1 up a strip at x from low to high, at the least space of a single column."""
+    pitch = row.VIA + nm(tech.VIA1_SPACE)
+    for y in spread(low, high, row.VIA, pitch):
+        canvas.box(tech.VIA1, x - row.VIA // 2, y, x + row.VIA // 2, y + row.VIA)
+
+
+def replica_part(layout, report):
+    """MR1, MR2 and MR3, each in its own well, with their tracks; places in the cell's frame."""
+    canvas = row.Canvas("lpf5_replica", layout)
+    strips = row.Strips()
+    rows, x = [], 0
+    count = lpf5.REPLICA_DUMMIES
+    for device, sizes in lpf5.replica_sizes(report):
+        fingers = [device.drain if index % 2 == 0 else device.source for index in range(sizes.fingers)]
+        cell = row.Row(gates=[device.source] * count + [device.gate] * sizes.fingers + [device.source] * count,
+                       diffusions=[device.source] * (count + 1) + fingers + [device.source] * count,
+                       bus=device.source, finger_width=sizes.finger_width, length=sizes.length, x=x)
+        row.draw_row(canvas, cell, strips)
+        rows.append(cell)
+        x = cell.well_right + row.WELL_GAP + row.WELL
+    width = rows[-1].x + rows[-1].activ_width
+    shift = centred(canvas, width)
+    tallest = max(cell.finger_width for cell in rows)
+    first = tallest + row.TRACK_START
+    diodes(canvas, rows, strips, {"NR": first, "VCM": first + row.TRACK_PITCH, "VSS": first + 2 * row.TRACK_PITCH})
+
+    # Tracks above and bus tracks below, joined for NR and VCM at the ends
+    left, right = -1000, width + 1000
+    above = row.draw_tracks(canvas, strips, ["NR", "VCM", "VSS"], first, left, right, labels=False)
+    below = row.draw_bus_tracks(canvas, rows, ["NR", "VCM", "VINT"], left, right, labels=False)
+    for net, x in (("NR", left + FEEDER), ("VCM", right - FEEDER)):
+        for y in (above[net], below[net]):
+            canvas.box(tech.VIA2, *centred_box(x, y, row.VIA, row.VIA))
+        canvas.box(tech.METAL3, x - FEEDER // 2, below[net] - FEEDER // 2 - 50,
+                   x + FEEDER // 2, above[net] + FEEDER // 2 + 50)
+
+    # VSS bar out to the VSS lanes
+    reach = lanes("VSS")[1][1] + 1000
+    bar = above["VSS"] - row.TRACK // 2
+    canvas.box(tech.METAL2, -reach - shift, bar, reach - shift, bar + BAR)
+
+    moved = row.Canvas("lpf5_replica_placed", layout)
+    insert(moved, canvas.cell, shift)
+    return moved.cell, {"VINT": below["VINT"], "VCM": above["VCM"], "BAR": (bar, bar + BAR)}
+
+
+def diodes(canvas, rows, strips, tracks):
+    """Each gate of a diode row joined on Metal1 to the drain beside it at its track.
+
+    A gate and its drain lie less than a Via1 pitch apart at 0.4 um, so
+    only the drains take a via to the track.
+    """
+    half = row.STRIP // 2
+    for cell in rows:
+        net = cell.gates[len(cell.gates) // 2]
+        gates = {row.snap(cell.gate_x(index) + cell.length // 2)
+                 for index, gate in enumerate(cell.gates) if gate == net}
+        drains = [cell.diffusion_centre(index) for index, diffusion in enumerate(cell.diffusions)
+                  if diffusion == net]
+        y = tracks[net]
+        kept = []
+        for x, start in strips.starts[net]:
+            if x not in gates:
+                kept.append((x, start))
+                continue
+            drain = min(drains, key=lambda centre: abs(centre - x))
+            canvas.box(tech.METAL1, x - half, start, x + half, y + half)
+            canvas.box(tech.METAL1, min(x, drain) - half, y - half, max(x, drain) + half, y + half)
+        strips.starts[net] = kept
+
+
+# Pairs, quads and arrays ------------------------------------------------------
+
+def pair_part(layout, report, name):
+    """Md or M11 with its twin, centred; places: the track of each net and the VSS bar."""
+    plan = lpf5.pair_plan(report, name)
+    nets = lpf5.pair_nets(name)
+    canvas = row.Canvas(f"lpf5_{name}_drawn", layout)
+    gates = [nets["GA"]] if nets["GA"] == nets["GB"] else [nets["GA"], nets["GB"]]
+    rows, tracks = pair.draw(canvas, plan, nets, gates + ["VSS"], labels=False, bus_width=fdai_layout.BUS_TRACK)
+    width = rows[-1].x + rows[-1].activ_width
+    bar = tracks["VSS"] - row.TRACK // 2
+    canvas.box(tech.METAL2, 0, bar, width, bar + BAR)
+
+    # Metal3 over the source tracks, as the FDAI has it
+    half = fdai_layout.BUS_TRACK // 2
+    for net in (nets["SA"], nets["SB"]):
+        y = tracks[net]
+        canvas.box(tech.METAL3, 0, y - half, width, y + half)
+        fdai_layout.via_fill(canvas, tech.VIA2, (fdai_layout.OVERLAY_PITCH, y - half,
+                                                 width - fdai_layout.OVERLAY_PITCH, y + half))
+
+    shift = centred(canvas, width)
+    placed = row.Canvas(f"lpf5_{name}", layout)
+    insert(placed, canvas.cell, shift)
+    places = {net: y for net, y in tracks.items()}
+    places.update({"BAR": (bar, bar + BAR), "LEFT": shift, "RIGHT": shift + width})
+    return Part(placed.cell, places)
+
+
+def quad_part(layout, report, name):
+    """M1, M5 or M9 as a quad under its VINT plate, centred; places: the lower P and N tracks."""
+    plan = lpf5.quad_plan(report, name)
+    canvas = row.Canvas(f"lpf5_{name}_drawn", layout)
+    drawn = quad.draw(canvas, plan)
+    width, turn = drawn.width, 2 * drawn.centre_y
+
+    # Ties to Metal2 and Metal3 bars, and the plate from Metal4 to TopMetal1
+    pitch = row.VIA + nm(tech.VIA1_SPACE)
+    tie_y = (row.TIE_BOTTOM + row.TIE_TOP) // 2
+    bars = [(0, row.TIE_BOTTOM - TIE_BAR, width, row.TIE_TOP),
+            (0, turn - row.TIE_TOP, width, turn - row.TIE_BOTTOM + TIE_BAR)]
+    for y in (tie_y, turn - tie_y):
+        for x in spread(100, width - 100, row.VIA, pitch):
+            canvas.box(tech.VIA1, x, y - row.VIA // 2, x + row.VIA, y + row.VIA // 2)
+    for box in bars:
+        canvas.box(tech.METAL2, *box)
+        canvas.box(tech.METAL3, *box)
+        cuts(canvas, M2, box)
+        cuts(canvas, M3, box)
+    plate = (0, bars[0][1], width, bars[1][3])
+    stack(canvas, plate, M4, M5)
+
+    # Each track carries a drain and the other device's gate, so Metal3 over
+    # it, under the plate, halves its resistance.
+    half = row.TRACK // 2
+    lower = sorted(drawn.tracks.values())
+    for y in lower + [turn - y for y in lower]:
+        canvas.box(tech.METAL3, 0, y - half, width, y + half)
+        fdai_layout.via_fill(canvas, tech.VIA2, (fdai_layout.OVERLAY_PITCH // 2, y - half,
+                                                 width - fdai_layout.OVERLAY_PITCH // 2, y + half))
+
+    # TopMetal1 reaches out under both VINT lanes.
+    reach = lanes("VINT")[1][1]
+    shift = centred(canvas, width)
+    over = (min(0, -reach - shift), plate[1], max(width, reach - shift), plate[3])
+    canvas.box(tech.TOPMETAL1, *over)
+    cuts(canvas, M5, plate)
+
+    # Reach of the lower tracks; crossed straps run each track on to the other kind's strap
+    outer, inner = quad.OUTER_X - quad.TRACK_END, quad.INNER_X - quad.TRACK_END
+    p_right = width - (quad.INNER_X if plan.crossed else quad.OUTER_X) + quad.TRACK_END
+    n_right = width - (quad.OUTER_X if plan.crossed else quad.INNER_X) + quad.TRACK_END
+
+    placed = row.Canvas(f"lpf5_{name}", layout)
+    insert(placed, canvas.cell, shift)
+    places = {"P": drawn.tracks["P"], "N": drawn.tracks["N"], "P_LEFT": shift + outer, "N_RIGHT": shift + n_right,
+              "PLATE": (plate[1], plate[3]), "PLATE_X": (shift + over[0], shift + over[2]),
+              "P_RIGHT": shift + p_right, "N_LEFT": shift + inner, "WIDTH": width}
+    return Part(placed.cell, places)
+
+
+def array_part(layout, name, array):
+    """The differential array of a capacitor, centred; places: the first channel's buses."""
+    unit = caparray.Unit(array.plan.width, array.plan.length, slots=True)
+    shapes, _ = caparray.differential(array.plan, unit)
+    box = db.Box()
+    for _, corners in shapes:
+        box += db.Box(*corners)
+    shift = row.snap(-(box.left + box.right) // 2)
+    canvas = row.Canvas(f"lpf5_{name}", layout)
+    for layer, (x1, y1, x2, y2) in shapes:
+        canvas.box(layer, x1 + shift, y1, x2 + shift, y2)
+    bus = caparray.Channel(unit).bus
+    return Part(canvas.cell, {"BUS": (bus, bus + caparray.BUS), "LEFT": box.left + shift,
+                              "RIGHT": box.right + shift})
+
+
+def fdai_part(layout, report, index):
+    """FDAI INDEX unlabelled, since a second label of a net would become the pin that the benches drive."""
+    nets = lpf5.FDAI_NETS[index]
+    names = {net: None for net in nets}
+    canvas, places = fdai_layout.layout(f"lpf5_fdai{index}", report, index, names=names, layout=layout)
+    tracks = {nets[net]: value for net, value in places.tracks.items()}
+    found = {net: y for net, (y, _, _) in tracks.items()}
+    found.update({"BAR": places.bar[:2], "RING": (places.ring.left, places.ring.right)})
+    return Part(canvas.cell, found), tracks
+
+
+# ------------------------------------------------------------------------------
+# Block
+# ------------------------------------------------------------------------------
+
+class Block:
+    """The parts placed down the axis and the wiring between them."""
+
+    def __init__(self, report, name):
+        self.report = report
+        self.canvas = row.Canvas(name)
+        self.layout = self.canvas.layout
+        self.cursor = 0
+
+    def place(self, part, mirrored=False):
+        """Part below the last one, GAP apart; the header turned over about the x axis."""
+        turn = db.Trans(db.Trans.M0, 0, 0) if mirrored else db.Trans()
+        box = part.cell.bbox().transformed(turn)
+        part.trans = db.Trans(0, self.cursor - box.top) * turn
+        self.canvas.cell.insert(db.CellInstArray(part.cell.cell_index(), part.trans))
+        self.cursor = part.box.bottom - GAP
+        return part
+
+    def box(self, layer, left, bottom, right, top):
+        self.canvas.box(layer, min(left, right), min(bottom, top), max(left, right), max(bottom, top))
+
+
+def layout(name, report, mirror, arrays):
+    """The block NAME from REPORT, its Mirror and capacitor arrays; returns the canvas."""
+    block = Block(report, name)
+    layout_ = block.layout
+
+    # Parts down the axis
+    top = block.place(header_part(layout_, report, mirror), mirrored=True)
+    named = {array.name: array for array in arrays}
+    md = block.place(pair_part(layout_, report, "Md"))
+    m1 = block.place(quad_part(layout_, report, "M1"))
+    c1 = block.place(array_part(layout_, "C1", named["C1"]))
+    fdai1, tracks1 = fdai_part(layout_, report, 1)
+    block.place(fdai1)
+    m5 = block.place(quad_part(layout_, report, "M5"))
+    c3 = block.place(array_part(layout_, "C3", named["C3"]))
+    fdai2, tracks2 = fdai_part(layout_, report, 2)
+    block.place(fdai2)
+    m9 = block.place(quad_part(layout_, report, "M9"))
+    m11 = block.place(pair_part(layout_, report, "M11"))
+    c5 = block.place(array_part(layout_, "C5", named["C5"]))
+    bottom = block.cursor + GAP
+
+    # Channels beside the widest part
+    half = max(max(-part.box.left, part.box.right) for part in (top, md, m1, c1, fdai1, m5, c3, fdai2, m9, m11, c5))
+    inner = row.snap_up(half + CHANNEL_IN + CHANNEL // 2)
+    outer = inner + CHANNEL // 2 + CHANNEL_UP
+    x_of = {"P": -inner, "N": inner}
+    wires = []
+
+    # The quads' tracks carry both a drain and the other device's gate, so a
+    # resistance there raises the negative Gm, and they are fed as sources are.
+    def feed(side, net, x_from, y, kind="thin", width=fdai_layout.BUS_TRACK):
+        wires.append((side, net, x_from, y, kind, width))
+
+    # Row 2
+    feed("P", "XAP", md.places["LEFT"], md.y("XAP"), "source")
+    feed("N", "XAN", md.places["RIGHT"], md.y("XAN"), "source")
+    feed("P", "XAP", m1.places["P_LEFT"], m1.y("P"), "source", row.TRACK)
+    feed("N", "XAN", m1.places["N_RIGHT"], m1.y("N"), "source", row.TRACK)
+    bus = c1.span("BUS")
+    feed("P", "XAP", c1.places["LEFT"], (bus[0] + bus[1]) // 2, "top")
+    feed("N", "XAN", c1.places["RIGHT"], (bus[0] + bus[1]) // 2, "bottom")
+
+    # FDAI 1, row 4, FDAI 2
+    for part, tracks in ((fdai1, tracks1), (fdai2, tracks2)):
+        for net, (y, left, right) in tracks.items():
+            side = "P" if net.endswith("P") else "N"
+            feed(side, net, left if side == "P" else right, part.y_of(y), "source")
+    feed("P", "XBP", m5.places["P_LEFT"], m5.y("P"), "source", row.TRACK)
+    feed("N", "XBN", m5.places["N_RIGHT"], m5.y("N"), "source", row.TRACK)
+    bus = c3.span("BUS")
+    feed("P", "XBP", c3.places["LEFT"], (bus[0] + bus[1]) // 2, "top")
+    feed("N", "XBN", c3.places["RIGHT"], (bus[0] + bus[1]) // 2, "bottom")
+
+    # Row 6
+    feed("P", "OUTP", m9.places["P_LEFT"], m9.y("P"), "source", row.TRACK)
+    feed("N", "OUTN", m9.places["N_RIGHT"], m9.y("N"), "source", row.TRACK)
+    feed("P", "OUTP", m11.places["LEFT"], m11.y("OUTP"), "source")
+    feed("N", "OUTN", m11.places["RIGHT"], m11.y("OUTN"), "source")
+    bus = c5.span("BUS")
+    feed("P", "OUTP", c5.places["LEFT"], (bus[0] + bus[1]) // 2, "top")
+    feed("N", "OUTN", c5.places["RIGHT"], (bus[0] + bus[1]) // 2, "bottom")
+
+    draw_channels(block, wires, x_of, bottom)
+
+    # Inputs down the outer channels
+    for side, net in (("P", "INP"), ("N", "INN")):
+        x = -outer if side == "P" else outer
+        y = md.y(net)
+        end = md.places["LEFT"] if side == "P" else md.places["RIGHT"]
+        block.box(tech.METAL2, x + (FEEDER if side == "N" else -FEEDER), y - FEEDER // 2, end, y + FEEDER // 2)
+        block.box(tech.VIA2, *centred_box(x, y, row.VIA, row.VIA))
+        block.box(tech.METAL3, x - FEEDER, y - FEEDER // 2 - 50, x + FEEDER, -EDGE)
+        block.canvas.label(tech.METAL3_TEXT, net, x, -EDGE - FEEDER)
+
+    draw_spines(block, top, md, m1, m5, m9, m11, fdai1, fdai2, bottom)
+
+    # Extents for the datasheet and the hand checks, kept before the parts are flattened
+    named = {"header": top, "Md": md, "M1": m1, "C1": c1, "FDAI 1": fdai1, "M5": m5, "C3": c3, "FDAI 2": fdai2,
+             "M9": m9, "M11": m11, "C5": c5}
+    block.canvas.parts = {name: part.box for name, part in named.items()}
+    block.canvas.spans = {"VINT rail": top.span("VINT_RAIL"), "M1": m1.span("PLATE"), "M5": m5.span("PLATE"),
+                          "M9": m9.span("PLATE"), "M9 width": m9.places["WIDTH"]}
+    block.canvas.cell.flatten(True)
+    return block.canvas
+
+
+def draw_channels(block, wires, x_of, bottom):
+    """Feeders to the channels, and each channel net from its highest feeder to its lowest.
+
+    A channel is Metal4 and Metal5 in parallel. A source feeder leaves its
+    track at the track's width, widens one NECK beyond the part, and runs
+    on Metal2 and Metal4 in parallel from a Metal3 pad to the channel. A
+    thin feeder is one Metal2 track, an array's P bus runs on TopMetal1 and
+    its N bus on Metal5.
+    """
+    canvas = block.canvas
+    extents = {}
+    for side, net, x_from, y, kind, width in wires:
+        sign = -1 if side == "P" else 1
+        x = x_of[side]
+        near = x - sign * CHANNEL // 2
+        if kind == "source":
+            neck = x_from + sign * NECK
+            pad = neck + sign * PAD
+            wide = fdai_layout.BUS_TRACK
+            block.box(tech.METAL2, x_from - sign * NECK, y - width // 2, neck, y + width // 2)
+            block.box(tech.METAL2, neck, y - wide // 2, x + sign * CHANNEL // 2, y + wide // 2)
+            block.box(tech.METAL4, neck, y - FEED // 2, x + sign * CHANNEL // 2, y + FEED // 2)
+            for low, high in ((neck, pad), (near, x + sign * CHANNEL // 2)):
+                box = (min(low, high), y - wide // 2, max(low, high), y + wide // 2)
+                canvas.box(tech.METAL3, *box)
+                cuts(canvas, M2, box)
+                cuts(canvas, M3, box)
+        elif kind == "thin":
+            block.box(tech.METAL2, x_from, y - FEEDER // 2, x + sign * CHANNEL // 2, y + FEEDER // 2)
+            box = (min(near, x + sign * CHANNEL // 2), y - FEED // 2, max(near, x + sign * CHANNEL // 2),
+                   y + FEED // 2)
+            canvas.box(tech.METAL3, *box)
+            canvas.box(tech.VIA2, *centred_box(x, y, row.VIA, row.VIA))
+            cuts(canvas, M3, box)
+        else:
+            layer = tech.TOPMETAL1 if kind == "top" else tech.METAL5
+            block.box(layer, x_from, y - caparray.BUS // 2, x + sign * CHANNEL // 2, y + caparray.BUS // 2)
+            if kind == "top":
+                box = (min(near, x + sign * CHANNEL // 2), y - caparray.BUS // 2,
+                       max(near, x + sign * CHANNEL // 2), y + caparray.BUS // 2)
+                cuts(canvas, M5, box)
+        low, high = extents.get(net, (y, y))
+        extents[net] = (min(low, y), max(high, y))
+
+    # Channels, joined Metal4 to Metal5 along their length
+    for net, (low, high) in extents.items():
+        side = "P" if net.endswith("P") else "N"
+        x = x_of[side]
+        if net.startswith("OUT"):
+            low = bottom + EDGE
+            canvas.label(tech.METAL4_TEXT, net, x, low + FEEDER)
+        box = (x - CHANNEL // 2, low - FEED // 2, x + CHANNEL // 2, high + FEED // 2)
+        canvas.box(tech.METAL4, *box)
+        canvas.box(tech.METAL5, *box)
+        cuts(canvas, M4, box)
+
+
+def draw_spines(block, top, md, m1, m5, m9, m11, fdai1, fdai2, bottom):
+    """The TopMetal2 lanes and the stacks that join each part to them."""
+    canvas = block.canvas
+
+    # VINT: the header's rail and each quad's plate
+    rail = top.span("VINT_RAIL")
+    lowest = m9.span("PLATE")[0]
+    for left, right in lanes("VINT"):
+        stack(canvas, (left, rail[0], right, rail[1]), M3, TM2)
+        block.box(tech.TOPMETAL2, left, rail[0], right, lowest)
+        for quad_part_ in (m1, m5, m9):
+            low, high = quad_part_.span("PLATE")
+            plate_left, plate_right = quad_part_.places["PLATE_X"]
+            box = (max(left, plate_left), low, min(right, plate_right), high)
+            cuts(canvas, TM1, box)
+    canvas.label(tech.TOPMETAL2_TEXT, "VINT", (lanes("VINT")[0][0] + lanes("VINT")[0][1]) // 2,
+                 (rail[0] + lowest) // 2)
+
+    # VSS: every bar, from the top edge down to the lowest bar
+    # Each FDAI's bar has its Metal3 and Via2 already, so its stacks start on Metal3.
+    bars = [(top.span("VSS_BAR"), M2), (md.span("BAR"), M2), (fdai1.span("BAR"), M3), (fdai2.span("BAR"), M3),
+            (m11.span("BAR"), M2)]
+    lowest = min(low for (low, _), _ in bars)
+    for left, right in lanes("VSS"):
+        for (low, high), first in bars:
+            stack(canvas, (left, low, right, high), first, TM1)
+            tm1 = centred_box((left + right) // 2, (low + high) // 2, right - left, max(high - low, PAD))
+            canvas.box(tech.TOPMETAL1, *tm1)
+            cuts(canvas, TM1, tm1)
+        block.box(tech.TOPMETAL2, left, -EDGE // 2, right, lowest - PAD)
+    canvas.label(tech.TOPMETAL2_TEXT, "VSS", (lanes("VSS")[0][0] + lanes("VSS")[0][1]) // 2, -EDGE)
+
+    # VCM: the replica's track and M11's gate track
+    left, right = lanes("VCM")[0]
+    ends = [top.y_of(top.places["VCM"]), m11.y("VCM")]
+    for y in ends:
+        canvas.box(tech.VIA2, *centred_box(0, y, row.VIA, row.VIA))
+        stack(canvas, centred_box(0, y, PAD, PAD), M3, TM2)
+    block.box(tech.TOPMETAL2, left, -EDGE // 2, right, min(ends) - PAD // 2)
+    canvas.label(tech.TOPMETAL2_TEXT, "VCM", 0, -EDGE)
