@@ -7,7 +7,7 @@ Design review table
 This table keeps the project's review of the lpf5 plan. Section 2 carries each
 finding of Design review of the lpf5 plan (Section 2, DR1 to DR10) in short.
 Section 3 carries the later findings of that review (Section 3) that the
-project's work has reached so far, DR11 to DR15 and DR17. A step
+project's work has reached so far, DR11 to DR22. A step
 named in the last column is a step of arclad architecture, Section 6, and a
 finding whose test does not exist yet names the step that adds it.
 
@@ -176,9 +176,10 @@ The later findings that the project's work has reached are listed below.
      - The layout flow extracts the capacitance that wiring adds at XA, XB,
        XC, YA and YB and takes it off C1, C3, C5 and Cy before the arrays
        are drawn.
-     - The FDAI is extracted by the sign-off as a cell of its own, which
-       gives the wiring at YA of both halves. The fold-back and the extracted
-       f−3dB come with the filter layout in step 7.
+     - The filter layout is extracted with its wiring resistance at commit
+       1e6aed2. The wiring adds 181.6 fF at XA, 320.8 fF at XB, 217.7 fF
+       at XC, 483.4 fF at YA and 434.0 fF at YB, differentially (the filter
+       layout's datasheet, Section 6). The fold-back comes later in step 7.
    * - DR13
      - In-band IIP3 of the sized core, about +6.5 dBm against the stretch
        row's +10 dBm, with the unit width held by VINT at mos_ss and 0 °C.
@@ -224,4 +225,78 @@ The later findings that the project's work has reached are listed below.
      - The budget and the floorplan take the sized total.
      - The FDAI's area figure from the sign-off, for FDAI 1 with its Cy1/2
        array (arclad, Section 4.2). The filter schematic draws 60.82 pF in
-       40,352 µm² of MIM units. The block's area figure comes with step 7.
+       40,352 µm² of MIM units. The block's area figure from the sign-off is
+       165,935 µm² at commit 1e6aed2.
+   * - DR16
+     - Schematic against extraction after the fold-back. The arrays shrink
+       by the extracted wiring, so the schematic runs faster than the
+       extracted block by the share ε that the wiring adds.
+     - medium
+     - The fold-back aims the extracted typical at 19.7 MHz or more and the
+       schematic's at 20.8 MHz or less, and the rows are judged on the
+       extracted netlist with the schematic's figures beside them.
+     - The fold-back comes later in step 7. The rows are judged on the
+       extracted netlist from commit 1e6aed2 on, and the filter layout's
+       datasheet, Section 8, gives f−3dB of both at tt, ``hot_18u`` and
+       ``ff_cold_high_22u``.
+   * - DR18
+     - Centring after extraction. The schematic's sign-off corners span 0.870
+       to 1.130 of its typical f−3dB, so the extracted typical must sit at
+       19.9 MHz within 0.15 MHz to leave 2 % at both ends.
+     - medium
+     - The fold-back takes the extracted wiring off the five arrays and then
+       one common scale on all five, so that the extracted typical lands on
+       19.9 MHz.
+     - Before any fold-back the extracted typical is 19.979 MHz at commit
+       1e6aed2, with 17.398 MHz at ``hot_18u`` and 22.648 MHz at
+       ``ff_cold_high_22u`` (the filter layout's datasheet, Section 8). The
+       fold-back comes later in step 7.
+   * - DR19
+     - CI time on the extracted netlist. Every finger is a device of its
+       own, so a transient timepoint costs some 25 to 200 times one of the
+       schematic, and the wake and iip3 benches at fourteen corners pass the
+       80 core-minutes of DR10.
+     - high
+     - The wake and iip3 benches take their windows and steps from the
+       measured cost on the first extract, each short form checked once at
+       typical against a long run. No row and no corner is dropped.
+     - The filter layout's datasheet, Section 7. On one thread at typical,
+       on the extract of an earlier drawing of this work that was not
+       committed, the long wake run took 188.6 s and the long iip3 run
+       357.4 s, and the short forms 57.4 s and 63.6 s, with wake 0.306 µs in
+       both forms and IIP3 +6.288 dBm against +6.294 dBm. The same four runs
+       on the layout of commit 1e6aed2 and ``make test`` pinned to 2 cores
+       on a clean clone are timed in that section.
+   * - DR20
+     - The slow twin of ``ff_cold_high_22u``. No corner takes mos_ss at
+       80 °C with 18 µA, where the schematic gives 17.09 MHz at 3.3 V and
+       16.96 MHz at 2.97 V.
+     - medium
+     - Both are crossings, listed as unmet until the bandwidth trim removes
+       the process share.
+     - Not run yet. ``make corners`` does not hold them, and the pending row
+       ``arclad:crossing:*`` names them (step 9).
+   * - DR21
+     - Hand check of the wiring file. Against an ac run that removes only
+       the MOS, a parser that doubles the wiring moves the array's total by
+       0.4 % and passes a 1 % tolerance.
+     - low
+     - The wiring alone is compared within 1 % or 2 fF at every node.
+     - The wiring file comes with the fold-back later in step 7. The wiring
+       figure of ``arclad.bench.wiring`` at XA, 181.63 fF at commit 1e6aed2,
+       equals an ac run of the extracted resistors and capacitors alone,
+       and tests/test_extracted.py holds the two within 2 %.
+   * - DR22
+     - Supply drops and the mirror. Three drops of 10 mV can pass MH's
+       22 mV above saturation at ``ss_cold_low``, and a drop on VDD between
+       MB and MH is a gate-source error of the mirror.
+     - medium
+     - MB's source is tapped at MH's source, the three drops add up to
+       under 20 mV, and the ac bench prints the core current against IBIAS
+       times 160 on the extracted netlist.
+     - At commit 1e6aed2, at ``vhigh_22u``, the drops are 0.596 mV on VDD,
+       2.951 mV on VINT and 3.716 mV on VSS, 7.263 mV in all, and a hand
+       calculation of the VINT drop gives 2.447 mV. The mirror error is
+       −0.24 % at tt and −6.70 % at ``ss_cold_low`` against the schematic's
+       −6.10 % to +1.45 % (the filter layout's datasheet, Section 5).
+       tests/test_extracted.py holds all three.

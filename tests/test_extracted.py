@@ -175,7 +175,7 @@ def spans():
 def test_vint_drop_against_the_hand_calculation(supply, spans):
     hand = hand_vint_drop(supply["core_ma"] * 1e-3, spans) * 1e3
     measured = supply["vint_drop_mv"]
-    assert abs(measured / hand - 1) <= HAND_SHARE, f"measured {measured:.3f} mV against {hand:.3f} mV by hand"
+    assert abs(measured / hand - 1) <= HAND_SHARE, f"measured {measured:.3f} mV against {hand:.3f} mV from squares and cuts"
 
 
 # ------------------------------------------------------------------------------

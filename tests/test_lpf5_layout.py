@@ -2,13 +2,11 @@
 # test_lpf5_layout.py   labels, edges and extent of the filter layout
 # ------------------------------------------------------------------------------
 import collections
-import json
 
 import klayout.db as db
 import pytest
 
 from arclad.block import lpf5, lpf5_layout
-from conftest import run_arclad
 
 PORTS    = set(lpf5.PORTS)
 PROBED   = {"VINT", "VCM"}
@@ -19,14 +17,10 @@ AREA_MOST_UM2 = 300_000
 
 
 @pytest.fixture(scope="module")
-def block(sizing, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("lpf5_layout")
-    report = folder / "lpf5.json"
-    report.write_text(json.dumps(sizing))
-    result = run_arclad("build", "lpf5", "--sizing", str(report), "--out", str(folder / "lpf5"))
-    assert result.returncode == 0, result.stderr
+def block(lpf5_netlist):
+    """The layout that the session's build of the filter wrote beside its netlist."""
     layout = db.Layout()
-    layout.read(str(folder / "lpf5.gds"))
+    layout.read(str(lpf5_netlist[1].with_suffix(".gds")))
     return layout
 
 

@@ -18,9 +18,9 @@ The ports of `lpf5` are listed below.
 | SLEEP      | input     | high (VDD) puts the block to sleep, low (VSS) wakes it |
 | IBIAS      | input     | 20 µA ±10 % over process, supply and temperature, drawn out of the block by the receiver's bias generator and switched off whenever SLEEP is high |
 
-The IBIAS error of ±10 % is part of the interface. A generator outside it, such as an untrimmed resistor-based one, must be trimmed by the receiver. The block is to meet every row of the specification with IBIAS anywhere from 18 µA to 22 µA, and the filter schematic does at the seven corners (Section 5.4).
+The IBIAS error of ±10 % is part of the interface. A generator outside it, such as an untrimmed resistor-based one, must be trimmed by the receiver. The block is to meet every row of the specification with IBIAS anywhere from 18 µA to 22 µA, and the filter schematic does at the seven corners (Section 5.5).
 
-The filter core is sized (Section 3). Its first FDAI has a netlist and a layout, signed off as a cell of its own and held by the project's layout check, and a bench of its own reproduces the source paper's Q trend and checks its noise (Section 4). The filter's schematic is built and held to the binding rows of the ac, noise and wake benches (Section 5). Its layout is not drawn yet. The list of what is not built or not met is `signoff/pending`.
+The filter core is sized (Section 3). Its first FDAI has a netlist and a layout, signed off as a cell of its own and held by the project's layout check, and a bench of its own reproduces the source paper's Q trend and checks its noise (Section 4). The filter's schematic and layout are built from the same sizing report, and the layout is signed off with its wiring resistance, so the binding rows of the ac, noise, wake and iip3 benches hold its extracted netlist (Section 5). The list of what is not built or not met is `signoff/pending`.
 
 ## 2 Primitives
 
@@ -211,7 +211,7 @@ The sweep runs W1 over 0 to 24 fingers of M1's finger at fixed W2, with the cell
 
 ### 5.1 Netlist
 
-`arclad build lpf5 --sizing build/lpf5.json` writes `build/lpf5.spice`, the subcircuit `lpf5` with the ports of Section 1, in that order. Its contents are listed below. Every element is a kit device, and every PMOS has its bulk on its own source.
+`arclad build lpf5 --sizing build/lpf5.json` writes the layout `build/lpf5.gds` and `build/lpf5.spice`, the subcircuit `lpf5` with the ports of Section 1, in that order, both or neither. The netlist's contents are listed below. Every element is a kit device, and every PMOS has its bulk on its own source.
 
 | Part | Devices |
 |------|---------|
@@ -221,22 +221,28 @@ The sweep runs W1 over 0 to 24 fingers of M1's finger at fixed W2, with the cell
 | header | MH, 160 fingers of 10 µm by 0.6 µm from VDD to VINT, with the sleep switch MS and the inverter MP and MN of `arclad prim header` |
 | mirror reference | MB, one finger of 10 µm by 0.6 µm from VDD, its drain and gate on IBIAS, which is also MH's gate |
 
-The command prints each array's unit count, side, sized and drawn capacitance, the MIM total and the mirror. It stops when an array lies more than 1 % from its sized value, and on a missing or garbled report, with one line and no file. `make all` builds it. The filter schematic's datasheet gives the header's length, the arrays and every run below.
+The netlist also declares the dummy fingers that the layout draws at the ends of its rows, on their wells' nets. The command prints each array's unit count, side, sized and drawn capacitance, the MIM total and the mirror. It stops when an array lies more than 1 % from its sized value, and on a missing or garbled report, with one line and no file. `make all` builds it. The filter schematic's datasheet gives the header's length, the arrays and the schematic's runs, and the filter layout's datasheet gives the floorplan, the wiring and the runs of the extracted netlist.
 
-### 5.2 Benches
+### 5.2 Layout
 
-The sign-off runs the four benches below on the schematic until the layout exists. Each drives INP and INN from an ideal buffer of VCM plus the signal, loads each output with 1 pF and draws IBIAS through a sink of `{ibias}`, 20 µA by default, whose current falls to zero over the last 50 mV above VSS. The wake bench's sink is off while SLEEP is high and turns on within SLEEP's falling edge.
+The layout follows the floorplan of arclad architecture, Section 1.5. The header with MB and the VCM replica lies on the top edge, then Md, M1 and C1, FDAI 1 in its ring, M5 and C3, FDAI 2 in its ring, and M9, M11 and C5 at the bottom edge, each centred on the vertical axis with the p half on the left. M1, M5 and M9 are cross-coupled quads, Md and M11 split-well interdigitated pairs, and C1, C3 and C5 differential arrays. The X nets run on a channel of Metal4 and Metal5 at each side, and VINT, VSS and VCM on lanes of TopMetal2 down the axis. Every port is labelled once, on metal in the top cell, and VINT and VCM are labelled on their lanes.
+
+`make build/extracted/lpf5.spice` writes the extracted netlist with `signoff extract`. tests/test_extracted.py runs the benches on it: the three supply drops at `vhigh_22u` must add up to less than 20 mV (`arclad.bench.drops`), the VINT drop must lie within 30 % of a hand calculation, VCM within 20 mV of the schematic's at typical, and the mirror error at tt and `ss_cold_low` within the schematic's range widened by 1 %. It also compares the differential wiring capacitance of `arclad.bench.wiring` at XA with an ac run of the extracted resistors and capacitors alone.
+
+### 5.3 Benches
+
+The sign-off runs the four benches below on the extracted netlist. Each drives INP and INN from an ideal buffer of VCM plus the signal, loads each output with 1 pF and draws IBIAS through a sink of `{ibias}`, 20 µA by default, whose current falls to zero over the last 50 mV above VSS. The wake bench's sink is off while SLEEP is high and turns on within SLEEP's falling edge.
 
 | Bench | Analysis | Figures |
 |-------|----------|---------|
 | `benches/ac.sp` | op, ac from 10 kHz to 200 MHz | gain_db, f3db_mhz, peaking_db, idd_ma, and the core current against IBIAS times the mirror ratio |
 | `benches/noise.sp` | noise at 1 MHz | vn_nv, input referred |
-| `benches/wake.sp` | op in sleep, tran from sleep with a 5 MHz tone and SLEEP released at 0.2 µs, ac at the awake operating point | isleep_ua, wake_us, gate_us, cgate_pf |
-| `benches/iip3.sp` | tran of two tones at 7 and 8 MHz, 25 mV differential peak each, over two whole periods of 1 MHz after 1 µs | iip3_dbm, the lesser intercept of the products at 6 and 9 MHz |
+| `benches/wake.sp` | op in sleep, tran from sleep with a 5 MHz tone and SLEEP released at 0.2 µs, 1.5 µs past it, ac at the awake operating point | isleep_ua, wake_us, gate_us, cgate_pf |
+| `benches/iip3.sp` | tran of two tones at 7 and 8 MHz, 25 mV differential peak each, over two whole periods of 1 MHz after 0.4 µs | iip3_dbm, the lesser intercept of the products at 6 and 9 MHz |
 
-The ac bench's post script, `python3 -m arclad.bench.response`, reads its sweep and prints gain_db, f3db_mhz and peaking_db. The wake bench's post script, `python3 -m arclad.bench.wake`, reads its transient and prints wake_us and gate_us. The iip3 bench's post script, `python3 -m arclad.bench.iip3`, takes the FFT of its input and output and prints iip3_dbm, with one tone's power as its differential peak amplitude referred to 50 Ω. `benches/operating.sp` and `benches/leakage.sp` are the project's own operating-point decks, with device probes of the schematic, and `benches/tone.sp` is the transient of one sine, all for the checks of Section 5.3.
+The ac bench's post script, `python3 -m arclad.bench.response`, reads its sweep and prints gain_db, f3db_mhz and peaking_db. The wake bench's post script, `python3 -m arclad.bench.wake`, reads its transient and prints wake_us and gate_us. The iip3 bench's post script, `python3 -m arclad.bench.iip3`, takes the FFT of its input and output and prints iip3_dbm, with one tone's power as its differential peak amplitude referred to 50 Ω. `benches/operating.sp` and `benches/leakage.sp` are the project's own operating-point decks, with device probes of the schematic, `benches/tone.sp` is the transient of one sine, and `benches/supply.sp` is the operating point whose every node the supply drops read, all for the checks of Sections 5.2 and 5.4. The wake and iip3 transients are the short forms that the filter layout's datasheet, Section 7, checks against long runs.
 
-### 5.3 Tests
+### 5.4 Tests
 
 tests/test_block.py compares the schematic at typical with the sizing report (f−3dB within 3 %, gain within 0.2 dB, noise within 5 %, VCM within 5 mV, supply current within 2 % of the report's core current plus IBIAS). It also holds VCM within 10 mV of the natural input common mode, the header current to the branch currents, the header's headroom at mos_ss, 0 °C and 2.97 V at 0.2 V or more, and the supply current within 3.6 mA at 22 µA at the seven corners and at mos_ff, 3.63 V.
 
@@ -246,7 +252,7 @@ tests/test_iip3.py holds the IIP3 reading against the closed form of a cubic, fo
 
 `make xcheck-f3db`, which `make test` runs, is the transient check of f−3dB. At typical it runs the ac bench and a 10 mV sine at 1 MHz, at the .ac f−3dB and at 1.5 times it. Each tone's gain must lie within 0.2 dB of the .ac gain at its frequency, and the −3 dB point on the line through the two upper tones within 2 % of the .ac f−3dB. tests/test_tone.py holds its cases.
 
-### 5.4 Corners
+### 5.5 Corners
 
 `signoff/lpf5.toml` adds the corners below to the seven of the specification.
 
@@ -261,11 +267,11 @@ tests/test_iip3.py holds the IIP3 reading against the closed form of a cubic, fo
 
 `make corners` runs the four benches once at the seven corners at 18 µA and 22 µA, at the kept corners and at the crossings of arclad architecture (Section 3.1), from `benches/corners.toml`. Every binding row holds at each of them apart from the two MIM crossings of DR7, at mos_ff, 0 °C with `cap_bcs` and at mos_ss, 80 °C with `cap_wcs`, which stay in `signoff/pending`. The stretch row of IIP3 is printed at each and met at none. The target runs every corner and then fails where any row is missed, so it fails on those two.
 
-### 5.5 Sleep
+### 5.6 Sleep
 
 With SLEEP high and IBIAS off, the block draws 20.1 nA at its worst, at mos_ff, 80 °C and 3.63 V, against the stretch row's 1 µA. MH carries it all. About a third is MH's channel current at zero gate drive and two thirds its gate-induced drain leakage, across the 3.49 V between VDD and a VINT that sleeps near 0.14 V. The inverter's MP adds 33 pA, while MS and MB, with no voltage across them, add nothing. The filter schematic's datasheet, Section 9, gives the run.
 
-### 5.6 Linearity
+### 5.7 Linearity
 
 The in-band IIP3 of the schematic is +6.53 dBm at typical, against the stretch row's +10 dBm. `make study-alpha` sweeps alpha from 0.6 to 1.4 at fixed capacitors and with the ladder re-sized, and runs the sizing's other freedoms one at a time. The gain rises and IIP3 falls with alpha, as in the source paper's Fig. 7, and the target fails when either run breaks that trend. Every change that raises IIP3 also lowers the gain at the robustness case 50 mV above VCM or raises VINT at mos_ss and 0 °C beyond its budget, so the stretch row is out of reach and stays in `signoff/pending` with its figure. The alpha study report gives the runs and the choice of the gain target.
 
@@ -281,21 +287,21 @@ The command below runs the tests. It installs the package first where `make inst
 
     make test
 
-`make all` builds the cells, the sizing report, the FDAI and the filter netlist alone. `make corners` runs the filter's benches at the IBIAS corners and crossings. `make study-alpha` runs the alpha study with `JOBS` ngspice runs at once, two unless set. `make tables` writes the device tables again. `.ci/run` installs what it needs and runs `make test`.
+`make all` builds the cells, the sizing report, the FDAI and the filter's layout and netlist alone. `make corners` runs the filter's benches at the IBIAS corners and crossings. `make study-alpha` runs the alpha study with `JOBS` ngspice runs at once, two unless set. `make tables` writes the device tables again. `.ci/run` installs what it needs and runs `make test`.
 
 ## 7 Sign-off
 
-`signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml`, lists each primitive cell and the FDAI for DRC, LVS and extraction, and lists `lpf5` with no layout yet, so that the rows of the ac, noise, wake and iip3 benches hold its schematic. Every cell is extracted with wiring capacitance alone, the command's default, which also suits the MIM arrays that hold no MOS.
+`signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml`, lists each primitive cell and the FDAI for DRC, LVS and extraction, and lists `lpf5` with its layout, so that the rows of the ac, noise, wake and iip3 benches hold its extracted netlist. `lpf5` is extracted with its wiring resistance (`parasitics = "rc"`), and every other cell with wiring capacitance alone, the command's default, which also suits the MIM arrays that hold no MOS.
 
 The configuration lists the planted faults below. Each was tried before it was listed, and the sign-off catches each.
 
 | Fault | Patch | Must fail |
 |-------|-------|-----------|
-| mim_space | cuts the space between neighbouring MIM units of the differential array below MIM.b | DRC of `caparray` |
-| vx_short | draws a Metal2 bridge between the XP and XN tracks of the FDAI | LVS of `fdai` |
+| mim_space | cuts the space between neighbouring MIM units of the differential array below MIM.b | DRC of `caparray` and `lpf5` |
+| vx_short | draws a Metal2 bridge between the XP and XN tracks of the FDAI | LVS of `fdai` and `lpf5` |
 | ring_missing | leaves the FDAI's substrate ring out | `make check-layout`, with `FAIL fdai: no p+ tap ring` |
-| m1_wide | widens M1 of both halves of the filter schematic to twice the width of M2 | peaking of `lpf5`, on the schematic |
-| cy_half | halves CY1 and CY2 of the filter schematic | f3db of `lpf5`, on the schematic |
+| m1_wide | widens M1 of both halves of the filter, schematic and layout, to twice the width of M2 | peaking of `lpf5`, on the extracted netlist |
+| cy_half | halves CY1 and CY2 of the filter, schematic and layout | f3db of `lpf5`, on the extracted netlist |
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of unmet figures and of what is not built yet.
 

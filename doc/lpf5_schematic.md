@@ -2,7 +2,7 @@
 
 ## 1 Scope
 
-This datasheet gives the schematic of `lpf5`, the fifth-order filter of arclad architecture (Sections 1.1 to 1.4), at the sizing of `make size`, before its layout exists. It follows arclad architecture, Sections 3.1 to 3.3 and 3.5, and the design review cases DR1, DR3, DR5, DR8, DR9, DR11, DR14 and DR15.
+This datasheet gives the schematic of `lpf5`, the fifth-order filter of arclad architecture (Sections 1.1 to 1.4), at the sizing of `make size`, as it stood before its layout was drawn. The schematic now also declares the dummy fingers of the layout, and the filter layout's datasheet gives the extracted block. It follows arclad architecture, Sections 3.1 to 3.3 and 3.5, and the design review cases DR1, DR3, DR5, DR8, DR9, DR11, DR14 and DR15.
 
 The figures of Sections 5 to 7 and 9 come from `make corners` at commit 606b3cf, on the sizing whose gain target is −2.1 dB (the alpha study, Section 4). That target runs `signoff sim benches/corners.toml BENCH --schematic --corner NAME --samples 0` for the ac, noise, wake and iip3 benches at each corner, and writes each run's output to `build/corners/`. Section 3 is the output of `arclad build lpf5` and Section 10 of `make xcheck-f3db`, both at that commit. The sleep current by device in Section 9, the second readings of the wake bench and MH's operating point at `ss_cold_low` in Section 6 come from `benches/leakage.sp`, the wake bench and `benches/operating.sp` run by `arclad.bench.run` on the netlist of that commit. The figures of Section 2 come from the ac and wake benches run the same way on copies of the netlist of the first sizing, whose gain target was −2.0 dB, with the length of MH and MB changed, and were not run again on the present sizing. No figure here is from an extracted netlist.
 
@@ -150,7 +150,7 @@ The same file holds VCM within 10 mV of the natural input common mode and the he
 
 ## 9 Sleep and wake
 
-The wake bench holds SLEEP high with the IBIAS sink off and reads the block's operating point. It then runs a transient from that state with a 5 MHz tone of 0.1 V differential peak on the input, and releases SLEEP at 0.2 µs with a fall of 1 ns, within which the sink turns on. The run lasts 3 µs past the edge on a step of 0.5 ns. Last, an ac current into IBIAS at the awake operating point gives the capacitance on MH's gate from the admittance at 1 MHz, with VINT free (DR15).
+The wake bench holds SLEEP high with the IBIAS sink off and reads the block's operating point. It then runs a transient from that state with a 5 MHz tone of 0.1 V differential peak on the input, and releases SLEEP at 0.2 µs with a fall of 1 ns, within which the sink turns on. The run lasts 3 µs past the edge on a step of 0.5 ns in the runs of this datasheet. The bench has since taken the short form of the filter layout's datasheet (Section 7), 1.5 µs past the edge. Last, an ac current into IBIAS at the awake operating point gives the capacitance on MH's gate from the admittance at 1 MHz, with VINT free (DR15).
 
 The post script `python3 -m arclad.bench.wake` reads each output's DC level and the differential tone's fundamental over every window of one tone period, and counts each window at its end. The settled values are those of the run's last four periods. wake_us runs from the SLEEP edge to the end of the first window from which every later window lies within 1 % of each output's own level and within 0.5 dB of the settled tone. It is one period, 0.2 µs, at least, and errs late by one period at most. gate_us runs from the edge until IBIAS stays within 1 % of its settled level. A run gives no figure when it has not settled before its last four periods, when it still drifts over them by a tenth of a band, when its IBIAS pin leaves the rails by more than 0.1 V, or when its output carries no tone.
 

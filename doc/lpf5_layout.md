@@ -1,0 +1,191 @@
+# Filter layout
+
+## 1 Scope
+
+This datasheet gives the layout of `lpf5`, the fifth-order filter of arclad architecture (Sections 1.2 and 1.5), drawn whole by `arclad build lpf5 --sizing build/lpf5.json` from the same sizing report as its schematic. It follows arclad architecture, Sections 3.1, 3.3 and 3.5, and the design review cases DR12, DR16 and DR18 to DR22.
+
+The layout is `build/lpf5.gds`, one flat cell, and the sign-off extracts it with its wiring resistance (`parasitics = "rc"`). Every figure of this datasheet comes from the layout of commit 1e6aed2. The rows of Section 8 come from `signoff run signoff/lpf5.toml` on the working tree of that commit. The operating point, the supply drops, the mirror error and the wiring capacitance of Sections 5 and 6 come from the benches run by `arclad.bench.run` on `build/extracted/lpf5.spice`, which `signoff extract` writes, and on the schematic of the same commit. The timing runs of Section 7 are listed there with the layout they ran on.
+
+## 2 Floorplan
+
+The parts run down the block's vertical axis from the top edge, each centred on it, with the p half on the left and 4 µm between parts. Their sizes are listed below, from the top.
+
+| Row | Part | Height | Width |
+|-----|------|--------|-------|
+| 1 | header: MH and MB in one row, MS and MP in its well, MN, the VDD and VINT rails, the VCM replica | 39.99 µm | 173.63 µm |
+| 2 | Md and its twin as a split-well interdigitated pair | 17.43 µm | 60.48 µm |
+| 2 | M1 as a cross-coupled quad under its VINT plate | 25.70 µm | 24.00 µm |
+| 2 | C1, 4 units of 13.525 µm | 37.45 µm | 30.05 µm |
+| 3 | FDAI 1 in its substrate ring | 163.22 µm | 203.68 µm |
+| 4 | M5 as a quad | 25.70 µm | 24.00 µm |
+| 4 | C3, 16 units of 20.24 µm | 102.36 µm | 92.42 µm |
+| 5 | FDAI 2 in its substrate ring | 168.32 µm | 163.56 µm |
+| 6 | M9 as a quad | 25.70 µm | 24.00 µm |
+| 6 | M11 and its twin as a pair | 16.83 µm | 60.48 µm |
+| 6 | C5, 8 units of 23.24 µm | 56.88 µm | 99.56 µm |
+
+A quad's width includes the TopMetal1 of its plate, which reaches out under both VINT lanes. The block is 230.28 µm wide and 720.58 µm tall, 165,935 µm² by the sign-off's area figure. That meets the 0.3 mm² stretch row and is 66 % over the budget of about 0.1 mm² of arclad architecture, Section 1.4. The parts stand in one column, as Section 1.5 of the architecture places them, so the height is the sum of all eleven parts, and the 40,352 µm² of MIM units take a quarter of the block.
+
+Every port is labelled once, on metal in the top cell. INP, INN, VCM, SLEEP, IBIAS, VDD and VSS lie on the top edge, OUTP and OUTN on the bottom edge, and VINT and VCM on their TopMetal2 lanes. No other net is labelled, because the extraction makes each label a pin, and a second label of a net would become the point that the benches drive.
+
+## 3 Devices and dummies
+
+Every device of the schematic is drawn with the dummy fingers of its row, and the schematic declares those dummies on their wells' nets, as the FDAI netlist does. The devices are drawn as listed below.
+
+| Device | Drawn as | Dummies |
+|--------|----------|---------|
+| M2, M4, M6, M8, M3, M7 | the FDAI's split-well interdigitated pairs | one finger at each end of each well |
+| Md, M11 | split-well interdigitated pairs, runs of three units | one finger at each end of each well |
+| M1, M5, M9 | cross-coupled quads, nine units of two fingers on each row | one finger at each end of each row |
+| MR1, MR2, MR3 | one row each in its own well | one finger at each end |
+| MH, MB | one row of 161 fingers in the VDD well, MB last | one finger at MH's end |
+| MS, MP, MN | the header primitive's rows | none |
+
+M1, M5 and M9 have 18 fingers each, nine units of two, which no straight quad holds. Their quads cross the straps, so that the top row holds the units of the other device and the drawing stays point-symmetric with A turned onto B. The library cell `quad_odd` is such a quad, signed off with the others.
+
+MR1, MR2 and MR3 have odd finger counts, so each row ends on a drain on one side, and the dummy there is an off device from the drain to the well's net. MB ends the header's row on its drain with no dummy. A dummy there would be an off device from IBIAS to VDD, and with it the sleep operating point at mos_ss, 0 °C and 2.97 V fell to ngspice's transient fallback.
+
+## 4 Core wiring
+
+The X nets of the p half run on a channel of Metal4 and Metal5 left of the parts, and those of the n half on one right of them, each 6 µm wide. INP and INN run down thin Metal3 channels outside them, from the top edge to Md. Each part meets its channel on a feeder. The Y nets stay inside their FDAIs.
+
+The bias current of the core flows through the X and Y wiring. M1 sends two units into XA, of which Md takes one and M2 the other, and M5 feeds M4 and M6 through the XB channel. Any resistance between a device's source and the rest of its node degenerates that device's gm. The port conductances, GA = gm_d + gm2 − gm1 and its like, are small differences of large terms, so a few percent of gm moves the gain by decibels. A first drawing with feeders of 0.3 µm Metal2 and single vias, made during this work and not committed, gave a DC gain of +31 dB and f−3dB of 0.25 MHz at typical on its extract.
+
+The wiring of the present drawing is therefore as listed below.
+
+| Wiring | Drawn |
+|--------|-------|
+| source tracks of every pair | 1.2 µm of Metal2 with Metal3 over it, every source reaching its track on a via of its own |
+| feeders of the sources and quads | Metal2 of 1.2 µm in parallel with Metal4 of 4 µm, joined on Metal3 pads at both ends |
+| quad tracks | Metal3 over each Metal2 track under the VINT plate, since each carries a drain and the other device's gate |
+| Y drain tracks in the FDAIs | Metal3 over each Metal2 track out to its strap |
+| Y source tracks in the FDAIs | 1.2 µm wide, meeting their straps on nine vias |
+| arrays | each P bus on TopMetal1 and each N bus on Metal5 out to its channel |
+
+## 5 Supply wiring
+
+### 5.1 Lanes, rails and plates
+
+VINT, VSS and VCM run down the axis on TopMetal2. VCM takes the lane on the axis, 2 µm wide, with a VINT lane 6 µm wide on each side of it and a VSS lane 6 µm wide outside each VINT lane. Lanes wider than 2.5 µm keep 5 µm apart over their long parallel runs (TM2.bR). The header's VINT rail and VDD rail are Metal2 and Metal3, 6 µm and 4 µm high, over the whole row of MH. Each drain of MH reaches the VINT rail on a column of Via1, and each source reaches the VDD rail below its tie. MB's source is the diffusion that it shares with MH's last finger, so its source is tapped at MH's source. Each quad lies under a plate of Metal4 to TopMetal1 on its ties, and each VSS bar and the VINT rail climb stacks of full via arrays to their lanes.
+
+The currents stay within the average DC current densities of the kit's technology LEF, 1 mA/µm on Metal1, 2 mA/µm on Metal2 to Metal5, 15 mA/µm on TopMetal1 and 16 mA/µm on TopMetal2. The Process Specification itself, Section 2.15, was not read here. The largest currents are listed below, at 3.54 mA of core current (`vhigh_22u`).
+
+| Wire | Current | Capacity |
+|------|---------|----------|
+| two VINT lanes of TopMetal2, 6 µm each | 3.5 mA | 192 mA |
+| VINT rail, Metal2 and Metal3 of 6 µm, each half | 1.8 mA | 24 mA |
+| tie bars of a quad, Metal2 of 1.8 µm, both | 1.2 mA | 7.2 mA |
+| VSS bar of an FDAI, Metal2 and Metal3 of 1.5 µm | 1.2 mA | 6 mA |
+| a source strip of M1, M5 or M9, Metal1 of 0.21 µm | 0.06 mA | 0.21 mA |
+
+### 5.2 Drops
+
+`tests/test_extracted.py` runs `benches/supply.sp` on the extracted netlist at `vhigh_22u` (mos_tt, 3.63 V, 27 °C, IBIAS 22 µA), where the core draws 3.538 mA. `arclad.bench.drops` reads the voltage at each device's own terminals, and the test fails when the three drops add up to 20 mV or more (DR22). The drops are listed below.
+
+| Drop | From | To | Figure |
+|------|------|----|--------|
+| VDD | VDD pin | lowest source of MH | 0.596 mV |
+| VINT | highest drain of MH | lowest VINT source of M1, M5, M9 and MR1 | 2.951 mV |
+| VSS | highest VSS drain of a core device | VSS pin | 3.716 mV |
+| Sum | | | 7.263 mV |
+
+The VINT drop is checked against a hand calculation from the sheet and cut resistances of the kit's Magic extraction deck (typical variant, 88 mΩ/sq on Metal2 to Metal5, 11 mΩ/sq on TopMetal2, 9 Ω a cut of Via1 to Via4, 2.2 Ω of TopVia1 and 1.1 Ω of TopVia2), at the core current. Its terms are listed below.
+
+| Term | Reckoning | Drop |
+|------|-----------|------|
+| rail | half the current gathered evenly over 67.5 µm of the rail's two layers | 0.372 mV |
+| header stacks | 0.154 Ω for the two stacks of Via3, Via4, TopVia1 and TopVia2 | 0.545 mV |
+| lanes | 56.2 µm at the whole current, 238.4 µm at two thirds and 308.4 µm at a third, two lanes of 6 µm | 1.031 mV |
+| M9's TopVia2 | 72 cuts at a third of the current | 0.017 mV |
+| strips and ties | a drain of MH up its strip and via column, M9's two lines of Via1 on its ties and a source strip of M9 | 0.482 mV |
+| Sum | | 2.447 mV |
+
+The hand calculation is 17 % below the extracted figure, within the 30 % that the test allows. The lanes carry a third of the drop, and the rest lies in the stacks, the rail and the strips.
+
+### 5.3 Operating point and mirror
+
+The ac bench prints VINT, VCM, the header headroom and the core current against IBIAS times the mirror ratio of 160. The extracted netlist against the schematic of the same commit is listed below.
+
+| Figure | Corner | Schematic | Extracted |
+|--------|--------|-----------|-----------|
+| VINT | tt | 2.4927 V | 2.5048 V |
+| VCM | tt | 0.8134 V | 0.8192 V |
+| header headroom | tt | 0.807 V | 0.795 V |
+| mirror error | tt | −0.25 % | −0.24 % |
+| mirror error | `ss_cold_low` | −6.10 % | −6.70 % |
+| mirror error | mos_ff, 80 °C, 3.63 V, 22 µA | +1.45 % | +1.47 % |
+
+VCM is 5.8 mV above the schematic's at typical, within the 20 mV that the test holds. The schematic's mirror error runs from −6.10 % to +1.45 %, and the test holds the extracted error at tt and `ss_cold_low` within that range widened by 1 %, −7.10 % to +2.45 %. VINT sits 12 mV above the schematic's, because the core's current meets the resistance of its X and Y wiring in series between VINT and VSS, and at `ss_cold_low` that takes 0.6 % more from MH's headroom.
+
+## 6 Wiring capacitance
+
+`arclad.bench.wiring` sums the extracted capacitors at each core node as the coupling between its halves plus each half's capacitance to every other net in series (arclad architecture, Section 1.5). The cap_cmim arrays and the devices' junctions are not in the figure. The figures are listed below with the share of each node's array.
+
+| Node | Wiring, differential | Array | Share |
+|------|----------------------|-------|-------|
+| XA | 181.6 fF | C1, 1106.2 fF | 16.4 % |
+| XB | 320.8 fF | C3, 9883.6 fF | 3.2 % |
+| XC | 217.7 fF | C5, 6510.9 fF | 3.3 % |
+| YA | 483.4 fF | CY1, 23578 fF | 2.1 % |
+| YB | 434.0 fF | CY2, 19743 fF | 2.2 % |
+
+At XA the coupling between the halves is 84.2 fF, and each half has 190.4 fF and 199.6 fF to the other nets. An ngspice ac run of the extracted resistors and capacitors alone, every other net grounded and 1 V driven between XAP and XAN at 1 MHz, gives 181.63 fF against the sum's 181.63 fF. `tests/test_extracted.py` holds the two within 2 %. The kit's extraction gives no capacitance from an n-well to the substrate, so the wells of every signal node are missing from these figures (DR23).
+
+## 7 Test time
+
+An extracted timepoint costs some 30 times one of the schematic (DR19). The wake and iip3 benches were timed at typical on one thread, first on the extract of an earlier drawing of this work, without the Metal3 over the tracks and with a rail of 4 µm, which was not committed, and again on the layout of commit 1e6aed2. The runs are listed below.
+
+| Bench | Form | Transient | Earlier drawing | Commit 1e6aed2 |
+|-------|------|-----------|-----------------|----------------|
+| wake | long | 0.5 ns step to 3.2 µs | 0.306 µs in 188.6 s | 0.306 µs in 237.5 s |
+| wake | short | 1 ns step from steps of at most 2 ns, to 1.7 µs | 0.306 µs in 57.4 s | 0.306 µs in 37.7 s |
+| iip3 | long | 1 µs settle, 2 µs at 0.25 ns | +6.294 dBm in 357.4 s | +6.052 dBm in 403.6 s |
+| iip3 | short | 0.4 µs settle, 2 µs at 1 ns from steps of at most 2 ns | +6.288 dBm in 63.6 s | +6.045 dBm in 44.4 s |
+
+The short forms are the benches' transients. Each agrees with its long run within the 0.05 µs and 0.5 dB that DR19 asks. The iip3 bench keeps two periods of 1 MHz rather than one, because its post script reads the floor from the bins between the products, and a window of one period has none. The seconds are CPU time on one thread. Every run shared the machine with other runs, which makes the long runs of commit 1e6aed2 slower than those of the earlier drawing, so the cost per run is read from the short runs of that commit, about 40 s each.
+
+The sign-off of commit 1e6aed2 on 8 cores took 7 min 21 s and 36.6 core-minutes, faults included.
+
+## 8 Sign-off
+
+`lpf5` passes drc, lvs and pex with the primitives and the FDAI, and the ac, noise, wake and iip3 benches run on its extracted netlist at every corner. The binding rows at each sign-off corner are listed below.
+
+| Corner | f−3dB | DC gain | Peaking | Noise | Supply | Wake |
+|--------|-------|---------|---------|-------|--------|------|
+| tt | 19.98 MHz | −1.35 dB | 0.09 dB | 16.4 nV/√Hz | 3.21 mA | 0.306 µs |
+| ss | 19.42 MHz | −1.42 dB | 0.06 dB | 16.8 nV/√Hz | 3.18 mA | 0.310 µs |
+| ff | 20.55 MHz | −1.30 dB | 0.11 dB | 16.1 nV/√Hz | 3.24 mA | 0.302 µs |
+| vlow | 19.80 MHz | −1.35 dB | 0.09 dB | 16.5 nV/√Hz | 3.17 mA | 0.306 µs |
+| vhigh | 20.08 MHz | −1.35 dB | 0.08 dB | 16.4 nV/√Hz | 3.24 mA | 0.306 µs |
+| cold | 20.75 MHz | −1.56 dB | 0.03 dB | 15.4 nV/√Hz | 3.20 mA | 0.304 µs |
+| hot | 18.49 MHz | −0.99 dB | 0.22 dB | 18.5 nV/√Hz | 3.23 mA | 0.310 µs |
+| `hot_18u` | 17.40 MHz | −0.92 dB | 0.25 dB | 18.8 nV/√Hz | 2.91 mA | 0.322 µs |
+| `cold_22u` | 21.90 MHz | −1.59 dB | 0.02 dB | 15.2 nV/√Hz | 3.52 mA | 0.296 µs |
+| `vhigh_22u` | 21.20 MHz | −1.39 dB | 0.07 dB | 16.2 nV/√Hz | 3.56 mA | 0.298 µs |
+| `ss_cold_low` | 19.51 MHz | −1.60 dB | 0.02 dB | 15.9 nV/√Hz | 3.01 mA | 0.306 µs |
+| `ff_cold_high_22u` | 22.65 MHz | −1.52 dB | 0.04 dB | 14.8 nV/√Hz | 3.58 mA | 0.292 µs |
+| `cm_up` | 20.57 MHz | −2.97 dB | 0.30 dB | 19.9 nV/√Hz | 3.21 mA | 0.306 µs |
+| `cm_down` | 19.38 MHz | +0.11 dB | 0.06 dB | 13.9 nV/√Hz | 3.21 mA | 0.306 µs |
+
+Every row holds at every corner but the DC gain at `cm_down`, +0.11 dB against its 0 dB maximum. The extracted gain sits 0.73 dB above the schematic's at typical, −1.35 dB against −2.08 dB, for the resistance of Section 4 that still lies in the core's wiring. That row is listed in `signoff/pending` with its figure, until the extracted block is centred when its wiring is folded back into the sizing (arclad architecture, Section 1.5). IIP3 is +6.05 dBm at typical and +3.83 dBm at `cm_down`, and the stretch row stays listed as out of reach. The sleep current is 2.8 nA at most (hot), and the f−3dB spread over 40 mismatch samples at typical is 0.75 % of its mean.
+
+The extracted f−3dB at the three corners of DR18 is listed below beside the schematic's of the same commit.
+
+| Corner | Schematic | Extracted | Ratio |
+|--------|-----------|-----------|-------|
+| tt | 20.154 MHz | 19.979 MHz | 0.991 |
+| `hot_18u` | 17.551 MHz | 17.398 MHz | 0.991 |
+| `ff_cold_high_22u` | 22.827 MHz | 22.648 MHz | 0.992 |
+
+The extracted typical lies within DR18's 19.9 MHz ± 0.15 MHz with no fold-back, because the wiring capacitance of Section 6 and the gm that the remaining wiring resistance changes nearly offset. The margins are 0.40 MHz at the hot end and 0.35 MHz at the fast cold end.
+
+The planted faults m1_wide and cy_half change the sizing that both the schematic and the layout read, M1's size and the Cy arrays where the FDAI and the schematic take them, and are judged on the extracted netlist. The README, Section 7, lists the five faults.
+
+## 9 Not covered
+
+The items below are not covered by this layout or its tests.
+
+- The layout check and the layout faults run on the FDAI and the primitives, not yet on the block.
+- The wiring is not folded back into the sizing, and the n-wells' junctions are not added to the extracted netlist (DR12, DR16, DR18, DR21, DR23).
+- The two crossings of DR20 at mos_ss, 80 °C and 18 µA are not run on the extracted netlist.
+- Antenna rules and density rules are not run by the sign-off on this cell.
