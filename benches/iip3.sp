@@ -3,9 +3,11 @@
 * ------------------------------------------------------------------------------
 * The driver, loads and IBIAS sink are those of the ac bench. Two tones at 7
 * and 8 MHz, each of {tone_amplitude} differential peak, drive the input
-* about VCM. The run settles for 0.4 us and then saves two whole periods of
+* about VCM. The run settles for 1 us and then saves two whole periods of
 * 1 MHz, the tones' spacing, on a uniform 1 ns step from steps of at most
-* 2 ns, the short form of the layout datasheet, Section 7. The tone level
+* 2 ns, the short form of the filter layout's datasheet, Section 7. A
+* shorter settle leaves the ringing of a high-Q sizing of the alpha study in
+* the floor between the products. The tone level
 * sits where the third-order products rise 3 dB per dB, which make
 * xcheck-iip3 checks against a level 6 dB lower. The post script
 * arclad.bench.iip3 reads iip3.txt and prints iip3_dbm, the lesser of the
@@ -44,7 +46,7 @@ BSINK  SINK  0 I = {ibias} * (1 - exp(-max(V(SINK), 0) / 0.05))
 + v(xdut.yap)=0.81 v(xdut.yan)=0.81 v(xdut.ybp)=0.81 v(xdut.ybn)=0.81 v(xdut.nr)=1.63
 
 .control
-tran 1n 2.4u 0.4u 2n
+tran 1n 3u 1u 2n
 linearize
 wrdata iip3.txt v(INP)-v(INN) v(OUTP)-v(OUTN)
 .endc

@@ -7,9 +7,9 @@
 * The op in sleep prints isleep_ua, the whole current drawn from VDD, and
 * ibias_sleep_v. The transient starts in sleep with a differential tone on
 * the input, releases SLEEP at {edge} and runs 1.5 us past it, saved on a
-* 1 ns step from steps of at most 2 ns. This is the short form of the layout
-* datasheet, Section 7, since a timepoint of the extracted netlist costs some
-* 30 times one of the schematic. The post script
+* 1 ns step from steps of at most 2 ns. This is the short form of the filter
+* layout's datasheet, Section 7, since a timepoint of the extracted netlist
+* costs some 30 times one of the schematic. The post script
 * arclad.bench.wake reads wake.txt and prints wake_us and gate_us. The ac run
 * at the awake operating point prints cgate_pf, the capacitance on IBIAS,
 * which is MH's gate, with VINT free (design review, DR9 and DR15).

@@ -148,3 +148,24 @@ def test_deck_without_one_amplitude_fails(tmp_path, text):
     deck.write_text(text)
     with pytest.raises(SweepError, match="no single tone_amplitude"):
         sweep.bench_amplitude(deck)
+
+
+# ------------------------------------------------------------------------------
+# Fine copy of the bench
+# ------------------------------------------------------------------------------
+
+def test_the_fine_copy_replaces_the_bench_transient_alone(tmp_path):
+    copy = sweep.fine_deck(sweep.BENCHES / "iip3.sp", tmp_path)
+    bench = (sweep.BENCHES / "iip3.sp").read_text().splitlines()
+    lines = copy.read_text().splitlines()
+    changed = [(old, new) for old, new in zip(bench, lines) if old != new]
+    assert len(lines) == len(bench)
+    assert len(changed) == 1 and changed[0][1] == sweep.FINE
+
+
+@pytest.mark.parametrize("text", ["* no transient\n.end\n", "tran 1n 3u 1u 2n\ntran 1n 3u 1u 2n\n.end\n"])
+def test_a_deck_without_one_transient_fails(tmp_path, text):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(text)
+    with pytest.raises(sweep.SweepError, match="tran lines, not one"):
+        sweep.fine_deck(deck, tmp_path / "work")

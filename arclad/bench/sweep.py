@@ -4,10 +4,12 @@
 """IIP3 of lpf5 from a power sweep, against the iip3 bench's figure.
 
 ``python3 -m arclad.bench.sweep --netlist NETLIST --work FOLDER`` runs
-benches/iip3.sp at typical with its tones at LEVELS_DB about the bench's own
-level, the bench's own tone_amplitude. The run at that level sets no
-parameter, so it is the bench as signed off, and gives the bench's figure
-through its post script.
+benches/iip3.sp at typical as signed off, for the bench's figure through
+its post script, and then at LEVELS_DB about the bench's own level, the
+bench's own tone_amplitude, with the transient of the bench's long form,
+FINE. The bench's short form leaves a numerical floor that stands within
+30 dB of the products at -18 dB, so the sweep takes the finer step, and
+the comparison covers the short form's step as well.
 Each run's output is read here on its own, by an FFT of the whole record
 less its last point, and each tone's input power is the set amplitude
 referred to 50 ohm, so the check shares no reading with the post script.
@@ -49,6 +51,7 @@ FLOOR_MARGIN_DB = 20
 TOLERANCE_DB    = 1.0
 SLOPE_TOLERANCE = 0.2
 LINEAR_SLOPE    = 0.05
+FINE            = "tran 0.25n 3u 1u 0.25n"
 
 
 class SweepError(Exception):
@@ -180,26 +183,42 @@ def bench_amplitude(deck):
     return amplitude
 
 
+def fine_deck(deck, folder):
+    """A copy of DECK in FOLDER with its one transient line replaced by FINE."""
+    lines = Path(deck).read_text().splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == ["tran"]]
+    if len(found) != 1:
+        raise SweepError(f"{deck} holds {len(found)} tran lines, not one")
+    lines[found[0]] = FINE
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = folder / "iip3_fine.sp"
+    copy.write_text("\n".join(lines) + "\n")
+    return copy
+
+
 def check(netlist, work):
-    """Runs the sweep at typical; returns the lines of the check."""
+    """Runs the bench and the sweep at typical; returns the lines of the check."""
     work = Path(work)
     deck = BENCHES / "iip3.sp"
     bench = bench_amplitude(deck)
-    levels, bench_dbm = [], None
+    try:
+        bench_dbm = run.simulate(deck, netlist, run.Corner(), work / "bench")["iip3_dbm"]
+    except SpiceError as error:
+        raise SweepError(f"the bench gives no figure: {error}") from error
+
+    fine = fine_deck(deck, work)
+    levels = []
     for offset in LEVELS_DB:
         amplitude = bench * 10 ** (offset / 20)
         folder = work / f"level_{offset:+d}"
         corner = run.Corner(params={"tone_amplitude": amplitude} if offset else {})
         try:
-            figures = run.simulate(deck, netlist, corner, folder)
+            run.simulate(fine, netlist, corner, folder)
         except SpiceError as error:
             raise SweepError(f"the run at {offset:+d} dB gives no figure: {error}") from error
-        if offset == 0:
-            bench_dbm = figures["iip3_dbm"]
         read = spectrum(folder / "iip3.txt")
         levels.append(Level(dbm(amplitude), read["low"], read["high"], read["lower"], read["upper"]))
-    if bench_dbm is None:
-        raise SweepError("the sweep does not run the bench's own level")
     return compare(levels, bench_dbm)
 
 

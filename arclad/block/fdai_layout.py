@@ -128,13 +128,11 @@ class Places:
     """Where the filter joins an FDAI drawn in its cell (nm).
 
     tracks gives the centre line and x extent of the source track of each
-    port net, bar the VSS bar's lower and upper edge and x extent, and
-    ring the outer edge of the guard ring.
+    port net, and bar the VSS bar's lower and upper edge and x extent.
     """
 
     tracks: dict
     bar:    tuple
-    ring:   db.Box
 
 
 def layout(name, report, index, names=None, layout=None):
@@ -251,4 +249,4 @@ def layout(name, report, index, names=None, layout=None):
             for y in range(low, bottom + VSS_BAR - 100 - row.VIA + 1, row.VIA + VIA1_SPACE_ARRAY):
                 canvas.box(tech.VIA1, x - row.VIA // 2, y, x + row.VIA // 2, y + row.VIA)
     bar = (bottom, bottom + VSS_BAR, edge.left - ring.TIE, edge.right + ring.TIE)
-    return canvas, Places(tracks, bar, edge.enlarged(ring.TIE, ring.TIE))
+    return canvas, Places(tracks, bar)

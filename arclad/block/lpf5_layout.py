@@ -16,17 +16,20 @@ p half on the left:
 
 The header is drawn with its n-well tie down and turned over, so that the
 VDD rail lies on the top edge and the VINT rail faces the core. The X
-nets of the p half run on a Metal3 channel left of the parts and those of
-the n half on one right of them. Each part meets its channel on a Metal2
-feeder, and each array on its P bus (TopMetal1) or its N bus (Metal5).
-INP and INN run down outer channels from the top edge to Md.
+nets of the p half run on a channel of Metal4 and Metal5 left of the parts
+and those of the n half on one right of them. Each pair and quad meets
+its channel on a feeder of Metal2 and Metal4 in parallel, and each array
+on its P bus (TopMetal1) or its N bus (Metal5). The bias current of the
+core flows through these feeders, and any resistance in a source's path
+degenerates that device's gm, so they are wide. INP and INN run down
+thin outer channels from the top edge to Md.
 
-VINT, VSS and VCM run down the axis on TopMetal2: VCM on the axis, a VINT
-spine on each side of it and a VSS spine outside each VINT spine. Each
-quad lies under a plate of Metal3 to TopMetal1 on its source, and each VSS
-bar, the header's VINT rail and the two VCM tracks climb via stacks to
-their spines. Every port is labelled on metal on the top edge, the
-outputs on the bottom edge, and VINT and VCM on their spines.
+VINT, VSS and VCM run down the axis on lanes of TopMetal2: VCM on the
+axis, a VINT lane on each side of it and a VSS lane outside each VINT
+lane. Each quad lies under a plate of Metal4 to TopMetal1 on its ties, and
+each VSS bar, the header's VINT rail and the two VCM tracks climb via
+stacks to their lanes. Every port is labelled once, on metal on the top
+edge and the outputs on the bottom edge, and VINT and VCM on their lanes.
 
 Coordinates are in nm, with the axis at x = 0 and the top edge at y = 0.
 """
@@ -36,7 +39,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from arclad import InputError, tech
-from arclad.block import fdai, fdai_layout, lpf5
+from arclad.block import fdai_layout, lpf5
 from arclad.prim import caparray, header, pair, quad, row
 from arclad.tech import nm
 
@@ -146,10 +149,6 @@ class Part:
     def y(self, name):
         return self.trans.trans(db.Point(0, self.places[name])).y
 
-    def point(self, x, y):
-        moved = self.trans.trans(db.Point(x, y))
-        return moved.x, moved.y
-
     def span(self, name):
         """A named (low y, high y) of the part in the block's frame."""
         low, high = self.places[name]
@@ -181,7 +180,7 @@ def header_part(layout, report, mirror):
     """
     canvas = row.Canvas("lpf5_header", layout)
     strips = row.Strips()
-    mh, mb = mirror.header, mirror.reference
+    mh = mirror.header
 
     # MH and MB, then MS and MP in the same well
     diffusions = ["VDD", "VDD"] + ["VINT" if finger % 2 == 0 else "VDD" for finger in range(mh.fingers)]
@@ -265,8 +264,7 @@ def header_part(layout, report, mirror):
     canvas.box(tech.METAL4, vss_right - 300, bar_y - 300, tap_x + 300, bar_y + 300)
 
     places = {"VDD_RAIL": (edge, row.TIE_BOTTOM), "VINT_RAIL": (rail, rail + RAIL),
-              "VSS_BAR": (dy + bar_low, dy + bar_high), "VCM": dy + places["VCM"],
-              "LEFT": left, "RIGHT": right}
+              "VSS_BAR": (dy + bar_low, dy + bar_high), "VCM": dy + places["VCM"]}
     return Part(canvas.cell, places)
 
 
@@ -411,15 +409,13 @@ def quad_part(layout, report, name):
     cuts(canvas, M5, plate)
 
     # Reach of the lower tracks; crossed straps run each track on to the other kind's strap
-    outer, inner = quad.OUTER_X - quad.TRACK_END, quad.INNER_X - quad.TRACK_END
-    p_right = width - (quad.INNER_X if plan.crossed else quad.OUTER_X) + quad.TRACK_END
+    outer = quad.OUTER_X - quad.TRACK_END
     n_right = width - (quad.OUTER_X if plan.crossed else quad.INNER_X) + quad.TRACK_END
 
     placed = row.Canvas(f"lpf5_{name}", layout)
     insert(placed, canvas.cell, shift)
     places = {"P": drawn.tracks["P"], "N": drawn.tracks["N"], "P_LEFT": shift + outer, "N_RIGHT": shift + n_right,
-              "PLATE": (plate[1], plate[3]), "PLATE_X": (shift + over[0], shift + over[2]),
-              "P_RIGHT": shift + p_right, "N_LEFT": shift + inner, "WIDTH": width}
+              "PLATE": (plate[1], plate[3]), "PLATE_X": (shift + over[0], shift + over[2]), "WIDTH": width}
     return Part(placed.cell, places)
 
 
@@ -446,7 +442,7 @@ def fdai_part(layout, report, index):
     canvas, places = fdai_layout.layout(f"lpf5_fdai{index}", report, index, names=names, layout=layout)
     tracks = {nets[net]: value for net, value in places.tracks.items()}
     found = {net: y for net, (y, _, _) in tracks.items()}
-    found.update({"BAR": places.bar[:2], "RING": (places.ring.left, places.ring.right)})
+    found["BAR"] = places.bar[:2]
     return Part(canvas.cell, found), tracks
 
 
@@ -457,8 +453,7 @@ def fdai_part(layout, report, index):
 class Block:
     """The parts placed down the axis and the wiring between them."""
 
-    def __init__(self, report, name):
-        self.report = report
+    def __init__(self, name):
         self.canvas = row.Canvas(name)
         self.layout = self.canvas.layout
         self.cursor = 0
@@ -478,24 +473,24 @@ class Block:
 
 def layout(name, report, mirror, arrays):
     """The block NAME from REPORT, its Mirror and capacitor arrays; returns the canvas."""
-    block = Block(report, name)
-    layout_ = block.layout
+    block = Block(name)
+    drawing = block.layout
 
     # Parts down the axis
-    top = block.place(header_part(layout_, report, mirror), mirrored=True)
+    top = block.place(header_part(drawing, report, mirror), mirrored=True)
     named = {array.name: array for array in arrays}
-    md = block.place(pair_part(layout_, report, "Md"))
-    m1 = block.place(quad_part(layout_, report, "M1"))
-    c1 = block.place(array_part(layout_, "C1", named["C1"]))
-    fdai1, tracks1 = fdai_part(layout_, report, 1)
+    md = block.place(pair_part(drawing, report, "Md"))
+    m1 = block.place(quad_part(drawing, report, "M1"))
+    c1 = block.place(array_part(drawing, "C1", named["C1"]))
+    fdai1, tracks1 = fdai_part(drawing, report, 1)
     block.place(fdai1)
-    m5 = block.place(quad_part(layout_, report, "M5"))
-    c3 = block.place(array_part(layout_, "C3", named["C3"]))
-    fdai2, tracks2 = fdai_part(layout_, report, 2)
+    m5 = block.place(quad_part(drawing, report, "M5"))
+    c3 = block.place(array_part(drawing, "C3", named["C3"]))
+    fdai2, tracks2 = fdai_part(drawing, report, 2)
     block.place(fdai2)
-    m9 = block.place(quad_part(layout_, report, "M9"))
-    m11 = block.place(pair_part(layout_, report, "M11"))
-    c5 = block.place(array_part(layout_, "C5", named["C5"]))
+    m9 = block.place(quad_part(drawing, report, "M9"))
+    m11 = block.place(pair_part(drawing, report, "M11"))
+    c5 = block.place(array_part(drawing, "C5", named["C5"]))
     bottom = block.cursor + GAP
 
     # Channels beside the widest part

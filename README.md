@@ -238,7 +238,7 @@ The sign-off runs the four benches below on the extracted netlist. Each drives I
 | `benches/ac.sp` | op, ac from 10 kHz to 200 MHz | gain_db, f3db_mhz, peaking_db, idd_ma, and the core current against IBIAS times the mirror ratio |
 | `benches/noise.sp` | noise at 1 MHz | vn_nv, input referred |
 | `benches/wake.sp` | op in sleep, tran from sleep with a 5 MHz tone and SLEEP released at 0.2 µs, 1.5 µs past it, ac at the awake operating point | isleep_ua, wake_us, gate_us, cgate_pf |
-| `benches/iip3.sp` | tran of two tones at 7 and 8 MHz, 25 mV differential peak each, over two whole periods of 1 MHz after 0.4 µs | iip3_dbm, the lesser intercept of the products at 6 and 9 MHz |
+| `benches/iip3.sp` | tran of two tones at 7 and 8 MHz, 25 mV differential peak each, over two whole periods of 1 MHz after 1 µs | iip3_dbm, the lesser intercept of the products at 6 and 9 MHz |
 
 The ac bench's post script, `python3 -m arclad.bench.response`, reads its sweep and prints gain_db, f3db_mhz and peaking_db. The wake bench's post script, `python3 -m arclad.bench.wake`, reads its transient and prints wake_us and gate_us. The iip3 bench's post script, `python3 -m arclad.bench.iip3`, takes the FFT of its input and output and prints iip3_dbm, with one tone's power as its differential peak amplitude referred to 50 Ω. `benches/operating.sp` and `benches/leakage.sp` are the project's own operating-point decks, with device probes of the schematic, `benches/tone.sp` is the transient of one sine, and `benches/supply.sp` is the operating point whose every node the supply drops read, all for the checks of Sections 5.2 and 5.4. The wake and iip3 transients are the short forms that the filter layout's datasheet, Section 7, checks against long runs.
 
@@ -248,7 +248,7 @@ tests/test_block.py compares the schematic at typical with the sizing report (f�
 
 tests/test_wake.py tests the wake reading on synthetic waveforms and reads the typical run a second time, cycle by cycle. It holds the header's gate capacitance at 5 pF or less at mos_ss, 0 °C and 2.97 V, at 20 µA and 22 µA (DR9), and fails there when the sleep operating point falls to ngspice's transient fallback.
 
-tests/test_iip3.py holds the IIP3 reading against the closed form of a cubic, for equal and unequal tones, and on records that give no figure. `make xcheck-iip3`, which `make test` runs, is the power-sweep check of IIP3. It runs the iip3 bench at typical at seven levels, intersects the lines of slope 1 and 3 fitted through the fundamentals and the products, and holds the bench's figure within 1 dB of the sweep's. tests/test_sweep.py holds its cases.
+tests/test_iip3.py holds the IIP3 reading against the closed form of a cubic, for equal and unequal tones, and on records that give no figure. `make xcheck-iip3`, which `make test` runs, is the power-sweep check of IIP3. It runs the iip3 bench at typical as it stands, and then at seven levels with the 0.25 ns step of the bench's long form, because the short form's numerical floor stands within 30 dB of the products at the lowest level. It intersects the lines of slope 1 and 3 fitted through the fundamentals and the products, and holds the bench's figure within 1 dB of the sweep's, so the check also covers the short form's step. tests/test_sweep.py holds its cases.
 
 `make xcheck-f3db`, which `make test` runs, is the transient check of f−3dB. At typical it runs the ac bench and a 10 mV sine at 1 MHz, at the .ac f−3dB and at 1.5 times it. Each tone's gain must lie within 0.2 dB of the .ac gain at its frequency, and the −3 dB point on the line through the two upper tones within 2 % of the .ac f−3dB. tests/test_tone.py holds its cases.
 

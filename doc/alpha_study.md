@@ -17,7 +17,7 @@ The runs behind the figures are listed below. No figure here is from an extracte
 
 ## 2 IIP3 bench
 
-`benches/iip3.sp` drives `lpf5` with two tones at 7 and 8 MHz about VCM, each of 25 mV differential peak, through the ac bench's driver, loads and IBIAS sink. The transient starts from the operating point and settles for 1 µs, and then saves two whole periods of 1 MHz, the tones' spacing, on a uniform step of 0.25 ns. The figures of this report come from that form. The bench has since taken the short form of the filter layout's datasheet (Section 7), 0.4 µs of settling and a step of 1 ns from steps of at most 2 ns, which `make study-alpha` now runs. This report's tables were not run again in that form.
+`benches/iip3.sp` drives `lpf5` with two tones at 7 and 8 MHz about VCM, each of 25 mV differential peak, through the ac bench's driver, loads and IBIAS sink. The transient starts from the operating point and settles for 1 µs, and then saves two whole periods of 1 MHz, the tones' spacing, on a uniform step of 0.25 ns. The figures of this report come from that form. The bench has since taken the short form of the filter layout's datasheet (Section 7), the same 1 µs of settling and a step of 1 ns from steps of at most 2 ns, which `make study-alpha` now runs. This report's tables were not run again in that form, apart from the fixed sizing at alpha 1.4, which gives +3.52 dBm in it on the study's netlist of commit 4568efc.
 
 The post script `python3 -m arclad.bench.iip3` reads the last whole periods of the record and takes the amplitude of each tone and product from the FFT of the differential input and output. The power of one tone is its differential peak amplitude referred to 50 Ω, P = Vpk²/(2·50 Ω). The intercept of each product is (Pin,7 + Pin,8 + Pout,fundamental − Pout,product)/2, which is Pin + (Pfund − PIM3)/2 for equal tones and holds for unequal tones as well. The fundamental at 7 MHz goes with the product at 6 MHz and the one at 8 MHz with the product at 9 MHz. `iip3_dbm` is the lesser of the two intercepts. The floor is the largest bin up to 32 MHz that holds no product of the two tones, the bins between the whole multiples of 1 MHz. Each product must stand 30 dB above it, so a record with no third-order product gives no figure rather than a huge one.
 

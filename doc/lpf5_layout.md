@@ -140,9 +140,10 @@ An extracted timepoint costs some 30 times one of the schematic (DR19). The wake
 | wake | long | 0.5 ns step to 3.2 µs | 0.306 µs in 188.6 s | 0.306 µs in 237.5 s |
 | wake | short | 1 ns step from steps of at most 2 ns, to 1.7 µs | 0.306 µs in 57.4 s | 0.306 µs in 37.7 s |
 | iip3 | long | 1 µs settle, 2 µs at 0.25 ns | +6.294 dBm in 357.4 s | +6.052 dBm in 403.6 s |
-| iip3 | short | 0.4 µs settle, 2 µs at 1 ns from steps of at most 2 ns | +6.288 dBm in 63.6 s | +6.045 dBm in 44.4 s |
+| iip3 | first short | 0.4 µs settle, 2 µs at 1 ns from steps of at most 2 ns | +6.288 dBm in 63.6 s | +6.045 dBm in 44.4 s |
+| iip3 | short | 1 µs settle, 2 µs at 1 ns from steps of at most 2 ns | | +6.032 dBm in 60.1 s |
 
-The short forms are the benches' transients. Each agrees with its long run within the 0.05 µs and 0.5 dB that DR19 asks. The iip3 bench keeps two periods of 1 MHz rather than one, because its post script reads the floor from the bins between the products, and a window of one period has none. The seconds are CPU time on one thread. Every run shared the machine with other runs, which makes the long runs of commit 1e6aed2 slower than those of the earlier drawing, so the cost per run is read from the short runs of that commit, about 40 s each.
+The short forms of the wake bench and of the last iip3 row are the benches' transients. Each agrees with its long run within the 0.05 µs and 0.5 dB that DR19 asks. The first short form of the iip3 bench settled for 0.4 µs. On the schematic of the alpha study's fixed sizing at alpha 1.4 at commit 4568efc, whose gain is +9.66 dB, its ringing left the floor between the products 19 dB below the lower product, and the post script gave no figure, while 1 µs of settling gives +3.52 dBm. The bench therefore settles for 1 µs, as its long form did. It keeps two periods of 1 MHz rather than one, because its post script reads the floor from the bins between the products, and a window of one period has none. The short form's numerical floor stands within 30 dB of the products at the lowest level of the power-sweep check, 18 dB below the bench's, so that check runs its levels with the long form's step of 0.25 ns. At typical on the schematic, `make xcheck-iip3` in the working tree of the commit that adds this sentence gives +6.586 dBm for the sweep against the bench's +6.510 dBm in the short form. The seconds are CPU time on one thread. Every run but the last shared the machine with other runs, which makes the long runs of commit 1e6aed2 slower than those of the earlier drawing, so the cost per run is read from the short runs of that commit, 38 s for wake and 60 s for iip3.
 
 The sign-off of commit 1e6aed2 on 8 cores took 7 min 21 s and 36.6 core-minutes, faults included.
 
