@@ -266,9 +266,9 @@ The later findings that the project's work has reached are listed below.
        357.4 s, and the short forms 57.4 s and 63.6 s, with wake 0.306 µs in
        both forms and IIP3 +6.288 dBm against +6.294 dBm. The iip3 bench
        then took back the long form's 1 µs of settling, which a sizing of
-       the alpha study needs. The runs on the layout of commit 1e6aed2 and
-       ``make test`` pinned to 2 cores on a clean clone are timed in that
-       section.
+       the alpha study needs, and the runs on the layout of commit 1e6aed2
+       are in that section. ``.ci/run`` on a clean clone of commit d8dfd9d,
+       pinned to 2 cores, took 26 min 30 s and 46.5 core-minutes.
    * - DR20
      - The slow twin of ``ff_cold_high_22u``. No corner takes mos_ss at
        80 °C with 18 µA, where the schematic gives 17.09 MHz at 3.3 V and

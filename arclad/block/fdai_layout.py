@@ -18,6 +18,14 @@ closed substrate ring encloses everything, and the VSS bar runs out over
 its left and right sides, so that the drain current of the positive Gm
 pair leaves on Metal2 and not on the ring's Metal1.
 
+The core's bias current flows through the source tracks below the pairs,
+the Y tracks and the VSS bar, where any resistance degenerates a device's
+gm once the cell is extracted with its wiring resistance. The source
+tracks are therefore BUS_TRACK wide, and Metal3 runs over every source
+track, every Y track and the VSS bar, joined to them on Via2.
+
+The filter draws both FDAIs with this code, unlabelled, through names.
+
 Coordinates are in nm, with the cell's vertical axis at x = 0 and the
 lowest pair's bounding box at y = 0.
 """

@@ -155,9 +155,11 @@ In the filter the negative-Gm device of a port carries the currents of two units
 
 The layout is flat. The pairs are stacked from the bottom up, the gyrator at Z, the gyrator at X and the positive Gm at Y, each centred on the cell's vertical axis, with the Cy/2 array centred above them. Every device has an n-well of its own source net, and the wells keep NW.b1 between them. Each pair turned 180° about its own centre takes every device onto its twin.
 
-YP and YN run on Metal2 tracks above the gyrator rows and below the positive Gm row. YN is gathered on a Metal3 strap left of the pairs and YP on one right of them, and each strap climbs a via stack below the array to the array's first channel, YN to its Metal5 bus and YP to its TopMetal1 bus. One closed substrate ring of p+ tap, tied to VSS, encloses every device of the cell. The VSS track of the positive Gm row is widened into a Metal2 bar 1.5 µm high, which runs out over the ring's left and right sides with three Via1 on each. The drain current of M3 of both halves, 1.04 mA at typical in the sizing report, thus leaves on Metal2 within the current densities of the SG13G2 Process Specification (Section 2.15), and the ring's Metal1 need carry none of it. The largest current on a track of 0.3 µm is that of M3P or M3N alone, 0.52 mA, on the YP or YN track of its row, against 0.6 mA for Metal2 of that width. XP, XN, ZP and ZN are labelled on their Metal2 source tracks, YP and YN on their Metal3 straps, and VSS on the bar and on the ring's Metal1.
+YP and YN run on Metal2 tracks above the gyrator rows and below the positive Gm row. YN is gathered on a Metal3 strap left of the pairs and YP on one right of them, and each strap climbs a via stack below the array to the array's first channel, YN to its Metal5 bus and YP to its TopMetal1 bus. One closed substrate ring of p+ tap, tied to VSS, encloses every device of the cell. The VSS track of the positive Gm row is widened into a Metal2 bar 1.5 µm high, which runs out over the ring's left and right sides with three Via1 on each. The drain current of M3 of both halves, 1.04 mA at typical in the sizing report, thus leaves on Metal2 within the current densities of the SG13G2 Process Specification (Section 2.15), and the ring's Metal1 need carry none of it. Metal3 runs over the bar between the straps, and each drain of M3 reaches the bar on a column of Via1.
 
-The sign-off run of `make test` at commit dc8846c gave FDAI 1 an area of 29,193 µm² and 722 fF of wiring capacitance. In its extracted netlist, 285 fF of that lies between YP and YN, and YP and YN have 206 fF and 208 fF to the other nets. Cy1/2 has held 32 units since the gain target moved to −2.0 dB, and the sign-off run of `make test` in the working tree of the commit that adds the filter schematic gave FDAI 1 an area of 32,545 µm² and 798 fF of wiring capacitance.
+The core's bias current flows through the source tracks, and a resistance there degenerates a device's gm. Each source track below a pair is therefore 1.2 µm wide with Metal3 over it, every source diffusion reaches its track on a via of its own, and each Y source track of the positive Gm pair meets its strap on nine Via2. The Y drain tracks above the gyrator rows stay 0.3 µm wide, with Metal3 over each from its pair out to its strap, and carry one gyrator's current, 0.26 mA, against 1.2 mA for the two layers. XP, XN, ZP and ZN are labelled on their Metal2 source tracks, YP and YN on their Metal3 straps, and VSS on the bar and on the ring's Metal1. Inside the filter the FDAI is drawn with no label.
+
+The wider tracks came with the filter layout, and the sign-off run of commit 1e6aed2 gave FDAI 1 an area of 33,245 µm². The wiring capacitance below was not run again on them. The sign-off run of `make test` at commit dc8846c gave FDAI 1 an area of 29,193 µm² and 722 fF of wiring capacitance. In its extracted netlist, 285 fF of that lies between YP and YN, and YP and YN have 206 fF and 208 fF to the other nets. Cy1/2 has held 32 units since the gain target moved to −2.0 dB, and the sign-off run of `make test` in the working tree of the commit that adds the filter schematic gave FDAI 1 an area of 32,545 µm² and 798 fF of wiring capacitance.
 
 ### 4.3 Layout check
 
