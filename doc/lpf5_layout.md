@@ -66,7 +66,7 @@ The wiring of the present drawing is therefore as listed below.
 
 ### 5.1 Lanes, rails and plates
 
-VINT, VSS and VCM run down the axis on TopMetal2. VCM takes the lane on the axis, 2 µm wide, with a VINT lane 6 µm wide on each side of it and a VSS lane 6 µm wide outside each VINT lane. Lanes wider than 2.5 µm keep 5 µm apart over their long parallel runs (TM2.bR). The header's VINT rail and VDD rail are Metal2 and Metal3, 6 µm and 4 µm high, over the whole row of MH. Each drain of MH reaches the VINT rail on a column of Via1, and each source reaches the VDD rail below its tie. MB's source is the diffusion that it shares with MH's last finger, so its source is tapped at MH's source. Each quad lies under a plate of Metal4 to TopMetal1 on its ties, and each VSS bar and the VINT rail climb stacks of full via arrays to their lanes.
+VINT, VSS and VCM run down the axis on TopMetal2. VCM takes the lane on the axis, 2 µm wide, with a VINT lane 6 µm wide on each side of it and a VSS lane 6 µm wide outside each VINT lane. Lanes wider than 2.5 µm keep 5 µm apart over their long parallel runs (TM2.bR). The header's VINT rail and VDD rail are Metal2 and Metal3, each 6 µm high, over the whole row of MH. Each drain of MH reaches the VINT rail on a column of Via1, and each source reaches the VDD rail below its tie. MB's source is the diffusion that it shares with MH's last finger, so its source is tapped at MH's source. Each quad lies under a plate of Metal4 to TopMetal1 on its ties, and each VSS bar and the VINT rail climb stacks of full via arrays to their lanes.
 
 The currents stay within the average DC current densities of the kit's technology LEF, 1 mA/µm on Metal1, 2 mA/µm on Metal2 to Metal5, 15 mA/µm on TopMetal1 and 16 mA/µm on TopMetal2. The Process Specification itself, Section 2.15, was not read here. The largest currents are listed below, at 3.54 mA of core current (`vhigh_22u`).
 
