@@ -122,9 +122,6 @@ METAL2_SPACE            = Rule("M2.b", 0.21)
 METAL2_ENCLOSE_VIA1     = Rule("M2.c", 0.005)
 METAL2_ENDCAP_VIA1      = Rule("M2.c1", 0.05)
 
-METALN_WIDTH            = Rule("Mn.a", 0.20)
-METALN_SPACE            = Rule("Mn.b", 0.21)
-METALN_SPACE_WIDE       = Rule("Mn.e", 0.24)
 METAL5_SPACE_10UM       = Rule("M5.f", 0.60)
 
 VIAN_SIZE               = Rule("Vn.a", 0.19)
@@ -145,7 +142,6 @@ TOPMETAL1_ENCLOSE_TV2   = Rule("TV2.c", 0.50)
 TOPMETAL2_ENCLOSE_TV2   = Rule("TV2.d", 0.50)
 
 TOPMETAL2_WIDTH         = Rule("TM2.a", 2.00)
-TOPMETAL2_SPACE         = Rule("TM2.b", 2.00)
 
 MIM_WIDTH               = Rule("MIM.a", 1.14)
 MIM_SPACE               = Rule("MIM.b", 0.60)

@@ -1,10 +1,11 @@
 * ------------------------------------------------------------------------------
 * supply.sp   operating point of lpf5 for the supply drops
 * ------------------------------------------------------------------------------
-* The driver, loads and IBIAS sink are those of the ac bench. The op prints
-* every node, so that arclad.bench.drops can read the voltage at each
-* device's terminal in the extracted netlist, where each net is split into
-* pieces by its wiring resistance.
+* The loads and IBIAS sink are those of the ac bench, and the inputs sit at
+* VCM. The op prints every node and the core current, so that
+* arclad.bench.drops can read the voltage at each device's terminal in the
+* extracted netlist, where each net is split into pieces by its wiring
+* resistance.
 
 .param ibias     = 20u
 .param cm_offset = 0
@@ -17,11 +18,11 @@ VDD    VDD   0 {vdd}
 VSS    VSS   0 0
 VSLEEP SLEEP 0 0
 
-* Driver
+* Inputs at VCM
 EBUF  VCMB 0 VCM 0 1
 VCMOS VCMS VCMB {cm_offset}
-ESIGP INP VCMS 0 0 0
-ESIGN INN VCMS 0 0 0
+VINP  INP VCMS 0
+VINN  INN VCMS 0
 
 * Loads
 CLDP OUTP 0 1p
@@ -38,7 +39,6 @@ BSINK  SINK  0 I = {ibias} * (1 - exp(-max(V(SINK), 0) / 0.05))
 .control
 op
 let core_ma = (-i(VDD) - i(VSENSE)) * 1e3
-print core_ma
 print all
 .endc
 .end

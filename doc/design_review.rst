@@ -298,7 +298,7 @@ The later findings that the project's work has reached are listed below.
        times 160 on the extracted netlist.
      - At commit 1e6aed2, at ``vhigh_22u``, the drops are 0.596 mV on VDD,
        2.951 mV on VINT and 3.716 mV on VSS, 7.263 mV in all, and a hand
-       calculation of the VINT drop gives 2.447 mV. The mirror error is
+       calculation of the VINT drop gives 2.461 mV. The mirror error is
        −0.24 % at tt and −6.70 % at ``ss_cold_low`` against the schematic's
        −6.10 % to +1.45 % (the filter layout's datasheet, Section 5).
        tests/test_extracted.py holds all three.

@@ -116,7 +116,7 @@ def cut_ohm(width, height, level, ohm):
     return ohm / cuts
 
 
-def hand_vint_drop(current, spans):
+def hand_vint_drop(current, spans, report):
     """VINT drop in V from MH's farthest drain to M9, from squares and cut counts.
 
     The header's rail gathers half of the current from each side, evenly
@@ -130,7 +130,7 @@ def hand_vint_drop(current, spans):
     rail = rail_high - rail_low
 
     # Rail of Metal2 and Metal3 from MH's end to the stack
-    half = 79_500
+    half = spans["MH half"]
     reach = half - lane_right
     gathered = current / 2 * reach / half
     rail_drop = gathered * METAL_OHM / 2 * reach / rail / 2
@@ -150,30 +150,37 @@ def hand_vint_drop(current, spans):
     plate = spans["M9"][1] - spans["M9"][0]
     plate_drop = current / 3 * cut_ohm(lane, plate, 5, TV2_OHM) / 2
 
-    # One of MH's 80 drains up its strip and via column to the rail
+    # One of MH's drains up its strip and via column to the rail
     strip_ohm = METAL1_OHM / (lpf5_layout.row.STRIP * 1e-3)
-    drain = current / 80
-    rise = 10.0 / 2 + (lpf5_layout.row.TRACK_START + 3 * lpf5_layout.row.TRACK_PITCH) * 1e-3
+    header = lpf5.mirror(report).header
+    drain = current / (header.fingers // 2)
+    rise = (header.finger_width / 2 + lpf5_layout.row.TRACK_START + 3 * lpf5_layout.row.TRACK_PITCH) * 1e-3
     vias = count(lpf5_layout.RAIL - 700, lpf5_layout.row.VIA, lpf5_layout.row.VIA + 220, 0)
     drain_drop = drain * (strip_ohm * rise + VIAN_OHM / vias)
 
-    # M9's ties, one line of Via1 each, and one of its 22 sources down its strip
+    # M9's ties, one line of Via1 each, and one of its sources down its strip to the tie
+    plan = lpf5.quad_plan(report, "M9")
     quad = spans["M9 width"]
     ties = 2 * count(quad - 200, lpf5_layout.row.VIA, lpf5_layout.row.VIA + 220, 0)
-    source = current / 3 / 22
-    source_drop = current / 3 * VIAN_OHM / ties + source * strip_ohm * (9.04 / 2 + 0.44)
+    source = current / 3 / (2 * (plan.units + 1))
+    down = (plan.sizes.finger_width / 2 - lpf5_layout.row.TIE_TOP) * 1e-3
+    source_drop = current / 3 * VIAN_OHM / ties + source * strip_ohm * down
     return rail_drop + header_drop + spine_drop + plate_drop + drain_drop + source_drop
 
 
 @pytest.fixture(scope="module")
-def spans():
-    report = json.loads(SIZING.read_text())
+def report():
+    return json.loads(SIZING.read_text())
+
+
+@pytest.fixture(scope="module")
+def spans(report):
     canvas = lpf5_layout.layout("lpf5", report, lpf5.mirror(report), lpf5.capacitors(report))
     return canvas.spans
 
 
-def test_vint_drop_against_the_hand_calculation(supply, spans):
-    hand = hand_vint_drop(supply["core_ma"] * 1e-3, spans) * 1e3
+def test_vint_drop_against_the_hand_calculation(supply, spans, report):
+    hand = hand_vint_drop(supply["core_ma"] * 1e-3, spans, report) * 1e3
     measured = supply["vint_drop_mv"]
     assert abs(measured / hand - 1) <= HAND_SHARE, f"measured {measured:.3f} mV against {hand:.3f} mV from squares and cuts"
 

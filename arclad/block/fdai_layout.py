@@ -87,11 +87,7 @@ def via_row(canvas, layer, x_centre, y_centre, rows=1):
 
 def via_fill(canvas, layer, box):
     """Vias of VIAN_SIZE at the array space over box, 50 nm inside it."""
-    left, bottom, right, top = box
-    pitch = VIA + VIA1_SPACE_ARRAY
-    for x in range(left + 50, right - 50 - VIA + 1, pitch):
-        for y in range(bottom + 50, top - 50 - VIA + 1, pitch):
-            canvas.box(layer, x, y, x + VIA, y + VIA)
+    row.via_array(canvas, layer, box, VIA, VIA + VIA1_SPACE_ARRAY, 50)
 
 
 def stack(canvas, left, bottom, top_layer):

@@ -85,28 +85,14 @@ PAD = nm(tech.TOPMETAL2_WIDTH)
 # Via arrays and stacks
 # ------------------------------------------------------------------------------
 
-def spread(low, high, size, pitch):
-    """Lower edges of the most cuts of size at pitch from low to high, centred."""
-    if high - low < size:
-        return []
-    count = (high - low - size) // pitch + 1
-    first = row.snap(low + (high - low - (count - 1) * pitch - size) // 2)
-    return [first + index * pitch for index in range(count)]
-
-
 def cuts(canvas, level, box):
     """An array of the cut above LADDER[level] filling box within both enclosures; its count."""
     layer, size, space, below, above = CUTS[level]
-    margin = max(below, above)
-    left, bottom, right, top = box
-    xs = spread(left + margin, right - margin, size, size + space)
-    ys = spread(bottom + margin, top - margin, size, size + space)
-    if not xs or not ys:
+    count = row.via_array(canvas, layer, box, size, size + space, max(below, above))
+    if not count:
+        left, bottom, right, top = box
         raise InputError(f"no {layer} cut fits in {(right - left) / 1000:g} by {(top - bottom) / 1000:g} um")
-    for x in xs:
-        for y in ys:
-            canvas.box(layer, x, y, x + size, y + size)
-    return len(xs) * len(ys)
+    return count
 
 
 def stack(canvas, box, low, high):
@@ -264,14 +250,14 @@ def header_part(layout, report, mirror):
     canvas.box(tech.METAL4, vss_right - 300, bar_y - 300, tap_x + 300, bar_y + 300)
 
     places = {"VDD_RAIL": (edge, row.TIE_BOTTOM), "VINT_RAIL": (rail, rail + RAIL),
-              "VSS_BAR": (dy + bar_low, dy + bar_high), "VCM": dy + places["VCM"]}
+              "VSS_BAR": (dy + bar_low, dy + bar_high), "VCM": dy + places["VCM"], "MH_HALF": main.activ_width // 2}
     return Part(canvas.cell, places)
 
 
 def via_column(canvas, x, low, high):
     """Via1 up a strip at x from low to high, at the least space of a single column."""
     pitch = row.VIA + nm(tech.VIA1_SPACE)
-    for y in spread(low, high, row.VIA, pitch):
+    for y in row.spread(low, high, row.VIA, pitch):
         canvas.box(tech.VIA1, x - row.VIA // 2, y, x + row.VIA // 2, y + row.VIA)
 
 
@@ -358,8 +344,7 @@ def pair_part(layout, report, name):
     for net in (nets["SA"], nets["SB"]):
         y = tracks[net]
         canvas.box(tech.METAL3, 0, y - half, width, y + half)
-        fdai_layout.via_fill(canvas, tech.VIA2, (fdai_layout.OVERLAY_PITCH, y - half,
-                                                 width - fdai_layout.OVERLAY_PITCH, y + half))
+        cuts(canvas, M2, (fdai_layout.OVERLAY_PITCH, y - half, width - fdai_layout.OVERLAY_PITCH, y + half))
 
     shift = centred(canvas, width)
     placed = row.Canvas(f"lpf5_{name}", layout)
@@ -382,7 +367,7 @@ def quad_part(layout, report, name):
     bars = [(0, row.TIE_BOTTOM - TIE_BAR, width, row.TIE_TOP),
             (0, turn - row.TIE_TOP, width, turn - row.TIE_BOTTOM + TIE_BAR)]
     for y in (tie_y, turn - tie_y):
-        for x in spread(100, width - 100, row.VIA, pitch):
+        for x in row.spread(100, width - 100, row.VIA, pitch):
             canvas.box(tech.VIA1, x, y - row.VIA // 2, x + row.VIA, y + row.VIA // 2)
     for box in bars:
         canvas.box(tech.METAL2, *box)
@@ -398,8 +383,7 @@ def quad_part(layout, report, name):
     lower = sorted(drawn.tracks.values())
     for y in lower + [turn - y for y in lower]:
         canvas.box(tech.METAL3, 0, y - half, width, y + half)
-        fdai_layout.via_fill(canvas, tech.VIA2, (fdai_layout.OVERLAY_PITCH // 2, y - half,
-                                                 width - fdai_layout.OVERLAY_PITCH // 2, y + half))
+        cuts(canvas, M2, (fdai_layout.OVERLAY_PITCH // 2, y - half, width - fdai_layout.OVERLAY_PITCH // 2, y + half))
 
     # TopMetal1 reaches out under both VINT lanes.
     reach = lanes("VINT")[1][1]
@@ -553,7 +537,7 @@ def layout(name, report, mirror, arrays):
              "M9": m9, "M11": m11, "C5": c5}
     block.canvas.parts = {name: part.box for name, part in named.items()}
     block.canvas.spans = {"VINT rail": top.span("VINT_RAIL"), "M1": m1.span("PLATE"), "M5": m5.span("PLATE"),
-                          "M9": m9.span("PLATE"), "M9 width": m9.places["WIDTH"]}
+                          "M9": m9.span("PLATE"), "M9 width": m9.places["WIDTH"], "MH half": top.places["MH_HALF"]}
     block.canvas.cell.flatten(True)
     return block.canvas
 

@@ -73,6 +73,26 @@ def contact_starts(low, high):
     return [first + index * CONT_PITCH for index in range(count)]
 
 
+def spread(low, high, size, step):
+    """Lower edges of the most cuts of size at step from low to high, centred."""
+    if high - low < size:
+        return []
+    count = (high - low - size) // step + 1
+    first = snap(low + (high - low - (count - 1) * step - size) // 2)
+    return [first + index * step for index in range(count)]
+
+
+def via_array(canvas, layer, box, size, step, margin):
+    """Cuts of layer filling box at step, margin inside its edges, centred; returns their count."""
+    left, bottom, right, top = box
+    xs = spread(left + margin, right - margin, size, step)
+    ys = spread(bottom + margin, top - margin, size, step)
+    for x in xs:
+        for y in ys:
+            canvas.box(layer, x, y, x + size, y + size)
+    return len(xs) * len(ys)
+
+
 def pitch(length):
     return length + DIFF_INNER
 

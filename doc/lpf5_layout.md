@@ -97,8 +97,8 @@ The VINT drop is checked against a hand calculation from the sheet and cut resis
 | header stacks | 0.154 Ω for the two stacks of Via3, Via4, TopVia1 and TopVia2 | 0.545 mV |
 | lanes | 56.2 µm at the whole current, 238.4 µm at two thirds and 308.4 µm at a third, two lanes of 6 µm | 1.031 mV |
 | M9's TopVia2 | 72 cuts at a third of the current | 0.017 mV |
-| strips and ties | a drain of MH up its strip and via column, M9's two lines of Via1 on its ties and a source strip of M9 | 0.482 mV |
-| Sum | | 2.447 mV |
+| strips and ties | a drain of MH up its strip and via column, M9's two lines of Via1 on its ties and one of its 20 sources down its strip | 0.496 mV |
+| Sum | | 2.461 mV |
 
 The hand calculation is 17 % below the extracted figure, within the 30 % that the test allows. The lanes carry a third of the drop, and the rest lies in the stacks, the rail and the strips.
 
