@@ -125,7 +125,7 @@ def checked(array):
 QUAD_DUMMIES    = 1
 REPLICA_DUMMIES = 1
 PAIRS           = {"Md": ("INP", "INN", "XAP", "XAN"), "M11": ("VCM", "VCM", "OUTP", "OUTN")}
-QUADS           = {"M1": ("XAP", "XAN"), "M5": ("XBP", "XBN"), "M9": ("OUTP", "OUTN")}
+QUADS           = ("M1", "M5", "M9")
 FDAI_NETS       = {
     1: {"XP": "XAP", "XN": "XAN", "ZP": "XBP", "ZN": "XBN", "YP": "YAP", "YN": "YAN", "VSS": "VSS"},
     2: {"XP": "XBP", "XN": "XBN", "ZP": "OUTP", "ZN": "OUTN", "YP": "YBP", "YN": "YBN", "VSS": "VSS"},
@@ -177,7 +177,7 @@ def dummies(report, mirror_sizes):
     """Every dummy finger that the layout draws, on its well's net."""
     listed = []
     for index, nets in FDAI_NETS.items():
-        for sized, matched in fdai.pairs(report, index).values():
+        for _, matched in fdai.pairs(report, index).values():
             device = matched.plan.sizes
             for net, count in matched.dummies().items():
                 listed.append(dummy(f"XDUMMY_{matched.device}_{nets[net]}", nets[net], device, count))
