@@ -110,13 +110,14 @@ xcheck-iip3: build/lpf5.spice benches/iip3.sp | $(INSTALLED)
 	$(PYTHON) -m arclad.bench.sweep --netlist build/lpf5.spice --work build/xcheck/iip3
 
 # ------------------------------------------------------------------------------
-# Layout check of the FDAI and the pair cells
+# Layout check of the filter block, the FDAI and the pair cells
 # ------------------------------------------------------------------------------
 
 # Every layout is checked before the verdict, so that one report names all failures.
-check-layout: build/fdai.gds $(PAIRS:%=build/%.gds) build/quad.gds build/quad_odd.gds build/ring_sub.gds \
-              build/ring_nwell.gds | $(INSTALLED)
+check-layout: build/lpf5.gds build/fdai.gds $(PAIRS:%=build/%.gds) build/quad.gds build/quad_odd.gds \
+              build/ring_sub.gds build/ring_nwell.gds | $(INSTALLED)
 	status=0; \
+	$(CHECK) build/lpf5.gds || status=1; \
 	$(CHECK) build/fdai.gds --cell fdai || status=1; \
 	for cell in $(PAIRS); do $(CHECK) build/$$cell.gds || status=1; done; \
 	for cell in quad quad_odd; do $(CHECK) build/$$cell.gds --point-symmetric || status=1; done; \

@@ -77,9 +77,9 @@ def parser():
     layout = kinds.add_parser("layout", help="rings, point symmetry, dummies and ties of matched devices")
     layout.add_argument("gds", help="layout, with its netlist beside it as .spice")
     layout.add_argument("--cell", action="append", default=[],
-                        help="cell to check in place of the cells named fdai* or the top cell, repeatable")
+                        help="cell to check on its own in place of the top cell or the parts of a block, repeatable")
     layout.add_argument("--ring", choices=("sub", "nwell"),
-                        help="tap ring that each checked cell must have, sub for cells named fdai* if not given")
+                        help="tap ring that each checked cell or FDAI part must have, sub for FDAIs if not given")
     layout.add_argument("--point-symmetric", action="store_true",
                         help="each checked cell must be point-symmetric on every drawn layer")
     return top

@@ -10,6 +10,7 @@ from arclad.block import lpf5, lpf5_layout
 
 PORTS    = set(lpf5.PORTS)
 PROBED   = {"VINT", "VCM"}
+MATCHED  = ("lpf5_Md", "lpf5_M1", "lpf5_fdai1", "lpf5_M5", "lpf5_fdai2", "lpf5_M9", "lpf5_M11")
 TOP      = {"INP", "INN", "VCM", "SLEEP", "IBIAS", "VDD", "VSS"}
 BOTTOM   = {"OUTP", "OUTN"}
 EDGE_UM  = 5.0
@@ -35,10 +36,12 @@ def labels(layout):
     return found
 
 
-def test_one_top_cell_and_no_subcell(block):
+def test_one_top_cell_placing_each_matched_part_once(block):
     tops = list(block.each_top_cell())
     assert len(tops) == 1
-    assert block.top_cell().child_cells() == 0
+    placed = [block.cell(instance.cell_index).name for instance in block.top_cell().each_inst()]
+    assert sorted(placed) == sorted(MATCHED)
+    assert all(block.cell(name).child_cells() == 0 for name in placed)
 
 
 def test_every_port_and_probe_is_labelled_once(block):

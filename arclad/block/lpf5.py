@@ -125,7 +125,7 @@ def checked(array):
 QUAD_DUMMIES    = 1
 REPLICA_DUMMIES = 1
 PAIRS           = {"Md": ("INP", "INN", "XAP", "XAN"), "M11": ("VCM", "VCM", "OUTP", "OUTN")}
-QUADS           = ("M1", "M5", "M9")
+QUADS           = {"M1": ("XAP", "XAN"), "M5": ("XBP", "XBN"), "M9": ("OUTP", "OUTN")}
 FDAI_NETS       = {
     1: {"XP": "XAP", "XN": "XAN", "ZP": "XBP", "ZN": "XBN", "YP": "YAP", "YN": "YAN", "VSS": "VSS"},
     2: {"XP": "XBP", "XN": "XBN", "ZP": "OUTP", "ZN": "OUTN", "YP": "YBP", "YN": "YBN", "VSS": "VSS"},

@@ -31,6 +31,12 @@ each VSS bar, the header's VINT rail and the two VCM tracks climb via
 stacks to their lanes. Every port is labelled once, on metal on the top
 edge and the outputs on the bottom edge, and VINT and VCM on their lanes.
 
+The matched parts, FDAI 1 and FDAI 2, Md, M11 and the three quads, stay
+cells of their own, each flat and labelled with the block's nets in its
+own cell, so that the layout check finds them. The sign-off reads net
+labels of the top cell alone, so those labels make no pin. Everything
+else is flat in the top cell.
+
 Coordinates are in nm, with the axis at x = 0 and the top edge at y = 0.
 """
 
@@ -334,7 +340,7 @@ def pair_part(layout, report, name):
     nets = lpf5.pair_nets(name)
     canvas = row.Canvas(f"lpf5_{name}_drawn", layout)
     gates = [nets["GA"]] if nets["GA"] == nets["GB"] else [nets["GA"], nets["GB"]]
-    rows, tracks = pair.draw(canvas, plan, nets, gates + ["VSS"], labels=False, bus_width=fdai_layout.BUS_TRACK)
+    rows, tracks = pair.draw(canvas, plan, nets, gates + ["VSS"], bus_width=fdai_layout.BUS_TRACK)
     width = rows[-1].x + rows[-1].activ_width
     bar = tracks["VSS"] - row.TRACK // 2
     canvas.box(tech.METAL2, 0, bar, width, bar + BAR)
@@ -349,6 +355,7 @@ def pair_part(layout, report, name):
     shift = centred(canvas, width)
     placed = row.Canvas(f"lpf5_{name}", layout)
     insert(placed, canvas.cell, shift)
+    placed.cell.flatten(True)
     places = {net: y for net, y in tracks.items()}
     places.update({"BAR": (bar, bar + BAR), "LEFT": shift, "RIGHT": shift + width})
     return Part(placed.cell, places)
@@ -396,8 +403,15 @@ def quad_part(layout, report, name):
     outer = quad.OUTER_X - quad.TRACK_END
     n_right = width - (quad.OUTER_X if plan.crossed else quad.INNER_X) + quad.TRACK_END
 
+    # Labels of the block's nets, for the layout check
+    middle = row.snap(width // 2)
+    for port, net in zip(("P", "N"), lpf5.QUADS[name]):
+        canvas.label(tech.METAL2_TEXT, net, middle, drawn.tracks[port])
+    canvas.label(tech.METAL2_TEXT, "VINT", middle, bars[0][1] + TIE_BAR // 2)
+
     placed = row.Canvas(f"lpf5_{name}", layout)
     insert(placed, canvas.cell, shift)
+    placed.cell.flatten(True)
     places = {"P": drawn.tracks["P"], "N": drawn.tracks["N"], "P_LEFT": shift + outer, "N_RIGHT": shift + n_right,
               "PLATE": (plate[1], plate[3]), "PLATE_X": (shift + over[0], shift + over[2]), "WIDTH": width}
     return Part(placed.cell, places)
@@ -420,10 +434,9 @@ def array_part(layout, name, array):
 
 
 def fdai_part(layout, report, index):
-    """FDAI INDEX unlabelled, since a second label of a net would become the pin that the benches drive."""
+    """FDAI INDEX in a cell of its own, labelled with the block's nets there."""
     nets = lpf5.FDAI_NETS[index]
-    names = {net: None for net in nets}
-    canvas, places = fdai_layout.layout(f"lpf5_fdai{index}", report, index, names=names, layout=layout)
+    canvas, places = fdai_layout.layout(f"lpf5_fdai{index}", report, index, names=nets, layout=layout)
     tracks = {nets[net]: value for net, value in places.tracks.items()}
     found = {net: y for net, (y, _, _) in tracks.items()}
     found["BAR"] = places.bar[:2]
@@ -538,8 +551,19 @@ def layout(name, report, mirror, arrays):
     block.canvas.parts = {name: part.box for name, part in named.items()}
     block.canvas.spans = {"VINT rail": top.span("VINT_RAIL"), "M1": m1.span("PLATE"), "M5": m5.span("PLATE"),
                           "M9": m9.span("PLATE"), "M9 width": m9.places["WIDTH"], "MH half": top.places["MH_HALF"]}
-    block.canvas.cell.flatten(True)
+    matched = (md, m1, fdai1, m5, fdai2, m9, m11)
+    flatten_except(block.canvas, {part.cell.cell_index() for part in matched})
     return block.canvas
+
+
+def flatten_except(canvas, kept):
+    """Every instance of the top cell flattened into it but those of the kept cells, and the cells left unused dropped."""
+    for instance in list(canvas.cell.each_inst()):
+        if instance.cell_index not in kept:
+            instance.flatten()
+    for cell in list(canvas.layout.top_cells()):
+        if cell.cell_index() != canvas.cell.cell_index():
+            canvas.layout.prune_cell(cell.cell_index(), -1)
 
 
 def draw_channels(block, wires, x_of, bottom):

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # layout.py   ring, symmetry, dummy and tie check of cells
 # ------------------------------------------------------------------------------
-"""Layout check of FDAIs, rings, quads and matched pairs, from the GDS alone.
+"""Layout check of FDAIs, rings, quads, matched pairs and blocks, from the GDS alone.
 
 Each checked cell is copied flat and extracted with KLayout's netlist
 extraction, one PMOS device per gate finger. The fingers are grouped into
@@ -18,6 +18,14 @@ drawn layer. A cell named fdai* is of the sub kind unless told otherwise.
 The dummy fingers found on each bulk net are compared with the ng of the
 dummy devices of the cell's subcircuit in the netlist beside the GDS,
 instances of other subcircuits included.
+
+A top cell that places cells is a block. It is extracted flat with every
+label of its own and of its cells, and each placed cell that holds gate
+fingers is a part, checked for (b) and (c) on the fingers inside its
+placement, and an FDAI part, named fdai* or *_fdai*, for (a) as well. The
+block must hold an FDAI part, every pair of the block's subcircuit must
+lie in a part at its width, and the dummy fingers on the bulk nets of the
+parts add up, over the whole block, to what the subcircuit declares.
 """
 
 import math
@@ -42,7 +50,8 @@ METALS = (
     (tech.METAL3,    tech.VIA3,    tech.METAL3_TEXT),
     (tech.METAL4,    tech.VIA4,    tech.METAL4_TEXT),
     (tech.METAL5,    tech.TOPVIA1, tech.METAL5_TEXT),
-    (tech.TOPMETAL1, None,         tech.TOPMETAL1_TEXT),
+    (tech.TOPMETAL1, tech.TOPVIA2, tech.TOPMETAL1_TEXT),
+    (tech.TOPMETAL2, None,         tech.TOPMETAL2_TEXT),
 )
 
 # ------------------------------------------------------------------------------
@@ -50,13 +59,15 @@ METALS = (
 # ------------------------------------------------------------------------------
 
 # The symmetry misfit is shrunk by 2 nm, less than half the 5 nm grid step,
-# so that only shapes off by a whole step or more are left.
-FDAI_PREFIX   = "fdai"
-FDAI_RING     = "sub"
-CONTACT_REACH = nm(tech.CONT_SPACE) // 2
-SLIVER        = 2
-CAPACITORS    = ("cap_cmim",)
-SHOWN_GATES   = 2
+# so that only shapes off by a whole step or more are left. A drawn width
+# is the sum of its fingers in um, so 1 nm is well below a grid step.
+FDAI_NAME       = re.compile(r"(^|_)fdai")
+FDAI_RING       = "sub"
+CONTACT_REACH   = nm(tech.CONT_SPACE) // 2
+SLIVER          = 2
+CAPACITORS      = ("cap_cmim",)
+WIDTH_TOLERANCE = 1e-3
+SHOWN_GATES     = 2
 
 # Tap of each ring kind and the net of its Metal1.
 RINGS = {
@@ -70,6 +81,7 @@ LAYER_NAMES = {
     tech.NWELL:   "NWell",   tech.METAL1:  "Metal1",  tech.VIA1:        "Via1",        tech.METAL2:  "Metal2",
     tech.VIA2:    "Via2",    tech.METAL3:  "Metal3",  tech.VIA3:        "Via3",        tech.METAL4:  "Metal4",
     tech.VIA4:    "Via4",    tech.METAL5:  "Metal5",  tech.TOPVIA1:     "TopVia1",     tech.TOPMETAL1: "TopMetal1",
+    tech.TOPVIA2: "TopVia2", tech.TOPMETAL2: "TopMetal2",
     tech.MIM:     "MIM",     tech.VMIM:    "Vmim",    tech.THICKGATEOX: "ThickGateOx", tech.PRBOUNDARY: "prBoundary",
 }
 
@@ -145,6 +157,7 @@ class Extracted:
         self.top = self.layout.create_cell(source.name)
         self.top.copy_tree(source)
         self.top.flatten(True)
+        self.regions = {}
 
         self.wells = list(self.region(tech.NWELL).each())
         self.rows = list(self.region(tech.ACTIV).each())
@@ -155,7 +168,9 @@ class Extracted:
         self.fingers = self.read_fingers()
 
     def region(self, layer):
-        return db.Region(self.top.begin_shapes_rec(self.layout.layer(*layer))).merged()
+        if layer not in self.regions:
+            self.regions[layer] = db.Region(self.top.begin_shapes_rec(self.layout.layer(*layer))).merged()
+        return self.regions[layer]
 
     def taps(self, kind):
         """Tap diffusion of a ring kind: p+ off the n-well for sub, n+ in it for nwell."""
@@ -209,7 +224,7 @@ class Extracted:
             extraction.connect(metal)
             extraction.connect(metal, extraction.make_text_layer(self.layout.layer(*text), f"{text[0]}/{text[1]}"))
         extraction.connect(mim, vmim)
-        extraction.connect(vmim, metals[-1])
+        extraction.connect(vmim, metals[[metal for metal, _, _ in METALS].index(tech.TOPMETAL1)])
 
         extraction.extract_netlist()
         return extraction, metals[0]
@@ -232,6 +247,24 @@ class Extracted:
         circuit = self.extraction.netlist().circuit_by_name(self.name)
         return sorted({net.expanded_name() for net in circuit.each_net()
                        if not self.extraction.shapes_of_net(net, self.metal1, True).interacting(region).is_empty()})
+
+
+class Part:
+    """The shapes and fingers of an extracted block that lie in one of its placed cells."""
+
+    def __init__(self, block, name, box):
+        self.name, self.block, self.box = name, block, box
+        self.fingers = [finger for finger in block.fingers if box.contains(finger.centre)]
+        self.wells, self.rows, self.ties = block.wells, block.rows, block.ties
+
+    def region(self, layer):
+        return self.block.region(layer) & db.Region(self.box)
+
+    def taps(self, kind):
+        return self.block.taps(kind) & db.Region(self.box)
+
+    def nets_on_metal1(self, region):
+        return self.block.nets_on_metal1(region)
 
 
 # ------------------------------------------------------------------------------
@@ -604,19 +637,34 @@ def subcircuits(text):
     return found
 
 
-def declared_dummies(text, name, source):
-    """Dummy fingers by net that subcircuit NAME declares, through its instances."""
+@dataclass
+class Listed:
+    """A device line of the netlist, its terminals on the nets of the subcircuit walked."""
+
+    name: str
+    nets: list
+    model: str
+    parameters: dict
+    width: float = 0.0
+
+    @property
+    def key(self):
+        drain, gate, source, bulk = self.nets
+        return gate, frozenset((drain, source)), bulk
+
+
+def listed_devices(text, name, source):
+    """Devices of subcircuit NAME, through its instances, with their nets."""
     found = subcircuits(text)
     if name.lower() not in found:
         raise NetlistFault(f"no .subckt {name} in {source}")
-    return walk(found, (name.lower(),), {}, "", source)
+    return list(walk(found, (name.lower(),), {}, "", source))
 
 
 def walk(found, chain, outer, prefix, source):
-    """Dummy fingers by net of the last subcircuit of chain, its ports mapped by outer."""
+    """Devices of the last subcircuit of chain, its ports mapped by outer."""
     ports, lines = found[chain[-1]]
     nets = {port: outer.get(port, port) for port in ports}
-    counts = Counter()
     for line in lines:
         words = line.split()
         positional = [word for word in words if "=" not in word]
@@ -631,15 +679,54 @@ def walk(found, chain, outer, prefix, source):
         inner = model.lower()
         if inner in found and len(terminals) == len(found[inner][0]) and inner not in chain:
             connections = dict(zip(found[inner][0], mapped))
-            counts += walk(found, (*chain, inner), connections, f"{prefix}{instance}.", source)
+            yield from walk(found, (*chain, inner), connections, f"{prefix}{instance}.", source)
         elif len(terminals) == 4 and "ng" in parameters:
-            if len(set(mapped)) == 1:
-                if not parameters["ng"].isdigit():
-                    raise NetlistFault(f"unparsed device line '{line}' in {source}")
-                counts[mapped[0]] += int(parameters["ng"])
+            if not parameters["ng"].isdigit():
+                raise NetlistFault(f"unparsed device line '{line}' in {source}")
+            yield Listed(prefix + instance, mapped, model, parameters)
         elif not (len(terminals) == 2 and model.lower() in CAPACITORS):
             raise NetlistFault(f"unparsed device line '{line}' in {source}")
+
+
+def declared_dummies(text, name, source):
+    """Dummy fingers by net that subcircuit NAME declares, through its instances."""
+    counts = Counter()
+    for device in listed_devices(text, name, source):
+        if len(set(device.nets)) == 1:
+            counts[device.nets[0]] += int(device.parameters["ng"])
     return counts
+
+
+def microns(value, line, source):
+    """A SPICE length in um, from metres or with a scale suffix."""
+    scales = {"u": 1.0, "n": 1e-3, "m": 1e3, "p": 1e-6}
+    match = re.fullmatch(r"(\d+(?:\.\d*)?|\.\d+)(e[-+]?\d+)?([unmp]?)", value.lower())
+    if not match:
+        raise NetlistFault(f"unparsed width {value} of {line} in {source}")
+    number = float(match.group(1) + (match.group(2) or ""))
+    return number * scales[match.group(3)] if match.group(3) else number * 1e6
+
+
+def listed_pairs(text, name, source):
+    """Twin devices of subcircuit NAME, each pair once, with their widths in um.
+
+    A device's nets are drain, gate, source and bulk in order, and its twin
+    is the device whose nets swap a trailing P and N, or else A and B.
+    """
+    by_key = {}
+    for device in listed_devices(text, name, source):
+        if len(set(device.nets)) == 1:
+            continue
+        if "w" not in device.parameters:
+            raise NetlistFault(f"no width on {device.name} in {source}")
+        device.width = microns(device.parameters["w"], device.name, source)
+        by_key[device.key] = device
+    found = []
+    for (gate, diffusions, bulk), device in sorted(by_key.items(), key=lambda item: item[1].name):
+        other = by_key.get((twin(gate), frozenset(map(twin, diffusions)), twin(bulk)))
+        if other is not None and other is not device and device.name < other.name:
+            found.append((device, other))
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -650,27 +737,20 @@ def verdict(subject, faults, passed):
     return f"FAIL {subject}: {'; '.join(faults)}" if faults else f"PASS {subject}: {passed}"
 
 
-def check_cell(source, netlist, netlist_name, ring, whole):
-    """Report lines of one cell: its ring and whole symmetry when asked, its pairs and dummy totals."""
-    cell = Extracted(source)
-    lines = []
-    kind = ring or (FDAI_RING if cell.name.startswith(FDAI_PREFIX) else None)
-    if kind:
-        lines.append(verdict(cell.name, *ring_faults(cell, kind)))
-    if whole:
-        lines.append(verdict(cell.name, *whole_symmetry_faults(cell)))
+def is_fdai(name):
+    return bool(FDAI_NAME.search(name))
 
-    try:
-        declared = declared_dummies(netlist, cell.name, netlist_name)
-    except NetlistFault as fault:
-        declared = None
-        lines.append(f"FAIL {cell.name}: {fault}")
-    found = Counter(finger.bulk for finger in cell.fingers if finger.dummy)
 
+def pair_report(cell, totals):
+    """Report lines of the pairs of a cell or part, its pairs and the bulk nets of its pairs.
+
+    totals gives the dummy total faults of a bulk net for the pair's line,
+    or is None where they are reported apart.
+    """
+    lines, checked = [], set()
     paired, left_out = pairs(devices(cell.fingers))
     if not paired:
         lines.append(f"FAIL {cell.name}: no matched pair")
-    checked = set()
     for first, second in paired:
         faults = []
         if (first.width, first.lengths) != (second.width, second.lengths):
@@ -684,7 +764,7 @@ def check_cell(source, netlist, netlist_name, ring, whole):
         faults += dummies + ties
         for net in sorted({first.bulk, second.bulk}):
             checked.add(net)
-            fault = total_fault(net, found, declared)
+            fault = totals(net) if totals else None
             if fault:
                 faults.append(fault)
         lines.append(verdict(f"{cell.name} pair {first.label} / {second.label}", faults,
@@ -693,6 +773,28 @@ def check_cell(source, netlist, netlist_name, ring, whole):
     for device, reason in left_out:
         gate = device.fingers[0].gate.bbox()
         lines.append(f"FAIL {cell.name} device {device.label}: not in a pair, {reason}, gate at {where(gate)}")
+    return lines, paired, checked
+
+
+def check_cell(source, netlist, netlist_name, ring, whole):
+    """Report lines of one cell: its ring and whole symmetry when asked, its pairs and dummy totals."""
+    cell = Extracted(source)
+    lines = []
+    kind = ring or (FDAI_RING if is_fdai(cell.name) else None)
+    if kind:
+        lines.append(verdict(cell.name, *ring_faults(cell, kind)))
+    if whole:
+        lines.append(verdict(cell.name, *whole_symmetry_faults(cell)))
+
+    try:
+        declared = declared_dummies(netlist, cell.name, netlist_name)
+    except NetlistFault as fault:
+        declared = None
+        lines.append(f"FAIL {cell.name}: {fault}")
+    found = Counter(finger.bulk for finger in cell.fingers if finger.dummy)
+
+    pair_lines, _, checked = pair_report(cell, lambda net: total_fault(net, found, declared))
+    lines += pair_lines
     for net in sorted((set(found) | set(declared or {})) - checked):
         fault = total_fault(net, found, declared)
         if fault:
@@ -700,12 +802,81 @@ def check_cell(source, netlist, netlist_name, ring, whole):
     return lines
 
 
+def missing_pairs(listed, paired):
+    """Faults of the netlist's pairs that no checked part holds, or holds at another width."""
+    drawn = {}
+    for first, second in paired:
+        for device in (first, second):
+            drawn[(device.gate_net, device.diffusions, device.bulk)] = device
+    faults = []
+    for first, second in listed:
+        names = f"{first.name} / {second.name}"
+        found = [drawn.get(device.key) for device in (first, second)]
+        if None in found:
+            faults.append(f"pair {names} of the netlist is in no checked cell")
+            continue
+        for device, shape in zip((first, second), found):
+            if abs(shape.width - device.width) > WIDTH_TOLERANCE:
+                faults.append(f"{device.name} of the netlist is {device.width:g} um wide, drawn {shape.width:g} um")
+    return faults
+
+
+def check_block(source, netlist, netlist_name, ring, whole):
+    """Report lines of a block: each placed cell that holds fingers as a part, then the block against its netlist.
+
+    The block is extracted flat, so that every label of the block and of its
+    cells names its net. A part named fdai* is held to a ring, and every part
+    to its pairs' symmetry, dummies and ties. The netlist's pairs must each
+    lie in a part, and the dummy fingers on each bulk net of the parts'
+    pairs must add up to what the netlist declares.
+    """
+    block = Extracted(source)
+    layout = source.layout()
+    parts = sorted((Part(block, layout.cell(instance.cell_index).name, instance.bbox())
+                    for instance in source.each_inst()), key=lambda part: part.name)
+    parts = [part for part in parts if part.fingers]
+    lines = []
+    if whole:
+        lines.append(f"FAIL {block.name}: every drawn layer is held to point symmetry in a flat cell, "
+                     f"and {block.name} places cells")
+
+    paired, checked = [], set()
+    for part in parts:
+        kind = ring or (FDAI_RING if is_fdai(part.name) else None)
+        if kind:
+            lines.append(verdict(part.name, *ring_faults(part, kind)))
+        part_lines, part_pairs, part_nets = pair_report(part, None)
+        lines += part_lines
+        paired += part_pairs
+        checked |= part_nets | {finger.bulk for finger in part.fingers if finger.dummy}
+
+    faults = []
+    fdais = [part.name for part in parts if is_fdai(part.name)]
+    if not fdais:
+        faults.append("no FDAI cell")
+    try:
+        declared = declared_dummies(netlist, block.name, netlist_name)
+        listed = listed_pairs(netlist, block.name, netlist_name)
+    except NetlistFault as fault:
+        lines.append(f"FAIL {block.name}: {fault}")
+        return lines
+    found = Counter(finger.bulk for finger in block.fingers if finger.dummy)
+    faults += [fault for fault in (total_fault(net, found, declared) for net in sorted(checked)) if fault]
+    faults += missing_pairs(listed, paired)
+    passed = (f"{counted(len(fdais), 'FDAI cell')} and {counted(len(parts) - len(fdais), 'other part')}, "
+              f"{counted(len(listed), 'pair')} of the netlist drawn in them, "
+              f"dummy fingers as declared on {counted(len(checked), 'net')}")
+    lines.append(verdict(block.name, faults, passed))
+    return lines
+
+
 def check(path, names=(), ring=None, whole=False):
     """Report lines of the GDS at path, PASS or FAIL.
 
-    The cells checked are those of names, else those named fdai*, else the
-    top cell. ring is the ring kind of every checked cell, and whole asks
-    each for the point symmetry of every drawn layer.
+    The cells checked are those of names, else the top cell as a block of
+    its placed cells where it places any, else the top cell. ring is the
+    ring kind of every checked cell or FDAI part, and whole asks each
+    checked cell for the point symmetry of every drawn layer.
     """
     layout, top, netlist_path, netlist = read_cell(path)
     netlist_name = netlist_path.name
@@ -719,8 +890,6 @@ def check(path, names=(), ring=None, whole=False):
                 lines += check_cell(cell, netlist, netlist_name, ring, whole)
         return lines
 
-    hierarchy = [top, *(layout.cell(index) for index in top.called_cells())]
-    fdais = sorted((cell for cell in hierarchy if cell.name.startswith(FDAI_PREFIX)), key=lambda cell: cell.name)
-    for cell in fdais or [top]:
-        lines += check_cell(cell, netlist, netlist_name, ring, whole)
-    return lines
+    if top.child_cells():
+        return check_block(top, netlist, netlist_name, ring, whole)
+    return check_cell(top, netlist, netlist_name, ring, whole)

@@ -288,7 +288,7 @@ def move_shape(clean, out, layer, end="left"):
 # ------------------------------------------------------------------------------
 
 def nested_fdai(clean, out, name):
-    """The clean top cell renamed name, in its GDS and netlist, and placed in a new top cell."""
+    """The clean top cell renamed name, in its GDS and netlist, and placed once in a new top cell chip."""
     cell = Cell(clean)
     old = cell.top.name
     cell.top.name = name
@@ -296,8 +296,9 @@ def nested_fdai(clean, out, name):
     chip.insert(db.CellInstArray(cell.top.cell_index(), db.Trans()))
     out = Path(out)
     cell.layout.write(str(out))
-    netlist = cell.path.with_suffix(".spice").read_text()
-    out.with_suffix(".spice").write_text(re.sub(rf"\b{old}\b", name, netlist))
+    netlist = re.sub(rf"\b{old}\b", name, cell.path.with_suffix(".spice").read_text())
+    ports = " ".join(re.search(rf"^\.subckt {name} (.*)$", netlist, re.MULTILINE).group(1).split())
+    out.with_suffix(".spice").write_text(f"{netlist}\n.subckt chip {ports}\nXunit {ports} {name}\n.ends\n")
 
 
 # ------------------------------------------------------------------------------
