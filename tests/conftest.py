@@ -54,6 +54,15 @@ def lpf5_netlist(sizing, tmp_path_factory):
     return result.stdout, folder / "lpf5.spice"
 
 
+def fails_with(result, *texts):
+    """A failed layout check whose report holds each of texts."""
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert result.stderr == ""
+    for text in texts:
+        assert text in result.stdout, result.stdout
+    return result.stdout
+
+
 def run_arclad(*arguments):
     return subprocess.run([sys.executable, "-m", "arclad", *arguments], capture_output=True, text=True)
 

@@ -9,7 +9,7 @@ import pytest
 
 from arclad.check.layout import NetlistFault, listed_pairs, microns, missing_pairs, where
 from cases import block_cases
-from conftest import run_arclad
+from conftest import fails_with, run_arclad
 
 PARTS = ("lpf5_M1", "lpf5_M11", "lpf5_M5", "lpf5_M9", "lpf5_Md", "lpf5_fdai1", "lpf5_fdai2")
 
@@ -32,15 +32,6 @@ def block(lpf5_netlist):
 
 def check(gds, *options):
     return run_arclad("check", "layout", str(gds), *options)
-
-
-def fails_with(result, *texts):
-    """A failed check whose report holds each of texts."""
-    assert result.returncode == 1, result.stdout + result.stderr
-    assert result.stderr == ""
-    for text in texts:
-        assert text in result.stdout, result.stdout
-    return result.stdout
 
 
 def declared(netlist, net):

@@ -11,7 +11,7 @@ import pytest
 from arclad import tech
 from arclad.check.layout import Finger, dummy_faults, where
 from cases import layout_cases
-from conftest import run_arclad
+from conftest import fails_with, run_arclad
 
 ROOT  = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -65,15 +65,6 @@ def check(gds, *cells, options=()):
 
 def check_ring(gds, kind="sub"):
     return check(gds, options=("--ring", kind))
-
-
-def fails_with(result, *texts):
-    """A failed check whose report holds each of texts."""
-    assert result.returncode == 1, result.stdout + result.stderr
-    assert result.stderr == ""
-    for text in texts:
-        assert text in result.stdout, result.stdout
-    return result.stdout
 
 
 def reported_boxes(report):

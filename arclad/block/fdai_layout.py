@@ -24,7 +24,7 @@ gm once the cell is extracted with its wiring resistance. The source
 tracks are therefore BUS_TRACK wide, and Metal3 runs over every source
 track, every Y track and the VSS bar, joined to them on Via2.
 
-The filter draws both FDAIs with this code, unlabelled, through names.
+The filter draws both FDAIs with this code, labelled with its own nets through names.
 
 Coordinates are in nm, with the cell's vertical axis at x = 0 and the
 lowest pair's bounding box at y = 0.

@@ -72,12 +72,7 @@ def move_quad_finger(clean, out, name="lpf5_M5", index=2):
 def remove_pair_dummy(clean, out, name="lpf5_M11"):
     """The leftmost dummy finger of the pair removed, with its contacts and Metal1 stub."""
     part = Part(clean, name)
-    poly = fingers(part)[0]
-    removed = gate_box(part, poly.polygon)
-    contacts = part.under(tech.CONT, poly.bbox())
-    stubs = [shape for contact in contacts for shape in part.under(tech.METAL1, contact.bbox())]
-    for shape in [poly, *contacts, *stubs]:
-        shape.delete()
+    removed = layout_cases.drop_dummy(part, "left")
     part.write(out)
     return part.in_block(removed)
 

@@ -125,9 +125,8 @@ def relabel(clean, out, old, new):
     cell.write(out)
 
 
-def remove_dummy(clean, out, end):
-    """The dummy finger at the left or right end of the cell removed, with its contact and Metal1 stub."""
-    cell = Cell(clean)
+def drop_dummy(cell, end):
+    """The dummy finger at the left or right end of an open cell removed, with its contact and Metal1 stub."""
     shapes = fingers(cell)
     poly = shapes[0] if end == "left" else max(shapes, key=lambda shape: shape.bbox().right)
     removed = gate_box(cell, poly.polygon)
@@ -135,6 +134,13 @@ def remove_dummy(clean, out, end):
     stubs = [shape for contact in contacts for shape in cell.under(tech.METAL1, contact.bbox())]
     for shape in [poly, *contacts, *stubs]:
         shape.delete()
+    return removed
+
+
+def remove_dummy(clean, out, end):
+    """The dummy finger at the left or right end of the cell removed, with its contact and Metal1 stub."""
+    cell = Cell(clean)
+    removed = drop_dummy(cell, end)
     cell.write(out)
     return removed
 

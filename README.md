@@ -20,7 +20,7 @@ The ports of `lpf5` are listed below.
 
 The IBIAS error of ±10 % is part of the interface. A generator outside it, such as an untrimmed resistor-based one, must be trimmed by the receiver. The block is to meet every row of the specification with IBIAS anywhere from 18 µA to 22 µA, and the filter schematic does at the seven corners (Section 5.5).
 
-The filter core is sized (Section 3). Its first FDAI has a netlist and a layout, signed off as a cell of its own and held by the project's layout check, and a bench of its own reproduces the source paper's Q trend and checks its noise (Section 4). The filter's schematic and layout are built from the same sizing report, and the layout is signed off with its wiring resistance, so the binding rows of the ac, noise, wake and iip3 benches hold its extracted netlist (Section 5). The list of what is not built or not met is `signoff/pending`.
+The filter core is sized (Section 3). Its first FDAI has a netlist and a layout, signed off as a cell of its own and held by the project's layout check, and a bench of its own reproduces the source paper's Q trend and checks its noise (Section 4). The filter's schematic and layout are built from the same sizing report, and the layout is signed off with its wiring resistance and held by the layout check, so the binding rows of the ac, noise, wake and iip3 benches hold its extracted netlist (Section 5). The list of what is not built or not met is `signoff/pending`.
 
 ## 2 Primitives
 
@@ -157,7 +157,7 @@ The layout is flat. The pairs are stacked from the bottom up, the gyrator at Z, 
 
 YP and YN run on Metal2 tracks above the gyrator rows and below the positive Gm row. YN is gathered on a Metal3 strap left of the pairs and YP on one right of them, and each strap climbs a via stack below the array to the array's first channel, YN to its Metal5 bus and YP to its TopMetal1 bus. One closed substrate ring of p+ tap, tied to VSS, encloses every device of the cell. The VSS track of the positive Gm row is widened into a Metal2 bar 1.5 µm high, which runs out over the ring's left and right sides with three Via1 on each. The drain current of M3 of both halves, 1.04 mA at typical in the sizing report, thus leaves on Metal2 within the current densities of the SG13G2 Process Specification (Section 2.15), and the ring's Metal1 need carry none of it. Metal3 runs over the bar between the straps, and each drain of M3 reaches the bar on a column of Via1.
 
-The core's bias current flows through the source tracks, and a resistance there degenerates a device's gm. Each source track below a pair is therefore 1.2 µm wide with Metal3 over it, every source diffusion reaches its track on a via of its own, and each Y source track of the positive Gm pair meets its strap on nine Via2. The Y drain tracks above the gyrator rows stay 0.3 µm wide, with Metal3 over each from its pair out to its strap, and carry one gyrator's current, 0.26 mA, against 1.2 mA for the two layers. XP, XN, ZP and ZN are labelled on their Metal2 source tracks, YP and YN on their Metal3 straps, and VSS on the bar and on the ring's Metal1. Inside the filter the FDAI is drawn with no label.
+The core's bias current flows through the source tracks, and a resistance there degenerates a device's gm. Each source track below a pair is therefore 1.2 µm wide with Metal3 over it, every source diffusion reaches its track on a via of its own, and each Y source track of the positive Gm pair meets its strap on nine Via2. The Y drain tracks above the gyrator rows stay 0.3 µm wide, with Metal3 over each from its pair out to its strap, and carry one gyrator's current, 0.26 mA, against 1.2 mA for the two layers. XP, XN, ZP and ZN are labelled on their Metal2 source tracks, YP and YN on their Metal3 straps, and VSS on the bar and on the ring's Metal1. Inside the filter each FDAI is labelled with the filter's nets in its own cell, XP of FDAI 1 as XAP for example.
 
 The wider tracks came with the filter layout, and the sign-off run of commit 1e6aed2 gave FDAI 1 an area of 33,245 µm². The wiring capacitance below was not run again on them. The sign-off run of `make test` at commit dc8846c gave FDAI 1 an area of 29,193 µm² and 722 fF of wiring capacitance. In its extracted netlist, 285 fF of that lies between YP and YN, and YP and YN have 206 fF and 208 fF to the other nets. Cy1/2 has held 32 units since the gain target moved to −2.0 dB, and the sign-off run of `make test` in the working tree of the commit that adds the filter schematic gave FDAI 1 an area of 32,545 µm² and 798 fF of wiring capacitance.
 
@@ -165,15 +165,18 @@ The wider tracks came with the filter layout, and the sign-off run of commit 1e6
 
 `arclad check layout GDS [--cell NAME] [--ring sub|nwell] [--point-symmetric]` is the project's own check of a layout that holds matched devices. It reads the GDS alone, with the schematic netlist beside it for the dummies, and takes the devices and their nets from KLayout's netlist extraction of each cell, one device per gate finger. Labels name the nets. Every device that is not a dummy must have a twin of equal width and length, whose net names swap a trailing P and N, or else a trailing A and B, and the two form a matched pair.
 
-The cells checked are those that `--cell` names, which may be given more than once, or else every cell whose name starts with `fdai`, or else the top cell. Every checked cell is held to items (b) and (c) below. `--ring` holds each checked cell to item (a) with a ring of that kind, and a cell named `fdai*` is held to it with a sub ring when `--ring` is not given. `--point-symmetric` holds each checked cell to item (d).
+The cells checked are those that `--cell` names, which may be given more than once, each on its own, or else the top cell. Every checked cell is held to items (b) and (c) below. `--ring` holds each checked cell to item (a) with a ring of that kind, and a cell whose name starts with `fdai` or holds `_fdai` is held to it with a sub ring when `--ring` is not given. `--point-symmetric` holds each checked cell to item (d).
+
+A top cell that places other cells is a block, and is checked as a whole. It is extracted flat, with the labels of the top cell and of every placed cell, so that a part's labels name the nets that the top cell leaves unlabelled. Each placed cell that holds gate fingers is a part, and the fingers that lie in its placement are its own. Every part is held to items (b) and (c), and an FDAI part, named as above, to item (a) as well. The block itself is held to item (e). `--point-symmetric` fails on a block, because item (d) holds a flat cell.
 
 `make check-layout` runs the check on the cells below.
 
 | Cell | Options | Items |
 |------|---------|-------|
+| `build/lpf5.gds` | none | FDAI 1 and FDAI 2 (a) sub, (b), (c); Md, M11, M1, M5 and M9 (b), (c); the block (e) |
 | `build/fdai.gds` | `--cell fdai` | (a) sub, (b), (c) |
 | the four pair cells | none | (b), (c) |
-| `build/quad.gds` | `--point-symmetric` | (b), (c), (d) |
+| `build/quad.gds` and `build/quad_odd.gds` | `--point-symmetric` | (b), (c), (d) |
 | `build/ring_sub.gds` | `--ring sub` | (a) sub, (b), (c) |
 | `build/ring_nwell.gds` | `--ring nwell` | (a) nwell, (b), (c) |
 
@@ -185,12 +188,15 @@ Each item passes when the layout meets the condition below.
 | (b) symmetry | each pair's gates turned 180° about the centre of their bounding box land on the twin's gates, or each device on its own as in a common-centroid pair, with no misfit as wide as one grid step |
 | (c) dummies and ties | in every well of a pair, each row has as many dummy fingers at one end as at the other and none between active fingers, every row has the same count, and the dummy fingers on each well net add up to the `ng` of the netlist's dummy devices on that net. Each row also has an n+ tie of the well along its whole length, one that lies nearer to it than to any other row of the well |
 | (d) whole symmetry | every drawn layer of the cell, labels left out, turned 180° about one centre lands on itself, with no misfit as wide as one grid step |
+| (e) block | the block holds at least one FDAI part, every pair of twin devices in the block's subcircuit of the netlist lies in a part at its width within 1 nm, and the dummy fingers of the whole block on each bulk net of the parts add up to the `ng` of the netlist's dummy devices on that net |
 
 The contacts are grown along each axis by half of Cnt.b, so that neighbours at the drawn pitch merge along a side and round a corner, while a missing contact, in a side or at a corner, opens the loop, and so does a contact one grid step off its pitch. Every ring that `arclad prim ring` and the FDAI draw therefore has sides of whole contact pitches, with the end contacts of each line in the corners. An open ring is reported at its cut, found as the part of the ring's frame that the tap leaves bare, the frame's width being twice the tap's area over its perimeter. The centre of item (d) is the centre of the bounding box of one drawn layer, the one that leaves the least misfit over all layers, so that a defect at the edge of one layer does not move it.
 
-The check prints one line for each ring, each whole cell and each pair, PASS or FAIL with the offending shape in µm, and exits with 1 on any FAIL. A device that can't be paired, a `--cell` name that is not in the GDS and a netlist line that it can't read each fail. A missing or unreadable GDS or netlist stops it with one line and exit 1, and an unknown ring kind stops it with exit 2.
+The check prints one line for each ring, each whole cell and each pair, PASS or FAIL with the offending shape in µm, and a last line for a block, and exits with 1 on any FAIL. Each line names its cell or part, `lpf5_fdai2` for FDAI 2 of the filter. A device that can't be paired, a `--cell` name that is not in the GDS and a netlist line that it can't read each fail. A missing or unreadable GDS or netlist stops it with one line and exit 1, and an unknown ring kind stops it with exit 2.
 
 The cases of the check are drawn at test time from clean cells by `tests/cases/layout_cases.py`, because no GDS is committed. They are a one-step gap in a ring on Activ, on Metal1 and on both, a missing contact in a side and at a corner, a contact one step off its pitch, a device outside the ring, a ring relabelled off its net, a ring of the other kind, a finger of device A or B moved by one grid step in each pair cell, a dummy removed at either end, rows with unequal dummy counts, the netlist's dummy count one off either way, a quad tie removed from either row or cut one step short, a quad shape moved by one step at either end of Via1, Metal2 and NWell, a device with no twin, and bad inputs. The clean FDAI, pair, quad and ring cells must pass.
+
+The cases of the filter block are edits of a copy of the built block by `tests/cases/block_cases.py`. They are the ring of FDAI 2 alone left out, which must fail on `lpf5_fdai2` while `lpf5_fdai1` passes, the same with FDAI 1, one finger of M5's quad moved by one grid step, the leftmost dummy of M11 removed, a block with no FDAI and one with FDAI 2 taken out, a netlist without the block's subcircuit and one with a garbled width, and the block held to item (d). Each of them must fail, and the block as built must pass. Section 9 of the filter layout's datasheet gives the check's report on the block.
 
 The same file lists the ring and quad defects that sign-off passes, as a table that the tests run and that, run as a script with a build folder and an output folder, draws them for viewing. Each of the six drawings, put alone in a scratch project with the specification's limits, passed `signoff run --only drc,lvs,pex`. The check catches each of them with the reason below.
 
@@ -227,7 +233,7 @@ The netlist also declares the dummy fingers that the layout draws at the ends of
 
 ### 5.2 Layout
 
-The layout follows the floorplan of arclad architecture, Section 1.5. The header with MB and the VCM replica lies on the top edge, then Md, M1 and C1, FDAI 1 in its ring, M5 and C3, FDAI 2 in its ring, and M9, M11 and C5 at the bottom edge, each centred on the vertical axis with the p half on the left. M1, M5 and M9 are cross-coupled quads, Md and M11 split-well interdigitated pairs, and C1, C3 and C5 differential arrays. The X nets run on a channel of Metal4 and Metal5 at each side, and VINT, VSS and VCM on lanes of TopMetal2 down the axis. Every port is labelled once, on metal in the top cell, and VINT and VCM are labelled on their lanes.
+The layout follows the floorplan of arclad architecture, Section 1.5. The header with MB and the VCM replica lies on the top edge, then Md, M1 and C1, FDAI 1 in its ring, M5 and C3, FDAI 2 in its ring, and M9, M11 and C5 at the bottom edge, each centred on the vertical axis with the p half on the left. M1, M5 and M9 are cross-coupled quads, Md and M11 split-well interdigitated pairs, and C1, C3 and C5 differential arrays. The X nets run on a channel of Metal4 and Metal5 at each side, and VINT, VSS and VCM on lanes of TopMetal2 down the axis. Every port is labelled once, on metal in the top cell, and VINT and VCM are labelled on their lanes. FDAI 1 and FDAI 2, Md, M11 and the three quads are flat cells of their own, placed once each and labelled with the block's nets in their own cells for the layout check. The sign-off reads the net labels of the top cell alone, so those labels make no pin, and everything else is flat in the top cell.
 
 `make build/extracted/lpf5.spice` writes the extracted netlist with `signoff extract`. tests/test_extracted.py runs the benches on it: the three supply drops at `vhigh_22u` must add up to less than 20 mV (`arclad.bench.drops`), the VINT drop must lie within 30 % of a hand calculation, VCM within 20 mV of the schematic's at typical, and the mirror error at tt and `ss_cold_low` within the schematic's range widened by 1 %. It also compares the differential wiring capacitance of `arclad.bench.wiring` at XA with an ac run of the extracted resistors and capacitors alone.
 
@@ -295,15 +301,15 @@ The command below runs the tests. It installs the package first where `make inst
 
 `signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml`, lists each primitive cell and the FDAI for DRC, LVS and extraction, and lists `lpf5` with its layout, so that the rows of the ac, noise, wake and iip3 benches hold its extracted netlist. `lpf5` is extracted with its wiring resistance (`parasitics = "rc"`), and every other cell with wiring capacitance alone, the command's default, which also suits the MIM arrays that hold no MOS.
 
-The configuration lists the planted faults below. Each was tried before it was listed, and the sign-off catches each.
+The configuration lists the planted faults below, each with the cell that it edits and the check that must catch it. Each was tried on that cell before it was listed, and is caught there on every run.
 
-| Fault | Patch | Must fail |
-|-------|-------|-----------|
-| mim_space | cuts the space between neighbouring MIM units of the differential array below MIM.b | DRC of `caparray` and `lpf5` |
-| vx_short | draws a Metal2 bridge between the XP and XN tracks of the FDAI | LVS of `fdai` and `lpf5` |
-| ring_missing | leaves the FDAI's substrate ring out | `make check-layout`, with `FAIL fdai: no p+ tap ring` |
-| m1_wide | widens M1 of both halves of the filter, schematic and layout, to twice the width of M2 | peaking of `lpf5`, on the extracted netlist |
-| cy_half | halves CY1 and CY2 of the filter, schematic and layout | f3db of `lpf5`, on the extracted netlist |
+| Fault | Patch | Cell | Check |
+|-------|-------|------|-------|
+| mim_space | cuts the space between neighbouring MIM units of the differential array below MIM.b | `caparray` and `lpf5` | DRC of the sign-off (`drc`) |
+| vx_short | draws a Metal2 bridge between the XP and XN tracks of FDAI 1 inside the filter, shorting XAP to XAN | `lpf5` | LVS of the sign-off (`lvs:lpf5`) |
+| ring_missing | leaves the substrate ring of FDAI 2 out of the filter | `lpf5` | `make check-layout`, with `FAIL lpf5_fdai2: no p+ tap ring` |
+| m1_wide | widens M1 of both halves of the filter, schematic and layout, to twice the width of M2 | `lpf5` | peaking on the extracted netlist (`spec:peaking`) |
+| cy_half | halves CY1 and CY2 of the filter, schematic and layout | `lpf5` | f−3dB on the extracted netlist (`spec:f3db`) |
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of unmet figures and of what is not built yet.
 
@@ -318,5 +324,5 @@ The folders are listed below.
 | `benches/` | ngspice benches of the filter and the studies, and the corners run once outside sign-off |
 | `data/` | operating-point tables of `sg13_hv_pmos`, written by `make tables` |
 | `signoff/` | `lpf5.toml`, the specification `lpf5.limits.toml`, `pending` |
-| `tests/` | pytest, `tests/cases/` (own inputs and the script that draws the layout cases), `tests/faults/` (planted faults) |
+| `tests/` | pytest, `tests/cases/` (own inputs and the scripts that draw the layout and block cases), `tests/faults/` (planted faults) |
 | `doc/` | design review table, FDAI study report, filter schematic datasheet, alpha study report |

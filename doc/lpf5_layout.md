@@ -4,7 +4,7 @@
 
 This datasheet gives the layout of `lpf5`, the fifth-order filter of arclad architecture (Sections 1.2 and 1.5), drawn whole by `arclad build lpf5 --sizing build/lpf5.json` from the same sizing report as its schematic. It follows arclad architecture, Sections 3.1, 3.3 and 3.5, and the design review cases DR12, DR16 and DR18 to DR22.
 
-The layout is `build/lpf5.gds`, one flat cell, and the sign-off extracts it with its wiring resistance (`parasitics = "rc"`). Every figure of this datasheet comes from the layout of commit 1e6aed2. The rows of Section 8 come from `signoff run signoff/lpf5.toml` on the working tree of that commit. The operating point, the supply drops, the mirror error and the wiring capacitance of Sections 5 and 6 come from the benches run by `arclad.bench.run` on `build/extracted/lpf5.spice`, which `signoff extract` writes, and on the schematic of the same commit. The timing runs of Section 7 are listed there with the layout they ran on.
+The layout is `build/lpf5.gds`, one top cell that places its seven matched parts as flat cells of their own (Section 9), and the sign-off extracts it with its wiring resistance (`parasitics = "rc"`). Every figure of this datasheet comes from the layout of commit 1e6aed2. The rows of Section 8 come from `signoff run signoff/lpf5.toml` on the working tree of that commit. The operating point, the supply drops, the mirror error and the wiring capacitance of Sections 5 and 6 come from the benches run by `arclad.bench.run` on `build/extracted/lpf5.spice`, which `signoff extract` writes, and on the schematic of the same commit. The timing runs of Section 7 are listed there with the layout they ran on.
 
 ## 2 Floorplan
 
@@ -26,7 +26,7 @@ The parts run down the block's vertical axis from the top edge, each centred on 
 
 A quad's width includes the TopMetal1 of its plate, which reaches out under both VINT lanes. The block is 230.28 µm wide and 720.58 µm tall, 165,935 µm² by the sign-off's area figure. That meets the 0.3 mm² stretch row and is 66 % over the budget of about 0.1 mm² of arclad architecture, Section 1.4. The parts stand in one column, as Section 1.5 of the architecture places them, so the height is the sum of all eleven parts, and the 40,352 µm² of MIM units take a quarter of the block.
 
-Every port is labelled once, on metal in the top cell. INP, INN, VCM, SLEEP, IBIAS, VDD and VSS lie on the top edge, OUTP and OUTN on the bottom edge, and VINT and VCM on their TopMetal2 lanes. No other net is labelled, because the extraction makes each label a pin, and a second label of a net would become the point that the benches drive.
+Every port is labelled once, on metal in the top cell. INP, INN, VCM, SLEEP, IBIAS, VDD and VSS lie on the top edge, OUTP and OUTN on the bottom edge, and VINT and VCM on their TopMetal2 lanes. No other net is labelled in the top cell, because the extraction makes each label of the top cell a pin, and a second label of a net would become the point that the benches drive. The matched parts carry labels of the block's nets in their own cells, for the layout check of Section 9. The sign-off reads the net labels of the top cell alone, so those make no pin.
 
 ## 3 Devices and dummies
 
@@ -182,11 +182,35 @@ The extracted typical lies within DR18's 19.9 MHz ± 0.15 MHz with no fold-back,
 
 The planted faults m1_wide and cy_half change the sizing that both the schematic and the layout read, M1's size and the Cy arrays where the FDAI and the schematic take them, and are judged on the extracted netlist. The README, Section 7, lists the five faults.
 
-## 9 Not covered
+## 9 Layout check
+
+The block keeps FDAI 1 and FDAI 2 (`lpf5_fdai1`, `lpf5_fdai2`), Md and M11 (`lpf5_Md`, `lpf5_M11`) and the quads M1, M5 and M9 (`lpf5_M1`, `lpf5_M5`, `lpf5_M9`) as cells of their own, each flat and placed once in the top cell. Everything else is flat in the top cell. Keeping these cells leaves the drawn shapes and the labels of the top cell as they were. Every layer of the flattened block matched the flat block of commit ad7e37a with no difference, and `signoff run --only drc,lvs,pex` passed 17 of 17 cells on it.
+
+`make check-layout` runs `arclad check layout build/lpf5.gds`, which checks the block as the README, Section 4.3, describes. Its report on the layout of commit 593d38c is below, one line for each ring and each pair and a last line for the block.
+
+```
+PASS lpf5_M1 pair D=XAN G=XAP S=VINT / D=XAP G=XAN S=VINT: point-symmetric, 1 dummy finger at each end and a tie on each row, 2 rows in 1 well
+PASS lpf5_M11 pair D=VSS G=VCM S=OUTN / D=VSS G=VCM S=OUTP: point-symmetric, 1 dummy finger at each end and a tie on each row, 6 rows in 6 wells
+PASS lpf5_M5 pair D=XBN G=XBP S=VINT / D=XBP G=XBN S=VINT: point-symmetric, 1 dummy finger at each end and a tie on each row, 2 rows in 1 well
+PASS lpf5_M9 pair D=OUTN G=OUTP S=VINT / D=OUTP G=OUTN S=VINT: point-symmetric, 1 dummy finger at each end and a tie on each row, 2 rows in 1 well
+PASS lpf5_Md pair D=VSS G=INN S=XAN / D=VSS G=INP S=XAP: point-symmetric, 1 dummy finger at each end and a tie on each row, 6 rows in 6 wells
+PASS lpf5_fdai1: p+ tap ring closed round 192 fingers and 32 MIM units
+PASS lpf5_fdai1 pair D=VSS G=VSS S=YAN / D=VSS G=VSS S=YAP: point-symmetric, 1 dummy finger at each end and a tie on each row, 12 rows in 12 wells
+PASS lpf5_fdai1 pair D=YAN G=YAP S=XAN / D=YAP G=YAN S=XAP: point-symmetric, 1 dummy finger at each end and a tie on each row, 6 rows in 6 wells
+PASS lpf5_fdai1 pair D=YAN G=YAP S=XBN / D=YAP G=YAN S=XBP: point-symmetric, 1 dummy finger at each end and a tie on each row, 6 rows in 6 wells
+PASS lpf5_fdai2: p+ tap ring closed round 192 fingers and 24 MIM units
+PASS lpf5_fdai2 pair D=VSS G=VSS S=YBN / D=VSS G=VSS S=YBP: point-symmetric, 1 dummy finger at each end and a tie on each row, 12 rows in 12 wells
+PASS lpf5_fdai2 pair D=YBN G=YBP S=OUTN / D=YBP G=YBN S=OUTP: point-symmetric, 1 dummy finger at each end and a tie on each row, 6 rows in 6 wells
+PASS lpf5_fdai2 pair D=YBN G=YBP S=XBN / D=YBP G=YBN S=XBP: point-symmetric, 1 dummy finger at each end and a tie on each row, 6 rows in 6 wells
+PASS lpf5: 2 FDAI cells and 5 other parts, 11 pairs of the netlist drawn in them, dummy fingers as declared on 11 nets
+```
+
+The header, the replica and the arrays hold no matched pair and are not checked. MH, MB, MS, MP, MN and the replica's devices have no twin in the netlist, so the block's own line does not ask for them.
+
+## 10 Not covered
 
 The items below are not covered by this layout or its tests.
 
-- The layout check and the layout faults run on the FDAI and the primitives, not yet on the block.
 - The wiring is not folded back into the sizing, and the n-wells' junctions are not added to the extracted netlist (DR12, DR16, DR18, DR21, DR23).
 - The two crossings of DR20 at mos_ss, 80 °C and 18 µA are not run on the extracted netlist.
 - Antenna rules and density rules are not run by the sign-off on this cell.
