@@ -301,7 +301,7 @@ The command below runs the tests. It installs the package first where `make inst
 
 `signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml`, lists each primitive cell and the FDAI for DRC, LVS and extraction, and lists `lpf5` with its layout, so that the rows of the ac, noise, wake and iip3 benches hold its extracted netlist. `lpf5` is extracted with its wiring resistance (`parasitics = "rc"`), and every other cell with wiring capacitance alone, the command's default, which also suits the MIM arrays that hold no MOS.
 
-The configuration lists the planted faults below, each with the cell that it edits and the check that must catch it. Each was tried on that cell before it was listed, and is caught there on every run.
+The configuration lists the planted faults below, each with the cell that it edits and the check that must catch it. Each was tried on that cell before it was listed, and the sign-off of `.ci/run` on a clean clone of commit 593d38c caught each with the check named.
 
 | Fault | Patch | Cell | Check |
 |-------|-------|------|-------|
