@@ -145,7 +145,7 @@ An extracted timepoint costs some 30 times one of the schematic (DR19). The wake
 
 The short forms of the wake bench and of the last iip3 row are the benches' transients. Each agrees with its long run within the 0.05 µs and 0.5 dB that DR19 asks. The first short form of the iip3 bench settled for 0.4 µs. On the schematic of the alpha study's fixed sizing at alpha 1.4 at commit 4568efc, whose gain is +9.66 dB, its ringing left the floor between the products 19 dB below the lower product, and the post script gave no figure, while 1 µs of settling gives +3.52 dBm. The bench therefore settles for 1 µs, as its long form did. It keeps two periods of 1 MHz rather than one, because its post script reads the floor from the bins between the products, and a window of one period has none. The short form's numerical floor stands within 30 dB of the products at the lowest level of the power-sweep check, 18 dB below the bench's, so that check runs its levels with the long form's step of 0.25 ns. At typical on the schematic, `make xcheck-iip3` in the working tree of the commit that adds this sentence gives +6.586 dBm for the sweep against the bench's +6.510 dBm in the short form. The seconds are CPU time on one thread. Every run but the last shared the machine with other runs, which makes the long runs of commit 1e6aed2 slower than those of the earlier drawing, so the cost per run is read from the short runs of that commit, 38 s for wake and 60 s for iip3.
 
-The sign-off of commit 1e6aed2 on 8 cores took 7 min 21 s and 36.6 core-minutes, faults included. `.ci/run` on a clean clone of commit d8dfd9d, pinned to 2 cores with `taskset -c 0,1` and an empty HOME, ran `make test` to its end in 26 min 30 s and 46.5 core-minutes, against 50 minutes and 80 core-minutes. Its sign-off took 16 min 30 s of that for the benches alone, and every row and corner was run. The faults of the layout check's issue rebuild the block, and vx_short and ring_missing now plant their defects in one FDAI of `lpf5`. The same run on a clean clone of commit 593d38c took 23 min 16 s and 40.3 core-minutes, 170 s of its sign-off for the five faults.
+The sign-off of commit 1e6aed2 on 8 cores took 7 min 21 s and 36.6 core-minutes, faults included. `.ci/run` on a clean clone of commit d8dfd9d, pinned to 2 cores with `taskset -c 0,1` and an empty HOME, ran `make test` to its end in 26 min 30 s and 46.5 core-minutes, against 50 minutes and 80 core-minutes. Its sign-off took 16 min 30 s of that for the benches alone, and every row and corner was run. The faults vx_short and ring_missing rebuild the block and plant their defects in one FDAI of `lpf5`. The same run on a clean clone of commit 593d38c took 23 min 16 s and 40.3 core-minutes, 170 s of its sign-off for the five faults.
 
 ## 8 Sign-off
 
