@@ -124,6 +124,15 @@ def test_block_netlist_with_garbled_width_fails(block, tmp_path):
     fails_with(check(copy_block(block, tmp_path, text)), "FAIL lpf5: unparsed width wide of XM5P")
 
 
+def test_block_netlist_fault_keeps_the_other_faults(block, tmp_path):
+    folder = tmp_path / "bare"
+    folder.mkdir()
+    block_cases.without_fdais(block, folder / "lpf5.gds", (1, 2))
+    text = block.with_suffix(".spice").read_text().replace(".subckt lpf5 ", ".subckt other ")
+    (folder / "lpf5.spice").write_text(text)
+    fails_with(check(folder / "lpf5.gds"), "FAIL lpf5: no FDAI cell; no .subckt lpf5 in lpf5.spice")
+
+
 def test_block_is_not_held_to_whole_symmetry(block):
     fails_with(check(block, "--point-symmetric"), "FAIL lpf5: every drawn layer is held to point symmetry in a flat cell")
 
@@ -146,7 +155,7 @@ def test_garbled_width_fails(text):
 
 
 def drawn(gate, diffusions, bulk, width):
-    return SimpleNamespace(gate_net=gate, diffusions=frozenset(diffusions), bulk=bulk, width=width)
+    return SimpleNamespace(key=(gate, frozenset(diffusions), bulk), width=width)
 
 
 def first_pair(width_n, width_p):

@@ -290,6 +290,12 @@ def twin(net):
     return net
 
 
+def twin_key(key):
+    """The gate, diffusion and bulk nets of a device's twin."""
+    gate, diffusions, bulk = key
+    return twin(gate), frozenset(map(twin, diffusions)), twin(bulk)
+
+
 @dataclass
 class Device:
     """Fingers that share their gate, diffusion and bulk nets."""
@@ -305,7 +311,7 @@ class Device:
 
     @property
     def twin_key(self):
-        return twin(self.gate_net), frozenset(map(twin, self.diffusions)), twin(self.bulk)
+        return twin_key(self.key)
 
     @property
     def nets(self):
@@ -722,8 +728,8 @@ def listed_pairs(text, name, source):
         device.width = microns(device.parameters["w"], device.name, source)
         by_key[device.key] = device
     found = []
-    for (gate, diffusions, bulk), device in sorted(by_key.items(), key=lambda item: item[1].name):
-        other = by_key.get((twin(gate), frozenset(map(twin, diffusions)), twin(bulk)))
+    for key, device in sorted(by_key.items(), key=lambda item: item[1].name):
+        other = by_key.get(twin_key(key))
         if other is not None and other is not device and device.name < other.name:
             found.append((device, other))
     return found
@@ -804,10 +810,7 @@ def check_cell(source, netlist, netlist_name, ring, whole):
 
 def missing_pairs(listed, paired):
     """Faults of the netlist's pairs that no checked part holds, or holds at another width."""
-    drawn = {}
-    for first, second in paired:
-        for device in (first, second):
-            drawn[(device.gate_net, device.diffusions, device.bulk)] = device
+    drawn = {device.key: device for pair in paired for device in pair}
     faults = []
     for first, second in listed:
         names = f"{first.name} / {second.name}"
@@ -825,8 +828,8 @@ def check_block(source, netlist, netlist_name, ring, whole):
     """Report lines of a block: each placed cell that holds fingers as a part, then the block against its netlist.
 
     The block is extracted flat, so that every label of the block and of its
-    cells names its net. A part named fdai* is held to a ring, and every part
-    to its pairs' symmetry, dummies and ties. The netlist's pairs must each
+    cells names its net. A part named as an FDAI is held to a ring, and every
+    part to its pairs' symmetry, dummies and ties. The netlist's pairs must each
     lie in a part, and the dummy fingers on each bulk net of the parts'
     pairs must add up to what the netlist declares.
     """
@@ -854,15 +857,16 @@ def check_block(source, netlist, netlist_name, ring, whole):
     fdais = [part.name for part in parts if is_fdai(part.name)]
     if not fdais:
         faults.append("no FDAI cell")
+    listed = []
     try:
         declared = declared_dummies(netlist, block.name, netlist_name)
         listed = listed_pairs(netlist, block.name, netlist_name)
     except NetlistFault as fault:
-        lines.append(f"FAIL {block.name}: {fault}")
-        return lines
-    found = Counter(finger.bulk for finger in block.fingers if finger.dummy)
-    faults += [fault for fault in (total_fault(net, found, declared) for net in sorted(checked)) if fault]
-    faults += missing_pairs(listed, paired)
+        faults.append(str(fault))
+    else:
+        found = Counter(finger.bulk for finger in block.fingers if finger.dummy)
+        faults += [fault for fault in (total_fault(net, found, declared) for net in sorted(checked)) if fault]
+        faults += missing_pairs(listed, paired)
     passed = (f"{counted(len(fdais), 'FDAI cell')} and {counted(len(parts) - len(fdais), 'other part')}, "
               f"{counted(len(listed), 'pair')} of the netlist drawn in them, "
               f"dummy fingers as declared on {counted(len(checked), 'net')}")
