@@ -10,6 +10,7 @@ JOBS   ?= 2
 ARCLAD := $(PYTHON) -m arclad prim
 CHECK  := $(PYTHON) -m arclad check layout
 HV     := --dev sg13_hv_pmos
+NMOS   := --dev sg13_hv_nmos
 
 # ------------------------------------------------------------------------------
 # Signed-off primitive cells
@@ -19,23 +20,29 @@ ARGS_mos                 := mos  $(HV) --w 12u    --l 0.5u   --nf 4
 ARGS_mos_least           := mos  $(HV) --w 0.3u   --l 0.4u   --nf 1
 ARGS_mos_odd             := mos  $(HV) --w 0.9u   --l 0.405u --nf 3
 ARGS_mos_widest          := mos  $(HV) --w 19.56u --l 2u     --nf 1
+ARGS_nmos                := mos  $(NMOS) --w 4u   --l 10u    --nf 2
+ARGS_nmos_long           := mos  $(NMOS) --w 2u   --l 20u    --nf 1
 ARGS_pair_ccent          := pair $(HV) --w 6u     --l 1u     --nf 4 --style ccent    --dummies 1
 ARGS_pair_ccent_split    := pair $(HV) --w 6u     --l 1u     --nf 4 --style ccent    --dummies 1 --wells split
 ARGS_pair_interdig       := pair $(HV) --w 6u     --l 1u     --nf 4 --style interdig --dummies 1
 ARGS_pair_interdig_split := pair $(HV) --w 8u     --l 0.4u   --nf 4 --style interdig --dummies 2 --wells split
+ARGS_pair_nmos           := pair $(NMOS) --w 4u   --l 10u    --nf 4 --style ccent    --dummies 1
 ARGS_quad                := quad $(HV) --w 8u     --l 0.5u   --nf 8 --dummies 1
 ARGS_quad_odd            := quad $(HV) --w 24u    --l 0.4u   --nf 6 --dummies 1
 ARGS_ring_sub            := ring --around build/pair_ccent.gds --kind sub
 ARGS_ring_nwell          := ring --around build/pair_ccent.gds --kind nwell
 ARGS_caparray            := caparray --unit cap_cmim --cells 8 --diff
 ARGS_caparray_single     := caparray --unit cap_cmim --cells 4
+ARGS_res                 := res --w 0.5u --l 20u --bars 4
+ARGS_res_one             := res --w 1u   --l 5u  --bars 1
 ARGS_header              := header --w 40u --l 0.5u
 
+# The layout check reads PMOS fingers alone, so the NMOS pair is held by its own tests.
 CELLS   := $(patsubst ARGS_%,%,$(filter ARGS_%,$(.VARIABLES)))
-PAIRS   := $(filter pair_%,$(CELLS))
+PAIRS   := $(filter-out pair_nmos,$(filter pair_%,$(CELLS)))
 SOURCES := pyproject.toml $(wildcard arclad/*.py arclad/*/*.py arclad/templates/*)
 
-.PHONY: all install test pytest signoff clean tables size study-q study-alpha check-layout corners \
+.PHONY: all install test pytest signoff clean tables size study-q study-alpha study-sense check-layout corners \
         xcheck-f3db xcheck-iip3
 
 # Every target that runs the package waits for this stamp, so that make test
@@ -59,8 +66,11 @@ tables: | $(INSTALLED)
 
 size: build/lpf5.json
 
+# The sizing aims 1.2 % below 20 MHz, so that the extracted f-3dB of every
+# sign-off corner stands about 1 % inside the row's window until the wiring is
+# folded back into the sizing (design review, DR18 and DR25).
 build/lpf5.json: $(SOURCES) $(wildcard data/*.csv) | $(INSTALLED)
-	$(PYTHON) -m arclad size fdai --fc 20e6 --order 5 --proto butterworth --out $@
+	$(PYTHON) -m arclad size fdai --fc 19.76e6 --order 5 --proto butterworth --out $@
 
 # ------------------------------------------------------------------------------
 # Filter schematic, FDAI and its study
@@ -80,13 +90,20 @@ study-alpha: build/lpf5.json benches/ac.sp benches/noise.sp benches/iip3.sp | $(
 	$(PYTHON) -m arclad.study.alpha --sizing build/lpf5.json --out build/study/alpha.csv \
 	    --work build/study/alpha --freedoms build/study/freedoms.csv --jobs $(JOBS)
 
+# The input common mode swept with and without the sense, its path gains and
+# its error budget, JOBS ngspice runs at once.
+study-sense: build/lpf5.spice benches/sense.sp benches/noise.sp signoff/lpf5.toml | $(INSTALLED)
+	$(PYTHON) -m arclad.study.sense --netlist build/lpf5.spice --out build/study/sense \
+	    --work build/study/sense_runs --jobs $(JOBS)
+
 # ------------------------------------------------------------------------------
 # Filter benches at the IBIAS corners and crossings
 # ------------------------------------------------------------------------------
 
 CORNERS := tt ss ff vlow vhigh cold hot \
            $(foreach ibias,18u 22u,$(foreach corner,tt ss ff vlow vhigh cold hot,$(corner)_$(ibias))) \
-           ss_cold_low ff_cold_high_22u cm_up cm_down ff_hot_low ff_hot_high ff_cold_bcs ss_hot_wcs
+           ss_cold_low ff_cold_high_22u cm_up cm_down ff_hot_low ff_hot_high ff_cold_bcs ss_hot_wcs \
+           hot_18u_cm_up hot_18u_cm_down ff_cold_high_22u_cm_up ff_cold_high_22u_cm_down ss_cold_low_22u_cm_up
 
 # Each run prints its figures and the rows it meets into build/corners/BENCH_CORNER.txt.
 # Every corner is run before the verdict, which fails where any row is missed.
@@ -150,7 +167,7 @@ signoff: all
 	signoff run signoff/$(CELL).toml
 
 # Print the pending list whatever the verdict, then return the verdict.
-test: all study-q study-alpha check-layout xcheck-f3db xcheck-iip3 pytest
+test: all study-q study-alpha study-sense check-layout xcheck-f3db xcheck-iip3 pytest
 	status=0; signoff run signoff/$(CELL).toml || status=$$?; \
 	echo; echo "signoff/pending (unmet rows):"; cat signoff/pending; exit $$status
 

@@ -24,7 +24,7 @@ from arclad import InputError
 from arclad.prim.output import write_cell
 from arclad.prim.sizes import cell_name
 
-PRIMITIVES = ("mos", "pair", "quad", "ring", "header", "caparray")
+PRIMITIVES = ("mos", "pair", "quad", "ring", "header", "caparray", "res")
 
 
 class Parser(argparse.ArgumentParser):
@@ -58,7 +58,7 @@ def parser():
     fdai.add_argument("--order", type=int, default=5, help="filter order, 5")
     fdai.add_argument("--proto", default="butterworth", help="prototype, butterworth")
     fdai.add_argument("--gain", type=float, default=None, help="DC gain in dB at typical, -2.1 unless given")
-    fdai.add_argument("--supply", type=float, default=3.2e-3, help="core and replica current in A")
+    fdai.add_argument("--supply", type=float, help="core and replica current in A, the sizing's own unless given")
     fdai.add_argument("--tables", default=None, help="folder of the device tables")
     fdai.add_argument("--out", default="build/lpf5.json", help="sizing report")
 
@@ -113,6 +113,8 @@ def run_size(arguments):
 
     if arguments.gain is None:
         arguments.gain = design.GAIN_DB
+    if arguments.supply is None:
+        arguments.supply = design.SUPPLY
     checked_size_arguments(arguments)
     target = design.Target(fc=arguments.fc, gain_db=arguments.gain, supply=arguments.supply)
     report = design.size(target, arguments.tables)

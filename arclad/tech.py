@@ -34,12 +34,14 @@ def nm(quantity):
 ACTIV          = (1, 0)
 GATPOLY        = (5, 0)
 CONT           = (6, 0)
+NSD            = (7, 0)
 METAL1         = (8, 0)
 METAL1_TEXT    = (8, 25)
 METAL2         = (10, 0)
 METAL2_TEXT    = (10, 25)
 PSD            = (14, 0)
 VIA1           = (19, 0)
+SALBLOCK       = (28, 0)
 VIA2           = (29, 0)
 METAL3         = (30, 0)
 METAL3_TEXT    = (30, 25)
@@ -52,9 +54,11 @@ METAL4_TEXT    = (50, 25)
 VIA4           = (66, 0)
 METAL5         = (67, 0)
 METAL5_TEXT    = (67, 25)
+EXTBLOCK       = (111, 0)
 TOPVIA1        = (125, 0)
 TOPMETAL1      = (126, 0)
 TOPMETAL1_TEXT = (126, 25)
+POLYRES        = (128, 0)
 TOPVIA2        = (133, 0)
 TOPMETAL2      = (134, 0)
 TOPMETAL2_TEXT = (134, 25)
@@ -98,6 +102,14 @@ PSD_SPACE_NACTIV        = Rule("pSD.d", 0.18)
 PSD_SPACE_NTIE          = Rule("pSD.d1", 0.03)
 PSD_ENCLOSE_GATE_HV     = Rule("pSD.i1", 0.40)
 PSD_SPACE_NGATE_HV      = Rule("pSD.j1", 0.40)
+
+EXTBLOCK_SPACE_PSD      = Rule("EXTB.c", 0.31)
+SALBLOCK_OVER_POLY      = Rule("Sal.c", 0.20)
+
+RHIGH_WIDTH             = Rule("Rhi.a", 0.50)
+RHIGH_IMPLANT_ENCLOSE   = Rule("Rhi.c", 0.18)
+RHIGH_SALBLOCK_CONT     = Rule("Rhi.d", 0.20)
+RHIGH_EXTBLOCK_ENCLOSE  = Rule("Rhi.e", 0.18)
 
 CONT_SIZE               = Rule("Cnt.a", 0.16)
 CONT_SPACE              = Rule("Cnt.b", 0.18)
@@ -152,6 +164,7 @@ MIM_AREA_LEAST          = Rule("MIM.f", 1.30)
 MIM_AREA_MOST           = Rule("MIM.g", 5625.0)
 
 LATCHUP_NTIE_REACH      = Rule("LU.a", 20.0)
+LATCHUP_PTIE_REACH      = Rule("LU.b", 20.0)
 
 
 def rules():
@@ -164,7 +177,8 @@ def rules():
 # ------------------------------------------------------------------------------
 
 DEVICES = {
-    "sg13_hv_pmos": {"min_length": POLY_LENGTH_HV_PMOS},
+    "sg13_hv_pmos": {"min_length": POLY_LENGTH_HV_PMOS, "tie_reach": LATCHUP_NTIE_REACH, "tie": "n-well tie"},
+    "sg13_hv_nmos": {"min_length": POLY_LENGTH_HV_NMOS, "tie_reach": LATCHUP_PTIE_REACH, "tie": "substrate tie"},
 }
 
 # The layout rules draw Vmim as TopVia1 in their MIM figure, so a Vmim is
@@ -176,3 +190,14 @@ VMIM_SPACE = TOPVIA1_SPACE
 # cornerCAP.lib and the CJSW of cmim_core in capacitors_mod.lib.
 CMIM_FARAD_PER_UM2 = 1.5e-15
 CMIM_FARAD_PER_UM  = 0.04e-15
+
+# rhigh at typical, from the kit's resistors_mod.lib and cornerRES.lib. The
+# subcircuit narrows w by 0.04 um and its r3_cmc model by xw = 0.04 um more,
+# and each end adds rzspec / w.
+RHIGH_OHM_PER_SQUARE = 1360.0
+RHIGH_END_OHM_METRE  = 80e-6
+RHIGH_WIDTH_LOSS     = 0.08
+
+# The least body length of the kit's rhigh PCell (rhigh_minL of its
+# sg13g2_tech.json), which the DRC deck does not hold.
+RHIGH_LEAST_LENGTH = 0.96

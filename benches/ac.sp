@@ -9,7 +9,7 @@
 
 .param ibias     = 20u
 .param cm_offset = 0
-.param ratio     = 160
+.param ratio     = 156
 .csparam ratio = {ratio}
 
 * Block
@@ -35,11 +35,22 @@ CLDN OUTN 0 1p
 VSENSE IBIAS SINK 0
 BSINK  SINK  0 I = {ibias} * (1 - exp(-max(V(SINK), 0) / 0.05))
 
-* Start of the operating point at the typical levels, because the
-* cross-coupled negative-Gm pairs leave ngspice's gmin and source stepping
-* without a solution.
-.nodeset v(xdut.vint)=2.49 v(xdut.xap)=1.63 v(xdut.xan)=1.63 v(xdut.xbp)=1.63 v(xdut.xbn)=1.63
-+ v(xdut.yap)=0.81 v(xdut.yan)=0.81 v(xdut.ybp)=0.81 v(xdut.ybn)=0.81 v(xdut.nr)=1.63
+* Start of the operating point at the typical levels, the sense's nodes
+* included, because the cross-coupled negative-Gm pairs leave ngspice's gmin
+* and source stepping without a solution. From a start without the sense's
+* nodes the extract reaches its operating point at ss_cold_low only through
+* ngspice's transient fallback, which settles 0.8 % away in supply current.
+.nodeset v(xdut.vint)=2.41 v(xdut.xap)=1.60 v(xdut.xan)=1.60 v(xdut.xbp)=1.60 v(xdut.xbn)=1.60
++ v(xdut.yap)=0.835 v(xdut.yan)=0.835 v(xdut.ybp)=0.835 v(xdut.ybn)=0.835 v(xdut.nr)=1.60
++ v(xdut.vb)=0.072 v(xdut.vg3)=0.072 v(xdut.vg11)=0.838 v(xdut.cmi)=0.838 v(xdut.cg3)=0.91
++ v(xdut.cvb)=0.91 v(xdut.ct1)=1.65 v(xdut.ct2)=1.72 v(xdut.cx1)=1.25 v(xdut.cx2)=0.99
++ v(xdut.nb)=0.89 v(xdut.sb)=2.0 v(xdut.sleepb)=3.3
+
+* KLU solves the extract in about half the time of ngspice's default solver.
+* It needs rshunt, 1e15 ohm from every node to ground, a thousandth of the
+* gmin across each junction, because without it a transient at typical did
+* not pass 100 ns in 10 minutes.
+.option klu rshunt=1e15
 
 .control
 op

@@ -27,7 +27,7 @@ VSXP  XP XFP 0
 VSXN  XN XFN 0
 VSZP  ZP ZFP 0
 VSZN  ZN ZFN 0
-XFDAI XFP XFN ZFP ZFN VSS fdai
+XFDAI XFP XFN ZFP ZFN VSS VSS fdai
 
 * Z held for ac
 CHZP  ZP 0 1

@@ -6,7 +6,9 @@
 * schematic's instances, so the deck runs on the schematic only and is not
 * a sign-off bench. Each figure in uA is the whole drain current of a device
 * with its source on VDD, and MH's is split into its channel current and
-* its gate-induced drain leakage. At mos_ss and 0 C the op fails gmin and
+* its gate-induced drain leakage. sense_ua adds up the devices of the
+* common-mode sense with a terminal on VDD, each PMOS with the junction
+* current of its well, which its drain current leaves out. At mos_ss and 0 C the op fails gmin and
 * source stepping, and the transient fallback gives a wrong supply current,
 * so the deck is run at mos_ff, 80 C and 3.63 V, the worst case.
 
@@ -43,6 +45,13 @@ let mp_ua         = @n.xdut.xmp.nsg13_hv_pmos[ide] * 1e6
 let ms_ua         = @n.xdut.xms.nsg13_hv_pmos[ide] * 1e6
 let mb_ua         = @n.xdut.xmb.nsg13_hv_pmos[ide] * 1e6
 let mh_vds_v      = @n.xdut.xmh.nsg13_hv_pmos[vds]
-print isleep_ua mh_ua mh_channel_ua mh_gidl_ua mp_ua ms_ua mb_ua mh_vds_v
+let sense_ua      = (@n.xdut.xsb1.nsg13_hv_pmos[ide] - @n.xdut.xsb1.nsg13_hv_pmos[ibe]
++                  + @n.xdut.xsb4.nsg13_hv_pmos[ide] - @n.xdut.xsb4.nsg13_hv_pmos[ibe]
++                  + @n.xdut.xst1.nsg13_hv_pmos[ide] - @n.xdut.xst1.nsg13_hv_pmos[ibe]
++                  + @n.xdut.xst2.nsg13_hv_pmos[ide] - @n.xdut.xst2.nsg13_hv_pmos[ibe]
++                  + @n.xdut.xsta.nsg13_hv_pmos[ide] - @n.xdut.xsta.nsg13_hv_pmos[ibe]
++                  + @n.xdut.xstb.nsg13_hv_pmos[ide] - @n.xdut.xstb.nsg13_hv_pmos[ibe]
++                  + @n.xdut.xso.nsg13_hv_nmos[ide]) * 1e6
+print isleep_ua mh_ua mh_channel_ua mh_gidl_ua mp_ua ms_ua mb_ua mh_vds_v sense_ua
 .endc
 .end

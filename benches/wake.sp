@@ -5,20 +5,23 @@
 * sink follows SLEEP as the receiver's bias generator does. It is off while
 * SLEEP is high and turns on within SLEEP's falling edge.
 * The op in sleep prints isleep_ua, the whole current drawn from VDD, and
-* ibias_sleep_v. The transient starts in sleep with a differential tone on
-* the input, releases SLEEP at {edge} and runs 1.5 us past it, saved on a
-* 1 ns step from steps of at most 2 ns. This is the short form of the filter
-* layout's datasheet, Section 7, since a timepoint of the extracted netlist
-* costs some 30 times one of the schematic. The post script
-* arclad.bench.wake reads wake.txt and prints wake_us and gate_us. The ac run
-* at the awake operating point prints cgate_pf, the capacitance on IBIAS,
-* which is MH's gate, with VINT free (design review, DR9 and DR15).
+* ibias_sleep_v. The ac run at the awake operating point prints cgate_pf, the
+* capacitance on IBIAS, which is MH's gate, with VINT free (design review, DR9
+* and DR15). The transient starts in sleep with a differential tone on
+* the input, releases SLEEP at {edge} and runs 2 us past it, the wake row's
+* limit, saved on a 1 ns step from steps of at most 2 ns. This is the short
+* form of the filter layout's datasheet, Section 7, since a timepoint of the
+* extracted netlist costs some 30 times one of the schematic. A run of 1.5 us
+* past the edge left the sense's slow tail in the settled amplitude at one
+* corner (Section 11 of the same datasheet). The post script
+* arclad.bench.wake reads wake.txt and prints wake_us and gate_us.
 
 .param ibias          = 20u
 .param cm_offset      = 0
 .param edge           = 0.2u
 .param tone_amplitude = 0.1
-.param tone_frequency = 5e6
+.param tone_frequency = 10e6
+.csparam sleep_high = {vdd}
 
 * Block
 XDUT VDD VSS INP INN OUTP OUTN VCM SLEEP IBIAS lpf5
@@ -63,15 +66,23 @@ let isleep_ua     = -i(VDD) * 1e6
 let ibias_sleep_v = v(IBIAS)
 print isleep_ua ibias_sleep_v
 
-* Wake, on a uniform step for the post script
-tran 1n 1.7u 0 2n
-linearize
-wrdata wake.txt v(SLEEP) v(INP)-v(INN) v(OUTP) v(OUTN) v(IBIAS) v(VDD)
-
 * Header gate, awake
 alter VSLEEP dc = 0
 ac lin 1 1e6 1e6
 let cgate_pf = real(imag(1 / v(IBIAS)) / (2 * pi * frequency)) * 1e12
 print cgate_pf
+
+* Wake, on a uniform step for the post script. The transient alone runs on
+* KLU, with rshunt as in the ac bench. The sleep op stays on the default
+* solver, because on the extract at ss_cold_low KLU gave -10.5 pA where the
+* default solver gives +1.4 pA. The ac run comes first, because ngspice 45
+* stopped with a segmentation fault when a run went back from KLU to the
+* default solver.
+alter VSLEEP dc = sleep_high
+option klu
+option rshunt = 1e15
+tran 1n 2.2u 0 2n
+linearize
+wrdata wake.txt v(SLEEP) v(INP)-v(INN) v(OUTP) v(OUTN) v(IBIAS) v(VDD)
 .endc
 .end

@@ -7,7 +7,7 @@ Design review table
 This table keeps the project's review of the lpf5 plan. Section 2 carries each
 finding of Design review of the lpf5 plan (Section 2, DR1 to DR10) in short.
 Section 3 carries the later findings of that review (Section 3) that the
-project's work has reached so far, DR11 to DR22. A step
+project's work has reached so far, DR11 to DR22, DR25 and DR26. A step
 named in the last column is a step of arclad architecture, Section 6, and a
 finding whose test does not exist yet names the step that adds it.
 
@@ -302,3 +302,44 @@ The later findings that the project's work has reached are listed below.
        −0.24 % at tt and −6.70 % at ``ss_cold_low`` against the schematic's
        −6.10 % to +1.45 % (the filter layout's datasheet, Section 5).
        tests/test_extracted.py holds all three.
+   * - DR25
+     - Input common mode at the extreme corners. On the extracted block of
+       commit ad7e37a, ``hot_18u`` with −50 mV gave 16.90 MHz and +0.51 dB,
+       and ``ff_cold_high_22u`` with +50 mV gave 23.37 MHz, because the
+       input followers' current follows the input's level against the fixed
+       header current.
+     - medium
+     - A common-mode sense drives the gates of M3 and M7 with VB plus the
+       input's offset from VCM and the gates of M11 with VCM plus half of
+       it. The four combinations are corners of the sign-off.
+     - The corners ``hot_18u_cm_up``, ``hot_18u_cm_down``,
+       ``ff_cold_high_22u_cm_up`` and ``ff_cold_high_22u_cm_down`` of
+       ``signoff/lpf5.toml`` run on every landing. On the extracted block
+       of the working tree of the change that adds the sense, f−3dB is
+       17.51 and 17.50 MHz at ``hot_18u`` with +50 and −50 mV and 22.86 and
+       23.03 MHz at ``ff_cold_high_22u``, and the gain −1.36, −0.15, −2.08
+       and −0.89 dB (the filter layout's datasheet, Section 11). The miss of
+       23.03 MHz is listed in ``signoff/pending``. ``make study-sense`` on
+       the same schematic moves the schematic's gain by
+       +0.57 to −0.67 dB and f−3dB by +0.33 to −0.55 % for ±50 mV at
+       typical, ``hot_18u`` and ``ff_cold_high_22u``, against +1.74 to
+       −2.05 dB and −4.70 to +4.30 % without the sense (the common-mode
+       sense study, Section 3).
+   * - DR26
+     - Headroom and error of the sense. VB of 60 mV and +50 mV of input
+       raise VINT at mos_ss, 0 °C and 22 µA to 2.889 V, and 10 mV of error
+       on the sense moves f−3dB by 1.3 %.
+     - high
+     - gm3 = 2 gm2 is kept. ``arclad size`` holds VINT within 2.77 V at
+       mos_ss, 0 °C, 22 µA and +50 mV with VB, by a unit of 28 fingers in
+       place of 18, and the core takes 3.12 mA so that the block with the
+       sense keeps the supply budget. The sense's whole error is held
+       within ±6 mV.
+     - tests/test_size.py holds the report's VINT there, 2.754 V, against
+       the solver. The ac bench gives 2.748 V at mos_ss, 0 °C, 3.3 V,
+       22 µA and +50 mV on the schematic, and 2.730 V with 0.240 V of
+       header headroom at 2.97 V. ``make study-sense``, which ``make test``
+       runs, holds the error budget, 4.98 mV, within 6 mV and the two
+       path gains within 10 % of a hand calculation (the common-mode sense
+       study, Sections 4 and 5). tests/test_block.py holds the supply
+       current within 3.6 mA at 22 µA at the nine corners.

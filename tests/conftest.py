@@ -96,6 +96,12 @@ def stops_cleanly(result, folder):
     assert not folder.exists() or list(folder.iterdir()) == []
 
 
+def refuses_with(folder, arguments, reason):
+    """A refused primitive whose one line on stderr holds reason."""
+    result = run_arclad("prim", *arguments, "--out", str(folder / "out" / "cell"))
+    stops_cleanly(result, folder)
+    assert reason in result.stderr
+
 class Readback:
     """Shapes of a written GDS, merged by layer, in nm."""
 

@@ -53,8 +53,8 @@ def test_clean_block_passes(block):
     lines = result.stdout.splitlines()
     for part in PARTS:
         assert any(line.startswith(f"PASS {part} pair") for line in lines), part
-    assert "PASS lpf5_fdai1: p+ tap ring closed round 192 fingers" in result.stdout
-    assert "PASS lpf5_fdai2: p+ tap ring closed round 192 fingers" in result.stdout
+    assert "PASS lpf5_fdai1: p+ tap ring closed round 336 fingers" in result.stdout
+    assert "PASS lpf5_fdai2: p+ tap ring closed round 336 fingers" in result.stdout
     assert lines[-1].startswith("PASS lpf5: 2 FDAI cells and 5 other parts, 11 pairs of the netlist drawn in them")
 
 

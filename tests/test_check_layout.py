@@ -21,12 +21,13 @@ RING  = "ring_sub"
 def makefile_cells():
     """Generator arguments of each pair, quad and ring cell of the Makefile, by cell name."""
     values = dict(re.findall(r"^(\w+)\s*:=\s*(.*?)\s*$", (ROOT / "Makefile").read_text(), re.MULTILINE))
-    return {name[len("ARGS_"):]: value.replace("$(HV)", values["HV"]).split()
+    return {name[len("ARGS_"):]: re.sub(r"\$\((\w+)\)", lambda found: values[found.group(1)], value).split()
             for name, value in values.items() if re.match(r"ARGS_(pair|quad|ring)", name)}
 
 
+# The check reads PMOS fingers alone, so the NMOS pair is left to test_nmos.py.
 CELLS = makefile_cells()
-PAIRS = sorted(name for name in CELLS if name.startswith("pair"))
+PAIRS = sorted(name for name in CELLS if name.startswith("pair") and "sg13_hv_pmos" in CELLS[name])
 
 # A gate finger of device A and one of device B of each pair, counted from
 # the left with the dummies, neither at an end of the pair's gates.
@@ -142,13 +143,13 @@ def test_clean_fdai_passes(fdai):
     result = check(fdai)
     assert result.returncode == 0, result.stdout + result.stderr
     assert result.stdout.splitlines() == [
-        "PASS fdai: p+ tap ring closed round 192 fingers and 32 MIM units",
-        "PASS fdai pair D=VSS G=VSS S=YN / D=VSS G=VSS S=YP: point-symmetric, 1 dummy finger at each end "
-        "and a tie on each row, 12 rows in 12 wells",
+        "PASS fdai: p+ tap ring closed round 336 fingers and 32 MIM units",
+        "PASS fdai pair D=VSS G=G S=YN / D=VSS G=G S=YP: point-symmetric, 1 dummy finger at each end "
+        "and a tie on each row, 28 rows in 28 wells",
         "PASS fdai pair D=YN G=YP S=XN / D=YP G=YN S=XP: point-symmetric, 1 dummy finger at each end "
-        "and a tie on each row, 6 rows in 6 wells",
+        "and a tie on each row, 14 rows in 14 wells",
         "PASS fdai pair D=YN G=YP S=ZN / D=YP G=YN S=ZP: point-symmetric, 1 dummy finger at each end "
-        "and a tie on each row, 6 rows in 6 wells",
+        "and a tie on each row, 14 rows in 14 wells",
     ]
 
 
@@ -169,7 +170,7 @@ def test_fdai_removed_dummy_fails(fdai, tmp_path):
     out = tmp_path / "fdai.gds"
     removed = layout_cases.remove_dummy(fdai, out, "left")
     report = fails_with(check(out), "0 dummy fingers at the left end and 1 at the right end",
-                        "11 dummy fingers on YP, the netlist declares 12")
+                        "27 dummy fingers on YP, the netlist declares 28")
     assert any(box.contains(removed.p1) and box.contains(removed.p2) for box in reported_boxes(report))
 
 

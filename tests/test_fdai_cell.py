@@ -8,6 +8,7 @@ import re
 import pytest
 
 from arclad import InputError, tech
+from arclad.block import fdai
 from arclad.prim import caparray
 from conftest import run_arclad, stops_cleanly
 
@@ -39,13 +40,13 @@ def test_fdai_devices_follow_the_report(sizing, report_file, tmp_path, index):
     assert result.returncode == 0, result.stderr
     assert sorted(path.name for path in out.iterdir()) == ["fdai.gds", "fdai.spice"]
     ports, lines = subcircuit((out / "fdai.spice").read_text(), "fdai")
-    assert ports == ["XP", "XN", "ZP", "ZN", "VSS"]
+    assert ports == ["XP", "XN", "ZP", "ZN", "G", "VSS"]
 
     gyrator_x, gyrator_z, positive, _, _ = ROLES[index]
     expected = {
         gyrator_x + "P": ("YP", "YN", "XP"), gyrator_x + "N": ("YN", "YP", "XN"),
         gyrator_z + "P": ("YP", "YN", "ZP"), gyrator_z + "N": ("YN", "YP", "ZN"),
-        positive + "P": ("VSS", "VSS", "YP"), positive + "N": ("VSS", "VSS", "YN"),
+        positive + "P": ("VSS", "G", "YP"), positive + "N": ("VSS", "G", "YN"),
     }
     transistors = {line[0][1:]: line for line in lines
                    if line[5] == "sg13_hv_pmos" and not line[0].startswith("XDUMMY")}
@@ -59,13 +60,15 @@ def test_fdai_devices_follow_the_report(sizing, report_file, tmp_path, index):
 
 @pytest.mark.parametrize("index", [1, 2])
 def test_dummies_are_declared_for_each_well(sizing, report_file, tmp_path, index):
-    """Units of two fingers in runs of three, one well a run, one dummy finger at each end of a well."""
+    """Units of two fingers in runs of up to three, one well a run, one dummy finger at each end of a well."""
     out = tmp_path / "out"
     assert build(report_file, out, index).returncode == 0
     _, lines = subcircuit((out / "fdai.spice").read_text(), "fdai")
     dummies = {line[1]: line for line in lines if line[0].startswith("XDUMMY")}
     gyrator_x, gyrator_z, positive, _, _ = ROLES[index]
-    wells = {"XP": 9 // 3, "XN": 9 // 3, "ZP": 9 // 3, "ZN": 9 // 3, "YP": 18 // 3, "YN": 18 // 3}
+    units = {net: sizing["devices"][positive if net[0] == "Y" else gyrator_x]["nf"] // 2
+             for net in ("XP", "XN", "ZP", "ZN", "YP", "YN")}
+    wells = {net: count // fdai.group(count) for net, count in units.items()}
     assert sorted(dummies) == sorted(wells)
     for net, count in wells.items():
         line = dummies[net]

@@ -11,7 +11,7 @@ from conftest import Readback
 STACK  = (tech.GATPOLY, tech.CONT, tech.METAL1, tech.VIA1, tech.METAL2, tech.VIA2, tech.METAL3)
 TEXTS  = ((tech.METAL1_TEXT, tech.METAL1), (tech.METAL2_TEXT, tech.METAL2), (tech.METAL3_TEXT, tech.METAL3))
 LABELS = {"XP": tech.METAL2_TEXT, "XN": tech.METAL2_TEXT, "ZP": tech.METAL2_TEXT, "ZN": tech.METAL2_TEXT,
-          "YP": tech.METAL3_TEXT, "YN": tech.METAL3_TEXT, "VSS": tech.METAL2_TEXT}
+          "YP": tech.METAL3_TEXT, "YN": tech.METAL3_TEXT, "G": tech.METAL2_TEXT, "VSS": tech.METAL2_TEXT}
 
 
 @pytest.fixture(scope="module", params=[1, 2])
@@ -33,12 +33,12 @@ def outer_and_hole(polygon):
 def test_wells_keep_their_space(built):
     gds, _, _ = built
     wells = gds.region(*tech.NWELL)
-    assert wells.count() == 24
+    assert wells.count() == 56
     assert wells.space_check(tech.nm(tech.NWELL_SPACE_OTHER)).is_empty()
 
 
 def test_each_well_is_tied_to_a_source_net(built):
-    """Three wells for each source of a gyrator pair and six for each of the positive Gm pair."""
+    """Seven wells for each source of a gyrator pair and fourteen for each of the positive Gm pair."""
     gds, _, _ = built
     nets = gds.nets(STACK, TEXTS)
     ties = gds.region(*tech.ACTIV) - gds.region(*tech.PSD)
@@ -48,7 +48,7 @@ def test_each_well_is_tied_to_a_source_net(built):
         assert tie.count() == 1
         net = nets.name(tech.METAL1, tie.bbox().center())
         found[net] = found.get(net, 0) + 1
-    assert found == {"XP": 3, "XN": 3, "ZP": 3, "ZN": 3, "YP": 6, "YN": 6}
+    assert found == {"XP": 7, "XN": 7, "ZP": 7, "ZN": 7, "YP": 14, "YN": 14}
 
 
 # ------------------------------------------------------------------------------
@@ -71,7 +71,7 @@ def test_array_holds_the_netlists_units(built):
     gds, sizing, index = built
     plan = caparray.differential_plan(sizing["capacitors"][f"CY{index}"]["differential_f"])
     units = list(gds.region(*tech.MIM).each())
-    assert len(units) == plan.cells == {1: 32, 2: 24}[index]
+    assert len(units) == plan.cells == {1: 32, 2: 32}[index]
     assert {(unit.bbox().width(), unit.bbox().height()) for unit in units} == {(plan.width, plan.length)}
 
 

@@ -8,10 +8,13 @@ from arclad import tech
 # A length of an odd number of grid steps puts a finger's centre between
 # grid points, which the gate contacts must not follow.
 ODD = {
-    "mos":    ["mos",    "--dev", "sg13_hv_pmos", "--w", "2.7u", "--l", "0.405u", "--nf", "3"],
-    "pair":   ["pair",   "--dev", "sg13_hv_pmos", "--w", "4u",   "--l", "0.405u", "--nf", "4", "--style", "ccent"],
-    "quad":   ["quad",   "--dev", "sg13_hv_pmos", "--w", "4u",   "--l", "0.405u", "--nf", "4"],
-    "header": ["header", "--w", "4u", "--l", "0.405u"],
+    "mos":       ["mos",    "--dev", "sg13_hv_pmos", "--w", "2.7u", "--l", "0.405u", "--nf", "3"],
+    "nmos":      ["mos",    "--dev", "sg13_hv_nmos", "--w", "2.7u", "--l", "0.455u", "--nf", "3"],
+    "pair":      ["pair",   "--dev", "sg13_hv_pmos", "--w", "4u",   "--l", "0.405u", "--nf", "4", "--style", "ccent"],
+    "pair_nmos": ["pair",   "--dev", "sg13_hv_nmos", "--w", "4u",   "--l", "0.455u", "--nf", "4", "--style", "ccent"],
+    "quad":      ["quad",   "--dev", "sg13_hv_pmos", "--w", "4u",   "--l", "0.405u", "--nf", "4"],
+    "header":    ["header", "--w", "4u", "--l", "0.405u"],
+    "res":       ["res",    "--w", "0.505u", "--l", "1.005u", "--bars", "3"],
 }
 
 

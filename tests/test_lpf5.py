@@ -10,10 +10,10 @@ import pytest
 from arclad import InputError
 from arclad.block import lpf5
 from arclad.prim import caparray, header
-from arclad.size import core
+from arclad.size import core, sense
 from conftest import run_arclad, stops_cleanly
 
-KIT_DEVICES = {"sg13_hv_pmos", "sg13_hv_nmos", "cap_cmim"}
+KIT_DEVICES = {"sg13_hv_pmos", "sg13_hv_nmos", "cap_cmim", "rhigh"}
 README      = Path(__file__).resolve().parent.parent / "README.md"
 
 
@@ -65,11 +65,39 @@ def test_every_element_is_a_kit_device(built):
 
 def test_every_mos_bulk_sits_on_its_source(built):
     _, netlist = built
+    sensing = {"X" + device.name: device for device in sense.DEVICES}
     transistors = [fields for fields in instances(netlist) if fields[5].startswith("sg13_")]
     working = [fields for fields in transistors if not fields[0].startswith("XDUMMY")]
-    assert len(working) == 2 * len(core.CORE) + len(core.REPLICA) + 5
+    assert len(working) == 2 * len(core.CORE) + len(core.REPLICA) + 5 + len(sense.DEVICES)
     for fields in transistors:
-        assert fields[4] == fields[3], fields
+        if fields[0] in sensing:
+            assert fields[4] == sensing[fields[0]].bulk, fields
+        elif fields[5] == "sg13_hv_pmos":
+            assert fields[4] == fields[3], fields
+        else:
+            assert fields[4] == "VSS", fields
+
+
+def test_the_sense_drives_the_gates_of_m3_m7_m11_and_mr3(built):
+    _, netlist = built
+    gates = {fields[0]: fields[2] for fields in instances(netlist)}
+    assert {gates[name] for name in ("XM3P", "XM3N", "XM7P", "XM7N")} == {"VG3"}
+    assert gates["XM11P"] == gates["XM11N"] == "VG11"
+    assert gates["XMR3"] == "VB"
+    assert gates["XSO"] == "CX2" and gates["XSFB"] == "VB"
+
+
+def test_each_sense_resistor_is_its_bars_in_series(built):
+    _, netlist = built
+    bars = [fields for fields in instances(netlist) if len(fields) > 4 and fields[4] == "rhigh"]
+    assert len(bars) == sum(item.bars for item in sense.RESISTORS)
+    for item in sense.RESISTORS:
+        chain = [fields for fields in bars if re.fullmatch(rf"X{item.name}_\d+", fields[0])]
+        assert len(chain) == item.bars, item.name
+        assert chain[0][1] == item.plus and chain[-1][2] == item.minus, item.name
+        assert all(first[2] == second[1] for first, second in zip(chain, chain[1:])), item.name
+        assert all(fields[3] == "VSS" for fields in chain), item.name
+        assert {microns(parameters(fields)["l"]) for fields in chain} == {item.l}, item.name
 
 
 def test_core_devices_take_the_report_sizes(sizing, built):
@@ -88,7 +116,7 @@ def test_outputs_are_xc_of_each_half(built):
     _, netlist = built
     placed = {fields[0]: fields for fields in instances(netlist)}
     assert placed["XM9P"][1:4] == ["OUTP", "OUTN", "VINT"]
-    assert placed["XM11N"][1:4] == ["VSS", "VCM", "OUTN"]
+    assert placed["XM11N"][1:4] == ["VSS", "VG11", "OUTN"]
 
 
 # ------------------------------------------------------------------------------

@@ -85,7 +85,8 @@ def test_report_meets_the_sizing_targets(report):
     assert predicted["peaking_db"] < 0.1
     assert predicted["noise_hot_nv"] <= 24
     assert predicted["vint_headroom_corner_v"] <= 2.77
-    assert report["corners"]["ss_0c"]["vint_v"] == predicted["vint_headroom_corner_v"]
+    # The headroom corner takes 22 uA and the input 50 mV above VCM, so it stands above ss_0c.
+    assert predicted["vint_headroom_corner_v"] > report["corners"]["ss_0c"]["vint_v"] + 0.05
     assert predicted["supply_ma"] * 1.1 <= 3.6
     assert report["met"] == {"vint": True, "noise": True}
 
@@ -221,3 +222,20 @@ def test_spread_takes_the_fewest_fingers_of_its_step(width, step, fingers):
 def test_negative_gm_devices_have_even_fingers(report):
     for name in ("M1", "M5", "M9"):
         assert report["devices"][name]["nf"] % 2 == 0
+
+
+def test_headroom_corner_is_ss_cold_at_22_ua_with_the_input_50_mv_up(report):
+    tables = design.load_tables()
+    sizes = {name: core.Size(device["l_um"], device["finger_um"], device["nf"])
+             for name, device in report["devices"].items()}
+    bias = core.Bias(report["sense"]["divider"], design.HEADROOM_OFFSET)
+    state = core.solve(tables[design.HEADROOM_CORNER], sizes, design.SUPPLY * design.HEADROOM_SCALE, bias=bias)
+    assert state.nodes["VINT"] == pytest.approx(report["predicted"]["vint_headroom_corner_v"], abs=1e-6)
+    assert state.nodes["VB"] == pytest.approx(report["sense"]["divider"] * state.nodes["VINT"])
+    assert design.HEADROOM_SCALE == pytest.approx(22 / 20)
+
+
+def test_vb_is_the_divider_of_vint(report):
+    assert report["sense"]["vb_v"] == pytest.approx(report["sense"]["divider"] * report["nodes_v"]["VINT"])
+    assert 0.06 <= report["sense"]["vb_v"] <= 0.08
+    assert report["sense"]["path_gains"] == {"VG3": 1.0, "VG11": 0.5}

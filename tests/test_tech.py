@@ -47,5 +47,6 @@ def test_rule_values_are_on_grid():
         assert tech.nm(rule) % grid == 0 or rule.name == "OffGrid", rule.name
 
 
-def test_thick_oxide_device_is_known():
+def test_thick_oxide_devices_are_known():
     assert tech.DEVICES["sg13_hv_pmos"]["min_length"].value == pytest.approx(0.40)
+    assert tech.DEVICES["sg13_hv_nmos"]["min_length"].value == pytest.approx(0.45)

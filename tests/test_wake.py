@@ -17,7 +17,7 @@ BENCHES = Path(__file__).resolve().parent.parent / "benches"
 STEP      = 0.5e-9
 STOP      = 3.2e-6
 EDGE      = 0.2e-6
-TONE      = 5e6
+TONE      = 10e6
 PERIOD    = 1 / TONE
 VDD       = 3.3
 LEVEL     = 1.6
@@ -162,7 +162,7 @@ def test_response_that_never_settles_fails():
 
 def test_run_cut_short_after_the_edge_fails():
     with pytest.raises(wake.WakeError, match="shorter than"):
-        wake.figures(waveform(stop=EDGE + 1.0e-6))
+        wake.figures(waveform(stop=EDGE + 5.5 * PERIOD))
 
 
 def test_output_without_tone_fails():
@@ -287,7 +287,7 @@ def test_wake_time_against_a_cycle_by_cycle_reading(typical_wake):
     outside = (np.abs(20 * np.log10(swing / settled_swing)) > 0.5) | \
               np.any(np.abs(levels - settled_levels) > 0.01 * settled_levels, axis=1)
     second = ends[np.flatnonzero(outside)[-1] + 1] - edge
-    assert abs(second * 1e6 - figures["wake_us"]) <= 1 / 5e6 * 1e6
+    assert abs(second * 1e6 - figures["wake_us"]) <= 1 / TONE * 1e6
 
 
 def test_gate_settling_against_the_raw_samples_and_its_charge(typical_wake):
@@ -324,10 +324,11 @@ def test_header_gate_capacitance_where_mh_is_nearest_triode(lpf5_netlist, corner
     assert figures["isleep_ua"] < 1e-3
 
 
-def test_sleep_current_at_fast_hot_high_is_the_drain_current_of_mh(lpf5_netlist, tmp_path):
+def test_sleep_current_at_fast_hot_high_is_the_drain_current_of_mh_and_the_sense(lpf5_netlist, tmp_path):
     corner = run.Corner("ff", 3.63, 80)
     sleeping = run.simulate(BENCHES / "wake.sp", lpf5_netlist[1], corner, tmp_path / "wake")
     devices = run.simulate(BENCHES / "leakage.sp", lpf5_netlist[1], corner, tmp_path / "leakage")
     assert devices["isleep_ua"] == pytest.approx(sleeping["isleep_ua"], rel=0.01)
-    assert devices["mh_ua"] == pytest.approx(devices["isleep_ua"], rel=0.01)
+    assert devices["mh_ua"] + devices["sense_ua"] == pytest.approx(devices["isleep_ua"], rel=0.01)
+    assert devices["sense_ua"] < 0.1 * devices["mh_ua"]
     assert devices["mh_channel_ua"] + devices["mh_gidl_ua"] == pytest.approx(devices["mh_ua"], rel=0.03)

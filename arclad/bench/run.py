@@ -6,6 +6,7 @@
 The deck is the bench as it stands, after the kit's corner libraries, the
 temperature, the supply parameter and the netlist, with the corner's own
 parameters set after it, since ngspice keeps the last value of a parameter.
+A corner with a seed takes the kit's MOS mismatch library and that seed.
 Every line that the bench prints as ``name = number`` is a figure. When the
 run leaves ac.txt, the figures of arclad.bench.response are added, and when
 it leaves iip3.txt, those of arclad.bench.iip3.
@@ -31,20 +32,31 @@ class Corner:
     temp:    float = 27
     cap:     str   = "typ"
     params:  dict  = field(default_factory=dict)
+    seed:    int   = 0
 
     def __post_init__(self):
         if self.process not in PROCESSES or self.cap not in CAPS:
             raise ValueError(f"unknown corner {self.process} with cap_{self.cap}")
+        if self.seed < 0:
+            raise ValueError(f"seed {self.seed} is negative")
+
+    @property
+    def library(self):
+        """The MOS corner, with the kit's mismatch when the corner draws a seed."""
+        return f"mos_{self.process}_mismatch" if self.seed else f"mos_{self.process}"
 
 
 def deck(bench, netlist, corner):
     """Text of BENCH (a path) on NETLIST at CORNER."""
     lines = [f"* {Path(bench).name} at mos_{corner.process}, {corner.vdd:g} V, {corner.temp:g} C",
-             f".lib cornerMOShv.lib mos_{corner.process}",
+             f".lib cornerMOShv.lib {corner.library}",
              f".lib cornerCAP.lib cap_{corner.cap}",
+             ".lib cornerRES.lib res_typ",
              f".temp {corner.temp:g}",
              f".param vdd = {corner.vdd:g}",
              f".include {Path(netlist).resolve()}"]
+    if corner.seed:
+        lines.append(f".option seed = {corner.seed}")
     body = Path(bench).read_text().splitlines()
     end = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
     if not end:

@@ -46,7 +46,7 @@ FDAIS = {
     2: Roles("M6", "M8", "M7", "CY2", "M5"),
 }
 
-PORTS = ["XP", "XN", "ZP", "ZN", "VSS"]
+PORTS = ["XP", "XN", "ZP", "ZN", "G", "VSS"]
 
 # Runs of at most three units keep the centroids of a device and its twin
 # within three units of each other, with a well for each run.
@@ -154,12 +154,12 @@ def pairs(report, index):
     """The sized device and matched pair of the gyrators at X and Z and the positive Gm at Y, by role."""
     role = roles(index)
     gyrator = {"DA": "YP", "GA": "YN", "DB": "YN", "GB": "YP"}
-    sink = {"DA": "VSS", "GA": "VSS", "DB": "VSS", "GB": "VSS"}
+    sink = {"DA": "VSS", "GA": "G", "DB": "VSS", "GB": "G"}
     drawn = {}
     for name, device, nets, tracks in (
             ("gyrator_x", role.gyrator_x, {**gyrator, "SA": "XP", "SB": "XN"}, ("YP", "YN")),
             ("gyrator_z", role.gyrator_z, {**gyrator, "SA": "ZP", "SB": "ZN"}, ("YP", "YN")),
-            ("positive", role.positive, {**sink, "SA": "YP", "SB": "YN"}, ("VSS",))):
+            ("positive", role.positive, {**sink, "SA": "YP", "SB": "YN"}, ("G", "VSS"))):
         sized = size(report, device)
         drawn[name] = sized, Pair(device, pair_plan(device, sized), nets, tracks)
     return drawn

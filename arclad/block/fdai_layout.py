@@ -7,8 +7,9 @@ The matched pairs are stacked from the bottom up: the gyrator at Z, the
 gyrator at X and the positive Gm at Y, each centred on the cell's
 vertical axis, with the Cy/2 array centred above them. Every pair is drawn
 by arclad.prim.pair with its own nets, so YP and YN run on Metal2 tracks
-above the gyrator rows and below the positive Gm row, and VSS on one track
-above the positive Gm row, widened into a bar that is the VSS port.
+above the gyrator rows and below the positive Gm row. The gate of the
+positive Gm pair runs on a Metal2 track above its row, and VSS on one track
+above that, widened into a bar that is the VSS port.
 
 YN is gathered on a Metal3 strap left of the pairs and YP on one right of
 them. Each strap meets the Metal2 tracks of its net on Via2 and climbs a
@@ -16,7 +17,8 @@ via stack below the array, YN to the Metal5 bus of the array's first
 channel and YP to its TopMetal1 bus, which run out to the straps. One
 closed substrate ring encloses everything, and the VSS bar runs out over
 its left and right sides, so that the drain current of the positive Gm
-pair leaves on Metal2 and not on the ring's Metal1.
+pair leaves on Metal2 and not on the ring's Metal1. The gate track G runs
+out over both sides of the ring below the bar, and is the G port.
 
 The core's bias current flows through the source tracks below the pairs,
 the Y tracks and the VSS bar, where any resistance degenerates a device's
@@ -70,6 +72,9 @@ LOWER_PAIRS = ("gyrator_z", "gyrator_x", "positive")
 BUS_TRACK     = 1200
 BUS_VIAS      = 3
 OVERLAY_PITCH = 2000
+
+# The gate track G reaches this far beyond the ring's outer edge on each side.
+GATE_REACH    = 1000
 
 
 # ------------------------------------------------------------------------------
@@ -132,11 +137,13 @@ class Places:
     """Where the filter joins an FDAI drawn in its cell (nm).
 
     tracks gives the centre line and x extent of the source track of each
-    port net, and bar the VSS bar's lower and upper edge and x extent.
+    port net, bar the VSS bar's lower and upper edge and x extent, and gate
+    the centre line and x extent of the G track outside the ring.
     """
 
     tracks: dict
     bar:    tuple
+    gate:   tuple
 
 
 def layout(name, report, index, names=None, layout=None):
@@ -145,7 +152,7 @@ def layout(name, report, index, names=None, layout=None):
     names gives the label of each net, the net itself unless given; a net
     named None is not labelled. Returns the canvas and the Places.
     """
-    names = {**{net: net for net in ("XP", "XN", "ZP", "ZN", "YP", "YN", "VSS")}, **(names or {})}
+    names = {**{net: net for net in ("XP", "XN", "ZP", "ZN", "YP", "YN", "G", "VSS")}, **(names or {})}
     drawn = {role: matched for role, (_, matched) in fdai.pairs(report, index).items()}
     plan, _, _ = fdai.capacitor_plan(report, index)
     canvas = row.Canvas(name, layout)
@@ -253,4 +260,11 @@ def layout(name, report, index, names=None, layout=None):
             for y in range(low, bottom + VSS_BAR - 100 - row.VIA + 1, row.VIA + VIA1_SPACE_ARRAY):
                 canvas.box(tech.VIA1, x - row.VIA // 2, y, x + row.VIA // 2, y + row.VIA)
     bar = (bottom, bottom + VSS_BAR, edge.left - ring.TIE, edge.right + ring.TIE)
-    return canvas, Places(tracks, bar)
+
+    # Gate track of the positive Gm pair out over both sides of the ring
+    gate_y = item.track("G")
+    reach = (edge.left - ring.TIE - GATE_REACH, edge.right + ring.TIE + GATE_REACH)
+    canvas.box(tech.METAL2, reach[0], gate_y - row.TRACK // 2, reach[1], gate_y + row.TRACK // 2)
+    if names["G"]:
+        canvas.label(tech.METAL2_TEXT, names["G"], reach[0] + GATE_REACH // 2, gate_y)
+    return canvas, Places(tracks, bar, (gate_y, *reach))

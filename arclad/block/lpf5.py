@@ -24,11 +24,11 @@ import math
 from dataclasses import dataclass
 
 from arclad import InputError
-from arclad.block import fdai
+from arclad.block import fdai, sense_layout
 from arclad.prim import caparray, header, pair, quad
 from arclad.prim.output import render
 from arclad.prim.sizes import Sizes, check, spice_length
-from arclad.size import core
+from arclad.size import core, sense
 from arclad.size.netlist import node
 
 PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "VCM", "SLEEP", "IBIAS"]
@@ -124,11 +124,11 @@ def checked(array):
 
 QUAD_DUMMIES    = 1
 REPLICA_DUMMIES = 1
-PAIRS           = {"Md": ("INP", "INN", "XAP", "XAN"), "M11": ("VCM", "VCM", "OUTP", "OUTN")}
+PAIRS           = {"Md": ("INP", "INN", "XAP", "XAN"), "M11": ("VG11", "VG11", "OUTP", "OUTN")}
 QUADS           = {"M1": ("XAP", "XAN"), "M5": ("XBP", "XBN"), "M9": ("OUTP", "OUTN")}
 FDAI_NETS       = {
-    1: {"XP": "XAP", "XN": "XAN", "ZP": "XBP", "ZN": "XBN", "YP": "YAP", "YN": "YAN", "VSS": "VSS"},
-    2: {"XP": "XBP", "XN": "XBN", "ZP": "OUTP", "ZN": "OUTN", "YP": "YBP", "YN": "YBN", "VSS": "VSS"},
+    1: {"XP": "XAP", "XN": "XAN", "ZP": "XBP", "ZN": "XBN", "YP": "YAP", "YN": "YAN", "G": "VG3", "VSS": "VSS"},
+    2: {"XP": "XBP", "XN": "XBN", "ZP": "OUTP", "ZN": "OUTN", "YP": "YBP", "YN": "YBN", "G": "VG3", "VSS": "VSS"},
 }
 
 
@@ -198,6 +198,10 @@ def dummies(report, mirror_sizes):
         else:
             listed.append(dummy(f"XDUMMY_{device.name}", device.source, sizes, 2 * REPLICA_DUMMIES))
 
+    # The sense's pairs of one finger end on their drains, so their dummies are off devices too.
+    for name, net, sizes, count, drain in sense_layout.dummies():
+        listed.append(dummy(name, net, sizes, count, drain=drain))
+
     # MB ends the header's row on its drain. A dummy beyond it would be an off
     # device from IBIAS to VDD, which left the sleep operating point at mos_ss
     # and 0 C without a solution, so that end has none.
@@ -219,6 +223,28 @@ def devices(report):
             placed.append({**size, "name": device.name + (half or ""), "drain": node(device.drain, half),
                            "gate": node(device.gate, half), "source": node(device.source, half)})
     return placed
+
+
+def sense_devices():
+    """Devices of the common-mode sense, each with its own bulk net."""
+    placed = []
+    for device in sense.DEVICES:
+        sizes = check(device.model, f"{device.w:g}u", f"{device.l:g}u", device.nf)
+        placed.append({"name": "X" + device.name, "drain": device.drain, "gate": device.gate,
+                       "source": device.source, "bulk": device.bulk, "model": device.model,
+                       "w": spice_length(sizes.width), "l": spice_length(sizes.length), "ng": sizes.fingers})
+    return placed
+
+
+def sense_bars():
+    """Each resistor of the sense as its rhigh bars in series, on the substrate."""
+    bars = []
+    for item in sense.RESISTORS:
+        nets = [item.plus] + [f"{item.name}_{index}" for index in range(1, item.bars)] + [item.minus]
+        for index in range(item.bars):
+            bars.append({"name": f"X{item.name}_{index + 1}", "plus": nets[index], "minus": nets[index + 1],
+                         "model": sense.MODEL, "w": f"{item.w:g}u", "l": f"{item.l:g}u"})
+    return bars
 
 
 def header_devices(sizes):
@@ -243,7 +269,7 @@ def netlist(report, sizing="", name="lpf5"):
     arrays = capacitors(report)
     text = render("lpf5.spice.j2", name=name, sizing=sizing, fc=fc, ports=PORTS, devices=devices(report),
                   header=header_devices(sizes), mirror=sizes, length=spice_length(sizes.header.length),
-                  arrays=arrays, dummies=dummies(report, sizes))
+                  arrays=arrays, dummies=dummies(report, sizes), sense=sense_devices(), bars=sense_bars())
     return text, sizes, arrays
 
 

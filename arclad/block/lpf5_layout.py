@@ -7,7 +7,9 @@ The parts follow the floorplan of arclad architecture, Section 1.5, from
 the top edge down, each centred on the block's vertical axis with the
 p half on the left:
 
-    header      MH and MB in one row, MS and MP in its well, MN, the VCM replica
+    row 1       the header, MH and MB in one row, MS and MP in its well, MN,
+                the VCM replica, the sense's resistors right of the header
+                and the sense's devices in a band below it
     row 2       Md as a pair, M1 as a quad, C1
     row 3       FDAI 1 in its substrate ring
     row 4       M5 as a quad, C3
@@ -27,15 +29,20 @@ thin outer channels from the top edge to Md.
 VINT, VSS and VCM run down the axis on lanes of TopMetal2: VCM on the
 axis, a VINT lane on each side of it and a VSS lane outside each VINT
 lane. Each quad lies under a plate of Metal4 to TopMetal1 on its ties, and
-each VSS bar, the header's VINT rail and the two VCM tracks climb via
-stacks to their lanes. Every port is labelled once, on metal on the top
-edge and the outputs on the bottom edge, and VINT and VCM on their lanes.
+each VSS bar, the header's VINT rail and the replica's VCM track climb
+via stacks to their lanes. The VCM lane ends on the sense, and VG11 leaves
+the sense on the axis lane below it for M11's gate track. VG3 runs from
+the sense down a Metal3 line outside the p side's input line, and meets
+the G track of each FDAI on Metal2, so that it passes the X channel once
+at each FDAI and runs beside no X or Y net. Every port is labelled once,
+on metal on the top edge and the outputs on the bottom edge, and VINT and
+VCM on their lanes.
 
 The matched parts, FDAI 1 and FDAI 2, Md, M11 and the three quads, stay
 cells of their own, each flat and labelled with the block's nets in its
 own cell, so that the layout check finds them. The sign-off reads net
 labels of the top cell alone, so those labels make no pin. Everything
-else is flat in the top cell.
+else, the sense included, is flat in the top cell.
 
 Coordinates are in nm, with the axis at x = 0 and the top edge at y = 0.
 """
@@ -45,7 +52,7 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from arclad import InputError, tech
-from arclad.block import fdai_layout, lpf5
+from arclad.block import fdai_layout, lpf5, sense_layout
 from arclad.prim import caparray, header, pair, quad, row
 from arclad.tech import nm
 
@@ -65,6 +72,15 @@ FEED       = 4000
 NECK       = 1000
 PORT_GAP   = 2000
 EDGE       = 1000
+
+# The sense: VDD comes down SUPPLY_OUT left of the header's rail and the
+# resistors stand RESISTOR_GAP right of the header. VB leaves the replica at
+# VB_X, clear of the VCM stack on the axis, and VG3 runs down GATE_OUT
+# outside the p side's input line.
+SUPPLY_OUT   = 1000
+RESISTOR_GAP = 2000
+VB_X         = -4000
+GATE_OUT     = 3000
 
 # Lanes of TopMetal2 as (net, left, right); the n-side lanes mirror them.
 # Lanes wider than 2.5 um keep 5 um apart over their long parallel runs (TM2.bR).
@@ -208,11 +224,13 @@ def header_part(layout, report, mirror):
              "SLEEPB": (switch.x, pulldown_right),
              "SLEEP": (pullup.x, sleep_x + 2 * FEEDER)}
     edge = row.TIE_BOTTOM - RAIL
+    lines = {}
     for index, (net, (left, right)) in enumerate(spans.items()):
         y = first + index * row.TRACK_PITCH
         row.draw_tracks(canvas, strips, [net], y, left, right, labels=False)
         if net in ("IBIAS", "SLEEP"):
             x = ibias_x if net == "IBIAS" else sleep_x
+            lines[net], lines[net + "_X"] = y, x
             canvas.box(tech.VIA2, *centred_box(x, y, row.VIA, row.VIA))
             canvas.box(tech.METAL3, x - FEEDER // 2, edge, x + FEEDER // 2, y + FEEDER // 2 + 50)
             canvas.label(tech.METAL3_TEXT, net, x, edge + FEEDER)
@@ -255,8 +273,9 @@ def header_part(layout, report, mirror):
     canvas.box(tech.METAL4, tap_x - 300, tap_y - 300, tap_x + 300, bar_y + 300)
     canvas.box(tech.METAL4, vss_right - 300, bar_y - 300, tap_x + 300, bar_y + 300)
 
-    places = {"VDD_RAIL": (edge, row.TIE_BOTTOM), "VINT_RAIL": (rail, rail + RAIL),
-              "VSS_BAR": (dy + bar_low, dy + bar_high), "VCM": dy + places["VCM"], "MH_HALF": main.activ_width // 2}
+    places = {"VDD_RAIL": (edge, row.TIE_BOTTOM), "VINT_RAIL": (rail, rail + RAIL), "RAIL_X": (left, right),
+              "VSS_BAR": (dy + bar_low, dy + bar_high), "VCM": dy + places["VCM"], "VB": dy + places["VB"],
+              "MH_HALF": main.activ_width // 2, **lines}
     return Part(canvas.cell, places)
 
 
@@ -285,11 +304,12 @@ def replica_part(layout, report):
     shift = centred(canvas, width)
     tallest = max(cell.finger_width for cell in rows)
     first = tallest + row.TRACK_START
-    diodes(canvas, rows, strips, {"NR": first, "VCM": first + row.TRACK_PITCH, "VSS": first + 2 * row.TRACK_PITCH})
+    order = ["NR", "VCM", "VB", "VSS"]
+    diodes(canvas, rows, strips, {net: first + index * row.TRACK_PITCH for index, net in enumerate(order)})
 
     # Tracks above and bus tracks below, joined for NR and VCM at the ends
     left, right = -1000, width + 1000
-    above = row.draw_tracks(canvas, strips, ["NR", "VCM", "VSS"], first, left, right, labels=False)
+    above = row.draw_tracks(canvas, strips, order, first, left, right, labels=False)
     below = row.draw_bus_tracks(canvas, rows, ["NR", "VCM", "VINT"], left, right, labels=False)
     for net, x in (("NR", left + FEEDER), ("VCM", right - FEEDER)):
         for y in (above[net], below[net]):
@@ -304,7 +324,7 @@ def replica_part(layout, report):
 
     moved = row.Canvas("lpf5_replica_placed", layout)
     insert(moved, canvas.cell, shift)
-    return moved.cell, {"VINT": below["VINT"], "VCM": above["VCM"], "BAR": (bar, bar + BAR)}
+    return moved.cell, {"VINT": below["VINT"], "VCM": above["VCM"], "VB": above["VB"], "BAR": (bar, bar + BAR)}
 
 
 def diodes(canvas, rows, strips, tracks):
@@ -316,6 +336,8 @@ def diodes(canvas, rows, strips, tracks):
     half = row.STRIP // 2
     for cell in rows:
         net = cell.gates[len(cell.gates) // 2]
+        if net not in cell.diffusions:
+            continue
         gates = {row.snap(cell.gate_x(index) + cell.length // 2)
                  for index, gate in enumerate(cell.gates) if gate == net}
         drains = [cell.diffusion_centre(index) for index, diffusion in enumerate(cell.diffusions)
@@ -440,7 +462,63 @@ def fdai_part(layout, report, index):
     tracks = {nets[net]: value for net, value in places.tracks.items()}
     found = {net: y for net, (y, _, _) in tracks.items()}
     found["BAR"] = places.bar[:2]
+    found["G"], found["G_LEFT"] = places.gate[0], places.gate[1]
     return Part(canvas.cell, found), tracks
+
+
+# Sense -------------------------------------------------------------------------
+
+def sense_part(block, top, outer):
+    """The sense's resistors right of the header and its band below it, wired to the block's nets; the Band.
+
+    VDD comes down from the left end of the header's VDD rail, IBIAS and
+    SLEEP down their port lines and VB down from the replica's track, each
+    on Metal3 to the channel. VSS, VINT and VCM drop from their lanes and
+    VG11 rises to its lane on the axis.
+    """
+    canvas = block.canvas
+    rail_left = top.places["RAIL_X"][0]
+    supply_x = rail_left - SUPPLY_OUT
+
+    # Resistors beside the header, below the top edge
+    resistors = sense_layout.resistor_group(block.layout)
+    box = resistors.cell.bbox()
+    trans = db.Trans(top.box.right + RESISTOR_GAP - box.left, -EDGE - box.top)
+    canvas.cell.insert(db.CellInstArray(resistors.cell.cell_index(), trans))
+
+    ports = {net: (top.places[net + "_X"], top.y(net)) for net in ("IBIAS", "SLEEP")}
+    ports["VB"] = (VB_X, top.y("VB"))
+    outer_nets = [sense_layout.Outer("VDD", supply_x, "up"),
+                  sense_layout.Outer("INP", -outer, "through"), sense_layout.Outer("INN", outer, "through"),
+                  sense_layout.Outer("VG3", -outer - GATE_OUT, "down"),
+                  sense_layout.Outer("VCM", 0, "stack"), sense_layout.Outer("VG11", 0, "stack")]
+    outer_nets += [sense_layout.Outer(net, x, "up") for net, (x, _) in ports.items()]
+    for net in ("VINT", "VSS"):
+        outer_nets += [sense_layout.Outer(net, (left + right) // 2, "stack") for left, right in lanes(net)]
+    band = sense_layout.draw_band(canvas, block.cursor, (resistors, trans), outer_nets)
+
+    # Metal3 lines down to the channel
+    rail = top.span("VDD_RAIL")
+    block.box(tech.METAL3, supply_x - FEEDER // 2, rail[0], rail_left + FEEDER, rail[1])
+    ports["VDD"] = (supply_x, rail[0])
+    canvas.box(tech.VIA2, *centred_box(VB_X, top.y("VB"), row.VIA, row.VIA))
+    for net, (x, y) in ports.items():
+        block.box(tech.METAL3, x - FEEDER // 2, y + sense_layout.VIA_END, x + FEEDER // 2,
+                  band.lines[net] - sense_layout.VIA_END)
+
+    block.cursor = band.box.bottom - GAP
+    return band
+
+
+def draw_gate_line(block, band, outer, fdai1, fdai2):
+    """VG3 from the channel down a Metal3 line outside the p side to the G track of each FDAI."""
+    x = -outer - GATE_OUT
+    gates = [part.y("G") for part in (fdai1, fdai2)]
+    block.box(tech.METAL3, x - FEEDER // 2, band.lines["VG3"] + sense_layout.VIA_END, x + FEEDER // 2,
+              min(gates) - sense_layout.VIA_END)
+    for part, y in zip((fdai1, fdai2), gates):
+        block.box(tech.VIA2, *centred_box(x, y, row.VIA, row.VIA))
+        block.box(tech.METAL2, x - FEEDER // 2, y - FEEDER // 2, part.places["G_LEFT"] + FEEDER, y + FEEDER // 2)
 
 
 # ------------------------------------------------------------------------------
@@ -473,27 +551,28 @@ def layout(name, report, mirror, arrays):
     block = Block(name)
     drawing = block.layout
 
-    # Parts down the axis
-    top = block.place(header_part(drawing, report, mirror), mirrored=True)
+    # Parts, and the channels beside the widest of them
     named = {array.name: array for array in arrays}
-    md = block.place(pair_part(drawing, report, "Md"))
-    m1 = block.place(quad_part(drawing, report, "M1"))
-    c1 = block.place(array_part(drawing, "C1", named["C1"]))
     fdai1, tracks1 = fdai_part(drawing, report, 1)
-    block.place(fdai1)
-    m5 = block.place(quad_part(drawing, report, "M5"))
-    c3 = block.place(array_part(drawing, "C3", named["C3"]))
     fdai2, tracks2 = fdai_part(drawing, report, 2)
-    block.place(fdai2)
-    m9 = block.place(quad_part(drawing, report, "M9"))
-    m11 = block.place(pair_part(drawing, report, "M11"))
-    c5 = block.place(array_part(drawing, "C5", named["C5"]))
-    bottom = block.cursor + GAP
-
-    # Channels beside the widest part
-    half = max(max(-part.box.left, part.box.right) for part in (top, md, m1, c1, fdai1, m5, c3, fdai2, m9, m11, c5))
+    parts = {"header": header_part(drawing, report, mirror), "Md": pair_part(drawing, report, "Md"),
+             "M1": quad_part(drawing, report, "M1"), "C1": array_part(drawing, "C1", named["C1"]),
+             "FDAI 1": fdai1, "M5": quad_part(drawing, report, "M5"), "C3": array_part(drawing, "C3", named["C3"]),
+             "FDAI 2": fdai2, "M9": quad_part(drawing, report, "M9"), "M11": pair_part(drawing, report, "M11"),
+             "C5": array_part(drawing, "C5", named["C5"])}
+    half = max(max(-part.box.left, part.box.right) for part in parts.values())
     inner = row.snap_up(half + CHANNEL_IN + CHANNEL // 2)
     outer = inner + CHANNEL // 2 + CHANNEL_UP
+
+    # Parts down the axis, the sense below the header
+    top = block.place(parts["header"], mirrored=True)
+    band = sense_part(block, top, outer)
+    md, m1, c1 = (block.place(parts[name]) for name in ("Md", "M1", "C1"))
+    block.place(fdai1)
+    m5, c3 = (block.place(parts[name]) for name in ("M5", "C3"))
+    block.place(fdai2)
+    m9, m11, c5 = (block.place(parts[name]) for name in ("M9", "M11", "C5"))
+    bottom = block.cursor + GAP
     x_of = {"P": -inner, "N": inner}
     wires = []
 
@@ -543,12 +622,13 @@ def layout(name, report, mirror, arrays):
         block.box(tech.METAL3, x - FEEDER, y - FEEDER // 2 - 50, x + FEEDER, -EDGE)
         block.canvas.label(tech.METAL3_TEXT, net, x, -EDGE - FEEDER)
 
-    draw_spines(block, top, md, m1, m5, m9, m11, fdai1, fdai2, bottom)
+    draw_spines(block, top, md, m1, m5, m9, m11, fdai1, fdai2, bottom, band)
+    draw_gate_line(block, band, outer, fdai1, fdai2)
 
     # Extents for the datasheet and the hand checks, kept before the parts are flattened
-    named = {"header": top, "Md": md, "M1": m1, "C1": c1, "FDAI 1": fdai1, "M5": m5, "C3": c3, "FDAI 2": fdai2,
-             "M9": m9, "M11": m11, "C5": c5}
-    block.canvas.parts = {name: part.box for name, part in named.items()}
+    block.canvas.parts = {name: part.box for name, part in parts.items()}
+    block.canvas.parts.update({f"sense {name}": box for name, box in band.boxes.items()})
+    block.canvas.parts["sense"] = band.box
     block.canvas.spans = {"VINT rail": top.span("VINT_RAIL"), "M1": m1.span("PLATE"), "M5": m5.span("PLATE"),
                           "M9": m9.span("PLATE"), "M9 width": m9.places["WIDTH"], "MH half": top.places["MH_HALF"]}
     matched = (md, m1, fdai1, m5, fdai2, m9, m11)
@@ -623,7 +703,7 @@ def draw_channels(block, wires, x_of, bottom):
         cuts(canvas, M4, box)
 
 
-def draw_spines(block, top, md, m1, m5, m9, m11, fdai1, fdai2, bottom):
+def draw_spines(block, top, md, m1, m5, m9, m11, fdai1, fdai2, bottom, band):
     """The TopMetal2 lanes and the stacks that join each part to them."""
     canvas = block.canvas
 
@@ -655,11 +735,12 @@ def draw_spines(block, top, md, m1, m5, m9, m11, fdai1, fdai2, bottom):
         block.box(tech.TOPMETAL2, left, -EDGE // 2, right, lowest - PAD)
     canvas.label(tech.TOPMETAL2_TEXT, "VSS", (lanes("VSS")[0][0] + lanes("VSS")[0][1]) // 2, -EDGE)
 
-    # VCM: the replica's track and M11's gate track
+    # VCM from the top edge to the replica and the sense, VG11 from the sense to M11's gate track
     left, right = lanes("VCM")[0]
-    ends = [top.y_of(top.places["VCM"]), m11.y("VCM")]
+    ends = (top.y_of(top.places["VCM"]), m11.y("VG11"))
     for y in ends:
         canvas.box(tech.VIA2, *centred_box(0, y, row.VIA, row.VIA))
         stack(canvas, centred_box(0, y, PAD, PAD), M3, TM2)
-    block.box(tech.TOPMETAL2, left, -EDGE // 2, right, min(ends) - PAD // 2)
+    block.box(tech.TOPMETAL2, left, -EDGE // 2, right, band.lines["VCM"] - PAD // 2)
+    block.box(tech.TOPMETAL2, left, band.lines["VG11"] + PAD // 2, right, ends[1] - PAD // 2)
     canvas.label(tech.TOPMETAL2_TEXT, "VCM", 0, -EDGE)

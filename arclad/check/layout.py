@@ -66,6 +66,7 @@ FDAI_RING       = "sub"
 CONTACT_REACH   = nm(tech.CONT_SPACE) // 2
 SLIVER          = 2
 CAPACITORS      = ("cap_cmim",)
+RESISTORS       = ("rhigh",)
 WIDTH_TOLERANCE = 1e-3
 SHOWN_GATES     = 2
 
@@ -202,8 +203,10 @@ class Extracted:
 
         # Devices
         gate = poly & activ & psd & nwell
+        # Only n+ Activ inside an n-well is a tie. The check leaves NMOS devices
+        # out, and their n+ diffusion would otherwise join the nets on both sides of each gate.
         diffusion = (activ & psd) - poly
-        ntap = activ - psd
+        ntap = (activ - psd) & nwell
         for region, name in ((gate, "gate"), (diffusion, "diffusion"), (ntap, "ntap")):
             extraction.register(region, name)
         extraction.extract_devices(db.DeviceExtractorMOS4Transistor("PMOS"),
@@ -690,7 +693,8 @@ def walk(found, chain, outer, prefix, source):
             if not parameters["ng"].isdigit():
                 raise NetlistFault(f"unparsed device line '{line}' in {source}")
             yield Listed(prefix + instance, mapped, model, parameters)
-        elif not (len(terminals) == 2 and model.lower() in CAPACITORS):
+        elif not ((len(terminals) == 2 and model.lower() in CAPACITORS)
+                  or (len(terminals) == 3 and model.lower() in RESISTORS)):
             raise NetlistFault(f"unparsed device line '{line}' in {source}")
 
 

@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # pair.py   matched pairs, common-centroid or interdigitated
 # ------------------------------------------------------------------------------
-"""Matched pair of two equal PMOS devices A and B.
+"""Matched pair of two equal PMOS or NMOS devices A and B.
 
 Each device is split into units of two fingers around one drain, so that
 the diffusion between units of different devices is a source. Units are
@@ -21,6 +21,11 @@ pair's centre, and the wells are mirror images about its vertical centre
 line. In interdig the gate fingers of A turned 180 degrees about the
 pair's centre land on those of B. The n-well tie below the row and the
 Metal2 tracks above it are not mirrored in y.
+
+An NMOS pair lies in one row over a p+ substrate tap, whose Metal1 is the
+shared source S, so that S is also the bulk, as in a current mirror on
+VSS. Split wells are for PMOS alone, because every substrate tap of an
+NMOS pair meets the same substrate.
 
 The Metal2 tracks run GA, DA, DB, GB upward from the row. The two drains
 are neighbours and each gate is next to its own drain, so the wiring
@@ -56,6 +61,8 @@ class Plan:
             raise InputError(f"unknown wells '{self.wells}'; known: {', '.join(WELLS)}")
         if self.dummies < 0:
             raise InputError(f"dummies {self.dummies} is below 0")
+        if self.wells == "split" and self.sizes.device == row.NMOS:
+            raise InputError(f"--wells split needs n-wells; {row.NMOS} pairs share the substrate, use --wells shared")
         grouping = GROUPING[self.style]
         if self.sizes.fingers % grouping:
             raise InputError(f"--style {self.style} needs nf a multiple of {grouping}, "
@@ -124,7 +131,7 @@ def make_row(plan, units, x, nets):
     gates += [bus] * plan.dummies
     diffusions += [bus] * plan.dummies
     return row.Row(gates=gates, diffusions=diffusions, bus=bus,
-                   finger_width=plan.sizes.finger_width, length=plan.sizes.length, x=x)
+                   finger_width=plan.sizes.finger_width, length=plan.sizes.length, x=x, device=plan.sizes.device)
 
 
 def draw(canvas, plan, nets, tracks, labels=True, bus_width=row.TRACK):
@@ -155,7 +162,7 @@ def layout(name, plan):
     rows, _ = draw(canvas, plan, nets, ["GA", "DA", "DB", "GB"])
     if plan.wells == "shared":
         left, right = rows[0].x, rows[-1].x + rows[-1].activ_width
-        canvas.label(tech.METAL1_TEXT, "S", (left + right) // 2, (row.TIE_TOP + row.TIE_BOTTOM) // 2)
+        canvas.label(tech.METAL1_TEXT, "S", (left + right) // 2, (rows[0].tie_top + rows[0].tie_bottom) // 2)
     return canvas
 
 
@@ -176,7 +183,8 @@ def schematic(name, plan):
     sizes = plan.sizes
     dummies = [{"net": net, "w": spice_length(count * sizes.finger_width), "ng": count}
                for net, count in dummy_fingers(plan).items() if count]
-    return render("pair.spice.j2", name=name, style=plan.style, wells=plan.wells, ports=plan.ports,
+    placement = "source on the substrate tap" if sizes.device == row.NMOS else f"{plan.wells} wells"
+    return render("pair.spice.j2", name=name, style=plan.style, placement=placement, ports=plan.ports,
                   device=sizes.device, w=spice_length(sizes.width), l=spice_length(sizes.length),
                   ng=sizes.fingers, source_a=plan.source("A"), source_b=plan.source("B"),
                   dummies=dummies)

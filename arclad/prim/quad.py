@@ -41,6 +41,7 @@ PORTS = ["P", "N", "S"]
 DRAIN = {"A": "P", "B": "N"}
 GATE  = {"A": "N", "B": "P"}
 GROUP = 2
+DRAWN = (row.PMOS,)
 
 # ------------------------------------------------------------------------------
 # Strap positions (nm, from the left end of the bottom row's Activ)
@@ -78,12 +79,12 @@ class Plan:
 
 
 def add_arguments(command):
-    add_device(command)
+    add_device(command, DRAWN)
     command.add_argument("--dummies", type=int, default=1, help="dummy fingers at each end of each row")
 
 
 def build(name, arguments):
-    plan = Plan(device(arguments), arguments.dummies)
+    plan = Plan(device(arguments, DRAWN), arguments.dummies)
     return layout(name, plan), schematic(name, plan)
 
 

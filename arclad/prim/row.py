@@ -1,14 +1,17 @@
 # ------------------------------------------------------------------------------
-# row.py   finger rows of thick-oxide PMOS in their own n-well
+# row.py   finger rows of thick-oxide PMOS and NMOS
 # ------------------------------------------------------------------------------
-"""Drawing of PMOS finger rows, their n-well tie and their Metal2 tracks.
+"""Drawing of finger rows, their ties and their Metal2 tracks.
 
-A row is one Activ strip of gate fingers in its own n-well, with an n+ tie
-strip below it whose Metal1 is the row's bus (the well's net). Each
-diffusion and gate whose net is the bus goes down to it on Metal1. Every
-other diffusion and gate goes up on a vertical Metal1 strip to a horizontal
-Metal2 track of its net. The coordinates below are in nm, with the row's
-Activ starting at x = 0 and y = 0.
+A row is one Activ strip of gate fingers with a tie strip below it whose
+Metal1 is the row's bus. A PMOS row (sg13_hv_pmos) lies in its own n-well
+under pSD, and its tie is n+ in the well, so the bus is the well's net. An
+NMOS row (sg13_hv_nmos) is n+ diffusion in the substrate under a
+ThickGateOx rectangle, and its tie is a p+ substrate tap, so the bus is the
+bulk net, normally VSS. Each diffusion and gate whose net is the bus goes
+down to it on Metal1. Every other diffusion and gate goes up on a vertical
+Metal1 strip to a horizontal Metal2 track of its net. The coordinates below
+are in nm, with the row's Activ starting at x = 0 and y = 0.
 """
 
 from dataclasses import dataclass, field
@@ -54,6 +57,19 @@ WELL_GAP    = nm(tech.NWELL_SPACE_OTHER)
 MIN_FINGER = CONT + 2 * CONT_ACTIV
 MAX_FINGER = nm(tech.LATCHUP_NTIE_REACH) + TIE_TOP
 
+PMOS = "sg13_hv_pmos"
+NMOS = "sg13_hv_nmos"
+
+# The tap's pSD keeps pSD.j1 from the gates and pSD.d from the n+ diffusion,
+# and the tap keeps clear of a dummy's downward gate head as the n-well tie does.
+TAP_PSD    = nm(tech.PSD_ENCLOSE_PTIE)
+TAP_TOP    = -max(nm(tech.PSD_SPACE_NGATE_HV) + TAP_PSD,
+                  nm(tech.PSD_SPACE_NACTIV) + TAP_PSD,
+                  HEAD + nm(tech.POLY_SPACE_ACTIV),
+                  HEAD_CONT + CONT + HEAD_CONT)
+TAP_BOTTOM = TAP_TOP - TIE_HEIGHT
+THICKOX    = max(nm(tech.THICKOX_OVER_ACTIV), nm(tech.THICKOX_OVER_GATE))
+
 
 def snap(value):
     grid = nm(tech.GRID)
@@ -97,13 +113,22 @@ def pitch(length):
     return length + DIFF_INNER
 
 
+def tie_top(device):
+    return TAP_TOP if device == NMOS else TIE_TOP
+
+
+def max_finger(device):
+    """Widest finger whose far edge is within the tie's latch-up reach."""
+    return nm(tech.DEVICES[device]["tie_reach"]) + tie_top(device)
+
+
 # ------------------------------------------------------------------------------
 # Row description
 # ------------------------------------------------------------------------------
 
 @dataclass
 class Row:
-    """One n-well row: gate nets of its fingers and nets of its diffusions."""
+    """One row: gate nets of its fingers, nets of its diffusions, its bus and device."""
 
     gates: list
     diffusions: list
@@ -111,6 +136,11 @@ class Row:
     finger_width: int
     length: int
     x: int = 0
+    device: str = PMOS
+
+    @property
+    def nmos(self):
+        return self.device == NMOS
 
     @property
     def activ_width(self):
@@ -124,6 +154,29 @@ class Row:
     @property
     def well_right(self):
         return self.x + self.activ_width + WELL
+
+    @property
+    def tie_top(self):
+        return tie_top(self.device)
+
+    @property
+    def tie_bottom(self):
+        return self.tie_top - TIE_HEIGHT
+
+    @property
+    def tie(self):
+        """Metal1 of the tie, the bus, as (left, bottom, right, top)."""
+        return self.x, self.tie_bottom, self.x + self.activ_width, self.tie_top
+
+    @property
+    def outline(self):
+        """The n-well of a PMOS row or the ThickGateOx of an NMOS row, as (left, bottom, right, top)."""
+        right = self.x + self.activ_width
+        if self.nmos:
+            # The thick oxide reaches over the upward gate heads too, so that no gate poly crosses its edge.
+            top = self.finger_width + max(THICKOX, HEAD)
+            return self.x - THICKOX, self.tie_bottom - THICKOX, right + THICKOX, top
+        return self.well_left, self.tie_bottom - WELL, self.well_right, self.finger_width + WELL
 
     def gate_x(self, index):
         return self.x + DIFF_END + index * pitch(self.length)
@@ -189,20 +242,26 @@ class Canvas:
 
 
 def draw_row(canvas, row, strips):
-    """Draw one row, its well and tie; add its upward strips to strips."""
+    """Draw one row and its tie, and its well or thick oxide; add its upward strips to strips.
+
+    Returns the row's outline (left, bottom, right, top), its n-well or its
+    ThickGateOx.
+    """
     width, length = row.finger_width, row.length
     left, right = row.x, row.x + row.activ_width
+    bottom = row.tie_bottom
     half = STRIP // 2
 
     canvas.box(tech.ACTIV, left, 0, right, width)
-    canvas.box(tech.PSD, left - PSD_SIDE, -PSD_GATE, right + PSD_SIDE, width + PSD_GATE)
+    if not row.nmos:
+        canvas.box(tech.PSD, left - PSD_SIDE, -PSD_GATE, right + PSD_SIDE, width + PSD_GATE)
 
     # Diffusion contacts and strips
     for index, net in enumerate(row.diffusions):
         x = row.diffusion_centre(index)
         low, high = canvas.contact_column(x, CONT_ACTIV, width - CONT_ACTIV)
         if net == row.bus:
-            canvas.box(tech.METAL1, x - half, TIE_BOTTOM, x + half, high + M1_ENDCAP)
+            canvas.box(tech.METAL1, x - half, bottom, x + half, high + M1_ENDCAP)
         else:
             strips.add(net, x, low - M1_ENDCAP)
 
@@ -213,7 +272,7 @@ def draw_row(canvas, row, strips):
         if net == row.bus:
             canvas.box(tech.GATPOLY, x, -HEAD, x + length, width + ENDCAP)
             canvas.box(tech.CONT, centre - CONT // 2, -HEAD_CONT - CONT, centre + CONT // 2, -HEAD_CONT)
-            canvas.box(tech.METAL1, centre - half, TIE_BOTTOM, centre + half, -HEAD_CONT + M1_ENDCAP)
+            canvas.box(tech.METAL1, centre - half, bottom, centre + half, -HEAD_CONT + M1_ENDCAP)
         else:
             canvas.box(tech.GATPOLY, x, -ENDCAP, x + length, width + HEAD)
             canvas.box(tech.CONT, centre - CONT // 2, width + HEAD_CONT, centre + CONT // 2,
@@ -221,14 +280,19 @@ def draw_row(canvas, row, strips):
             strips.add(net, centre, width + HEAD_CONT - M1_ENDCAP)
 
     # Tie strip and bus
-    canvas.box(tech.ACTIV, left, TIE_BOTTOM, right, TIE_TOP)
-    canvas.contact_line((TIE_BOTTOM + TIE_TOP) // 2, left + CONT_ACTIV, right - CONT_ACTIV)
-    canvas.box(tech.METAL1, left, TIE_BOTTOM, right, TIE_TOP)
+    top = row.tie_top
+    canvas.box(tech.ACTIV, left, bottom, right, top)
+    canvas.contact_line((bottom + top) // 2, left + CONT_ACTIV, right - CONT_ACTIV)
+    canvas.box(tech.METAL1, left, bottom, right, top)
 
-    # Well and thick oxide
-    well = (left - WELL, TIE_BOTTOM - WELL, right + WELL, width + WELL)
-    canvas.box(tech.NWELL, *well)
-    canvas.box(tech.THICKGATEOX, *well)
+    # Well or tap implant, and thick oxide
+    outline = row.outline
+    if row.nmos:
+        canvas.box(tech.PSD, left - TAP_PSD, bottom - TAP_PSD, right + TAP_PSD, top + TAP_PSD)
+    else:
+        canvas.box(tech.NWELL, *outline)
+    canvas.box(tech.THICKGATEOX, *outline)
+    return outline
 
 
 def draw_tracks(canvas, strips, order, first_y, left, right, labels=True):

@@ -43,10 +43,10 @@ def on_grid(value, what):
     return whole
 
 
-def check(device, width, length, fingers):
-    """Sizes of one device, or InputError with the first fault found."""
-    if device not in tech.DEVICES:
-        raise InputError(f"unknown device '{device}'; known: {', '.join(sorted(tech.DEVICES))}")
+def check(device, width, length, fingers, drawn=tuple(tech.DEVICES)):
+    """Sizes of one device of the models in drawn, or InputError with the first fault found."""
+    if device not in drawn:
+        raise InputError(f"unknown device '{device}'; known: {', '.join(sorted(drawn))}")
     if fingers < 1:
         raise InputError(f"nf {fingers} is below 1")
 
@@ -61,22 +61,24 @@ def check(device, width, length, fingers):
     if finger < row.MIN_FINGER:
         raise InputError(f"finger width {finger / 1000:g} um is below {row.MIN_FINGER / 1000:g} um, "
                          f"one contact with its Activ enclosure (Cnt.a, Cnt.c)")
-    if finger > row.MAX_FINGER:
-        raise InputError(f"finger width {finger / 1000:g} um is above {row.MAX_FINGER / 1000:g} um, "
-                         f"the reach of the cell's n-well tie ({tech.LATCHUP_NTIE_REACH.name}); use more fingers")
+    widest = row.max_finger(device)
+    if finger > widest:
+        tie, reach = tech.DEVICES[device]["tie"], tech.DEVICES[device]["tie_reach"]
+        raise InputError(f"finger width {finger / 1000:g} um is above {widest / 1000:g} um, "
+                         f"the reach of the cell's {tie} ({reach.name}); use more fingers")
     return Sizes(device, finger * fingers, length, fingers)
 
 
-def add_device(command):
-    """Options of one device: model, total width, length and fingers."""
-    command.add_argument("--dev", required=True, help="device model, sg13_hv_pmos")
+def add_device(command, drawn=tuple(tech.DEVICES)):
+    """Options of one device of the models in drawn: model, total width, length and fingers."""
+    command.add_argument("--dev", required=True, help=f"device model, {' or '.join(drawn)}")
     command.add_argument("--w", required=True, help="total width of one device, as 12u")
     command.add_argument("--l", required=True, help="gate length, as 0.5u")
     command.add_argument("--nf", required=True, type=int, help="gate fingers of one device")
 
 
-def device(arguments):
-    return check(arguments.dev, arguments.w, arguments.l, arguments.nf)
+def device(arguments, drawn=tuple(tech.DEVICES)):
+    return check(arguments.dev, arguments.w, arguments.l, arguments.nf, drawn)
 
 
 def cell_name(text, what="cell name"):

@@ -5,7 +5,9 @@
 
 The sized core is rendered with kit transistors and ideal capacitors, fed
 by an ideal header current into VINT, and driven differentially about VCM
-through an ideal buffer. Two decks run at one corner. The first gives VCM,
+through an ideal buffer. The common-mode sense is ideal too, VB the
+report's fraction of VINT on M3, M7 and MR3, and VCM on M11, as the sense
+gives them with the input at VCM. Two decks run at one corner. The first gives VCM,
 VINT, the DC gain, the -3 dB frequency and the input-referred noise at
 1 MHz, and the currents of Md and M2, whose difference over gm of Md is
 the offset of VCM from the natural input common mode, and of the header's
@@ -53,6 +55,9 @@ HEAD = """* sizing cross-check of the lpf5 core, mos_{corner}, {temperature} C
 {core}
 VGND  VSS 0 0
 IHEAD 0 VINT dc {supply}
+EVB   VB 0 VINT 0 {divider}
+EVG3  VG3 0 VB 0 1
+EVG11 VG11 0 VCM 0 1
 EBUF  VCMBUF 0 VCM 0 1
 VIN   VIN 0 dc 0 ac 1
 ESIGP INP VCMBUF VIN 0 0.5
@@ -133,10 +138,12 @@ def simulate(report, folder, corner="tt", temperature=27):
     try:
         supply = report["predicted"]["supply_ma"] * 1e-3
         load = report["load_f"]
+        divider = float(report["sense"]["divider"])
     except (KeyError, TypeError) as error:
         raise InputError(f"the sizing report lacks {error}") from error
     head = HEAD.format(corner=corner, temperature=temperature, core=core_netlist(report, flat=True),
-                       supply=f"{supply:.6g}", load=f"{load:g}", nodeset=nodeset(report))
+                       supply=f"{supply:.6g}", load=f"{load:g}", divider=f"{divider:.6g}",
+                       nodeset=nodeset(report))
 
     currents = " ".join(f"$&@n.x{name.lower()}.nsg13_hv_pmos[ids]" for name in CURRENTS)
     output = spice.run(head + RESPONSE.format(currents=currents), folder / "response")

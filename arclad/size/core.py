@@ -43,26 +43,26 @@ CORE = (
     Device("Md",  "VSS", "IN",  "XA",   "input source follower"),
     Device("M1",  "XA",  "XA~", "VINT", "negative Gm at port A"),
     Device("M2",  "YA",  "YA~", "XA",   "gyrator of FDAI 1 at port A"),
-    Device("M3",  "VSS", "VSS", "YA",   "positive Gm at YA"),
+    Device("M3",  "VSS", "VG3", "YA",   "positive Gm at YA"),
     Device("M4",  "YA",  "YA~", "XB",   "gyrator of FDAI 1 at port B"),
     Device("M5",  "XB",  "XB~", "VINT", "negative Gm at port B"),
     Device("M6",  "YB",  "YB~", "XB",   "gyrator of FDAI 2 at port B"),
-    Device("M7",  "VSS", "VSS", "YB",   "positive Gm at YB"),
+    Device("M7",  "VSS", "VG3", "YB",   "positive Gm at YB"),
     Device("M8",  "YB",  "YB~", "XC",   "gyrator of FDAI 2 at port C"),
     Device("M9",  "XC",  "XC~", "VINT", "negative Gm at port C"),
-    Device("M11", "VSS", "VCM", "XC",   "output termination"),
+    Device("M11", "VSS", "VG11", "XC",  "output termination"),
 )
 
 REPLICA = (
     Device("MR1", "NR",  "NR",  "VINT", "replica of M1"),
     Device("MR2", "VCM", "VCM", "NR",   "replica of M2"),
-    Device("MR3", "VSS", "VSS", "VCM",  "replica of M3"),
+    Device("MR3", "VSS", "VB",  "VCM",  "replica of M3"),
 )
 
 DEVICES = {device.name: device for device in CORE + REPLICA}
 NODES   = ("XA", "YA", "XB", "YB", "XC")
 HALVES  = ("P", "N")
-GROUND  = ("VSS", "VINT", "VCM", "NR")
+GROUND  = ("VSS", "VINT", "VCM", "NR", "VB", "VG3", "VG11")
 PORTS   = {"A": ("Md", "M2", "M1"), "B": ("M4", "M6", "M5"), "C": ("M11", "M8", "M9")}
 CAPACITORS = {"C1": "XA", "CY1": "YA", "C3": "XB", "CY2": "YB", "C5": "XC"}
 
@@ -93,6 +93,17 @@ class Size:
 # ------------------------------------------------------------------------------
 
 
+@dataclass(frozen=True)
+class Bias:
+    """The common-mode sense: VB as a fraction of VINT, and the input's offset from VCM in V.
+
+    The sense drives M3 and M7 with VB plus the offset and M11 with VCM plus
+    half of it, and MR3 with VB.
+    """
+    divider: float = 0.0
+    offset:  float = 0.0
+
+
 @dataclass
 class State:
     currents: dict
@@ -114,40 +125,45 @@ def branch_currents(unknowns):
     }
 
 
-def levels(table, sizes, currents):
+def levels(table, sizes, currents, bias=None):
     """Node levels from the currents, and the residuals of the DC equations."""
+    bias = bias or Bias()
+
     def vsg(name, vsd=None):
         size = sizes[name]
         return table.device(size.l, size.w, size.nf, currents[name], vsd).vsg
 
-    ya = vsg("M3")
-    yb = vsg("M7")
+    # VB is a fraction of VINT, which stands on VB through M3, M2 and M1.
+    stack = bias.offset + vsg("M3") + vsg("M2") + vsg("M1")
+    vint = stack / (1 - bias.divider)
+    vb = bias.divider * vint
+    ya = vb + bias.offset + vsg("M3")
+    yb = vb + bias.offset + vsg("M7")
     xa = ya + vsg("M2")
     xb = ya + vsg("M4")
     xc = yb + vsg("M8")
-    vint = xa + vsg("M1")
-    vcm = vsg("MR3")
+    vcm = vb + vsg("MR3")
     nr = vcm + vsg("MR2")
-    nodes = {"XA": xa, "YA": ya, "XB": xb, "YB": yb, "XC": xc, "VINT": vint, "VCM": vcm, "NR": nr}
+    nodes = {"XA": xa, "YA": ya, "XB": xb, "YB": yb, "XC": xc, "VINT": vint, "VCM": vcm, "NR": nr, "VB": vb}
     residuals = [
         yb + vsg("M6") - xb,
         xb + vsg("M5") - vint,
         xc + vsg("M9") - vint,
         nr + vsg("MR1") - vint,
-        xa - vcm - vsg("Md", xa),
-        xc - vcm - vsg("M11", xc),
+        xa - (vcm + bias.offset) - vsg("Md", xa),
+        xc - (vcm + bias.offset / 2) - vsg("M11", xc),
     ]
     return nodes, residuals
 
 
-def solve(table, sizes, supply, guess=None):
-    """DC state with SUPPLY (A) fed into VINT by the header."""
+def solve(table, sizes, supply, guess=None, bias=None):
+    """DC state with SUPPLY (A) fed into VINT by the header, at BIAS."""
     unit = supply / 12.25
     start = guess or [unit] * 6 + [unit / 4]
 
     def equations(logs):
         currents = branch_currents(np.exp(logs))
-        _, residuals = levels(table, sizes, currents)
+        _, residuals = levels(table, sizes, currents, bias)
         total = 2 * (currents["M1"] + currents["M5"] + currents["M9"]) + currents["MR1"]
         return residuals + [math.log(total / supply)]
 
@@ -159,7 +175,7 @@ def solve(table, sizes, supply, guess=None):
         raise InputError(f"no DC state found ({result.message.strip()})")
 
     currents = branch_currents(np.exp(result.x))
-    nodes, _ = levels(table, sizes, currents)
+    nodes, _ = levels(table, sizes, currents, bias)
     points = {}
     for name, current in currents.items():
         size = sizes[name]

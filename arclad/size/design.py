@@ -13,8 +13,9 @@ The sizing follows arclad architecture, Sections 1.2 to 1.4.
    whole small-signal network, device capacitances and gds included, is
    the Butterworth response at fc. The unequal-termination prototype with
    RL/RS = GA/GC is the starting point of the fit.
-3. The narrowest unit that holds VINT at ss and 0 C and the noise at
-   80 C is kept. Where none does, the unit with the least shortfall is kept
+3. The narrowest unit that holds VINT at ss and 0 C, with IBIAS at 22 uA
+   and the input common mode 50 mV above VCM, and the noise at 80 C is
+   kept. Where none does, the unit with the least shortfall is kept
    and the report marks the target as unmet.
 4. Every corner of the tables is solved with the same sizes and
    capacitors, and the report gives its figures.
@@ -32,7 +33,7 @@ import numpy as np
 from scipy.optimize import brentq, least_squares
 
 from arclad import InputError, tech
-from arclad.size import core, fdai, ladder
+from arclad.size import core, fdai, ladder, sense
 from arclad.size.tables import CORNERS, DEVICE, TEMPERATURES, Table
 
 # ------------------------------------------------------------------------------
@@ -43,11 +44,20 @@ TYPICAL          = ("tt", 27)
 HEADROOM_CORNER  = ("ss", 0)
 NOISE_CORNER     = ("tt", 80)
 
+# The headroom corner takes IBIAS at 22 uA and the input 50 mV above VCM,
+# because with the common-mode sense VINT follows the input (DR26).
+HEADROOM_SCALE   = 1.1
+HEADROOM_OFFSET  = 0.05
+
 # The lowest gain that keeps the robustness case 50 mV above VCM, which
 # loses about 1.6 dB, three sigma of mismatch above the gain row, because
 # IIP3 rises as the gain falls (alpha study, Section 4).
 GAIN_DB          = -2.1
-SUPPLY           = 3.2e-3
+
+# The common-mode sense draws about 55 uA, and with it the block must stay
+# within the supply budget of 3.6 mA at 22 uA at every corner, so the core
+# takes 3.12 mA of the 3.2 mA that it once had alone (DR14, DR26).
+SUPPLY           = 3.12e-3
 VINT_MAX         = 2.77
 NOISE_MAX        = 24e-9
 NOISE_HZ         = 1e6
@@ -56,7 +66,8 @@ LENGTH           = 0.5
 NEGATIVE_LENGTH  = 0.4
 FINGER           = 10.0
 FINGER_MAX       = 10.0
-UNIT_FINGERS     = range(4, 41)
+# Each FDAI draws its pairs in units of two fingers round one drain.
+UNIT_FINGERS     = range(4, 41, 2)
 ALPHA_RANGE      = (0.6, 2.0)
 REPLICA_SHARE    = 0.25
 FIT_POINTS       = np.concatenate([np.linspace(0.05, 1.6, 32), [2.0, 3.0]])
@@ -75,6 +86,15 @@ class Target:
     negative_length: float = NEGATIVE_LENGTH
     vint_max:        float = VINT_MAX
     noise_max:       float = NOISE_MAX
+    divider:         float = sense.divider()
+
+    @property
+    def bias(self):
+        return core.Bias(self.divider)
+
+    @property
+    def headroom_bias(self):
+        return core.Bias(self.divider, HEADROOM_OFFSET)
 
 
 # ------------------------------------------------------------------------------
@@ -130,7 +150,7 @@ def solve_alpha(table, unit_fingers, target):
 
     def miss(alpha):
         sizes = sizes_for(unit_fingers, alpha, target.length, target.negative_length)
-        return dc_gain(core.solve(table, sizes, target.supply)) - goal
+        return dc_gain(core.solve(table, sizes, target.supply, bias=target.bias)) - goal
 
     try:
         return brentq(miss, *ALPHA_RANGE, xtol=1e-6)
@@ -181,11 +201,13 @@ def fit(points, fc):
     # C5 small. Start once from the prototype and once leaning towards a large C5,
     # and keep the fit with the larger C5, so that the load and the wiring to the
     # output pins add the least to a node that holds the most of its own.
+    # A start that spends its evaluations without converging still has a miss,
+    # which decides whether the ladder is drawn, so only a failed call stops.
     solutions = []
     for lean in (FIT_LEAN_NONE, FIT_LEAN_OUTPUT):
         result = least_squares(residuals, origin + np.log(lean), xtol=1e-12, ftol=1e-12)
-        if not result.success:
-            raise InputError(f"the capacitor fit did not converge ({result.message})")
+        if result.status < 0:
+            raise InputError(f"the capacitor fit failed ({result.message})")
         solutions.append((float(np.max(np.abs(response(result.x)))), result.x))
     best = min(error for error, _ in solutions)
     error, logs = max(((error, logs) for error, logs in solutions if error <= best + FIT_SLACK_DB),
@@ -255,12 +277,13 @@ def candidate(tables, unit_fingers, target, alpha=None, capacitors=None):
     if alpha is None:
         alpha = solve_alpha(tables[TYPICAL], unit_fingers, target)
     sizes = sizes_for(unit_fingers, alpha, target.length, target.negative_length)
-    state = core.solve(tables[TYPICAL], sizes, target.supply)
+    state = core.solve(tables[TYPICAL], sizes, target.supply, bias=target.bias)
     fit_error = None
     if capacitors is None:
         capacitors, fit_error = fit(state.points, target.fc)
-    headroom = core.solve(tables[HEADROOM_CORNER], sizes, target.supply)
-    hot = core.solve(tables[NOISE_CORNER], sizes, target.supply)
+    headroom = core.solve(tables[HEADROOM_CORNER], sizes, target.supply * HEADROOM_SCALE,
+                          bias=target.headroom_bias)
+    hot = core.solve(tables[NOISE_CORNER], sizes, target.supply, bias=target.bias)
     noise = core.Network(hot.points, capacitors, LOAD).noise(NOISE_HZ)
     return Candidate(unit_fingers, sizes, state, capacitors, fit_error, headroom.nodes["VINT"], noise)
 
@@ -310,19 +333,21 @@ def report(tables, chosen, target):
 
     corners = {}
     for (corner, temperature), table in tables.items():
-        solved = core.solve(table, sizes, target.supply)
+        solved = core.solve(table, sizes, target.supply, bias=target.bias)
         figures_here = figures(solved, capacitors)
         figures_here["natural_cm_v"] = core.natural_common_mode(table, sizes, solved)
         corners[f"{corner}_{temperature}c"] = figures_here
 
     typical_figures = figures(state, capacitors)
-    hot = core.solve(tables[NOISE_CORNER], sizes, target.supply)
+    hot = core.solve(tables[NOISE_CORNER], sizes, target.supply, bias=target.bias)
     return {
         "block": "lpf5",
         "fc_hz": target.fc, "order": 5, "proto": "butterworth",
         "targets": {
             "gain_db": target.gain_db, "supply_ma": target.supply * 1e3,
             "vint_max_v": target.vint_max, "headroom_corner": "{}_{}c".format(*HEADROOM_CORNER),
+            "headroom_supply_ma": target.supply * HEADROOM_SCALE * 1e3,
+            "headroom_offset_v": HEADROOM_OFFSET,
             "noise_max_nv": target.noise_max * 1e9, "noise_corner": "{}_{}c".format(*NOISE_CORNER),
         },
         "met": {
@@ -350,4 +375,22 @@ def report(tables, chosen, target):
                  "1_hot": fdai_figures(hot.points, capacitors, target.fc, NOISE_CORNER[1], True)},
         "devices": devices,
         "corners": corners,
+        "sense": sense_report(target, state),
+    }
+
+
+def sense_report(target, state):
+    """Sizes, VB, path gains and error limit of the common-mode sense."""
+    return {
+        "divider": target.divider,
+        "vb_v": state.nodes["VB"],
+        "path_gains": dict(sense.PATH_GAINS),
+        "error_limit_mv": sense.ERROR_LIMIT_MV,
+        "devices": {device.name: {"model": device.model, "w_um": device.w, "l_um": device.l, "nf": device.nf,
+                                  "drain": device.drain, "gate": device.gate, "source": device.source,
+                                  "bulk": device.bulk, "role": device.role}
+                    for device in sense.DEVICES},
+        "resistors": {item.name: {"model": sense.MODEL, "w_um": item.w, "l_um": item.l, "bars": item.bars,
+                                  "plus": item.plus, "minus": item.minus, "ohms": item.ohms, "role": item.role}
+                      for item in sense.RESISTORS},
     }

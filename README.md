@@ -31,18 +31,23 @@ The commands are listed below.
 | Command | Cell | Ports |
 |---------|------|-------|
 | `arclad prim mos --dev sg13_hv_pmos --w 12u --l 0.5u --nf 4` | finger MOS, bulk tied to source in its own n-well | D G S |
+| `arclad prim mos --dev sg13_hv_nmos --w 4u --l 10u --nf 2` | finger NMOS, bulk on a p+ substrate tap below the row | D G S B |
 | `arclad prim pair --dev sg13_hv_pmos --w 6u --l 1u --nf 4 --style ccent --dummies 1` | common-centroid pair ABBA, one shared well | DA DB GA GB S |
 | `arclad prim pair ... --style interdig` | interdigitated pair ABAB | DA DB GA GB S |
 | `arclad prim pair ... --style interdig --group 3` | interdigitated pair in runs of three units, AAABBB | DA DB GA GB S |
 | `arclad prim pair ... --wells split` | either pair with a well for each device | DA DB GA GB SA SB |
+| `arclad prim pair --dev sg13_hv_nmos --w 4u --l 10u --nf 4 --style ccent --dummies 1` | NMOS pair ABBA, source on the substrate tap | DA DB GA GB S |
 | `arclad prim quad --dev sg13_hv_pmos --w 8u --l 0.5u --nf 8 --dummies 1` | cross-coupled pair on two rows, point-symmetric, one shared well | P N S |
 | `arclad prim ring --around build/pair_ccent.gds --kind sub` | substrate guard ring, p+ tap tied to VSS, round a built cell | the cell's ports and VSS |
 | `arclad prim ring --around build/pair_ccent.gds --kind nwell` | n-well guard ring, n+ tap in an n-well ring tied to VDD | the cell's ports and VDD |
 | `arclad prim caparray --unit cap_cmim --cells 4` | cap_cmim units in parallel on a near-square grid | PLUS MINUS |
 | `arclad prim caparray --unit cap_cmim --cells 8 --diff` | differential cap_cmim array, common-centroid checkerboard | P N |
 | `arclad prim header --w 40u --l 0.5u` | thick-oxide PMOS sleep header with its gate switch | VDD VSS VINT GATE SLEEP |
+| `arclad prim res --w 0.5u --l 20u --bars 4` | rhigh poly resistor of straight bars in series, with a substrate tap | PLUS MINUS VSS |
 
 A pair's `--w` is the total width of each device, split over `--nf` fingers. Each device is built of units of two fingers around one drain, so `ccent` needs nf a multiple of 4 and `interdig` an even nf. `--group` sets the units of one device in each run of an `interdig` pair, 1 by default, and must divide the units of each device. In `interdig` the gates of A turned 180° about the pair's centre land on those of B. `--dummies` gives the dummy fingers at each end of each well, tied to that well's source. `--out` sets the output path without suffix, `build/` and the command's name by default.
+
+An NMOS (`sg13_hv_nmos`) row is n+ diffusion in the substrate under one ThickGateOx rectangle, with a p+ substrate tap below it in place of the n-well tie, and the tap's Metal1 is the row's bus. In the finger NMOS the bus is the bulk B, and drains, gates and sources go up to Metal2 tracks D, G and S. In the NMOS pair the bus is the shared source S, which is therefore also the bulk, as in a current mirror on VSS. An NMOS pair has no `--wells split`, because all its taps meet one substrate, and the quad draws PMOS alone. The layout check (Section 4.3) reads PMOS fingers, so the NMOS pair is held by its own tests instead.
 
 In the quad, device A has drain P and gate N and device B has drain N and gate P. Each row holds one unit of two fingers of each device per four fingers of nf, so nf is a multiple of 4. The top row is the bottom row turned 180° about the cell's centre, wiring included, so each device lies on the diagonals.
 
@@ -52,12 +57,17 @@ A cap_cmim unit is `--w` by `--l` of MIM, 10 µm by 10 µm by default, on a Meta
 
 The header's PMOS MH has source VDD, gate GATE and drain VINT, and mirrors the bias that the block's reference device sets on GATE. The reference device is not in this cell. When SLEEP is high, the PMOS switch MS (20 µm by 0.4 µm) pulls GATE to VDD, driven by an inverter of a PMOS and a thick-oxide NMOS (`sg13_hv_nmos`). A single switch gated by SLEEP can't do this, because a PMOS gated by SLEEP conducts on the wrong level and an NMOS leaves GATE a threshold below VDD. The inverter's NMOS and its substrate tap need VSS, so the header has a VSS port as well as VDD, VINT, GATE and SLEEP. MS is sized to hold GATE within a few millivolts of VDD with 20 µA still drawn out of GATE. `--nf` is the number of MH's fingers, by default the fewest whose width is on the grid and within the n-well tie's reach.
 
+A resistor's bars are kit `rhigh` devices, each `--w` wide with a PolyRes body `--l` long between the edges of its SalBlock. The bars stand side by side at the least GatPoly space (Gat.b), and Metal1 joins their contacted GatPoly heads alternately at the top and the bottom. One SalBlock covers the bodies, and one rectangle each of pSD, nSD and EXTBlock covers the bars and their heads, which is how the kit's deck and Magic recognise rhigh. PLUS is the bottom head of the first bar and MINUS the free head of the last. A p+ substrate tap below the bars is the port VSS, the third terminal of every bar. The netlist lists each bar as an `rhigh` instance, in series from PLUS to MINUS, and states the total resistance at typical.
+
+The kit's model takes 1360 Ω/sq over a width of w − 0.08 µm, because its subcircuit narrows w by 0.04 µm and its r3_cmc model by 0.04 µm more, and adds 80 Ω·µm / w at each end. A bar 0.5 µm wide thus has 1619 Ω for each drawn square and 160 Ω at each end, and `--w 0.5u --l 20u --bars 4` states 260.3 kΩ. The tests hold the stated resistance to an ngspice operating point of the netlist within 2 %.
+
 The limits of the generators are listed below.
 
 | Input | Least | Greatest | Reason |
 |-------|-------|----------|--------|
-| l | 0.40 µm | | least length of `sg13_hv_pmos` (Gat.a4) |
-| finger width w/nf | 0.30 µm | 19.56 µm | one contact in Activ (Cnt.a, Cnt.c), and every P+ diffusion within 20 µm of the n-well tie (LU.a) |
+| l of `sg13_hv_pmos` | 0.40 µm | | least length of `sg13_hv_pmos` (Gat.a4) |
+| l of `sg13_hv_nmos` | 0.45 µm | | least length of `sg13_hv_nmos` (Gat.a3) |
+| finger width w/nf | 0.30 µm | 19.56 µm | one contact in Activ (Cnt.a, Cnt.c), and every P+ diffusion within 20 µm of the n-well tie (LU.a) or every N+ diffusion within 20 µm of the substrate tie (LU.b) |
 | nf | 1 | | |
 | w, l | | | on the 5 nm grid |
 | quad nf | 4 | | a multiple of 4, one unit of two fingers of each device on each row |
@@ -65,6 +75,9 @@ The limits of the generators are listed below.
 | cap_cmim w·l | 1.30 µm² | 5625 µm² | MIM area of one device (MIM.f, MIM.g) |
 | cells | 1 | | with `--diff`, a multiple of 4 |
 | pair group | 1 | | divides nf/2, and only with `--style interdig` |
+| res w | 0.50 µm | | least rhigh width (Rhi.a) |
+| res l | 0.96 µm | | least length of the kit's rhigh PCell (rhigh_minL) |
+| res bars | 1 | | |
 
 An unknown device, a size outside these limits or a missing argument stops the command with a one-line message and a non-zero exit, and leaves no file.
 
@@ -74,17 +87,17 @@ The rule values that the generators use are in `arclad/tech.py`, each under its 
 
 ### 3.1 Method
 
-`arclad size fdai --fc 20e6 --order 5 --proto butterworth` sizes the filter core from the device tables and writes the sizing report `build/lpf5.json`. `make size` runs it, and `make all` runs it too. The report holds every device (model, w, l, nf, finger width, current, gm, gds), every capacitor as a differential value, GA, GB and GC, alpha, the unit current, VCM, the predicted figures at typical, the FDAI figures of equations (1) to (6), and the gain, f−3dB, peaking, noise, VINT and VCM at each corner of the tables.
+`arclad size fdai --fc 20e6 --order 5 --proto butterworth` sizes the filter core from the device tables and writes the sizing report `build/lpf5.json`. `make size` runs it with `--fc 19.76e6`, and `make all` runs it too. The aim of 1.2 % below 20 MHz puts the extracted f−3dB of every sign-off corner about 1 % inside the row’s window until the wiring is folded back into the sizing (DR18, DR25). The report holds every device (model, w, l, nf, finger width, current, gm, gds), every capacitor as a differential value, GA, GB and GC, alpha, the unit current, VCM, the predicted figures at typical, the FDAI figures of equations (1) to (6), and the gain, f−3dB, peaking, noise, VINT and VCM at each corner of the tables.
 
-The core is the device table of arclad architecture, Section 1.2. M2, M4, M6, M8, Md and M11 are unit devices and M3 and M7 are two units. M1, M5 and M9 are alpha units wide and 0.4 µm long, which lowers VINT as the design review asks (DR8). Every other device is 0.5 µm long, and every finger is at most 10 µm wide, the edge of the model's range. The replica is one stack of three diode-connected devices from VINT, copies of M1, M2 and M3 at a quarter of their unit current and at their current density, whose lowest node is VCM. Each device has its bulk on its own source.
+The core is the device table of arclad architecture, Section 1.2, with the common-mode sense of Section 5.8 on the gates of M3, M7, M11 and MR3. M2, M4, M6, M8, Md and M11 are unit devices and M3 and M7 are two units. M1, M5 and M9 are alpha units wide and 0.4 µm long, which lowers VINT as the design review asks (DR8). Every other device is 0.5 µm long, and every finger is at most 10 µm wide, the edge of the model's range. The replica is one stack of three diode-connected devices from VINT, copies of M1, M2 and M3 at a quarter of their unit current and at their current density, whose lowest node is VCM. Each device has its bulk on its own source.
 
 The sizing runs in the steps below.
 
-1. The header current of 3.2 mA is split into twelve unit currents and a replica of a quarter unit. At 22 µA of IBIAS this becomes 3.52 mA.
-2. The DC state is solved from the tables, with the header as an ideal current source. Every core device is diode or cross-diode connected at DC, so its source-gate voltage follows from its current. Md and M11 are read from the tables at their source-drain voltage.
+1. The header current of 3.12 mA is split into twelve unit currents and a replica of a quarter unit. At 22 µA of IBIAS this becomes 3.43 mA. The common-mode sense draws about 55 µA besides, and the block keeps the supply budget of 3.6 mA at 22 µA with it (DR14, DR26).
+2. The DC state is solved from the tables, with the header as an ideal current source. Every core device is diode or cross-diode connected at DC, so its source-gate voltage follows from its current. Md and M11 are read from the tables at their source-drain voltage. The sense is ideal here: VB is the divider's share of VINT, 0.0285, on M3, M7 and MR3, with the input's offset from VCM added on M3 and M7, and half of it on M11.
 3. For each unit width, alpha is solved so that the DC gain at typical is −2.1 dB. IIP3 rises as the gain falls, and 50 mV of input common-mode error above VCM costs about 1.6 dB, so −2.1 dB is the lowest gain that keeps that case three sigma of mismatch above the −4 dB row (the alpha study, Section 4). The port conductances are GA = gm_d + gm2 − gm1, GB = gm4 + gm6 − gm5 and GC = gm11 + gm8 − gm9, each with the gds of its three devices.
 4. The five differential capacitors are fitted so that the response of the whole small-signal network of both halves is the Butterworth response at fc. The network holds the device capacitances, gds and the 1 pF load on each output. The unequal-termination prototype of `arclad.size.ladder` with RL/RS = GA/GC is the starting point. GB is a loss at the inner port, which the prototype does not hold and the fit does. The fit works in dB and pulls each capacitor weakly towards the prototype, because a doubly terminated ladder holds its response within 1e-5 dB along a whole family of element values. With the loss at port B the fit has two mirror solutions, one with C1 small and one with C5 small. The sizing keeps the one with the larger C5, so that the load and the wiring to the output pins change the node that holds the most capacitance of its own.
-5. The narrowest unit that holds VINT at 2.77 V or less at ss and 0 °C and the input-referred noise at 1 MHz and 80 °C at 24 nV/√Hz or less is kept. The search runs from 4 to 40 fingers of 10 µm. Where no unit meets both, the report keeps the one with the least shortfall and marks the target as not met.
+5. The narrowest unit that holds VINT at 2.77 V or less at ss and 0 °C, with 22 µA of IBIAS and the input 50 mV above VCM, and the input-referred noise at 1 MHz and 80 °C at 24 nV/√Hz or less is kept. VB lifts VINT one for one, and with the sense VINT follows the input, so the headroom is won across the whole stack at fixed gm ratios (DR26). The search runs from 4 to 40 fingers of 10 µm in steps of two, because each FDAI draws its pairs in units of two fingers. Where no unit meets both, the report keeps the one with the least shortfall and marks the target as not met.
 
 In the filter, M1 carries the current of Md as well as of M2, so gm1 exceeds gm2 and equation (4) taken with the whole of M1 is negative. The port's net conductance is the source termination of the ladder, and the FDAI's own loss is its series resistance. The report therefore gives Q both as 2πfc·L/Rs (`q_series`) and by equation (4) with the whole of M1 (`q_eq4_port`).
 
@@ -107,34 +120,35 @@ The design point below is the report of `make size` on the committed tables.
 
 | Figure | Value |
 |--------|-------|
-| unit | 18 fingers of 10 µm by 0.5 µm, 258 µA |
-| alpha (W1/W2) | 0.904, M1 18 fingers of 9.04 µm by 0.4 µm |
-| GA, GB, GC | 931, 920, 931 µS |
-| C1, Cy1/2, C3, Cy2/2, C5 (differential) | 1.11, 23.58, 9.88, 19.74, 6.51 pF, 60.8 pF in all |
-| L of FDAI 1 and 2, equation (1) | 10.0 µH and 8.4 µH per half |
-| DC gain, f−3dB, peaking at typical | −2.10 dB, 19.97 MHz, 0.002 dB |
-| noise at 1 MHz, typical and 80 °C | 17.8 and 20.0 nV/√Hz |
-| VINT at typical and at ss, 0 °C | 2.493 V and 2.752 V |
-| VCM at typical | 0.814 V, 3.0 mV below the natural input common mode |
+| unit | 28 fingers of 10 µm by 0.5 µm, 252 µA |
+| alpha (W1/W2) | 0.880, M1 26 fingers of 9.475 µm by 0.4 µm |
+| GA, GB, GC | 1094, 1080, 1094 µS |
+| C1, Cy1/2, C3, Cy2/2, C5 (differential) | 1.15, 27.58, 11.57, 23.05, 7.66 pF, 71.0 pF in all |
+| L of FDAI 1 and 2, equation (1) | 8.6 µH and 7.2 µH per half |
+| DC gain, f−3dB, peaking at typical | −2.10 dB, 19.73 MHz, 0.002 dB |
+| noise at 1 MHz, typical and 80 °C | 15.8 and 17.8 nV/√Hz |
+| VB at typical | 68.4 mV |
+| VINT at typical, and at ss, 0 °C, 22 µA and +50 mV | 2.401 V and 2.754 V |
+| VCM at typical | 0.831 V, 2.9 mV below the natural input common mode |
 
-The negative-Gm devices M1, M5 and M9 have an even finger count, because each FDAI cell draws half of one. Across the nine corners of the tables, f−3dB runs from 18.0 MHz (ss, 80 °C) to 21.3 MHz (ff, 0 °C), the gain from −2.37 dB to −1.68 dB and the peaking stays at 0.09 dB or less, with the capacitors at their typical value. Those corners are MOS corners at fixed header current, not the supply corners of the specification, which the filter's benches will run.
+The negative-Gm devices M1, M5 and M9 have an even finger count, because each FDAI cell draws half of one. Across the nine corners of the tables, f−3dB runs from 17.8 MHz (ss, 80 °C) to 21.0 MHz (ff, 0 °C), the gain from −2.39 dB to −1.62 dB and the peaking stays at 0.11 dB or less, with the capacitors at their typical value. Those corners are MOS corners at fixed header current, not the supply corners of the specification, which the filter's benches will run.
 
 ### 3.4 Cross-check
 
-`arclad.size.check` renders the sized core with kit transistors, ideal capacitors and an ideal header current, runs ngspice at one corner, and compares its figures with the report. The port conductances are measured at 1 kHz with YA and YB of the two halves shorted for AC through 1 F, which cuts each FDAI's coupling between its ports. pytest runs it at typical and at ss and 0 °C. The tolerances and the figures of the run at typical are listed below.
+`arclad.size.check` renders the sized core with kit transistors, ideal capacitors, an ideal header current and an ideal sense, VB as the report's share of VINT, runs ngspice at one corner, and compares its figures with the report. The port conductances are measured at 1 kHz with YA and YB of the two halves shorted for AC through 1 F, which cuts each FDAI's coupling between its ports. pytest runs it at typical and at ss and 0 °C. The tolerances and the figures of the run at typical are listed below.
 
 | Figure | Report | ngspice | Tolerance |
 |--------|--------|---------|-----------|
-| GA, GB, GC | 931.0, 919.6, 931.0 µS | 928.9, 917.3, 928.9 µS | 2 % |
-| DC gain | −2.099 dB | −2.077 dB | 0.1 dB |
-| VCM | 0.8137 V | 0.8137 V | 5 mV |
-| VCM below the natural common mode | 3.01 mV | 3.03 mV | 2 mV |
-| VINT | 2.4932 V | 2.4936 V | 10 mV |
-| header against branch currents | 3.200 mA | 3.200 mA | 0.5 % |
-| f−3dB | 19.97 MHz | 20.18 MHz | 2 % |
-| noise at 1 MHz | 17.79 nV/√Hz | 18.08 nV/√Hz | 5 % |
+| GA, GB, GC | 1093.7, 1080.0, 1093.7 µS | 1086.3, 1072.6, 1086.3 µS | 2 % |
+| DC gain | −2.099 dB | −2.052 dB | 0.1 dB |
+| VCM | 0.8314 V | 0.8307 V | 5 mV |
+| VCM below the natural common mode | 2.89 mV | 3.00 mV | 2 mV |
+| VINT | 2.4008 V | 2.4002 V | 10 mV |
+| header against branch currents | 3.120 mA | 3.120 mA | 0.5 % |
+| f−3dB | 19.73 MHz | 19.95 MHz | 2 % |
+| noise at 1 MHz | 15.82 nV/√Hz | 16.12 nV/√Hz | 5 % |
 
-The f−3dB of ngspice is 1.05 % above the report's, because the network takes each device's capacitances as reciprocal and leaves out the model's transcapacitances. The n-well capacitances of the layout are not in the sizing, and the extracted netlist of the block will show them.
+The f−3dB of ngspice is 1.08 % above the report's, because the network takes each device's capacitances as reciprocal and leaves out the model's transcapacitances. The n-well capacitances of the layout are not in the sizing, and the extracted netlist of the block will show them.
 
 ## 4 FDAI
 
@@ -175,7 +189,7 @@ A top cell that places other cells is a block, and is checked as a whole. It is 
 |------|---------|-------|
 | `build/lpf5.gds` | none | FDAI 1 and FDAI 2 (a) sub, (b), (c); Md, M11, M1, M5 and M9 (b), (c); the block (e) |
 | `build/fdai.gds` | `--cell fdai` | (a) sub, (b), (c) |
-| the four pair cells | none | (b), (c) |
+| the four PMOS pair cells | none | (b), (c) |
 | `build/quad.gds` and `build/quad_odd.gds` | `--point-symmetric` | (b), (c), (d) |
 | `build/ring_sub.gds` | `--ring sub` | (a) sub, (b), (c) |
 | `build/ring_nwell.gds` | `--ring nwell` | (a) nwell, (b), (c) |
@@ -219,21 +233,22 @@ The sweep runs W1 over 0 to 24 fingers of M1's finger at fixed W2, with the cell
 
 ### 5.1 Netlist
 
-`arclad build lpf5 --sizing build/lpf5.json` writes the layout `build/lpf5.gds` and `build/lpf5.spice`, the subcircuit `lpf5` with the ports of Section 1, in that order, both or neither. The netlist's contents are listed below. Every element is a kit device, and every PMOS has its bulk on its own source.
+`arclad build lpf5 --sizing build/lpf5.json` writes the layout `build/lpf5.gds` and `build/lpf5.spice`, the subcircuit `lpf5` with the ports of Section 1, in that order, both or neither. The netlist's contents are listed below. Every element is a kit device. Every PMOS of the core, the replica and the header has its bulk on its own source, and the sense's devices have the bulk nets of Section 5.8.
 
 | Part | Devices |
 |------|---------|
 | core | Md, M1 to M9 and M11 of both halves at the sizes of the sizing report, OUTP and OUTN being XC of each half |
 | VCM replica | MR1, MR2 and MR3, the replica stack of the sizing report |
 | capacitors | C1, CY1, C3, CY2 and C5, each the differential `cap_cmim` array that `arclad prim caparray --diff` draws for its sized value, unit by unit |
-| header | MH, 160 fingers of 10 µm by 0.6 µm from VDD to VINT, with the sleep switch MS and the inverter MP and MN of `arclad prim header` |
+| header | MH, 156 fingers of 10 µm by 0.6 µm from VDD to VINT, with the sleep switch MS and the inverter MP and MN of `arclad prim header` |
 | mirror reference | MB, one finger of 10 µm by 0.6 µm from VDD, its drain and gate on IBIAS, which is also MH's gate |
+| common-mode sense | the devices and `rhigh` bars of `arclad.size.sense`, which drive VG3 on M3 and M7, VG11 on M11 and VB on MR3 (Section 5.8) |
 
 The netlist also declares the dummy fingers that the layout draws at the ends of its rows, on their wells' nets. The command prints each array's unit count, side, sized and drawn capacitance, the MIM total and the mirror. It stops when an array lies more than 1 % from its sized value, and on a missing or garbled report, with one line and no file. `make all` builds it. The filter schematic's datasheet gives the header's length, the arrays and the schematic's runs, and the filter layout's datasheet gives the floorplan, the wiring and the runs of the extracted netlist.
 
 ### 5.2 Layout
 
-The layout follows the floorplan of arclad architecture, Section 1.5. The header with MB and the VCM replica lies on the top edge, then Md, M1 and C1, FDAI 1 in its ring, M5 and C3, FDAI 2 in its ring, and M9, M11 and C5 at the bottom edge, each centred on the vertical axis with the p half on the left. M1, M5 and M9 are cross-coupled quads, Md and M11 split-well interdigitated pairs, and C1, C3 and C5 differential arrays. The X nets run on a channel of Metal4 and Metal5 at each side, and VINT, VSS and VCM on lanes of TopMetal2 down the axis. Every port is labelled once, on metal in the top cell, and VINT and VCM are labelled on their lanes. FDAI 1 and FDAI 2, Md, M11 and the three quads are flat cells of their own, placed once each and labelled with the block's nets in their own cells for the layout check. The sign-off reads the net labels of the top cell alone, so those labels make no pin, and everything else is flat in the top cell.
+The layout follows the floorplan of arclad architecture, Section 1.5. The header with MB and the VCM replica lies on the top edge, with the common-mode sense's resistors right of it and its devices in a band of two rows below it, then Md, M1 and C1, FDAI 1 in its ring, M5 and C3, FDAI 2 in its ring, and M9, M11 and C5 at the bottom edge, each centred on the vertical axis with the p half on the left. M1, M5 and M9 are cross-coupled quads, Md and M11 split-well interdigitated pairs, and C1, C3 and C5 differential arrays. The X nets run on a channel of Metal4 and Metal5 at each side, and VINT, VSS and VG11 on lanes of TopMetal2 down the axis. VCM runs from the top edge to the sense, and VG3 from the sense down a line of Metal3 outside the input line of the p side to the G port of each FDAI. Every port is labelled once, on metal in the top cell, and VINT and VCM are labelled on their lanes. FDAI 1 and FDAI 2, Md, M11 and the three quads are flat cells of their own, placed once each and labelled with the block's nets in their own cells for the layout check. The sign-off reads the net labels of the top cell alone, so those labels make no pin, and everything else is flat in the top cell.
 
 `make build/extracted/lpf5.spice` writes the extracted netlist with `signoff extract`. tests/test_extracted.py runs the benches on it: the three supply drops at `vhigh_22u` must add up to less than 20 mV (`arclad.bench.drops`), the VINT drop must lie within 30 % of a hand calculation, VCM within 20 mV of the schematic's at typical, and the mirror error at tt and `ss_cold_low` within the schematic's range widened by 1 %. It also compares the differential wiring capacitance of `arclad.bench.wiring` at XA with an ac run of the extracted resistors and capacitors alone.
 
@@ -245,10 +260,10 @@ The sign-off runs the four benches below on the extracted netlist. Each drives I
 |-------|----------|---------|
 | `benches/ac.sp` | op, ac from 10 kHz to 200 MHz | gain_db, f3db_mhz, peaking_db, idd_ma, and the core current against IBIAS times the mirror ratio |
 | `benches/noise.sp` | noise at 1 MHz | vn_nv, input referred |
-| `benches/wake.sp` | op in sleep, tran from sleep with a 5 MHz tone and SLEEP released at 0.2 µs, 1.5 µs past it, ac at the awake operating point | isleep_ua, wake_us, gate_us, cgate_pf |
+| `benches/wake.sp` | op in sleep, ac at the awake operating point, tran from sleep with a 10 MHz tone and SLEEP released at 0.2 µs, 2 µs past it | isleep_ua, cgate_pf, wake_us, gate_us |
 | `benches/iip3.sp` | tran of two tones at 7 and 8 MHz, 25 mV differential peak each, over two whole periods of 1 MHz after 1 µs | iip3_dbm, the lesser intercept of the products at 6 and 9 MHz |
 
-The ac bench's post script, `python3 -m arclad.bench.response`, reads its sweep and prints gain_db, f3db_mhz and peaking_db. The wake bench's post script, `python3 -m arclad.bench.wake`, reads its transient and prints wake_us and gate_us. The iip3 bench's post script, `python3 -m arclad.bench.iip3`, takes the FFT of its input and output and prints iip3_dbm, with one tone's power as its differential peak amplitude referred to 50 Ω. `benches/operating.sp` and `benches/leakage.sp` are the project's own operating-point decks, with device probes of the schematic, `benches/tone.sp` is the transient of one sine, and `benches/supply.sp` is the operating point whose every node the supply drops read, all for the checks of Sections 5.2 and 5.4. The wake and iip3 transients are the short forms that the filter layout's datasheet, Section 7, checks against long runs.
+The ac bench's post script, `python3 -m arclad.bench.response`, reads its sweep and prints gain_db, f3db_mhz and peaking_db. The wake bench's post script, `python3 -m arclad.bench.wake`, reads its transient and prints wake_us and gate_us. The iip3 bench's post script, `python3 -m arclad.bench.iip3`, takes the FFT of its input and output and prints iip3_dbm, with one tone's power as its differential peak amplitude referred to 50 Ω. `benches/operating.sp` and `benches/leakage.sp` are the project's own operating-point decks, with device probes of the schematic, `benches/sense.sp` is the common-mode sense study's bench, `benches/tone.sp` is the transient of one sine, and `benches/supply.sp` is the operating point whose every node the supply drops read, all for the checks of Sections 5.2 and 5.4. The wake and iip3 transients are the short forms that the filter layout's datasheet, Section 7, checks against long runs. The ac and iip3 benches, the noise bench's op and the wake bench's transient run on ngspice's KLU solver with `rshunt` of 1e15 Ω, which about halves the cost of an extracted run. The noise run and the wake bench's sleep op keep the default solver (the filter layout's datasheet, Section 11.3).
 
 ### 5.4 Tests
 
@@ -272,16 +287,24 @@ tests/test_iip3.py holds the IIP3 reading against the closed form of a cubic, fo
 | `ss_cold_low` | ss, 2.97 V, 0 °C | | the header's headroom (DR8) |
 | `ff_cold_high_22u` | ff, 3.63 V, 0 °C | IBIAS 22 µA | mirror error with the fast corner (DR14) |
 | `cm_up`, `cm_down` | tt, 3.3 V, 27 °C | input common mode 50 mV above or below VCM | the driver's tolerance (DR1) |
+| `hot_18u_cm_up`, `hot_18u_cm_down` | tt, 3.3 V, 80 °C | IBIAS 18 µA, input common mode 50 mV above or below VCM | the common-mode sense at the lowest f−3dB (DR25, DR26) |
+| `ff_cold_high_22u_cm_up`, `ff_cold_high_22u_cm_down` | ff, 3.63 V, 0 °C | IBIAS 22 µA, input common mode 50 mV above or below VCM | the common-mode sense at the highest f−3dB (DR25, DR26) |
 
-`make corners` runs the four benches once at the seven corners at 18 µA and 22 µA, at the kept corners and at the crossings of arclad architecture (Section 3.1), from `benches/corners.toml`. Every binding row holds at each of them apart from the two MIM crossings of DR7, at mos_ff, 0 °C with `cap_bcs` and at mos_ss, 80 °C with `cap_wcs`, which stay in `signoff/pending`. The stretch row of IIP3 is printed at each and met at none. The target runs every corner and then fails where any row is missed, so it fails on those two.
+`make corners` runs the four benches once at the seven corners at 18 µA and 22 µA, at the kept corners, at the crossings of arclad architecture (Section 3.1) and at the slow cold low crossing with 22 µA and the input 50 mV above VCM (DR26), from `benches/corners.toml`. Every binding row holds at each of them apart from the two MIM crossings of DR7, at mos_ff, 0 °C with `cap_bcs` and at mos_ss, 80 °C with `cap_wcs`, which stay in `signoff/pending`. The stretch row of IIP3 is printed at each and met at none. The target runs every corner and then fails where any row is missed, so it fails on those two.
 
 ### 5.6 Sleep
 
-With SLEEP high and IBIAS off, the block draws 20.1 nA at its worst, at mos_ff, 80 °C and 3.63 V, against the stretch row's 1 µA. MH carries it all. About a third is MH's channel current at zero gate drive and two thirds its gate-induced drain leakage, across the 3.49 V between VDD and a VINT that sleeps near 0.14 V. The inverter's MP adds 33 pA, while MS and MB, with no voltage across them, add nothing. The filter schematic's datasheet, Section 9, gives the run.
+With SLEEP high and IBIAS off, the block draws 23.0 nA at its worst, at mos_ff, 80 °C and 3.63 V, against the stretch row's 1 µA. MH carries 22.1 nA and the sense's devices on VDD 0.9 nA. About a third is MH's channel current at zero gate drive and two thirds its gate-induced drain leakage, across the 3.49 V between VDD and a VINT that sleeps near 0.14 V. The inverter's MP adds 33 pA, while MS and MB, with no voltage across them, add nothing. The filter schematic's datasheet, Section 9, gives the run before the sense, and Section 12 the run with it.
 
 ### 5.7 Linearity
 
 The in-band IIP3 of the schematic is +6.53 dBm at typical, against the stretch row's +10 dBm. `make study-alpha` sweeps alpha from 0.6 to 1.4 at fixed capacitors and with the ladder re-sized, and runs the sizing's other freedoms one at a time. The gain rises and IIP3 falls with alpha, as in the source paper's Fig. 7, and the target fails when either run breaks that trend. Every change that raises IIP3 also lowers the gain at the robustness case 50 mV above VCM or raises VINT at mos_ss and 0 °C beyond its budget, so the stretch row is out of reach and stays in `signoff/pending` with its figure. The alpha study report gives the runs and the choice of the gain target.
+
+### 5.8 Common-mode sense
+
+The sense in `lpf5` holds the gates of M3 and M7 of both halves at VB plus the input common mode's offset from VCM, and the gates of M11 at VCM plus half of it, so that gain and f−3dB hold with the input 50 mV away from VCM (arclad architecture, Section 1.2, DR25 and DR26). VB is 0.0285 of VINT, the tap of a divider of `rhigh` bars, and it also feeds MR3, so that VCM stays at the natural input common mode. A differential difference amplifier of `sg13_hv_pmos` pairs and an `sg13_hv_nmos` mirror drives VG3 through a follower, and four equal resistors set VG11. Its bias comes from the IBIAS line through a line of its own, and in sleep every branch is off. `arclad.size.sense` holds its devices and resistors, and the filter schematic's datasheet, Section 12, gives them with their bias.
+
+`make study-sense`, which `make test` runs, runs `benches/sense.sp` on the schematic and on a copy without the sense, sweeps the input common mode from −100 mV to +100 mV at typical, `hot_18u` and `ff_cold_high_22u`, and writes `build/study/sense/`. It fails when the simulated path gain of VG3 or VG11 lies more than 10 % from its hand calculation from the operating point, or when the sense's error budget exceeds 6 mV. The budget adds the largest error at zero offset over the sign-off corners, the largest change of the error at ±50 mV, and three sigma of the error over 40 mismatch samples at typical. tests/test_sense.py holds the study's reading, with budgets just inside and past the limit, worst cases in both orders, and missing or garbled inputs. The common-mode sense study gives the runs.
 
 ## 6 Set-up and use
 
@@ -295,7 +318,7 @@ The command below runs the tests. It installs the package first where `make inst
 
     make test
 
-`make all` builds the cells, the sizing report, the FDAI and the filter's layout and netlist alone. `make corners` runs the filter's benches at the IBIAS corners and crossings. `make study-alpha` runs the alpha study with `JOBS` ngspice runs at once, two unless set. `make tables` writes the device tables again. `.ci/run` installs what it needs and runs `make test`.
+`make all` builds the cells, the sizing report, the FDAI and the filter's layout and netlist alone. `make corners` runs the filter's benches at the IBIAS corners and crossings. `make study-alpha` and `make study-sense` run the alpha study and the common-mode sense study with `JOBS` ngspice runs at once, two unless set. `make tables` writes the device tables again. `.ci/run` installs what it needs and runs `make test`.
 
 ## 7 Sign-off
 

@@ -214,3 +214,50 @@ The items below are not covered by this layout or its tests.
 - The wiring is not folded back into the sizing, and the n-wells' junctions are not added to the extracted netlist (DR12, DR16, DR18, DR21, DR23).
 - The two crossings of DR20 at mos_ss, 80 °C and 18 µA are not run on the extracted netlist.
 - Antenna rules and density rules are not run by the sign-off on this cell.
+
+## 11 Common-mode sense
+
+### 11.1 Floorplan
+
+The common-mode sense (the filter schematic's datasheet, Section 12) is drawn in row 1 by `arclad.block.sense_layout`, flat in the top cell. Its resistors stand as one group of `rhigh` bars right of the header, with a substrate tap at its left, and its devices in a band of two rows below the header, with a channel of Metal4 lines between them. The band's upper row is turned over, so that its tracks face the channel. Row 1 is now 91.1 µm tall instead of 41.6 µm. Its parts are listed below.
+
+| Place | Parts | Size |
+|-------|-------|------|
+| top, x −78.2 to 91.5 µm | the header with MB and the VCM replica | 169.7 µm by 41.6 µm |
+| top, x 93.5 to 130.4 µm | RA, RB2, RB1, and RN1, RC1, RN3 mirrored with RN4, RC2, RN2 | 36.9 µm by 35.3 µm |
+| upper band row | ST1 and ST2, STA and STB, SB4, SCC, SB2 and SB3, SN1 and SN2, SB1, SO, SSL | x ±120 µm, up to 14.5 µm tall |
+| channel | 20 lines of Metal4 at 0.7 µm pitch | about 13 µm tall |
+| lower band row | SC1 and SC2, SFA and SFB, SC3 and SC4 | x ±127 µm, 14.4 µm tall |
+
+SC1 and SC2, SC3 and SC4, and SFA and SFB are common-centroid rows, SFA and SFB with a well for each source. The single-finger pairs ST1 and ST2, STA and STB, SN1 and SN2, and SB2 and SB3 are each one point-symmetric row with an off dummy at each end, which the schematic declares. VG3 runs from the channel down a line of Metal3 outside the p side's input line, beside no X or Y net, and meets the G port of each FDAI on Metal2. VG11 takes the axis lane of TopMetal2 from the sense down to M11's gate track, where VCM ran before, and VCM runs from the top edge to the sense. The block is 277.91 µm by 817.31 µm, 227,140 µm², against 275.06 µm by 771.24 µm for the sizing with the sense before the sense was drawn.
+
+### 11.2 Sign-off
+
+`signoff run signoff/lpf5.toml` in the working tree of the change that adds the sense, on top of commit 816fd3a, passed drc, lvs and pex on all 22 cells, `lpf5` with `parasitics = "rc"`. Its spec benches ran at the 18 corners on the extracted netlist, and the run was stopped during the faults. The five faults were caught in separate runs of the same change before its last size changes of SN1, SN2 and SO, and were not run again. The binding rows are listed below.
+
+| Corner | f−3dB | DC gain | Peaking | Noise | Supply | Wake |
+|--------|-------|---------|---------|-------|--------|------|
+| tt | 20.18 MHz | −1.25 dB | 0.15 dB | 14.3 nV/√Hz | 3.20 mA | 0.790 µs |
+| ss | 19.63 MHz | −1.30 dB | 0.12 dB | 14.6 nV/√Hz | 3.17 mA | 0.805 µs |
+| ff | 20.72 MHz | −1.20 dB | 0.17 dB | 14.0 nV/√Hz | 3.22 mA | 0.763 µs |
+| vlow | 20.03 MHz | −1.25 dB | 0.15 dB | 14.3 nV/√Hz | 3.16 mA | 0.799 µs |
+| vhigh | 20.28 MHz | −1.26 dB | 0.14 dB | 14.3 nV/√Hz | 3.22 mA | 0.764 µs |
+| cold | 20.99 MHz | −1.50 dB | 0.07 dB | 13.4 nV/√Hz | 3.19 mA | 0.795 µs |
+| hot | 18.69 MHz | −0.84 dB | 0.33 dB | 16.1 nV/√Hz | 3.21 mA | 0.812 µs |
+| `hot_18u` | 17.57 MHz | −0.78 dB | 0.37 dB | 16.4 nV/√Hz | 2.90 mA | 0.864 µs |
+| `cold_22u` | 22.19 MHz | −1.55 dB | 0.05 dB | 13.1 nV/√Hz | 3.50 mA | 0.754 µs |
+| `vhigh_22u` | 21.47 MHz | −1.30 dB | 0.13 dB | 14.0 nV/√Hz | 3.54 mA | 0.753 µs |
+| `ss_cold_low` | 20.00 MHz | −1.55 dB | 0.05 dB | 13.7 nV/√Hz | 3.09 mA | 0.798 µs |
+| `ff_cold_high_22u` | 22.95 MHz | −1.48 dB | 0.08 dB | 12.8 nV/√Hz | 3.56 mA | 0.714 µs |
+| `cm_up` | 20.09 MHz | −1.86 dB | 0.20 dB | 15.5 nV/√Hz | 3.20 mA | 0.752 µs |
+| `cm_down` | 20.26 MHz | −0.68 dB | 0.11 dB | 13.2 nV/√Hz | 3.20 mA | 0.896 µs |
+| `hot_18u_cm_up` | 17.51 MHz | −1.36 dB | 0.46 dB | 17.9 nV/√Hz | 2.90 mA | 0.823 µs |
+| `hot_18u_cm_down` | 17.50 MHz | −0.15 dB | 0.30 dB | 15.3 nV/√Hz | 2.90 mA | no figure |
+| `ff_cold_high_22u_cm_up` | 22.86 MHz | −2.08 dB | 0.12 dB | 13.9 nV/√Hz | 3.56 mA | 0.748 µs |
+| `ff_cold_high_22u_cm_down` | 23.03 MHz | −0.89 dB | 0.07 dB | 11.9 nV/√Hz | 3.56 mA | 0.706 µs |
+
+Every row holds at every corner but two. f−3dB is 23.03 MHz at `ff_cold_high_22u_cm_down`, 0.15 % above 23 MHz, and the wake bench gives no figure at `hot_18u_cm_down`, where the tone's amplitude still moves by 0.084 dB over the last four periods of the run. Both stand in `signoff/pending` with their figures. The extracted typical is 20.18 MHz, above the 19.9 MHz of DR18, because the wiring is not yet folded back into the sizing, and the sense moves f−3dB only 0.35 % between `ff_cold_high_22u` and its −50 mV case. The DC gain at `cm_down` is −0.68 dB, so the row that stood pending there is met.
+
+### 11.3 Test time
+
+The widened core and the sense make each extracted run dearer. On this machine, with at most one other job running, the wake bench at typical took 182 s on the extract of this change, in 870 timepoints and 2697 iterations, against 79 s on the extract of commit 816fd3a. About 110 s of the 182 s went to the matrix solution and 73 s to loading the matrix. The extract holds 18,326 resistors and 1263 devices against 11,667 and 787. The spec benches of the run above took about 178 core-minutes by their folders' times on 8 cores, so `make test` would no longer hold 80 core-minutes and 50 minutes on 2 cores. The change is therefore not landed, and `.ci/run` was not run on it.

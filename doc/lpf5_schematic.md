@@ -217,3 +217,77 @@ The two faults below are patches of `arclad/block/lpf5.py`, listed in `signoff/l
 |-------|-------|-----------|
 | m1_wide | M1 of both halves at twice the width of M2 | peaking/schematic, 2.1 to 4.0 dB over the fourteen corners |
 | cy_half | CY1 and CY2 at half their sized value | f3db/schematic, 25.2 to 33.2 MHz over the fourteen corners |
+
+## 12 Common-mode sense
+
+### 12.1 Circuit
+
+The sense holds the gates of M3 and M7 of both halves at VB plus the input common mode's offset from VCM, and the gates of M11 at VCM plus half that offset, so that the header current splits between the followers and the gyrators as it does at VCM (arclad architecture, Section 1.2, DR25 and DR26). It is drawn from `sg13_hv_pmos`, `sg13_hv_nmos` and `rhigh` bars, and `arclad.size.sense` holds its sizes, which both the schematic and the layout take. Its nets to the core are listed below.
+
+| Net | Driven by | Loads |
+|-----|-----------|-------|
+| VB | RB1 from VINT and RB2 to VSS, 0.0285 of VINT | MR3, the follower SFB |
+| VG3 | the follower SO, loaded by RA | M3 and M7 of both halves, the follower SFA |
+| VG11 | RN1 from INP, RN2 from INN, RN3 and RN4 from VCM | M11 of both halves |
+| CMI | RC1 from INP and RC2 from INN | the pair device SC1 |
+
+A differential difference amplifier sets VG3. The pair SC1, SC2 compares CMI with VCM, and the pair SC3, SC4 compares VG3 with VB, each shifted up by a matched follower, SFA or SFB, so that both pairs sit at the same level. The mirror SN1, SN2 turns the pairs' currents into the voltage at CX2, which drives VG3 through SO. The loop settles where VG3 less VB equals CMI less VCM, with the accuracy of the two pairs' match, and SCC at CX2 sets its bandwidth. VG11 is a plain average of four equal resistors, whose share from INP and INN is one half. INP and INN each see two bars of 239 kΩ to nodes that sit at the common mode, about 120 kΩ to a differential signal.
+
+The sense's devices are listed below, in µm.
+
+| Device | Drain, gate, source, bulk | W / L, fingers | Role |
+|--------|---------------------------|----------------|------|
+| SB1 | NB, IBIAS, VDD, VDD | 4 / 0.6, 1 | bias from the IBIAS line, 8 µA |
+| SB2, SB3 | NB and SB, NB, VSS, VSS | 4 / 2, 1 | bias mirror |
+| SB4 | SB, SB, VDD, VDD | 8 / 5, 1 | the bias line SB |
+| ST1, ST2 | CT1 and CT2, SB, VDD, VDD | 8 / 5, 1 | tails of the pairs, 8 µA each |
+| STA, STB | CG3 and CVB, SB, VDD, VDD | 8 / 5, 1 | sources of the followers, 8 µA each |
+| SC1, SC2 | CX1 and CX2, CMI and VCM, CT1, CT1 | 40 / 4, 4 | pair of the input common mode |
+| SC3, SC4 | CX2 and CX1, CG3 and CVB, CT2, CT2 | 40 / 4, 4 | pair of VG3 against VB |
+| SFA, SFB | VSS, VG3 and VB, CG3 and CVB, own source | 80 / 5, 8 | followers |
+| SN1, SN2 | CX1 and CX2, CX1, VSS, VSS | 12 / 30, 1 | mirror |
+| SO | VDD, CX2, VG3, VSS | 10 / 10, 1 | output follower |
+| SCC | VDD, CX2, VDD, VDD | 8 / 4, 1 | compensation at CX2 |
+| SSL | CX2, SLEEP, VSS, VSS | 1 / 0.45, 1 | holds CX2 at VSS in sleep |
+
+The resistors are `rhigh` bars in series, listed below at typical.
+
+| Resistor | Between | Bars of W / L in µm | Resistance |
+|----------|---------|---------------------|------------|
+| RC1, RC2 | INP or INN and CMI | 3 of 0.5 / 24.5 | 239.0 kΩ |
+| RN1, RN2, RN3, RN4 | INP, INN or VCM and VG11 | 3 of 0.5 / 24.5 | 239.0 kΩ |
+| RB1 | VINT and VB | 12 of 0.5 / 30 | 1169.6 kΩ |
+| RB2 | VB and VSS | 1 of 0.5 / 10.5 | 34.3 kΩ |
+| RA | VG3 and VSS | 1 of 1 / 10 | 14.9 kΩ |
+
+SB4 and the four sources run at about 0.6 V of overdrive, so that their mismatch moves the followers' currents least. Each follower's error is its current's mismatch times its I/gm, and the followers' sources were the largest part of the mismatch on a first design that took them from the IBIAS line at its own overdrive. Taking the bias from a line of its own also keeps the capacitance on MH's gate at that of SB1 alone.
+
+### 12.2 Sizing with the sense
+
+VB lifts VINT one for one, and with the sense VINT follows the input common mode, so `arclad size` now holds VINT within 2.77 V at mos_ss, 0 °C, 22 µA and +50 mV, with VB as 0.0285 of VINT (DR26). It widens every core device at fixed gm ratios, by searching the unit in steps of two fingers, and re-fits Cy and C1 to C5. The sense draws about 55 µA at 20 µA, and the supply budget of 3.6 mA at 22 µA must hold with it, so the core now takes 3.12 mA and MH is 156 fingers. The sizing with the sense against the one before it is listed below, at typical unless named.
+
+| Figure | Before the sense | With the sense |
+|--------|------------------|----------------|
+| unit | 18 fingers of 10 µm, 258 µA | 28 fingers of 10 µm, 252 µA |
+| alpha | 0.904 | 0.880 |
+| core current at 20 µA, MH | 3.2 mA, 160 fingers | 3.12 mA, 156 fingers |
+| MIM total | 60.82 pF | 70.10 pF |
+| VINT at mos_ss, 0 °C, by the report | 2.752 V at 20 µA | 2.754 V at 22 µA and +50 mV |
+| noise at 1 MHz and 80 °C, by the report | 20.0 nV/√Hz | 17.8 nV/√Hz |
+
+### 12.3 Figures
+
+The figures below come from the benches run by `arclad.bench.run` on the netlist of the working tree of the change that adds the sense, on top of commit 816fd3a, and from `make study-sense` on the same netlist (the common-mode sense study).
+
+| Figure | Corner | Value |
+|--------|--------|-------|
+| VB | typical | 68.4 mV |
+| VINT | mos_ss, 0 °C, 3.3 V, 22 µA, +50 mV | 2.748 V |
+| VINT, header headroom | mos_ss, 0 °C, 2.97 V, 22 µA, +50 mV | 2.730 V, 0.240 V |
+| supply current less IBIAS | mos_ss, 0 °C, 2.97 V, 22 µA, +50 mV | 3.267 mA against 156 times 22 µA plus the sense |
+| supply current, worst | mos_ff, 80 °C, 3.63 V, 22 µA | 3.575 mA |
+| sleep current, worst | mos_ff, 80 °C, 3.63 V | 23.0 nA, of which the sense's devices on VDD 0.9 nA |
+| wake, header gate | typical, mos_ss at 0 °C and 2.97 V, mos_ff at 80 °C and 3.63 V | 0.758 to 0.762 µs, 4.03 to 4.15 pF |
+| path gains, error budget | typical, every sign-off corner | the common-mode sense study, Sections 4 and 5 |
+
+The wake time rose from 0.27 to 0.30 µs before the sense to 0.76 µs, inside the 2 µs of the specification and above the 0.5 µs that arclad architecture, Section 1.4, plans. The sense wakes after its bias line, and its loop then settles VG3, which VINT's rise first kicks up through the gates of M3 and M7. The wake bench now drives a tone of 10 MHz instead of 5 MHz, so that its last four periods, which set the settled values, leave room for a wake of up to about 1.1 µs within its run of 1.5 µs past the edge.
