@@ -3,11 +3,12 @@
 * ------------------------------------------------------------------------------
 * The driver, loads and IBIAS sink are those of the ac bench. Two tones at 7
 * and 8 MHz, each of {tone_amplitude} differential peak, drive the input
-* about VCM. The run settles for 1 us and then saves two whole periods of
-* 1 MHz, the tones' spacing, on a uniform 1 ns step from steps of at most
-* 2 ns, the short form of the filter layout's datasheet, Section 7. A
-* shorter settle leaves the ringing of a high-Q sizing of the alpha study in
-* the floor between the products. The tone level
+* about VCM. The run settles for {settle} and then saves two whole periods
+* of 1 MHz, the tones' spacing, on a uniform 1 ns step from steps of at most
+* 2 ns, the short form of the filter layout's datasheet, Section 7. The
+* block settles within 0.4 us, but a high-Q sizing of the alpha study rings
+* longer and leaves its ringing in the floor between the products, so the
+* alpha study runs the bench with settle = 1u. The tone level
 * sits where the third-order products rise 3 dB per dB, which make
 * xcheck-iip3 checks against a level 6 dB lower. The post script
 * arclad.bench.iip3 reads iip3.txt and prints iip3_dbm, the lesser of the
@@ -16,6 +17,9 @@
 .param ibias          = 20u
 .param cm_offset      = 0
 .param tone_amplitude = 0.025
+.param settle         = 0.4u
+.csparam settle = {settle}
+.csparam stop   = {settle + 2u}
 
 * Block
 XDUT VDD VSS INP INN OUTP OUTN VCM SLEEP IBIAS lpf5
@@ -52,7 +56,7 @@ BSINK  SINK  0 I = {ibias} * (1 - exp(-max(V(SINK), 0) / 0.05))
 .option klu rshunt=1e15
 
 .control
-tran 1n 3u 1u 2n
+tran 1n $&stop $&settle 2n
 linearize
 wrdata iip3.txt v(INP)-v(INN) v(OUTP)-v(OUTN)
 .endc

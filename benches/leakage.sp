@@ -8,9 +8,8 @@
 * with its source on VDD, and MH's is split into its channel current and
 * its gate-induced drain leakage. sense_ua adds up the devices of the
 * common-mode sense with a terminal on VDD, each PMOS with the junction
-* current of its well, which its drain current leaves out. At mos_ss and 0 C the op fails gmin and
-* source stepping, and the transient fallback gives a wrong supply current,
-* so the deck is run at mos_ff, 80 C and 3.63 V, the worst case.
+* current of its well, which its drain current leaves out. The deck is run
+* at mos_ff, 80 C and 3.63 V, where the sleep current is greatest.
 
 .param ibias = 20u
 

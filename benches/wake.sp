@@ -9,7 +9,7 @@
 * capacitance on IBIAS, which is MH's gate, with VINT free (design review, DR9
 * and DR15). The transient starts in sleep with a differential tone on
 * the input, releases SLEEP at {edge} and runs 2 us past it, the wake row's
-* limit, saved on a 1 ns step from steps of at most 2 ns. This is the short
+* limit, saved on a 1 ns step from steps of at most 4 ns. This is the short
 * form of the filter layout's datasheet, Section 7, since a timepoint of the
 * extracted netlist costs some 30 times one of the schematic. A run of 1.5 us
 * past the edge left the sense's slow tail in the settled amplitude at one
@@ -75,13 +75,13 @@ print cgate_pf
 * Wake, on a uniform step for the post script. The transient alone runs on
 * KLU, with rshunt as in the ac bench. The sleep op stays on the default
 * solver, because on the extract at ss_cold_low KLU gave -10.5 pA where the
-* default solver gives +1.4 pA. The ac run comes first, because ngspice 45
-* stopped with a segmentation fault when a run went back from KLU to the
-* default solver.
+* default solver gives +1.3 pA. The ac run comes first, because a run that
+* went back to the default solver after the transient on KLU, with rshunt
+* unset, stopped ngspice 45 with a segmentation fault.
 alter VSLEEP dc = sleep_high
 option klu
 option rshunt = 1e15
-tran 1n 2.2u 0 2n
+tran 1n 2.2u 0 4n
 linearize
 wrdata wake.txt v(SLEEP) v(INP)-v(INN) v(OUTP) v(OUTN) v(IBIAS) v(VDD)
 .endc

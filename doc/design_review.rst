@@ -246,10 +246,14 @@ The later findings that the project's work has reached are listed below.
      - medium
      - The fold-back takes the extracted wiring off the five arrays and then
        one common scale on all five, so that the extracted typical lands on
-       19.9 MHz.
+       19.9 MHz. Until then ``make size`` aims 1.2 % below 20 MHz, one
+       common scale alone.
      - Before any fold-back the extracted typical is 19.979 MHz at commit
        1e6aed2, with 17.398 MHz at ``hot_18u`` and 22.648 MHz at
-       ``ff_cold_high_22u`` (the filter layout's datasheet, Section 8). The
+       ``ff_cold_high_22u`` (the filter layout's datasheet, Section 8). With
+       the sense and the aim of 19.76 MHz it is 19.94 MHz at commit
+       c72f39d, with 17.17 MHz at ``hot_18u_cm_up`` and 22.76 MHz at
+       ``ff_cold_high_22u_cm_down`` (the same datasheet, Section 11.2). The
        fold-back comes later in step 7.
    * - DR19
      - CI time on the extracted netlist. Every finger is a device of its
@@ -268,7 +272,12 @@ The later findings that the project's work has reached are listed below.
        then took back the long form's 1 µs of settling, which a sizing of
        the alpha study needs, and the runs on the layout of commit 1e6aed2
        are in that section. ``.ci/run`` on a clean clone of commit d8dfd9d,
-       pinned to 2 cores, took 26 min 30 s and 46.5 core-minutes.
+       pinned to 2 cores, took 26 min 30 s and 46.5 core-minutes. The
+       wider core of the sense's sizing made each extracted run about twice
+       as dear, and the ac, iip3 and wake benches moved to ngspice's KLU
+       solver, which halves the run at equal figures. ``.ci/run`` on a
+       clean clone of commit c72f39d took 42 min 18 s and 74.6 core-minutes
+       at 18 corners (the filter layout's datasheet, Section 11.3).
    * - DR20
      - The slow twin of ``ff_cold_high_22u``. No corner takes mos_ss at
        80 °C with 18 µA, where the schematic gives 17.09 MHz at 3.3 V and
@@ -315,16 +324,17 @@ The later findings that the project's work has reached are listed below.
      - The corners ``hot_18u_cm_up``, ``hot_18u_cm_down``,
        ``ff_cold_high_22u_cm_up`` and ``ff_cold_high_22u_cm_down`` of
        ``signoff/lpf5.toml`` run on every landing. On the extracted block
-       of the working tree of the change that adds the sense, f−3dB is
-       17.51 and 17.50 MHz at ``hot_18u`` with +50 and −50 mV and 22.86 and
-       23.03 MHz at ``ff_cold_high_22u``, and the gain −1.36, −0.15, −2.08
-       and −0.89 dB (the filter layout's datasheet, Section 11). The miss of
-       23.03 MHz is listed in ``signoff/pending``. ``make study-sense`` on
-       the same schematic moves the schematic's gain by
-       +0.57 to −0.67 dB and f−3dB by +0.33 to −0.55 % for ±50 mV at
+       of commit c72f39d, f−3dB is 17.17 and 17.29 MHz at ``hot_18u`` with
+       +50 and −50 mV and 22.58 and 22.76 MHz at ``ff_cold_high_22u``, and
+       the gain −1.34, −0.15, −2.08 and −0.89 dB (the filter layout's
+       datasheet, Section 11.2). Every row holds there. ``make
+       study-sense`` on the schematic of the same commit moves the gain by
+       +0.57 to +0.59 dB for −50 mV and −0.60 to −0.67 dB for +50 mV at
        typical, ``hot_18u`` and ``ff_cold_high_22u``, against +1.74 to
-       −2.05 dB and −4.70 to +4.30 % without the sense (the common-mode
-       sense study, Section 3).
+       +1.80 dB and −1.98 to −2.05 dB without the sense. f−3dB moves by
+       +0.09 to +0.35 % and −0.29 to −0.52 % with the sense, against −3.88
+       to −4.71 % and +4.23 to +4.31 % without it (the common-mode sense
+       study, Section 3).
    * - DR26
      - Headroom and error of the sense. VB of 60 mV and +50 mV of input
        raise VINT at mos_ss, 0 °C and 22 µA to 2.889 V, and 10 mV of error

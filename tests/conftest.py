@@ -12,7 +12,8 @@ import pytest
 from arclad import tech
 
 
-SIZE = ["size", "fdai", "--fc", "20e6", "--order", "5", "--proto", "butterworth"]
+# The sizing of make size, aimed 1.2 % below 20 MHz (the Makefile says why).
+SIZE = ["size", "fdai", "--fc", "19.76e6", "--order", "5", "--proto", "butterworth"]
 
 
 @pytest.fixture(scope="session")

@@ -25,7 +25,7 @@ def test_fixed_point_keeps_the_reports_capacitors(tables, sizing):
 def test_resized_point_fits_its_own_ladder(tables, sizing):
     point = study.point_report(tables, sizing, "resized", 0.7)
     assert point["capacitors"]["C1"]["differential_f"] > sizing["capacitors"]["C1"]["differential_f"]
-    assert point["predicted"]["f3db_mhz"] == pytest.approx(20.0, rel=0.01)
+    assert point["predicted"]["f3db_mhz"] == pytest.approx(sizing["fc_hz"] / 1e6, rel=0.01)
 
 
 def test_resized_point_past_the_ladder_is_not_drawn(tables, sizing, tmp_path):

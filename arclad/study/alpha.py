@@ -65,12 +65,14 @@ FREEDOMS = (
     ("supply 3.4 mA",              {"supply": 3.4e-3}),
 )
 
-# Bench, corner and the figures that each run gives to the row.
+# Bench, corner and the figures that each run gives to the row. The iip3 run
+# settles for 1 us, because the high-Q sizings of the sweep ring longer than
+# the block's 0.4 us of the bench.
 RUNS = (
     ("ac",    run.Corner(),                                {"gain_db": "gain_db", "f3db_mhz": "f3db_mhz",
                                                             "peaking_db": "peaking_db", "idd_ma": "idd_ma"}),
     ("noise", run.Corner(),                                {"noise_nv": "vn_nv"}),
-    ("iip3",  run.Corner(),                                {"iip3_dbm": "iip3_dbm"}),
+    ("iip3",  run.Corner(params={"settle": 1e-6}),         {"iip3_dbm": "iip3_dbm"}),
     ("ac",    run.Corner(process="ss", temp=0),            {"vint_ss_cold_v": "vint_v"}),
     ("ac",    run.Corner(params={"cm_offset": 0.05}),      {"gain_cm_up_db": "gain_db"}),
     ("ac",    run.Corner(params={"cm_offset": -0.05}),     {"gain_cm_down_db": "gain_db"}),

@@ -261,7 +261,7 @@ The sign-off runs the four benches below on the extracted netlist. Each drives I
 | `benches/ac.sp` | op, ac from 10 kHz to 200 MHz | gain_db, f3db_mhz, peaking_db, idd_ma, and the core current against IBIAS times the mirror ratio |
 | `benches/noise.sp` | noise at 1 MHz | vn_nv, input referred |
 | `benches/wake.sp` | op in sleep, ac at the awake operating point, tran from sleep with a 10 MHz tone and SLEEP released at 0.2 µs, 2 µs past it | isleep_ua, cgate_pf, wake_us, gate_us |
-| `benches/iip3.sp` | tran of two tones at 7 and 8 MHz, 25 mV differential peak each, over two whole periods of 1 MHz after 1 µs | iip3_dbm, the lesser intercept of the products at 6 and 9 MHz |
+| `benches/iip3.sp` | tran of two tones at 7 and 8 MHz, 25 mV differential peak each, over two whole periods of 1 MHz after 0.4 µs of settling, 1 µs in the alpha study | iip3_dbm, the lesser intercept of the products at 6 and 9 MHz |
 
 The ac bench's post script, `python3 -m arclad.bench.response`, reads its sweep and prints gain_db, f3db_mhz and peaking_db. The wake bench's post script, `python3 -m arclad.bench.wake`, reads its transient and prints wake_us and gate_us. The iip3 bench's post script, `python3 -m arclad.bench.iip3`, takes the FFT of its input and output and prints iip3_dbm, with one tone's power as its differential peak amplitude referred to 50 Ω. `benches/operating.sp` and `benches/leakage.sp` are the project's own operating-point decks, with device probes of the schematic, `benches/sense.sp` is the common-mode sense study's bench, `benches/tone.sp` is the transient of one sine, and `benches/supply.sp` is the operating point whose every node the supply drops read, all for the checks of Sections 5.2 and 5.4. The wake and iip3 transients are the short forms that the filter layout's datasheet, Section 7, checks against long runs. The ac and iip3 benches, the noise bench's op and the wake bench's transient run on ngspice's KLU solver with `rshunt` of 1e15 Ω, which about halves the cost of an extracted run. The noise run and the wake bench's sleep op keep the default solver (the filter layout's datasheet, Section 11.3).
 
@@ -294,11 +294,11 @@ tests/test_iip3.py holds the IIP3 reading against the closed form of a cubic, fo
 
 ### 5.6 Sleep
 
-With SLEEP high and IBIAS off, the block draws 23.0 nA at its worst, at mos_ff, 80 °C and 3.63 V, against the stretch row's 1 µA. MH carries 22.1 nA and the sense's devices on VDD 0.9 nA. About a third is MH's channel current at zero gate drive and two thirds its gate-induced drain leakage, across the 3.49 V between VDD and a VINT that sleeps near 0.14 V. The inverter's MP adds 33 pA, while MS and MB, with no voltage across them, add nothing. The filter schematic's datasheet, Section 9, gives the run before the sense, and Section 12 the run with it.
+With SLEEP high and IBIAS off, the block draws 23.0 nA at its worst, at mos_ff, 80 °C and 3.63 V, against the stretch row's 1 µA. MH carries 22.1 nA and the sense's devices on VDD 0.9 nA. About a quarter is MH's channel current at zero gate drive and the rest its gate-induced drain leakage, across the 3.61 V between VDD and a VINT that sleeps near 0.02 V. The inverter's MP adds 33 pA, while MS and MB, with no voltage across them, add nothing. The filter schematic's datasheet, Section 9, gives the run.
 
 ### 5.7 Linearity
 
-The in-band IIP3 of the schematic is +6.53 dBm at typical, against the stretch row's +10 dBm. `make study-alpha` sweeps alpha from 0.6 to 1.4 at fixed capacitors and with the ladder re-sized, and runs the sizing's other freedoms one at a time. The gain rises and IIP3 falls with alpha, as in the source paper's Fig. 7, and the target fails when either run breaks that trend. Every change that raises IIP3 also lowers the gain at the robustness case 50 mV above VCM or raises VINT at mos_ss and 0 °C beyond its budget, so the stretch row is out of reach and stays in `signoff/pending` with its figure. The alpha study report gives the runs and the choice of the gain target.
+The in-band IIP3 is +4.87 dBm at typical on the schematic and +2.27 dBm at worst on the extract, against the stretch row's +10 dBm (the filter schematic's datasheet, Section 7, and the filter layout's datasheet, Section 11.2). `make study-alpha` sweeps alpha from 0.6 to 1.4 at fixed capacitors and with the ladder re-sized, and runs the sizing's other freedoms one at a time. The gain rises and IIP3 falls with alpha, as in the source paper's Fig. 7, and the target fails when either run breaks that trend. Every change that raises IIP3 also lowers the gain at the robustness case 50 mV above VCM or raises VINT at mos_ss and 0 °C beyond its budget, so the stretch row is out of reach and stays in `signoff/pending` with its figure. The alpha study report gives the runs and the choice of the gain target.
 
 ### 5.8 Common-mode sense
 

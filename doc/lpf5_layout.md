@@ -4,7 +4,7 @@
 
 This datasheet gives the layout of `lpf5`, the fifth-order filter of arclad architecture (Sections 1.2 and 1.5), drawn whole by `arclad build lpf5 --sizing build/lpf5.json` from the same sizing report as its schematic. It follows arclad architecture, Sections 3.1, 3.3 and 3.5, and the design review cases DR12, DR16 and DR18 to DR22.
 
-The layout is `build/lpf5.gds`, one top cell that places its seven matched parts as flat cells of their own (Section 9), and the sign-off extracts it with its wiring resistance (`parasitics = "rc"`). Every figure of this datasheet comes from the layout of commit 1e6aed2. The rows of Section 8 come from `signoff run signoff/lpf5.toml` on the working tree of that commit. The operating point, the supply drops, the mirror error and the wiring capacitance of Sections 5 and 6 come from the benches run by `arclad.bench.run` on `build/extracted/lpf5.spice`, which `signoff extract` writes, and on the schematic of the same commit. The timing runs of Section 7 are listed there with the layout they ran on.
+The layout is `build/lpf5.gds`, one top cell that places its seven matched parts as flat cells of their own (Section 9), and the sign-off extracts it with its wiring resistance (`parasitics = "rc"`). Every figure of this datasheet comes from the layout of commit 1e6aed2. The rows of Section 8 come from `signoff run signoff/lpf5.toml` on the working tree of that commit. The operating point, the supply drops, the mirror error and the wiring capacitance of Sections 5 and 6 come from the benches run by `arclad.bench.run` on `build/extracted/lpf5.spice`, which `signoff extract` writes, and on the schematic of the same commit. The timing runs of Section 7 are listed there with the layout they ran on. Section 11 gives the common-mode sense on the layout of commit c72f39d and names its own runs.
 
 ## 2 Floorplan
 
@@ -143,7 +143,7 @@ An extracted timepoint costs some 30 times one of the schematic (DR19). The wake
 | iip3 | first short | 0.4 µs settle, 2 µs at 1 ns from steps of at most 2 ns | +6.288 dBm in 63.6 s | +6.045 dBm in 44.4 s |
 | iip3 | short | 1 µs settle, 2 µs at 1 ns from steps of at most 2 ns | | +6.032 dBm in 60.1 s |
 
-The short forms of the wake bench and of the last iip3 row are the benches' transients. Each agrees with its long run within the 0.05 µs and 0.5 dB that DR19 asks. The first short form of the iip3 bench settled for 0.4 µs. On the schematic of the alpha study's fixed sizing at alpha 1.4 at commit 4568efc, whose gain is +9.66 dB, its ringing left the floor between the products 19 dB below the lower product, and the post script gave no figure, while 1 µs of settling gives +3.52 dBm. The bench therefore settles for 1 µs, as its long form did. It keeps two periods of 1 MHz rather than one, because its post script reads the floor from the bins between the products, and a window of one period has none. The short form's numerical floor stands within 30 dB of the products at the lowest level of the power-sweep check, 18 dB below the bench's, so that check runs its levels with the long form's step of 0.25 ns. At typical on the schematic, `make xcheck-iip3` in the working tree of the commit that adds this sentence gives +6.586 dBm for the sweep against the bench's +6.510 dBm in the short form. The seconds are CPU time on one thread. Every run but the last shared the machine with other runs, which makes the long runs of commit 1e6aed2 slower than those of the earlier drawing, so the cost per run is read from the short runs of that commit, 38 s for wake and 60 s for iip3.
+The short forms of the wake bench and of the last iip3 row were the benches' transients until the common-mode sense, and Section 11.3 gives the present forms. Each agrees with its long run within the 0.05 µs and 0.5 dB that DR19 asks. The first short form of the iip3 bench settled for 0.4 µs. On the schematic of the alpha study's fixed sizing at alpha 1.4 at commit 4568efc, whose gain is +9.66 dB, its ringing left the floor between the products 19 dB below the lower product, and the post script gave no figure, while 1 µs of settling gives +3.52 dBm. The bench therefore settles for 1 µs, as its long form did. It keeps two periods of 1 MHz rather than one, because its post script reads the floor from the bins between the products, and a window of one period has none. The short form's numerical floor stands within 30 dB of the products at the lowest level of the power-sweep check, 18 dB below the bench's, so that check runs its levels with the long form's step of 0.25 ns. At typical on the schematic, `make xcheck-iip3` in the working tree of the commit that adds this sentence gives +6.586 dBm for the sweep against the bench's +6.510 dBm in the short form. The seconds are CPU time on one thread. Every run but the last shared the machine with other runs, which makes the long runs of commit 1e6aed2 slower than those of the earlier drawing, so the cost per run is read from the short runs of that commit, 38 s for wake and 60 s for iip3.
 
 The sign-off of commit 1e6aed2 on 8 cores took 7 min 21 s and 36.6 core-minutes, faults included. `.ci/run` on a clean clone of commit d8dfd9d, pinned to 2 cores with `taskset -c 0,1` and an empty HOME, ran `make test` to its end in 26 min 30 s and 46.5 core-minutes, against 50 minutes and 80 core-minutes. Its sign-off took 16 min 30 s of that for the benches alone, and every row and corner was run. The faults vx_short and ring_missing rebuild the block and plant their defects in one FDAI of `lpf5`. The same run on a clean clone of commit 593d38c took 23 min 16 s and 40.3 core-minutes, 170 s of its sign-off for the five faults.
 
@@ -229,35 +229,52 @@ The common-mode sense (the filter schematic's datasheet, Section 12) is drawn in
 | channel | 20 lines of Metal4 at 0.7 µm pitch | about 13 µm tall |
 | lower band row | SC1 and SC2, SFA and SFB, SC3 and SC4 | x ±127 µm, 14.4 µm tall |
 
-SC1 and SC2, SC3 and SC4, and SFA and SFB are common-centroid rows, SFA and SFB with a well for each source. The single-finger pairs ST1 and ST2, STA and STB, SN1 and SN2, and SB2 and SB3 are each one point-symmetric row with an off dummy at each end, which the schematic declares. VG3 runs from the channel down a line of Metal3 outside the p side's input line, beside no X or Y net, and meets the G port of each FDAI on Metal2. VG11 takes the axis lane of TopMetal2 from the sense down to M11's gate track, where VCM ran before, and VCM runs from the top edge to the sense. The block is 277.91 µm by 817.31 µm, 227,140 µm², against 275.06 µm by 771.24 µm for the sizing with the sense before the sense was drawn.
+SC1 and SC2, SC3 and SC4, and SFA and SFB are common-centroid rows, SFA and SFB with a well for each source. The single-finger pairs ST1 and ST2, STA and STB, SN1 and SN2, and SB2 and SB3 are each one point-symmetric row with an off dummy at each end, which the schematic declares. VG3 runs from the channel down a line of Metal3 outside the p side's input line, beside no X or Y net, and meets the G port of each FDAI on Metal2. VG11 takes the axis lane of TopMetal2 from the sense down to M11's gate track, where VCM ran before, and VCM runs from the top edge to the sense. The block is 277.91 µm by 819.69 µm, 227,800 µm², against 275.06 µm by 771.24 µm for the sizing with the sense before the sense was drawn.
 
 ### 11.2 Sign-off
 
-`signoff run signoff/lpf5.toml` in the working tree of the change that adds the sense, on top of commit 816fd3a, passed drc, lvs and pex on all 22 cells, `lpf5` with `parasitics = "rc"`. Its spec benches ran at the 18 corners on the extracted netlist, and the run was stopped during the faults. The five faults were caught in separate runs of the same change before its last size changes of SN1, SN2 and SO, and were not run again. The binding rows are listed below.
+`.ci/run` on a clean clone of commit c72f39d, pinned to 2 cores, ran `signoff run signoff/lpf5.toml` to its end. It passed drc, lvs and pex on all 22 cells, `lpf5` with `parasitics = "rc"`, and caught the five faults. Every binding row held at the 18 corners on the extracted netlist, and the spec check stood open only on `model_match`, whose Verilog-A model is not built yet. The figures of each corner are listed below.
 
-| Corner | f−3dB | DC gain | Peaking | Noise | Supply | Wake |
-|--------|-------|---------|---------|-------|--------|------|
-| tt | 20.18 MHz | −1.25 dB | 0.15 dB | 14.3 nV/√Hz | 3.20 mA | 0.790 µs |
-| ss | 19.63 MHz | −1.30 dB | 0.12 dB | 14.6 nV/√Hz | 3.17 mA | 0.805 µs |
-| ff | 20.72 MHz | −1.20 dB | 0.17 dB | 14.0 nV/√Hz | 3.22 mA | 0.763 µs |
-| vlow | 20.03 MHz | −1.25 dB | 0.15 dB | 14.3 nV/√Hz | 3.16 mA | 0.799 µs |
-| vhigh | 20.28 MHz | −1.26 dB | 0.14 dB | 14.3 nV/√Hz | 3.22 mA | 0.764 µs |
-| cold | 20.99 MHz | −1.50 dB | 0.07 dB | 13.4 nV/√Hz | 3.19 mA | 0.795 µs |
-| hot | 18.69 MHz | −0.84 dB | 0.33 dB | 16.1 nV/√Hz | 3.21 mA | 0.812 µs |
-| `hot_18u` | 17.57 MHz | −0.78 dB | 0.37 dB | 16.4 nV/√Hz | 2.90 mA | 0.864 µs |
-| `cold_22u` | 22.19 MHz | −1.55 dB | 0.05 dB | 13.1 nV/√Hz | 3.50 mA | 0.754 µs |
-| `vhigh_22u` | 21.47 MHz | −1.30 dB | 0.13 dB | 14.0 nV/√Hz | 3.54 mA | 0.753 µs |
-| `ss_cold_low` | 20.00 MHz | −1.55 dB | 0.05 dB | 13.7 nV/√Hz | 3.09 mA | 0.798 µs |
-| `ff_cold_high_22u` | 22.95 MHz | −1.48 dB | 0.08 dB | 12.8 nV/√Hz | 3.56 mA | 0.714 µs |
-| `cm_up` | 20.09 MHz | −1.86 dB | 0.20 dB | 15.5 nV/√Hz | 3.20 mA | 0.752 µs |
-| `cm_down` | 20.26 MHz | −0.68 dB | 0.11 dB | 13.2 nV/√Hz | 3.20 mA | 0.896 µs |
-| `hot_18u_cm_up` | 17.51 MHz | −1.36 dB | 0.46 dB | 17.9 nV/√Hz | 2.90 mA | 0.823 µs |
-| `hot_18u_cm_down` | 17.50 MHz | −0.15 dB | 0.30 dB | 15.3 nV/√Hz | 2.90 mA | no figure |
-| `ff_cold_high_22u_cm_up` | 22.86 MHz | −2.08 dB | 0.12 dB | 13.9 nV/√Hz | 3.56 mA | 0.748 µs |
-| `ff_cold_high_22u_cm_down` | 23.03 MHz | −0.89 dB | 0.07 dB | 11.9 nV/√Hz | 3.56 mA | 0.706 µs |
+| Corner | f−3dB | DC gain | Peaking | Noise | Supply | Wake | IIP3 |
+|--------|-------|---------|---------|-------|--------|------|------|
+| tt | 19.94 MHz | −1.26 dB | 0.14 dB | 14.3 nV/√Hz | 3.20 mA | 0.791 µs | +4.21 dBm |
+| ss | 19.39 MHz | −1.30 dB | 0.12 dB | 14.6 nV/√Hz | 3.17 mA | 0.803 µs | +4.27 dBm |
+| ff | 20.48 MHz | −1.20 dB | 0.17 dB | 14.0 nV/√Hz | 3.22 mA | 0.763 µs | +4.13 dBm |
+| vlow | 19.79 MHz | −1.25 dB | 0.15 dB | 14.3 nV/√Hz | 3.16 mA | 0.800 µs | +4.13 dBm |
+| vhigh | 20.04 MHz | −1.26 dB | 0.14 dB | 14.3 nV/√Hz | 3.22 mA | 0.764 µs | +4.27 dBm |
+| cold | 20.74 MHz | −1.50 dB | 0.07 dB | 13.4 nV/√Hz | 3.19 mA | 0.795 µs | +4.26 dBm |
+| hot | 18.39 MHz | −0.82 dB | 0.31 dB | 16.1 nV/√Hz | 3.21 mA | 0.813 µs | +4.11 dBm |
+| `hot_18u` | 17.24 MHz | −0.75 dB | 0.34 dB | 16.5 nV/√Hz | 2.90 mA | 0.865 µs | +3.17 dBm |
+| `cold_22u` | 21.95 MHz | −1.54 dB | 0.06 dB | 13.1 nV/√Hz | 3.50 mA | 0.753 µs | +4.94 dBm |
+| `vhigh_22u` | 21.21 MHz | −1.30 dB | 0.12 dB | 14.0 nV/√Hz | 3.54 mA | 0.753 µs | +4.97 dBm |
+| `ss_cold_low` | 19.78 MHz | −1.54 dB | 0.05 dB | 13.8 nV/√Hz | 3.07 mA | 0.799 µs | +4.18 dBm |
+| `ff_cold_high_22u` | 22.67 MHz | −1.48 dB | 0.08 dB | 12.8 nV/√Hz | 3.56 mA | 0.715 µs | +4.87 dBm |
+| `cm_up` | 19.85 MHz | −1.86 dB | 0.20 dB | 15.5 nV/√Hz | 3.20 mA | 0.752 µs | +5.06 dBm |
+| `cm_down` | 20.01 MHz | −0.67 dB | 0.11 dB | 13.2 nV/√Hz | 3.20 mA | 0.868 µs | +3.33 dBm |
+| `hot_18u_cm_up` | 17.17 MHz | −1.34 dB | 0.42 dB | 17.9 nV/√Hz | 2.90 mA | 0.826 µs | +4.00 dBm |
+| `hot_18u_cm_down` | 17.29 MHz | −0.15 dB | 0.30 dB | 15.3 nV/√Hz | 2.90 mA | 0.708 µs | +2.27 dBm |
+| `ff_cold_high_22u_cm_up` | 22.58 MHz | −2.08 dB | 0.12 dB | 13.9 nV/√Hz | 3.56 mA | 0.748 µs | +5.74 dBm |
+| `ff_cold_high_22u_cm_down` | 22.76 MHz | −0.89 dB | 0.07 dB | 11.9 nV/√Hz | 3.56 mA | 0.705 µs | +3.97 dBm |
 
-Every row holds at every corner but two. f−3dB is 23.03 MHz at `ff_cold_high_22u_cm_down`, 0.15 % above 23 MHz, and the wake bench gives no figure at `hot_18u_cm_down`, where the tone's amplitude still moves by 0.084 dB over the last four periods of the run. Both stand in `signoff/pending` with their figures. The extracted typical is 20.18 MHz, above the 19.9 MHz of DR18, because the wiring is not yet folded back into the sizing, and the sense moves f−3dB only 0.35 % between `ff_cold_high_22u` and its −50 mV case. The DC gain at `cm_down` is −0.68 dB, so the row that stood pending there is met.
+f−3dB runs from 17.17 MHz at `hot_18u_cm_up` to 22.76 MHz at `ff_cold_high_22u_cm_down`, 1.0 % and 1.1 % inside the window, because `make size` now aims at 19.76 MHz and the extracted typical sits at 19.94 MHz (DR18). The sizing aimed at 20 MHz gave 23.03 MHz at `ff_cold_high_22u_cm_down` on an earlier run of this change. At that f−3dB the row failed without any fault, and the sign-off could not judge the fault cy_half, whose catch is a failure of that row. The DC gain at `cm_down` is −0.67 dB, so the row that stood pending there is met. The sleep current is 2.87 nA at most, at `hot_18u_cm_down`. The Monte Carlo spread of f−3dB over 40 samples at typical is 0.77 % of its mean. IIP3, a stretch row, is +2.27 dBm at worst and stays listed in `signoff/pending`.
+
+The wake bench first ran 1.5 µs past SLEEP's edge. At `hot_18u_cm_down` the tone's amplitude then still moved by 0.084 dB over the run's last four periods, against the post script's 0.05 dB, and the run gave no figure. The amplitude climbs by about 0.3 dB between 0.8 and 1.4 µs after the edge as the sense's bias line settles, and stays within 0.003 dB from 1.5 µs on. On the extract of the sizing aimed at 20 MHz, runs of 2 µs and 2.5 µs past the edge both gave 0.706 µs at that corner, and the bench now runs 2 µs past the edge, the limit of the wake row.
+
+The slow cold low crossing with the input 50 mV above VCM and 22 µA, mos_ss, 0 °C and 2.97 V, is not a sign-off corner. `signoff sim benches/corners.toml BENCH --corner ss_cold_low_22u_cm_up` ran it once on the extract of commit c72f39d. f−3dB is 20.45 MHz, the gain −2.16 dB, the peaking 0.08 dB, the noise 14.7 nV/√Hz, the supply 3.26 mA and the wake 0.812 µs. VINT is 2.742 V, the header keeps 0.229 V, and the core current less IBIAS stands 5.6 % below IBIAS times 156.
 
 ### 11.3 Test time
 
-The widened core and the sense make each extracted run dearer. On this machine, with at most one other job running, the wake bench at typical took 182 s on the extract of this change, in 870 timepoints and 2697 iterations, against 79 s on the extract of commit 816fd3a. About 110 s of the 182 s went to the matrix solution and 73 s to loading the matrix. The extract holds 18,326 resistors and 1263 devices against 11,667 and 787. The spec benches of the run above took about 178 core-minutes by their folders' times on 8 cores, so `make test` would no longer hold 80 core-minutes and 50 minutes on 2 cores. The change is therefore not landed, and `.ci/run` was not run on it.
+The wider core of the sizing with the sense makes each extracted run dearer. The extract of commit c72f39d holds 18,338 resistors and 1263 transistors, against 11,667 and 787 on commit 816fd3a. The ac, iip3 and wake benches therefore run on ngspice's KLU solver with a shunt of 1e15 Ω from every node to ground. Without the shunt, a KLU transient at typical did not pass 100 ns in 10 minutes. The noise bench runs its op on KLU and its noise analysis on the default solver, because ngspice 45 runs no noise analysis with KLU. The wake bench keeps its sleep op and its ac run on the default solver, because at `ss_cold_low` KLU gave −10.5 pA of sleep current where the default solver gives +1.3 pA. The benches at typical on the extract of commit c72f39d, run one at a time on one core, are listed below.
+
+| Bench | Default solver | KLU | Figure, default solver | Figure, KLU |
+|-------|----------------|-----|------------------------|-------------|
+| ac | 25.4 s | 13.1 s | 19.936 MHz, −1.254 dB | 19.936 MHz, −1.254 dB |
+| noise | 17.3 s | 11.6 s | 14.297 nV/√Hz | 14.297 nV/√Hz |
+| wake | 97.5 s | 58.6 s | 0.792 µs | 0.791 µs |
+| iip3 | 113.6 s | 60.8 s | +4.213 dBm | +4.213 dBm |
+
+The ac, noise and iip3 benches' start now holds the sense's nodes. From the start without them, an earlier extract of this change reached its operating point at `ss_cold_low` only through ngspice's transient fallback, whose supply current stood 0.8 % above that of the direct solution.
+
+`.ci/run` on a clean clone of commit c72f39d, pinned to 2 cores with `taskset -c 0,1` and an empty HOME, ran `make test` to its end in 42 min 18 s and 74.6 core-minutes, against 50 minutes and 80 core-minutes, with every row and corner. Its spec benches took 26 min 11 s, and the five faults 316 s. The folders' times give 595 s to the 58 ac runs, 108 s to the noise runs, 1090 s to the wake runs and 1184 s to the iip3 runs.
+
+For more margin, the commit after c72f39d shortens two transients, each checked once at typical on the extract of commit c72f39d. The wake bench takes steps of at most 4 ns instead of 2 ns. It gave 0.792 µs against 0.791 µs at 2 ns and 0.790 µs in the long form of Section 7, and 0.709 µs at `hot_18u_cm_down` against the sign-off's 0.708 µs. At typical it took 42 s beside three other runs, against 59 s alone at 2 ns. The iip3 bench settles for 0.4 µs instead of 1 µs, as its first short form did (Section 7), and gave +4.222 dBm against +4.213 dBm. The alpha study, whose high-Q sizings ring longer, runs it with 1 µs of settling.

@@ -2,15 +2,15 @@
 
 ## 1 Scope
 
-This datasheet gives the schematic of `lpf5`, the fifth-order filter of arclad architecture (Sections 1.1 to 1.4), at the sizing of `make size`, as it stood before its layout was drawn. The schematic now also declares the dummy fingers of the layout, and the filter layout's datasheet gives the extracted block. It follows arclad architecture, Sections 3.1 to 3.3 and 3.5, and the design review cases DR1, DR3, DR5, DR8, DR9, DR11, DR14 and DR15.
+This datasheet gives the schematic of `lpf5`, the fifth-order filter of arclad architecture (Sections 1.1 to 1.4), at the sizing of `make size`. That sizing aims at fc = 19.76 MHz, 1.2 % below 20 MHz, so that the extracted f−3dB of every sign-off corner stands about 1 % inside the row's window until the wiring is folded back into the sizing (DR18 and DR25). Its gain target is −2.1 dB (the alpha study, Section 4). The schematic declares the dummy fingers of the layout, and the filter layout's datasheet gives the extracted block. It follows arclad architecture, Sections 3.1 to 3.3 and 3.5, and the design review cases DR1, DR3, DR5, DR7, DR8, DR9, DR11, DR14, DR15, DR25 and DR26.
 
-The figures of Sections 5 to 7 and 9 come from `make corners` at commit 606b3cf, on the sizing whose gain target is −2.1 dB (the alpha study, Section 4). That target runs `signoff sim benches/corners.toml BENCH --schematic --corner NAME --samples 0` for the ac, noise, wake and iip3 benches at each corner, and writes each run's output to `build/corners/`. Section 3 is the output of `arclad build lpf5` and Section 10 of `make xcheck-f3db`, both at that commit. The sleep current by device in Section 9, the second readings of the wake bench and MH's operating point at `ss_cold_low` in Section 6 come from `benches/leakage.sp`, the wake bench and `benches/operating.sp` run by `arclad.bench.run` on the netlist of that commit. The figures of Section 2 come from the ac and wake benches run the same way on copies of the netlist of the first sizing, whose gain target was −2.0 dB, with the length of MH and MB changed, and were not run again on the present sizing. No figure here is from an extracted netlist.
+Sections 3 and 5 to 10 give the design at commit c72f39d, and say so where they quote a run of an earlier sizing. Sections 5 to 7 and the table of Section 9 at the corners come from `make corners` on that commit. That target runs `signoff sim benches/corners.toml BENCH --schematic --corner NAME --samples 0` for the ac, noise, wake and iip3 benches at each corner of `benches/corners.toml` and of `signoff/lpf5.toml`, which it includes, and writes each run's output to `build/corners/`. Section 3 is the output of `arclad build lpf5` on the sizing report of that commit, and Section 8 compares that report with the runs of `make corners` at tt. Section 10 is the output of `make xcheck-f3db` at that commit. MH's operating point at `ss_cold_low` in Section 6, and the sleep current by device and the second readings of the wake bench in Section 9, come from `benches/operating.sp`, `benches/leakage.sp` and the wake bench run by `arclad.bench.run` on the netlist of that commit. The figures of Section 2 come from the ac and wake benches run the same way on copies of the netlist of the first sizing, whose gain target was −2.0 dB, with the length of MH and MB changed, and were not run again on the present sizing. The fault ranges of Section 11 were read on the first schematic and were not run again either. Section 12 names its own runs. No figure here is from an extracted netlist.
 
 ## 2 Header and mirror
 
-MH feeds VINT from VDD and mirrors IBIAS from its reference MB, a diode from VDD whose drain and gate are the IBIAS pin. MH is 160 fingers of MB's finger of 10 µm, so that the core draws 3.2 mA, the sizing report's current, at 20 µA. MB sits near 0.93 V of source-drain voltage at typical, while MH sees 0.24 V at mos_ss, 0 °C and 2.97 V and 1.42 V at mos_ff, 80 °C and 3.63 V, so its output conductance moves the core current (DR14).
+MH feeds VINT from VDD and mirrors IBIAS from its reference MB, a diode from VDD whose drain and gate are the IBIAS pin. MH is 156 fingers of MB's finger of 10 µm by 0.6 µm, so that the core draws 3.12 mA, the sizing report's current, at 20 µA. The IBIAS pin also drives the gate of the sense's bias device SB1 (Section 12.1). MB sits near 0.89 V of source-drain voltage at typical, while MH sees 0.31 V at mos_ss, 0 °C and 2.97 V and 1.57 V at mos_ff, 80 °C and 3.63 V in the runs of Section 6, so its output conductance moves the core current (DR14).
 
-The supply current at the corners that set MH's length is listed below, with MH and MB at 1600 µm and 10 µm and four lengths.
+MH's length was set on the first sizing, whose MH was 160 fingers for a core current of 3.2 mA at 20 µA. The supply current at the corners that set it is listed below, with MH and MB at 1600 µm and 10 µm and four lengths.
 
 | Corner | IBIAS | 0.5 µm | 0.6 µm | 0.7 µm | 1.0 µm |
 |--------|-------|--------|--------|--------|--------|
@@ -32,7 +32,7 @@ The capacitance on MH's gate, the IBIAS pin, awake with VINT free, is listed bel
 | mos_ss, 0 °C, 2.97 V | 20 µA | 3.79 pF | 4.36 pF | 4.96 pF | 6.92 pF |
 | mos_ss, 0 °C, 2.97 V | 22 µA | 3.88 pF | 4.51 pF | 5.16 pF | 7.27 pF |
 
-MH is 0.6 µm long. That length holds the supply budget of arclad architecture (Section 1.4), 3.6 mA at 22 µA, at every corner, with 7 µA to spare at mos_ff, 80 °C and 3.63 V. It also holds the gate at 4.51 pF or less against the 5 pF of DR9, which leaves about 0.5 pF for the wiring that the layout adds to the gate of 160 fingers. At 0.5 µm the supply exceeds the budget. At 0.7 µm, the length of the first schematic, the gate reached 4.96 pF at mos_ss, 0 °C and 2.97 V and 5.16 pF there at 22 µA, where MH sits nearest triode.
+MH is 0.6 µm long. On the first sizing that length held the supply budget of arclad architecture (Section 1.4), 3.6 mA at 22 µA, at every corner, with 7 µA to spare at mos_ff, 80 °C and 3.63 V. It also held the gate at 4.51 pF or less against the 5 pF of DR9, which left about 0.5 pF for the wiring that the layout adds to the gate. At 0.5 µm the supply exceeded the budget. At 0.7 µm, the length of the first schematic, the gate reached 4.96 pF at mos_ss, 0 °C and 2.97 V and 5.16 pF there at 22 µA, where MH sits nearest triode. These runs were not repeated on the present sizing, whose supply current is given in Sections 5 and 6 and whose gate is given in Section 9.
 
 The sleep switch MS, the inverter MP and MN, and MH's fingers are those of `arclad prim header`. Every PMOS has its bulk on its own source, and MN's bulk is VSS.
 
@@ -42,13 +42,13 @@ Each capacitor is a differential array of `cap_cmim` units in the checkerboard t
 
 | Array | Nodes | Units | Side | Sized | Drawn | Error |
 |-------|-------|-------|------|-------|-------|-------|
-| C1 | XAP, XAN | 4 | 13.525 µm | 1.1059 pF | 1.1062 pF | 0.025 % |
-| CY1 | YAP, YAN | 32 | 22.110 µm | 23.5818 pF | 23.5781 pF | −0.016 % |
-| C3 | XBP, XBN | 16 | 20.240 µm | 9.8826 pF | 9.8836 pF | 0.010 % |
-| CY2 | YBP, YBN | 24 | 23.365 µm | 19.7447 pF | 19.7430 pF | −0.009 % |
-| C5 | OUTP, OUTN | 8 | 23.240 µm | 6.5105 pF | 6.5109 pF | 0.007 % |
+| C1 | XAP, XAN | 4 | 13.800 µm | 1.1512 pF | 1.1515 pF | 0.026 % |
+| CY1 | YAP, YAN | 32 | 23.920 µm | 27.5842 pF | 27.5865 pF | 0.008 % |
+| C3 | XBP, XBN | 16 | 21.905 µm | 11.5734 pF | 11.5720 pF | −0.012 % |
+| CY2 | YBP, YBN | 32 | 21.860 µm | 23.0490 pF | 23.0492 pF | 0.001 % |
+| C5 | OUTP, OUTN | 16 | 17.815 µm | 7.6610 pF | 7.6626 pF | 0.020 % |
 
-The MIM total is 60.82 pF in 40,352 µm² of MIM. `arclad build lpf5` stops when an array lies more than 1 % from its sized value.
+The MIM total is 71.02 pF in 47,118 µm² of MIM. `arclad build lpf5` stops when an array lies more than 1 % from its sized value.
 
 ## 4 Benches
 
@@ -58,43 +58,43 @@ The benches below instantiate `lpf5`, drive INP and INN from an ideal buffer of 
 |-------|----------|---------|
 | `benches/ac.sp` | op, ac from 10 kHz to 200 MHz | gain_db, f3db_mhz, peaking_db, idd_ma, icore_ma against imirror_ma, vibias_v, vint_v, headroom_v, vcm_v |
 | `benches/noise.sp` | noise at 1 MHz | vn_nv, referred to the differential input |
-| `benches/wake.sp` | op in sleep, tran from sleep, ac at the awake operating point | isleep_ua, ibias_sleep_v, wake_us, gate_us, cgate_pf |
+| `benches/wake.sp` | op in sleep, ac at the awake operating point, tran from sleep | isleep_ua, ibias_sleep_v, cgate_pf, wake_us, gate_us |
 | `benches/operating.sp` | op, schematic only | cm_offset_mv, header_ma against branches_ma, headroom_v, MH's vds against its vdss |
-| `benches/leakage.sp` | op in sleep, schematic only | isleep_ua, and the drain current of MH, MP, MS and MB |
+| `benches/leakage.sp` | op in sleep, schematic only | isleep_ua, the drain current of MH, MP, MS and MB, and the current of the sense's devices on VDD |
 | `benches/tone.sp` | tran of one sine | the input and the differential output, for the transient check of f−3dB |
 | `benches/iip3.sp` | tran of two tones at 7 and 8 MHz | iip3_dbm, for the stretch row, and the records of the power-sweep check |
 
-The post script `python3 -m arclad.bench.response` reads the ac bench's sweep and prints gain_db at 10 kHz, f3db_mhz as the first fall 3 dB below it, and peaking_db as the largest rise of the gain above its lowest value at any lower frequency, up to 15 MHz (DR6). `imirror_ma` is IBIAS times the mirror ratio, and `icore_ma` is the supply current less IBIAS. Each bench sets the operating point's start with `.nodeset` at the typical node levels, because the cross-coupled negative-Gm pairs leave ngspice's gmin and source stepping without a solution, and its transient fallback left the gain up to 0.05 dB away.
+The post script `python3 -m arclad.bench.response` reads the ac bench's sweep and prints gain_db at 10 kHz, f3db_mhz as the first fall 3 dB below it, and peaking_db as the largest rise of the gain above its lowest value at any lower frequency, up to 15 MHz (DR6). `imirror_ma` is IBIAS times the mirror ratio of 156. `icore_ma` is the supply current less IBIAS, and so holds the sense's current as well as the core's. The ac, noise and iip3 benches set the operating point's start with `.nodeset` at the typical node levels, the sense's nodes included, because the cross-coupled negative-Gm pairs leave ngspice's gmin and source stepping without a solution, and its transient fallback left the gain up to 0.05 dB away. The operating and tone benches set the core's nodes alone, and the wake bench sets the sleep levels (Section 9). The ac and iip3 benches, the noise bench's op and the wake bench's transient run on ngspice's KLU solver, for the run time of the extracted netlist, with a shunt of 1e15 Ω from every node to ground. The noise analysis runs on ngspice's default solver, because ngspice 45 runs no noise analysis with KLU.
 
 ## 5 Corners at IBIAS 18, 20 and 22 µA
 
-The seven corners of the specification at each IBIAS are listed below (DR11). The last column is the core current against IBIAS times 160.
+The seven corners of the specification at each IBIAS are listed below (DR11). The last column is the supply current less IBIAS against IBIAS times 156. That current holds the sense's, about 55 µA at 20 µA (Section 12.2), besides the core's, so the column is not the mirror's error alone.
 
-| Corner | IBIAS | Gain | f−3dB | Peaking | Noise | Supply | Mirror error |
-|--------|-------|------|-------|---------|-------|--------|--------------|
-| tt | 18 µA | −2.044 dB | 19.01 MHz | 0.022 dB | 18.30 nV/√Hz | 2.895 mA | −0.09 % |
-| ss | 18 µA | −2.025 dB | 18.45 MHz | 0.018 dB | 18.73 nV/√Hz | 2.872 mA | −0.92 % |
-| ff | 18 µA | −1.981 dB | 19.52 MHz | 0.038 dB | 17.92 nV/√Hz | 2.916 mA | 0.64 % |
-| vlow | 18 µA | −2.041 dB | 18.88 MHz | 0.023 dB | 18.32 nV/√Hz | 2.860 mA | −1.34 % |
-| vhigh | 18 µA | −2.046 dB | 19.10 MHz | 0.021 dB | 18.28 nV/√Hz | 2.920 mA | 0.76 % |
-| cold | 18 µA | −2.228 dB | 19.70 MHz | 0.000 dB | 17.21 nV/√Hz | 2.889 mA | −0.32 % |
-| hot | 18 µA | −1.586 dB | 17.55 MHz | 0.137 dB | 20.57 nV/√Hz | 2.909 mA | 0.38 % |
-| tt | 20 µA | −2.075 dB | 20.15 MHz | 0.016 dB | 18.07 nV/√Hz | 3.212 mA | −0.25 % |
-| ss | 20 µA | −2.116 dB | 19.60 MHz | 0.005 dB | 18.50 nV/√Hz | 3.184 mA | −1.13 % |
-| ff | 20 µA | −2.051 dB | 20.71 MHz | 0.025 dB | 17.69 nV/√Hz | 3.236 mA | 0.49 % |
-| vlow | 20 µA | −2.071 dB | 20.00 MHz | 0.017 dB | 18.11 nV/√Hz | 3.167 mA | −1.66 % |
-| vhigh | 20 µA | −2.079 dB | 20.25 MHz | 0.016 dB | 18.06 nV/√Hz | 3.240 mA | 0.62 % |
-| cold | 20 µA | −2.301 dB | 20.93 MHz | 0.000 dB | 16.98 nV/√Hz | 3.205 mA | −0.48 % |
-| hot | 20 µA | −1.685 dB | 18.65 MHz | 0.108 dB | 20.30 nV/√Hz | 3.227 mA | 0.22 % |
-| tt | 22 µA | −2.112 dB | 21.30 MHz | 0.011 dB | 17.88 nV/√Hz | 3.528 mA | −0.41 % |
-| ss | 22 µA | −2.190 dB | 20.65 MHz | 0.000 dB | 18.31 nV/√Hz | 3.494 mA | −1.37 % |
-| ff | 22 µA | −2.117 dB | 21.87 MHz | 0.014 dB | 17.50 nV/√Hz | 3.554 mA | 0.35 % |
-| vlow | 22 µA | −2.105 dB | 21.10 MHz | 0.012 dB | 17.92 nV/√Hz | 3.471 mA | −2.01 % |
-| vhigh | 22 µA | −2.115 dB | 21.42 MHz | 0.010 dB | 17.87 nV/√Hz | 3.559 mA | 0.48 % |
-| cold | 22 µA | −2.368 dB | 22.08 MHz | 0.000 dB | 16.80 nV/√Hz | 3.520 mA | −0.63 % |
-| hot | 22 µA | −1.776 dB | 19.69 MHz | 0.083 dB | 20.09 nV/√Hz | 3.544 mA | 0.06 % |
+| Corner | IBIAS | Gain | f−3dB | Peaking | Noise | Supply | Current error |
+|--------|-------|------|-------|---------|-------|--------|---------------|
+| tt | 18 µA | −1.940 dB | 18.71 MHz | 0.034 dB | 16.36 nV/√Hz | 2.882 mA | 2.00 % |
+| ss | 18 µA | −1.964 dB | 18.23 MHz | 0.023 dB | 16.69 nV/√Hz | 2.860 mA | 1.23 % |
+| ff | 18 µA | −1.946 dB | 19.24 MHz | 0.039 dB | 16.03 nV/√Hz | 2.902 mA | 2.71 % |
+| vlow | 18 µA | −1.929 dB | 18.59 MHz | 0.036 dB | 16.39 nV/√Hz | 2.851 mA | 0.89 % |
+| vhigh | 18 µA | −1.947 dB | 18.80 MHz | 0.033 dB | 16.34 nV/√Hz | 2.906 mA | 2.84 % |
+| cold | 18 µA | −2.215 dB | 19.47 MHz | 0.000 dB | 15.36 nV/√Hz | 2.876 mA | 1.77 % |
+| hot | 18 µA | −1.469 dB | 17.26 MHz | 0.162 dB | 18.37 nV/√Hz | 2.896 mA | 2.49 % |
+| tt | 20 µA | −2.039 dB | 19.92 MHz | 0.016 dB | 16.10 nV/√Hz | 3.198 mA | 1.85 % |
+| ss | 20 µA | −2.065 dB | 19.39 MHz | 0.008 dB | 16.44 nV/√Hz | 3.172 mA | 1.04 % |
+| ff | 20 µA | −2.029 dB | 20.47 MHz | 0.024 dB | 15.78 nV/√Hz | 3.220 mA | 2.56 % |
+| vlow | 20 µA | −2.028 dB | 19.78 MHz | 0.019 dB | 16.13 nV/√Hz | 3.161 mA | 0.67 % |
+| vhigh | 20 µA | −2.046 dB | 20.02 MHz | 0.016 dB | 16.08 nV/√Hz | 3.224 mA | 2.68 % |
+| cold | 20 µA | −2.303 dB | 20.71 MHz | 0.000 dB | 15.12 nV/√Hz | 3.190 mA | 1.61 % |
+| hot | 20 µA | −1.576 dB | 18.39 MHz | 0.130 dB | 18.07 nV/√Hz | 3.213 mA | 2.33 % |
+| tt | 22 µA | −2.124 dB | 21.07 MHz | 0.005 dB | 15.89 nV/√Hz | 3.512 mA | 1.70 % |
+| ss | 22 µA | −2.153 dB | 20.51 MHz | 0.000 dB | 16.22 nV/√Hz | 3.483 mA | 0.86 % |
+| ff | 22 µA | −2.104 dB | 21.63 MHz | 0.012 dB | 15.56 nV/√Hz | 3.537 mA | 2.42 % |
+| vlow | 22 µA | −2.113 dB | 20.92 MHz | 0.007 dB | 15.91 nV/√Hz | 3.469 mA | 0.43 % |
+| vhigh | 22 µA | −2.131 dB | 21.17 MHz | 0.004 dB | 15.87 nV/√Hz | 3.541 mA | 2.54 % |
+| cold | 22 µA | −2.379 dB | 21.91 MHz | 0.000 dB | 14.92 nV/√Hz | 3.504 mA | 1.47 % |
+| hot | 22 µA | −1.673 dB | 19.46 MHz | 0.101 dB | 17.82 nV/√Hz | 3.529 mA | 2.18 % |
 
-Every row holds at every one of these runs. The worst are hot at 18 µA (lowest f−3dB, highest gain, peaking and noise), cold at 22 µA (highest f−3dB, lowest gain) and vhigh at 22 µA (highest supply current). `signoff/lpf5.toml` keeps these three as the corners `hot_18u`, `cold_22u` and `vhigh_22u`.
+Every binding row holds at every one of these runs. The worst are hot at 18 µA (lowest f−3dB, highest gain, peaking and noise), cold at 22 µA (highest f−3dB, lowest gain) and vhigh at 22 µA (highest supply current). `signoff/lpf5.toml` keeps these three as the corners `hot_18u`, `cold_22u` and `vhigh_22u`.
 
 ## 6 Design review cases and crossings
 
@@ -102,121 +102,134 @@ The runs below are the design review's cases on the schematic at IBIAS 20 µA un
 
 | Case | Corner | Gain | f−3dB | Peaking | Noise | Supply | Outcome |
 |------|--------|------|-------|---------|-------|--------|---------|
-| DR1, input common mode 50 mV above VCM | `cm_up`, tt | −3.674 dB | 20.82 MHz | 0.256 dB | 21.94 nV/√Hz | 3.211 mA | met, kept as a corner |
-| DR1, input common mode 50 mV below VCM | `cm_down`, tt | −0.683 dB | 19.48 MHz | 0.095 dB | 15.30 nV/√Hz | 3.213 mA | met, kept as a corner |
-| DR8, slow cold low | `ss_cold_low`, mos_ss, 0 °C, 2.97 V | −2.305 dB | 19.76 MHz | 0.000 dB | 17.47 nV/√Hz | 3.025 mA | met, kept as a corner |
-| DR14, fast cold high at 22 µA | `ff_cold_high_22u`, mos_ff, 0 °C, 3.63 V | −2.329 dB | 22.83 MHz | 0.000 dB | 16.40 nV/√Hz | 3.576 mA | met, kept as a corner |
-| fast hot low | mos_ff, 80 °C, 2.97 V | −1.653 dB | 19.03 MHz | 0.124 dB | 19.91 nV/√Hz | 3.221 mA | met |
-| fast hot high | mos_ff, 80 °C, 3.63 V | −1.668 dB | 19.20 MHz | 0.120 dB | 19.88 nV/√Hz | 3.271 mA | met |
-| DR7, fast cold, small C | mos_ff, 0 °C, 3.3 V, cap_bcs | −2.263 dB | 23.79 MHz | 0.009 dB | 16.60 nV/√Hz | 3.229 mA | f−3dB above 23 MHz, listed |
-| DR7, slow hot, large C | mos_ss, 80 °C, 3.3 V, cap_wcs | −1.705 dB | 16.58 MHz | 0.079 dB | 20.74 nV/√Hz | 3.202 mA | f−3dB below 17 MHz, listed |
+| DR1, input common mode 50 mV above VCM | `cm_up`, tt | −2.649 dB | 19.86 MHz | 0.068 dB | 17.47 nV/√Hz | 3.196 mA | met, kept as a corner |
+| DR1, input common mode 50 mV below VCM | `cm_down`, tt | −1.458 dB | 19.98 MHz | 0.023 dB | 14.92 nV/√Hz | 3.199 mA | met, kept as a corner |
+| DR8, slow cold low | `ss_cold_low`, mos_ss, 0 °C, 2.97 V | −2.307 dB | 19.81 MHz | 0.000 dB | 15.51 nV/√Hz | 3.077 mA | met, kept as a corner |
+| DR14, fast cold high at 22 µA | `ff_cold_high_22u`, mos_ff, 0 °C, 3.63 V | −2.350 dB | 22.60 MHz | 0.000 dB | 14.59 nV/√Hz | 3.558 mA | met, kept as a corner |
+| DR25, 50 mV above VCM, hot at 18 µA | `hot_18u_cm_up`, tt, 80 °C | −2.059 dB | 17.21 MHz | 0.249 dB | 19.92 nV/√Hz | 2.896 mA | met, kept as a corner |
+| DR25, 50 mV below VCM, hot at 18 µA | `hot_18u_cm_down`, tt, 80 °C | −0.859 dB | 17.28 MHz | 0.104 dB | 17.00 nV/√Hz | 2.896 mA | met, kept as a corner |
+| DR25, 50 mV above VCM, fast cold high at 22 µA | `ff_cold_high_22u_cm_up`, mos_ff, 0 °C, 3.63 V | −2.966 dB | 22.54 MHz | 0.013 dB | 15.84 nV/√Hz | 3.557 mA | met, kept as a corner |
+| DR25, 50 mV below VCM, fast cold high at 22 µA | `ff_cold_high_22u_cm_down`, mos_ff, 0 °C, 3.63 V | −1.766 dB | 22.66 MHz | 0.048 dB | 13.53 nV/√Hz | 3.558 mA | met, kept as a corner |
+| DR26, 50 mV above VCM, slow cold low at 22 µA | `ss_cold_low_22u_cm_up`, mos_ss, 0 °C, 2.97 V | −2.966 dB | 20.55 MHz | 0.002 dB | 16.65 nV/√Hz | 3.289 mA | met |
+| fast hot low | `ff_hot_low`, mos_ff, 80 °C, 2.97 V | −1.538 dB | 18.73 MHz | 0.145 dB | 17.74 nV/√Hz | 3.208 mA | met |
+| fast hot high | `ff_hot_high`, mos_ff, 80 °C, 3.63 V | −1.553 dB | 18.89 MHz | 0.140 dB | 17.70 nV/√Hz | 3.255 mA | met |
+| DR7, fast cold, small C | `ff_cold_bcs`, mos_ff, 0 °C, 3.3 V, cap_bcs | −2.273 dB | 23.51 MHz | 0.009 dB | 14.81 nV/√Hz | 3.214 mA | f−3dB above 23 MHz, listed |
+| DR7, slow hot, large C | `ss_hot_wcs`, mos_ss, 80 °C, 3.3 V, cap_wcs | −1.583 dB | 16.39 MHz | 0.100 dB | 18.43 nV/√Hz | 3.191 mA | f−3dB below 17 MHz, listed |
 
-At the first sizing target of −2.5 dB, `cm_up` gave −4.07 dB, below the −4 dB limit, and `cm_down` −1.05 dB. The target then moved to −2.0 dB, the centre of the gain window, and now to −2.1 dB for IIP3 (the alpha study, Section 4), which leaves 0.33 dB at `cm_up`, 3.4 sigma of its mismatch, and 0.68 dB at `cm_down`.
+At the first sizing target of −2.5 dB, `cm_up` gave −4.07 dB, below the −4 dB limit, and `cm_down` −1.05 dB. The target then moved to −2.0 dB, the centre of the gain window, and later to −2.1 dB for IIP3 (the alpha study, Section 4). With the common-mode sense, an input 50 mV above VCM moves the gain by −0.59 to −0.62 dB and one 50 mV below by +0.58 to +0.61 dB at typical, `hot_18u` and `ff_cold_high_22u`, and f−3dB moves by 0.33 % at most.
 
-At `ss_cold_low` the header keeps 0.241 V, and MH's vds exceeds its vdss by 33 mV, so it stays in saturation while the core current falls 6.1 % below IBIAS times 160. At `ff_cold_high_22u` f−3dB is 0.17 MHz below the 23 MHz limit, the least margin of any binding row at a kept corner. The two MIM crossings of DR7 stay listed in `signoff/pending` until the cap_cmim bandwidth trim exists.
+At `ss_cold_low`, `benches/operating.sp` gives MH a vds 105 mV above its vdss, so MH stays in saturation while the header current falls 3.8 % below IBIAS times 156. The least margin of any binding row at a kept corner is that of f−3dB at `hot_18u_cm_up` (Section 7). The two MIM crossings of DR7 stay listed in `signoff/pending` until the cap_cmim bandwidth trim exists.
 
 ## 7 Worst figures at the sign-off corners
 
-The worst figure of each row over the fourteen corners of `signoff/lpf5.toml` is listed below.
+The worst figure of each row over the eighteen corners of `signoff/lpf5.toml` is listed below.
 
 | Row | Worst | Corner | Limit | Margin |
 |-----|-------|--------|-------|--------|
-| f3db, low end | 17.55 MHz | `hot_18u` | 17 MHz | 0.55 MHz |
-| f3db, high end | 22.83 MHz | `ff_cold_high_22u` | 23 MHz | 0.17 MHz |
-| dc_gain, low end | −3.674 dB | `cm_up` | −4 dB | 0.33 dB |
-| dc_gain, high end | −0.683 dB | `cm_down` | 0 dB | 0.68 dB |
-| peaking | 0.256 dB | `cm_up` | 1 dB | 0.74 dB |
-| noise | 21.94 nV/√Hz | `cm_up` | 30 nV/√Hz | 8.1 nV/√Hz |
-| idd | 3.576 mA | `ff_cold_high_22u` | 4 mA | 0.424 mA |
-| wake | 0.370 µs | `hot_18u` | 2 µs | 1.630 µs |
-| isleep, stretch | 3.53 nA | `hot` | 1 µA | 0.996 µA |
-| iip3, stretch | +4.42 dBm | `cm_down` | +10 dBm | unmet by 5.58 dB |
+| f3db, low end | 17.214 MHz | `hot_18u_cm_up` | 17 MHz | 0.214 MHz |
+| f3db, high end | 22.655 MHz | `ff_cold_high_22u_cm_down` | 23 MHz | 0.345 MHz |
+| dc_gain, low end | −2.966 dB | `ff_cold_high_22u_cm_up` | −4 dB | 1.03 dB |
+| dc_gain, high end | −0.859 dB | `hot_18u_cm_down` | 0 dB | 0.86 dB |
+| peaking | 0.249 dB | `hot_18u_cm_up` | 1 dB | 0.75 dB |
+| noise | 19.92 nV/√Hz | `hot_18u_cm_up` | 30 nV/√Hz | 10.1 nV/√Hz |
+| idd | 3.558 mA | `ff_cold_high_22u_cm_down` | 4 mA | 0.442 mA |
+| wake | 0.816 µs | `hot_18u` | 2 µs | 1.184 µs |
+| isleep, stretch | 5.26 nA | `ff_cold_high_22u_cm_down` | 1 µA | 0.995 µA |
+| iip3, stretch | +2.86 dBm | `hot_18u_cm_down` | +10 dBm | unmet by 7.14 dB |
 
-The alpha study report, Section 6, gives IIP3 at each sign-off corner, and its Section 5 the analysis that puts the stretch row out of reach.
+IIP3 is +4.87 dBm at tt and +6.52 dBm at most, at `ff_cold_high_22u_cm_up`. The alpha study report, Section 5, gives the analysis that puts the stretch row out of reach, and its Section 6 gives IIP3 at the fourteen corners of the sizing before the sense, which was not run again.
 
 ## 8 Against the sizing report
 
-tests/test_block.py runs the ac, noise and operating-point benches on the schematic at typical and compares them with the sizing report. The report's supply current is the core's, so IBIAS is added to it. The tolerances are listed below.
+tests/test_block.py runs the ac, noise and operating-point benches on the schematic at typical and compares them with the sizing report. The report's supply current is the core's, so IBIAS is added to it. The test sizes the core for itself, with the arguments of `make size`. The tolerances are listed below, with the sizing report of `make size` against the runs of `make corners` at tt.
 
-| Figure | Tolerance |
-|--------|-----------|
-| f−3dB | 3 % |
-| DC gain | 0.2 dB |
-| noise at 1 MHz | 5 % |
-| VCM | 5 mV |
-| supply current | 2 % |
+| Figure | Sizing report | Schematic | Difference | Tolerance |
+|--------|---------------|-----------|------------|-----------|
+| f−3dB | 19.733 MHz | 19.922 MHz | +0.96 % | 3 % |
+| DC gain | −2.099 dB | −2.039 dB | +0.060 dB | 0.2 dB |
+| noise at 1 MHz | 15.82 nV/√Hz | 16.10 nV/√Hz | +1.77 % | 5 % |
+| VCM | 0.8314 V | 0.8308 V | −0.6 mV | 5 mV |
+| supply current | 3.140 mA | 3.198 mA | +1.83 % | 2 % |
+
+The report's supply current leaves out the sense's, about 55 µA at 20 µA (Section 12.2), which takes most of the supply's tolerance.
 
 The same file holds VCM within 10 mV of the natural input common mode and the header current within 0.5 % of the branch currents (DR3), the header's headroom at `ss_cold_low` at 0.2 V or more (DR8), and the supply within 3.6 mA at 22 µA at the seven corners and at mos_ff, 3.63 V, at 0 °C and 80 °C (DR14).
 
 ## 9 Sleep and wake
 
-The wake bench holds SLEEP high with the IBIAS sink off and reads the block's operating point. It then runs a transient from that state with a 5 MHz tone of 0.1 V differential peak on the input, and releases SLEEP at 0.2 µs with a fall of 1 ns, within which the sink turns on. The run lasts 3 µs past the edge on a step of 0.5 ns in the runs of this datasheet. The bench has since taken the short form of the filter layout's datasheet (Section 7), 1.5 µs past the edge. Last, an ac current into IBIAS at the awake operating point gives the capacitance on MH's gate from the admittance at 1 MHz, with VINT free (DR15).
+The wake bench holds SLEEP high with the IBIAS sink off and reads the block's operating point. It then reads the capacitance on MH's gate awake, with VINT free, from the admittance of an ac current into IBIAS at 1 MHz (DR15). Last, it runs a transient from sleep with a 10 MHz tone of 0.1 V differential peak on the input, and releases SLEEP at 0.2 µs with a fall of 1 ns, within which the sink turns on. The transient runs 2 µs past the edge, the wake row's limit, saved on a step of 1 ns from steps of at most 4 ns, the short form of the filter layout's datasheet (Section 7). The sleep op and the ac run stay on ngspice's default solver and the transient alone runs on KLU. The ac run comes before the transient, because a run that went back to the default solver after the transient on KLU, with `rshunt` unset, stopped ngspice 45 with a segmentation fault.
 
-The post script `python3 -m arclad.bench.wake` reads each output's DC level and the differential tone's fundamental over every window of one tone period, and counts each window at its end. The settled values are those of the run's last four periods. wake_us runs from the SLEEP edge to the end of the first window from which every later window lies within 1 % of each output's own level and within 0.5 dB of the settled tone. It is one period, 0.2 µs, at least, and errs late by one period at most. gate_us runs from the edge until IBIAS stays within 1 % of its settled level. A run gives no figure when it has not settled before its last four periods, when it still drifts over them by a tenth of a band, when its IBIAS pin leaves the rails by more than 0.1 V, or when its output carries no tone.
+The post script `python3 -m arclad.bench.wake` reads each output's DC level and the differential tone's fundamental over every window of one tone period, and counts each window at its end. The settled values are those of the run's last four periods. wake_us runs from the SLEEP edge to the end of the first window from which every later window lies within 1 % of each output's own level and within 0.5 dB of the settled tone. It is one period, 0.1 µs, at least, and errs late by one period at most. gate_us runs from the edge until IBIAS stays within 1 % of its settled level. A run gives no figure when it has not settled before its last four periods, when it still drifts over them by a tenth of a band, when its IBIAS pin leaves the rails by more than 0.1 V, or when its output carries no tone.
 
-The figures at the fourteen sign-off corners and at the two crossings of DR9 are listed below. The gate column is the awake capacitance on MH's gate, and the sleep current is the whole current drawn from VDD.
+The figures at the eighteen sign-off corners, at the crossing of DR9 at mos_ff, 80 °C and 3.63 V, and at the case of DR26 are listed below. The gate column is the awake capacitance on MH's gate, and the sleep current is the whole current drawn from VDD.
 
 | Corner | wake_us | gate_us | Gate | Sleep current | IBIAS in sleep |
 |--------|---------|---------|------|---------------|----------------|
-| `tt` | 0.350 µs | 0.178 µs | 4.13 pF | 0.219 nA | 3.30 V |
-| `ss` | 0.354 µs | 0.186 µs | 4.01 pF | 0.0169 nA | 3.30 V |
-| `ff` | 0.344 µs | 0.170 µs | 4.26 pF | 2.61 nA | 3.30 V |
-| `vlow` | 0.350 µs | 0.184 µs | 4.18 pF | 0.119 nA | 2.97 V |
-| `vhigh` | 0.348 µs | 0.174 µs | 4.11 pF | 0.401 nA | 3.63 V |
-| `cold` | 0.346 µs | 0.176 µs | 4.15 pF | 0.0589 nA | 3.30 V |
-| `hot` | 0.354 µs | 0.182 µs | 4.09 pF | 3.53 nA | 3.30 V |
-| `hot_18u` | 0.370 µs | 0.194 µs | 4.07 pF | 3.53 nA | 3.30 V |
-| `cold_22u` | 0.336 µs | 0.164 µs | 4.17 pF | 0.0589 nA | 3.30 V |
-| `vhigh_22u` | 0.338 µs | 0.162 µs | 4.13 pF | 0.401 nA | 3.63 V |
-| `ss_cold_low`, mos_ss, 0 °C, 2.97 V (DR9) | 0.350 µs | 0.192 µs | 4.37 pF | 0.00112 nA | 2.97 V |
-| `ff_cold_high_22u` | 0.330 µs | 0.152 µs | 4.29 pF | 2.12 nA | 3.63 V |
-| `cm_up` | 0.350 µs | 0.178 µs | 4.13 pF | 0.215 nA | 3.30 V |
-| `cm_down` | 0.350 µs | 0.178 µs | 4.13 pF | 0.226 nA | 3.30 V |
-| mos_ff, 80 °C, 3.63 V (DR9) | 0.352 µs | 0.170 µs | 4.21 pF | 20.1 nA | 3.63 V |
+| `tt` | 0.758 µs | 0.176 µs | 4.03 pF | 0.329 nA | 3.30 V |
+| `ss` | 0.762 µs | 0.182 µs | 3.91 pF | 0.0182 nA | 3.30 V |
+| `ff` | 0.752 µs | 0.169 µs | 4.17 pF | 4.51 nA | 3.30 V |
+| `vlow` | 0.762 µs | 0.181 µs | 4.06 pF | 0.154 nA | 2.97 V |
+| `vhigh` | 0.755 µs | 0.171 µs | 4.02 pF | 0.685 nA | 3.63 V |
+| `cold` | 0.753 µs | 0.174 µs | 4.04 pF | 0.134 nA | 3.30 V |
+| `hot` | 0.767 µs | 0.177 µs | 4.02 pF | 3.80 nA | 3.30 V |
+| `hot_18u` | 0.816 µs | 0.189 µs | 4.02 pF | 3.80 nA | 3.30 V |
+| `cold_22u` | 0.710 µs | 0.164 µs | 4.05 pF | 0.134 nA | 3.30 V |
+| `vhigh_22u` | 0.711 µs | 0.160 µs | 4.02 pF | 0.685 nA | 3.63 V |
+| `ss_cold_low`, mos_ss, 0 °C, 2.97 V (DR9) | 0.762 µs | 0.188 µs | 4.10 pF | 0.00129 nA | 2.97 V |
+| `ff_cold_high_22u` | 0.702 µs | 0.153 µs | 4.17 pF | 5.24 nA | 3.63 V |
+| `cm_up` | 0.812 µs | 0.174 µs | 4.03 pF | 0.328 nA | 3.30 V |
+| `cm_down` | 0.668 µs | 0.174 µs | 4.05 pF | 0.330 nA | 3.30 V |
+| `hot_18u_cm_up` | 0.775 µs | 0.188 µs | 4.01 pF | 3.79 nA | 3.30 V |
+| `hot_18u_cm_down` | 0.670 µs | 0.192 µs | 4.03 pF | 3.81 nA | 3.30 V |
+| `ff_cold_high_22u_cm_up` | 0.754 µs | 0.154 µs | 4.17 pF | 5.23 nA | 3.63 V |
+| `ff_cold_high_22u_cm_down` | 0.529 µs | 0.158 µs | 4.20 pF | 5.26 nA | 3.63 V |
+| `ff_hot_high`, mos_ff, 80 °C, 3.63 V (DR9) | 0.758 µs | 0.166 µs | 4.15 pF | 23.0 nA | 3.63 V |
+| `ss_cold_low_22u_cm_up`, mos_ss, 0 °C, 2.97 V, 22 µA, +50 mV (DR26) | 0.802 µs | 0.175 µs | 4.33 pF | 0.00129 nA | 2.97 V |
 
-The slowest wake is 0.370 µs at `hot_18u`, 1.63 µs inside the 2 µs limit and within the budget of 0.5 µs in arclad architecture, Section 1.4. The sleep current is 3.53 nA at most over the sign-off corners, at `hot` and `hot_18u`. The worst case is mos_ff, 80 °C and 3.63 V, at 20.1 nA against the stretch row's 1 µA. The gate reads 4.37 pF at most, at `ss_cold_low`, and 4.51 pF at mos_ss, 0 °C, 2.97 V and 22 µA on the first sizing (Section 2), so no wake boost is drawn.
+Every run wakes within the 2 µs limit, the slowest at `hot_18u` (Section 7). Every run also wakes later than the 0.5 µs that arclad architecture, Section 1.4, plans, for the reason that Section 12.3 gives. The gate stays below the 5 pF of DR9 at every run of `make corners`, and reads the most at `ss_cold_low_22u_cm_up`, so no wake boost is drawn.
 
-At mos_ss and 0 °C the sleep current is about 1 pA. The bench starts the sleep operating point from `.nodeset` at the sleep levels, because on the present sizing gmin and source stepping found no solution there, and ngspice's transient fallback then printed 10.8 µA that no device carries. tests/test_wake.py fails when the wake bench at `ss_cold_low` takes that fallback.
+At mos_ss and 0 °C the sleep current is about 1 pA. The bench starts the sleep operating point from `.nodeset` at the sleep levels, because on an earlier sizing gmin and source stepping found no solution there, and ngspice's transient fallback then printed 10.8 µA that no device carries. That run was not repeated on the present sizing. tests/test_wake.py fails when the wake bench at `ss_cold_low` takes that fallback.
 
-The sleep current at mos_ff, 80 °C and 3.63 V is listed below by device, from `benches/leakage.sp`.
+The sleep current is largest at mos_ff, 80 °C and 3.63 V. It is listed below by device, from `benches/leakage.sp`.
 
 | Device | Drain current in sleep |
 |--------|------------------------|
-| MH | 20.06 nA, of which 6.32 nA is channel current and 13.43 nA gate-induced drain leakage at 3.49 V of drain-source voltage |
+| MH | 22.11 nA, of which 6.19 nA is channel current and 15.60 nA gate-induced drain leakage at 3.61 V of drain-source voltage |
 | MP | 0.033 nA |
 | MS, MB | below 0.001 nA, with no voltage across them |
-| whole block, from VDD | 20.09 nA |
+| the sense's devices on VDD, with their wells' junction current | 0.86 nA |
+| whole block, from VDD | 23.03 nA |
 
-tests/test_wake.py holds MH's drain current within 1 % of the whole sleep current there, and the leakage deck's supply current within 1 % of the wake bench's. At mos_ss, 0 °C and 2.97 V the leakage deck's operating point fails gmin and source stepping, and ngspice's transient fallback then prints a supply current of about 10 µA that no device carries, so the deck is run at mos_ff, 80 °C and 3.63 V alone.
+tests/test_wake.py holds MH's and the sense's currents together within 1 % of the whole sleep current there, the sense's below a tenth of MH's, MH's channel current and leakage within 3 % of its drain current, and the leakage deck's supply current within 1 % of the wake bench's. At mos_ss, 0 °C and 2.97 V the leakage deck reached its own operating point on this netlist, without the transient fallback, at 1.29 pA from VDD as in the wake bench, of which MH carries 1.14 pA. The tests run the deck at mos_ff, 80 °C and 3.63 V alone.
 
 The two readings below check the wake bench's figures once, at typical, in tests/test_wake.py.
 
 | Figure | Wake bench | Second reading | Method of the second reading |
 |--------|------------|----------------|------------------------------|
-| wake_us | 0.350 µs | 0.399 µs | peak-to-peak amplitude and mean of each tone cycle between the input's rising zero crossings, held within one period |
-| gate_us | 0.178 µs | 0.177 µs | the raw samples of IBIAS, held within 5 ns |
-| gate_us | 0.178 µs | 0.184 µs | the gate's 4.13 pF moved from 3.3 V to its level of 2.407 V by 20 µA, held within 30 % |
+| wake_us | 0.758 µs | 0.799 µs | peak-to-peak amplitude and mean of each tone cycle between the input's rising zero crossings, held within one period |
+| gate_us | 0.176 µs | 0.175 µs | the raw samples of IBIAS, held within 5 ns |
+| gate_us | 0.176 µs | 0.180 µs | the gate's 4.03 pF moved from 3.3 V to its level of 2.407 V by 20 µA, held within 30 % |
 
 ## 10 Transient check of f−3dB
 
-`make xcheck-f3db` runs the ac bench at typical and `benches/tone.sp` with a sine of 10 mV differential peak at 1 MHz, at the .ac f−3dB and at 1.5 times it. Each tone's gain is read over the whole periods from 1 µs to the end of a 3 µs run, with the wake bench's reading of the fundamental. A sine of 50 mV compressed the gain at 1.5 times f−3dB by 0.2 dB against the .ac gain, so the check uses 10 mV. Its output at typical is listed below.
+`make xcheck-f3db` runs the ac bench at typical and `benches/tone.sp` with a sine of 10 mV differential peak at 1 MHz, at the .ac f−3dB and at 1.5 times it. Each tone's gain is read over the whole periods from 1 µs to the end of a 3 µs run, with the wake bench's reading of the fundamental. A sine of 50 mV compressed the gain at 1.5 times f−3dB by 0.2 dB against the .ac gain on an earlier sizing, so the check uses 10 mV. Its output at typical is listed below.
 
 | Frequency | .ac gain | Transient gain | Error |
 |-----------|----------|----------------|-------|
-| 1.000 MHz | −2.077 dB | −2.076 dB | +0.001 dB |
-| 20.154 MHz | −5.086 dB | −5.090 dB | −0.004 dB |
-| 30.231 MHz | −19.803 dB | −19.828 dB | −0.025 dB |
+| 1.000 MHz | −2.041 dB | −2.039 dB | +0.002 dB |
+| 19.922 MHz | −5.049 dB | −5.050 dB | −0.000 dB |
+| 29.883 MHz | −19.798 dB | −19.809 dB | −0.011 dB |
 
-The transient's −3 dB point, 3 dB below its gain at 1 MHz on the line through the two upper tones, is 20.146 MHz against the .ac 20.154 MHz, 0.04 % below. The check allows 0.2 dB at each tone and 2 % on the −3 dB point. tests/test_tone.py holds cases just inside and just past each tolerance, a pair of tones with their frequencies swapped, and missing and garbled runs.
+The transient's −3 dB point, 3 dB below its gain at 1 MHz on the line through the two upper tones, is 19.916 MHz against the .ac 19.922 MHz, 0.03 % below. The check allows 0.2 dB at each tone and 2 % on the −3 dB point. tests/test_tone.py holds cases just inside and just past each tolerance, a pair of tones with their frequencies swapped, and missing and garbled runs.
 
 ## 11 Faults
 
-The two faults below are patches of `arclad/block/lpf5.py`, listed in `signoff/lpf5.toml`. Each is judged on the schematic's item of its row, since the block has no layout. The ranges were read on the first schematic, with MH 0.7 µm long and the gain target at −2.0 dB, and were not run again since. The sign-off catches both faults on every run.
+The two faults below are patches listed in `signoff/lpf5.toml`. Each changes the sizing that both the schematic and the layout take, and the sign-off judges it on the extracted netlist (the filter layout's datasheet, Section 8). The ranges below were read on the first schematic, with MH 0.7 µm long and the gain target at −2.0 dB, over the fourteen corners of that time, and were not run again.
 
 | Fault | Patch | Caught by |
 |-------|-------|-----------|
-| m1_wide | M1 of both halves at twice the width of M2 | peaking/schematic, 2.1 to 4.0 dB over the fourteen corners |
-| cy_half | CY1 and CY2 at half their sized value | f3db/schematic, 25.2 to 33.2 MHz over the fourteen corners |
+| m1_wide | M1 of both halves at twice the width of M2 | peaking, 2.1 to 4.0 dB on the first schematic |
+| cy_half | CY1 and CY2 at half their sized value | f3db, 25.2 to 33.2 MHz on the first schematic |
 
 ## 12 Common-mode sense
 
@@ -271,13 +284,13 @@ VB lifts VINT one for one, and with the sense VINT follows the input common mode
 | unit | 18 fingers of 10 µm, 258 µA | 28 fingers of 10 µm, 252 µA |
 | alpha | 0.904 | 0.880 |
 | core current at 20 µA, MH | 3.2 mA, 160 fingers | 3.12 mA, 156 fingers |
-| MIM total | 60.82 pF | 70.10 pF |
+| MIM total | 60.82 pF | 71.02 pF |
 | VINT at mos_ss, 0 °C, by the report | 2.752 V at 20 µA | 2.754 V at 22 µA and +50 mV |
 | noise at 1 MHz and 80 °C, by the report | 20.0 nV/√Hz | 17.8 nV/√Hz |
 
 ### 12.3 Figures
 
-The figures below come from the benches run by `arclad.bench.run` on the netlist of the working tree of the change that adds the sense, on top of commit 816fd3a, and from `make study-sense` on the same netlist (the common-mode sense study).
+The figures below come from the ac bench and `benches/leakage.sp` run by `arclad.bench.run` on the netlist of commit c72f39d, from `make corners` on that commit (Section 9) and from `make study-sense` on the same netlist (the common-mode sense study).
 
 | Figure | Corner | Value |
 |--------|--------|-------|
@@ -290,4 +303,4 @@ The figures below come from the benches run by `arclad.bench.run` on the netlist
 | wake, header gate | typical, mos_ss at 0 °C and 2.97 V, mos_ff at 80 °C and 3.63 V | 0.758 to 0.762 µs, 4.03 to 4.15 pF |
 | path gains, error budget | typical, every sign-off corner | the common-mode sense study, Sections 4 and 5 |
 
-The wake time rose from 0.27 to 0.30 µs before the sense to 0.76 µs, inside the 2 µs of the specification and above the 0.5 µs that arclad architecture, Section 1.4, plans. The sense wakes after its bias line, and its loop then settles VG3, which VINT's rise first kicks up through the gates of M3 and M7. The wake bench now drives a tone of 10 MHz instead of 5 MHz, so that its last four periods, which set the settled values, leave room for a wake of up to about 1.1 µs within its run of 1.5 µs past the edge.
+The wake time rose from 0.27 to 0.30 µs before the sense to 0.76 µs, inside the 2 µs of the specification and above the 0.5 µs that arclad architecture, Section 1.4, plans. The sense wakes after its bias line, and its loop then settles VG3, which VINT's rise first kicks up through the gates of M3 and M7. The wake bench now drives a tone of 10 MHz instead of 5 MHz and runs 2 µs past the edge, the wake row's limit. Its last four periods set the settled values, and a run of 1.5 µs left the slow tail of the sense's settling in them on the extracted block at `hot_18u_cm_down` (the filter layout's datasheet, Section 11.2).

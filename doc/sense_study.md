@@ -4,7 +4,7 @@
 
 This report gives the filter schematic `lpf5` against its input common mode, with the common-mode sense and without it, the sense's two path gains against a hand calculation, its error budget, and what it adds to noise and to the spread of f−3dB through mismatch. It follows arclad architecture, Section 1.2, and the design review cases DR25 and DR26. The sense itself is described in the filter schematic's datasheet, Section 12.
 
-Every figure comes from `make study-sense JOBS=4` in the working tree of the change that adds the sense, on top of commit 816fd3a, which runs `python3 -m arclad.study.sense` on `build/lpf5.spice` and writes `build/study/sense/sweep.csv`, `corners.csv` and `summary.json`. No figure here is from an extracted netlist. The run took 45 s of wall time and 2.0 core-minutes on four workers.
+Every figure comes from `make study-sense JOBS=4` at commit c72f39d, which runs `python3 -m arclad.study.sense` on `build/lpf5.spice` and writes `build/study/sense/sweep.csv`, `corners.csv` and `summary.json`. No figure here is from an extracted netlist. The run took 17 s of wall time and 1.1 core-minutes on four workers.
 
 ## 2 Bench and netlists
 
@@ -18,23 +18,23 @@ The gain and f−3dB against the input's offset from VCM are listed below, from 
 
 | Offset | tt, with | tt, without | `hot_18u`, with | `hot_18u`, without | `ff_cold_high_22u`, with | `ff_cold_high_22u`, without |
 |--------|----------|-------------|-----------------|--------------------|--------------------------|-----------------------------|
-| −100 mV | −0.11 dB, 19.16 MHz | +1.35 dB, 18.47 MHz | +0.57 dB, 16.53 MHz | +1.89 dB, 16.13 MHz | −0.36 dB, 21.58 MHz | +1.01 dB, 20.88 MHz |
-| −75 mV | −0.99 dB, 20.00 MHz | +0.55 dB, 18.91 MHz | −0.29 dB, 17.19 MHz | +1.09 dB, 16.48 MHz | −1.23 dB, 22.55 MHz | +0.26 dB, 21.38 MHz |
-| −50 mV | −1.46 dB, 20.22 MHz | −0.28 dB, 19.35 MHz | −0.90 dB, 17.57 MHz | +0.27 dB, 16.83 MHz | −1.76 dB, 22.98 MHz | −0.57 dB, 21.91 MHz |
-| −25 mV | −1.75 dB, 20.20 MHz | −1.15 dB, 19.79 MHz | −1.18 dB, 17.57 MHz | −0.58 dB, 17.17 MHz | −2.05 dB, 22.96 MHz | −1.46 dB, 22.47 MHz |
-| 0 mV | −2.05 dB, 20.15 MHz | −2.06 dB, 20.22 MHz | −1.47 dB, 17.55 MHz | −1.47 dB, 17.52 MHz | −2.35 dB, 22.93 MHz | −2.37 dB, 22.99 MHz |
-| +25 mV | −2.34 dB, 20.14 MHz | −3.03 dB, 20.66 MHz | −1.76 dB, 17.53 MHz | −2.41 dB, 17.85 MHz | −2.66 dB, 22.89 MHz | −3.35 dB, 23.51 MHz |
-| +50 mV | −2.65 dB, 20.10 MHz | −4.08 dB, 21.09 MHz | −2.07 dB, 17.51 MHz | −3.45 dB, 18.26 MHz | −3.01 dB, 22.80 MHz | −4.42 dB, 23.98 MHz |
-| +75 mV | −3.01 dB, 20.02 MHz | −5.23 dB, 21.51 MHz | −2.41 dB, 17.46 MHz | −4.54 dB, 18.59 MHz | −3.29 dB, 22.78 MHz | −5.59 dB, 24.54 MHz |
-| +100 mV | −3.30 dB, 20.03 MHz | −6.50 dB, 21.94 MHz | −2.69 dB, 17.36 MHz | −5.75 dB, 18.92 MHz | −3.64 dB, 22.72 MHz | −6.90 dB, 25.06 MHz |
+| −100 mV | −0.11 dB, 18.92 MHz | +1.35 dB, 18.25 MHz | +0.57 dB, 16.33 MHz | +1.89 dB, 15.94 MHz | −0.36 dB, 21.32 MHz | +1.01 dB, 20.62 MHz |
+| −75 mV | −0.99 dB, 19.74 MHz | +0.55 dB, 18.68 MHz | −0.29 dB, 16.98 MHz | +1.09 dB, 16.28 MHz | −1.23 dB, 22.27 MHz | +0.26 dB, 21.11 MHz |
+| −50 mV | −1.46 dB, 19.98 MHz | −0.28 dB, 19.12 MHz | −0.90 dB, 17.35 MHz | +0.27 dB, 16.63 MHz | −1.76 dB, 22.69 MHz | −0.57 dB, 21.63 MHz |
+| −25 mV | −1.75 dB, 19.95 MHz | −1.15 dB, 19.55 MHz | −1.18 dB, 17.36 MHz | −0.58 dB, 16.97 MHz | −2.05 dB, 22.67 MHz | −1.46 dB, 22.18 MHz |
+| 0 mV | −2.05 dB, 19.91 MHz | −2.06 dB, 19.98 MHz | −1.47 dB, 17.34 MHz | −1.47 dB, 17.30 MHz | −2.35 dB, 22.64 MHz | −2.37 dB, 22.70 MHz |
+| +25 mV | −2.34 dB, 19.89 MHz | −3.03 dB, 20.41 MHz | −1.76 dB, 17.32 MHz | −2.41 dB, 17.63 MHz | −2.66 dB, 22.61 MHz | −3.35 dB, 23.21 MHz |
+| +50 mV | −2.65 dB, 19.85 MHz | −4.08 dB, 20.83 MHz | −2.07 dB, 17.29 MHz | −3.45 dB, 18.03 MHz | −3.01 dB, 22.53 MHz | −4.42 dB, 23.68 MHz |
+| +75 mV | −3.01 dB, 19.77 MHz | −5.23 dB, 21.25 MHz | −2.41 dB, 17.25 MHz | −4.54 dB, 18.36 MHz | −3.29 dB, 22.50 MHz | −5.59 dB, 24.24 MHz |
+| +100 mV | −3.30 dB, 19.79 MHz | −6.50 dB, 21.67 MHz | −2.69 dB, 17.15 MHz | −5.75 dB, 18.69 MHz | −3.64 dB, 22.44 MHz | −6.90 dB, 24.75 MHz |
 
 The moves for ±50 mV about zero offset are listed below.
 
 | Corner | Gain, with | Gain, without | f−3dB, with | f−3dB, without |
 |--------|------------|---------------|-------------|----------------|
-| `tt` | +0.59 dB, −0.60 dB | +1.78 dB, −2.02 dB | +0.33 %, −0.28 % | −4.30 %, +4.26 % |
-| `hot_18u` | +0.57 dB, −0.60 dB | +1.74 dB, −1.98 dB | +0.08 %, −0.27 % | −3.91 %, +4.25 % |
-| `ff_cold_high_22u` | +0.58 dB, −0.67 dB | +1.80 dB, −2.05 dB | +0.22 %, −0.55 % | −4.70 %, +4.30 % |
+| `tt` | +0.59 dB, −0.60 dB | +1.78 dB, −2.02 dB | +0.35 %, −0.29 % | −4.31 %, +4.23 % |
+| `hot_18u` | +0.57 dB, −0.60 dB | +1.74 dB, −1.98 dB | +0.09 %, −0.29 % | −3.88 %, +4.24 % |
+| `ff_cold_high_22u` | +0.58 dB, −0.67 dB | +1.80 dB, −2.05 dB | +0.22 %, −0.52 % | −4.71 %, +4.31 % |
 
 With the sense, ±50 mV moves the gain by about ±0.6 dB and f−3dB by less than 1 %, against about ±1.9 dB and ±4 % without it. At −75 mV and below, VG3 would have to fall below VSS, so the sense clips and the gain rises towards the case without the sense. VB is 68.4 mV at typical, which leaves VG3 some 18 mV above VSS at −50 mV.
 
@@ -69,9 +69,9 @@ The input-referred noise at 1 MHz and the spread over the same 40 mismatch sampl
 
 | Figure | With the sense | Without |
 |--------|----------------|---------|
-| noise at 1 MHz | 16.09 nV/√Hz | 16.13 nV/√Hz |
-| mean f−3dB | 20.15 MHz | 20.23 MHz |
-| sigma of f−3dB | 0.226 MHz | 0.222 MHz |
+| noise at 1 MHz | 16.10 nV/√Hz | 16.16 nV/√Hz |
+| mean f−3dB | 19.91 MHz | 19.98 MHz |
+| sigma of f−3dB | 0.225 MHz | 0.220 MHz |
 | sigma of the gain | 0.094 dB | 0.091 dB |
 
 The sense's noise and its devices' mismatch reach the differential output only through the mismatch of the core, so the two columns differ by about the sampling error of 40 samples.
