@@ -277,7 +277,9 @@ The later findings that the project's work has reached are listed below.
        as dear, and the ac, iip3 and wake benches moved to ngspice's KLU
        solver, which halves the run at equal figures. ``.ci/run`` on a
        clean clone of commit c72f39d took 42 min 18 s and 74.6 core-minutes
-       at 18 corners (the filter layout's datasheet, Section 11.3).
+       at 18 corners, and of commit c72ad63, with a shorter wake step and
+       iip3 settling, 34 min 36 s and 60.2 core-minutes (the filter layout's
+       datasheet, Section 11.3).
    * - DR20
      - The slow twin of ``ff_cold_high_22u``. No corner takes mos_ss at
        80 °C with 18 µA, where the schematic gives 17.09 MHz at 3.3 V and

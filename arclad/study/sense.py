@@ -319,7 +319,7 @@ def main(argv=None):
 
     result = summary["budget"]
     print(f"path gain VG3 {summary['path_gains']['measured']['VG3']:.4f} against "
-          f"{summary['path_gains']['hand']['VG3']:.4f} by hand, VG11 "
+          f"{summary['path_gains']['hand']['VG3']:.4f} from the hand calculation, VG11 "
           f"{summary['path_gains']['measured']['VG11']:.4f} against {summary['path_gains']['hand']['VG11']:.4f}")
     print(f"error budget {result['offset_mv']:.2f} + {result['gain_mv']:.2f} + "
           f"{result['mismatch_3sigma_mv']:.2f} = {result['total_mv']:.2f} mV against {result['limit_mv']:g} mV")

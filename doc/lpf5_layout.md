@@ -277,4 +277,4 @@ The ac, noise and iip3 benches' start now holds the sense's nodes. From the star
 
 `.ci/run` on a clean clone of commit c72f39d, pinned to 2 cores with `taskset -c 0,1` and an empty HOME, ran `make test` to its end in 42 min 18 s and 74.6 core-minutes, against 50 minutes and 80 core-minutes, with every row and corner. Its spec benches took 26 min 11 s, and the five faults 316 s. The folders' times give 595 s to the 58 ac runs, 108 s to the noise runs, 1090 s to the wake runs and 1184 s to the iip3 runs.
 
-For more margin, the commit after c72f39d shortens two transients, each checked once at typical on the extract of commit c72f39d. The wake bench takes steps of at most 4 ns instead of 2 ns. It gave 0.792 µs against 0.791 µs at 2 ns and 0.790 µs in the long form of Section 7, and 0.709 µs at `hot_18u_cm_down` against the sign-off's 0.708 µs. At typical it took 42 s beside three other runs, against 59 s alone at 2 ns. The iip3 bench settles for 0.4 µs instead of 1 µs, as its first short form did (Section 7), and gave +4.222 dBm against +4.213 dBm. The alpha study, whose high-Q sizings ring longer, runs it with 1 µs of settling.
+For more margin, the commit after c72f39d shortens two transients, each checked once at typical on the extract of commit c72f39d. The wake bench takes steps of at most 4 ns instead of 2 ns. It gave 0.792 µs against 0.791 µs at 2 ns and 0.790 µs in the long form of Section 7, and 0.709 µs at `hot_18u_cm_down` against the sign-off's 0.708 µs. At typical it took 42 s beside three other runs, against 59 s alone at 2 ns. The iip3 bench settles for 0.4 µs instead of 1 µs, as its first short form did (Section 7), and gave +4.222 dBm against +4.213 dBm. The alpha study, whose high-Q sizings ring longer, runs it with 1 µs of settling. `.ci/run` on a clean clone of commit c72ad63, which holds both, ran `make test` in 34 min 36 s and 60.2 core-minutes under the same conditions, with every row and corner. Its folders' times give 599 s to the wake runs and 904 s to the iip3 runs. Its wake figures lie within 0.021 µs of those of commit c72f39d at every corner, the largest change at `hot_18u_cm_up`, and its IIP3 figures within 0.02 dB.
