@@ -25,7 +25,7 @@ from dataclasses import dataclass
 
 from arclad import InputError
 from arclad.block import fdai, sense_layout
-from arclad.prim import caparray, header, pair, quad
+from arclad.prim import caparray, header, pair, quad, res
 from arclad.prim.output import render
 from arclad.prim.sizes import Sizes, check, spice_length
 from arclad.size import core, sense
@@ -240,9 +240,9 @@ def sense_bars():
     """Each resistor of the sense as its rhigh bars in series, on the substrate."""
     bars = []
     for item in sense.RESISTORS:
-        nets = [item.plus] + [f"{item.name}_{index}" for index in range(1, item.bars)] + [item.minus]
-        for index in range(item.bars):
-            bars.append({"name": f"X{item.name}_{index + 1}", "plus": nets[index], "minus": nets[index + 1],
+        nodes = res.chain(item.plus, item.minus, item.bars, lambda index, name=item.name: f"{name}_{index}")
+        for index, (plus, minus) in enumerate(nodes):
+            bars.append({"name": f"X{item.name}_{index + 1}", "plus": plus, "minus": minus,
                          "model": sense.MODEL, "w": f"{item.w:g}u", "l": f"{item.l:g}u"})
     return bars
 

@@ -201,10 +201,15 @@ def layout(name, plan):
 # Schematic
 # ------------------------------------------------------------------------------
 
+def chain(plus, minus, bars, inner):
+    """The two nodes of each of BARS bars in series from PLUS to MINUS, inner node K named inner(K)."""
+    nodes = [plus, *(inner(index) for index in range(1, bars)), minus]
+    return list(zip(nodes, nodes[1:]))
+
+
 def schematic(name, plan):
-    nodes = ["PLUS", *(f"N{index}" for index in range(1, plan.bars)), "MINUS"]
-    bars = [{"name": f"XR{index + 1}", "plus": nodes[index], "minus": nodes[index + 1]}
-            for index in range(plan.bars)]
+    bars = [{"name": f"XR{index + 1}", "plus": plus, "minus": minus}
+            for index, (plus, minus) in enumerate(chain("PLUS", "MINUS", plan.bars, lambda index: f"N{index}"))]
     return render("res.spice.j2", name=name, ports=PORTS, bars=bars, count=plan.bars,
                   w=spice_length(plan.width), l=spice_length(plan.length),
                   ohms=f"{plan.ohms:.1f}", bar_ohms=f"{plan.bar_ohms:.1f}")
