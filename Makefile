@@ -42,8 +42,8 @@ CELLS   := $(patsubst ARGS_%,%,$(filter ARGS_%,$(.VARIABLES)))
 PAIRS   := $(filter-out pair_nmos,$(filter pair_%,$(CELLS)))
 SOURCES := pyproject.toml $(wildcard arclad/*.py arclad/*/*.py arclad/templates/*)
 
-.PHONY: all install test pytest signoff clean tables size study-q study-alpha study-sense check-layout corners \
-        xcheck-f3db xcheck-iip3
+.PHONY: all install test pytest signoff clean tables size study-q study-alpha study-sense study-extract \
+        check-layout check-wiring wiring corners xcheck-f3db xcheck-iip3
 
 # Every target that runs the package waits for this stamp, so that make test
 # works on a machine where make install was never run.
@@ -66,11 +66,16 @@ tables: | $(INSTALLED)
 
 size: build/lpf5.json
 
-# The sizing aims 1.2 % below 20 MHz, so that the extracted f-3dB of every
-# sign-off corner stands about 1 % inside the row's window until the wiring is
-# folded back into the sizing (design review, DR18 and DR25).
-build/lpf5.json: $(SOURCES) $(wildcard data/*.csv) | $(INSTALLED)
-	$(PYTHON) -m arclad size fdai --fc 19.76e6 --order 5 --proto butterworth --out $@
+# The sizing takes the wiring and wells of the wiring file off the five arrays,
+# and SCALE puts the extract's f-3dB with the wells at 19.9 MHz at typical
+# (design review, DR18 and DR23). The scale was found by extract-and-simulate
+# rounds, which the filter layout's datasheet, Section 12, lists.
+WIRING := data/lpf5_wiring.toml
+SCALE  := 1.046
+
+build/lpf5.json: $(SOURCES) $(wildcard data/*.csv) $(WIRING) | $(INSTALLED)
+	$(PYTHON) -m arclad size fdai --fc 20e6 --order 5 --proto butterworth \
+	    --wiring $(WIRING) --scale $(SCALE) --out $@
 
 # ------------------------------------------------------------------------------
 # Filter schematic, FDAI and its study
@@ -103,6 +108,7 @@ study-sense: build/lpf5.spice benches/sense.sp benches/noise.sp signoff/lpf5.tom
 CORNERS := tt ss ff vlow vhigh cold hot \
            $(foreach ibias,18u 22u,$(foreach corner,tt ss ff vlow vhigh cold hot,$(corner)_$(ibias))) \
            ss_cold_low ff_cold_high_22u cm_up cm_down ff_hot_low ff_hot_high ff_cold_bcs ss_hot_wcs \
+           ss_hot_18u ss_hot_low_18u \
            hot_18u_cm_up hot_18u_cm_down ff_cold_high_22u_cm_up ff_cold_high_22u_cm_down ss_cold_low_22u_cm_up
 
 # Each run prints its figures and the rows it meets into build/corners/BENCH_CORNER.txt.
@@ -150,6 +156,27 @@ build/extracted/lpf5.spice: build/lpf5.gds build/lpf5.spice | $(INSTALLED)
 	signoff extract signoff/lpf5.toml lpf5
 
 # ------------------------------------------------------------------------------
+# Wiring file and the extract's own runs
+# ------------------------------------------------------------------------------
+
+# The wiring file is committed, so make wiring runs only when asked. It reads
+# the extract of the block that the committed file sized, so each run is one
+# round of the fold-back.
+wiring: build/extracted/lpf5.spice build/lpf5.spice build/lpf5.gds build/lpf5.json benches/ac.sp benches/levels.sp | $(INSTALLED)
+	$(PYTHON) -m arclad.bench.foldback --out $(WIRING) --work build/wiring/made --jobs $(JOBS)
+
+# A fresh wiring file of the built block, against the committed one.
+check-wiring: build/extracted/lpf5.spice build/lpf5.spice build/lpf5.gds build/lpf5.json benches/ac.sp benches/levels.sp | $(INSTALLED)
+	$(PYTHON) -m arclad.bench.foldback --check $(WIRING) --out build/wiring/fresh.toml \
+	    --work build/wiring/fresh --jobs $(JOBS)
+
+# The extract with a kit junction for each drawn well, and with its wiring
+# resistance scaled, JOBS ngspice runs at once. Run once outside make test.
+study-extract: build/extracted/lpf5.spice build/lpf5.gds benches/ac.sp benches/noise.sp benches/wake.sp | $(INSTALLED)
+	$(PYTHON) -m arclad.study.extract --extracted build/extracted/lpf5.spice --gds build/lpf5.gds \
+	    --out build/study/extract --work build/study/extract_runs --jobs $(JOBS)
+
+# ------------------------------------------------------------------------------
 # Set-up, tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -167,7 +194,7 @@ signoff: all
 	signoff run signoff/$(CELL).toml
 
 # Print the pending list whatever the verdict, then return the verdict.
-test: all study-q study-alpha study-sense check-layout xcheck-f3db xcheck-iip3 pytest
+test: all study-q study-alpha study-sense check-layout check-wiring xcheck-f3db xcheck-iip3 pytest
 	status=0; signoff run signoff/$(CELL).toml || status=$$?; \
 	echo; echo "signoff/pending (unmet rows):"; cat signoff/pending; exit $$status
 

@@ -59,6 +59,10 @@ def parser():
     fdai.add_argument("--proto", default="butterworth", help="prototype, butterworth")
     fdai.add_argument("--gain", type=float, default=None, help="DC gain in dB at typical, -2.1 unless given")
     fdai.add_argument("--supply", type=float, help="core and replica current in A, the sizing's own unless given")
+    fdai.add_argument("--wiring", default=None,
+                      help="wiring file whose wiring, wells and gain offset the sizing folds back")
+    fdai.add_argument("--scale", type=float, default=1.0,
+                      help="common scale of the five arrays after the fold-back, 1 unless given")
     fdai.add_argument("--tables", default=None, help="folder of the device tables")
     fdai.add_argument("--out", default="build/lpf5.json", help="sizing report")
 
@@ -94,6 +98,7 @@ LIMITS = {
     "fc":     (1e6, 100e6, "Hz"),
     "gain":   (-6.0, 0.0, "dB"),
     "supply": (1e-3, 3.6e-3, "A"),
+    "scale":  (0.8, 1.25, ""),
 }
 
 
@@ -105,19 +110,37 @@ def checked_size_arguments(arguments):
     for name, (low, high, unit) in LIMITS.items():
         value = getattr(arguments, name)
         if not math.isfinite(value) or not low <= value <= high:
-            raise InputError(f"--{name} {value:g} {unit} is outside {low:g} to {high:g} {unit}")
+            unit = f" {unit}" if unit else ""
+            raise InputError(f"--{name} {value:g}{unit} is outside {low:g} to {high:g}{unit}")
 
 
 def run_size(arguments):
-    from arclad.size import design
+    from arclad.size import design, wiring_file
 
+    fold, gain, wiring = design.FoldBack(scale=arguments.scale), design.GAIN_DB, None
+    if arguments.wiring is not None:
+        try:
+            wiring = wiring_file.read(arguments.wiring)
+        except wiring_file.WiringFileError as error:
+            raise InputError(str(error)) from None
+        fold, gain = design.folded(wiring, arguments.scale)
     if arguments.gain is None:
-        arguments.gain = design.GAIN_DB
+        arguments.gain = gain
     if arguments.supply is None:
         arguments.supply = design.SUPPLY
     checked_size_arguments(arguments)
-    target = design.Target(fc=arguments.fc, gain_db=arguments.gain, supply=arguments.supply)
+    target = design.Target(fc=arguments.fc, gain_db=arguments.gain, supply=arguments.supply, fold=fold)
     report = design.size(target, arguments.tables)
+    if wiring is not None:
+        report["fold_back"].update({
+            "wiring_file": str(arguments.wiring),
+            "gain_mid_target_db": design.GAIN_MID_DB,
+            "gain_offset_db": {point: wiring.offset_db(point) for point in wiring_file.POINTS},
+            "gain_offset_mid_db": wiring.offset_mid_db,
+            "gain_asymmetry_db": wiring.asymmetry_db,
+            "extracted_f3db_mhz": wiring.f3db_mhz,
+            "extracted_f3db_wells_mhz": wiring.f3db_wells_mhz,
+        })
     out = write_text(arguments.out, json.dumps(report, indent=2) + "\n")
     print(out)
     for name, met in report["met"].items():

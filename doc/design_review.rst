@@ -7,7 +7,7 @@ Design review table
 This table keeps the project's review of the lpf5 plan. Section 2 carries each
 finding of Design review of the lpf5 plan (Section 2, DR1 to DR10) in short.
 Section 3 carries the later findings of that review (Section 3) that the
-project's work has reached so far, DR11 to DR22, DR25 and DR26. A step
+project's work has reached so far, DR11 to DR26. A step
 named in the last column is a step of arclad architecture, Section 6, and a
 finding whose test does not exist yet names the step that adds it.
 
@@ -176,10 +176,15 @@ The later findings that the project's work has reached are listed below.
      - The layout flow extracts the capacitance that wiring adds at XA, XB,
        XC, YA and YB and takes it off C1, C3, C5 and Cy before the arrays
        are drawn.
-     - The filter layout is extracted with its wiring resistance at commit
-       1e6aed2. The wiring adds 181.6 fF at XA, 320.8 fF at XB, 217.7 fF
-       at XC, 483.4 fF at YA and 434.0 fF at YB, differentially (the filter
-       layout's datasheet, Section 6). The fold-back comes later in step 7.
+     - ``make wiring`` writes the wiring file from the extract, and
+       ``arclad size`` takes each node's wiring and wells off its array. On
+       the block of the fold-back the wiring adds 249.6 fF at XA, 410.3 fF
+       at XB, 351.5 fF at XC, 618.9 fF at YA and 571.8 fF at YB,
+       differentially, and C1 is drawn at 0.96 pF against 1.30 pF fitted
+       (the filter layout's datasheet, Sections 12.1 and 12.2). The
+       sign-off holds f−3dB at 17.19 MHz or more at every corner on the
+       extract (Section 12.3), and ``make check-wiring`` holds the file to
+       a fresh extraction on every run of ``make test``.
    * - DR13
      - In-band IIP3 of the sized core, about +6.5 dBm against the stretch
        row's +10 dBm, with the unit width held by VINT at mos_ss and 0 °C.
@@ -235,26 +240,32 @@ The later findings that the project's work has reached are listed below.
      - The fold-back aims the extracted typical at 19.7 MHz or more and the
        schematic's at 20.8 MHz or less, and the rows are judged on the
        extracted netlist with the schematic's figures beside them.
-     - The fold-back comes later in step 7. The rows are judged on the
-       extracted netlist from commit 1e6aed2 on, and the filter layout's
-       datasheet, Section 8, gives f−3dB of both at tt, ``hot_18u`` and
-       ``ff_cold_high_22u``.
+     - The rows are judged on the extracted netlist. After the fold-back
+       the schematic runs at 19.96 MHz at typical and the extract at
+       20.00 MHz, 19.89 MHz with the wells, because the scale of 1.046
+       that centres the extract also covers what the sizing's model leaves
+       out. The filter layout's datasheet, Section 12.3, gives both at all
+       eighteen sign-off corners.
    * - DR18
      - Centring after extraction. The schematic's sign-off corners span 0.870
        to 1.130 of its typical f−3dB, so the extracted typical must sit at
        19.9 MHz within 0.15 MHz to leave 2 % at both ends.
      - medium
      - The fold-back takes the extracted wiring off the five arrays and then
-       one common scale on all five, so that the extracted typical lands on
-       19.9 MHz. Until then ``make size`` aims 1.2 % below 20 MHz, one
-       common scale alone.
+       one common scale on all five, so that the extracted typical with
+       the wells lands on 19.9 MHz. The scale is 1.046.
      - Before any fold-back the extracted typical is 19.979 MHz at commit
        1e6aed2, with 17.398 MHz at ``hot_18u`` and 22.648 MHz at
        ``ff_cold_high_22u`` (the filter layout's datasheet, Section 8). With
        the sense and the aim of 19.76 MHz it is 19.94 MHz at commit
        c72f39d, with 17.17 MHz at ``hot_18u_cm_up`` and 22.76 MHz at
-       ``ff_cold_high_22u_cm_down`` (the same datasheet, Section 11.2). The
-       fold-back comes later in step 7.
+       ``ff_cold_high_22u_cm_down`` (the same datasheet, Section 11.2).
+       After the fold-back the extract with the wells runs at 19.89 MHz at
+       typical, and the sign-off's extract without them spans 17.19 MHz at
+       ``hot_18u_cm_up`` to 22.82 MHz at ``ff_cold_high_22u_cm_down``, 1.1 %
+       and 0.8 % inside the window (the same datasheet, Sections 12.2 and
+       12.3). ``make check-wiring`` holds the typical with the wells within
+       19.75 to 20.05 MHz.
    * - DR19
      - CI time on the extracted netlist. Every finger is a device of its
        own, so a transient timepoint costs some 25 to 200 times one of the
@@ -287,18 +298,26 @@ The later findings that the project's work has reached are listed below.
      - medium
      - Both are crossings, listed as unmet until the bandwidth trim removes
        the process share.
-     - Not run yet. ``make corners`` does not hold them, and the pending row
-       ``arclad:crossing:*`` names them (step 9).
+     - ``make corners`` runs both on the schematic, ``ss_hot_18u`` and
+       ``ss_hot_low_18u`` of ``benches/corners.toml``, and they were run
+       once on the extract of the fold-back. f−3dB is 16.84 and 16.71 MHz
+       on the extract and 16.86 and 16.73 MHz on the schematic, and both
+       stand in ``signoff/pending`` with those figures (the filter layout's
+       datasheet, Section 12.6).
    * - DR21
      - Hand check of the wiring file. Against an ac run that removes only
        the MOS, a parser that doubles the wiring moves the array's total by
        0.4 % and passes a 1 % tolerance.
      - low
      - The wiring alone is compared within 1 % or 2 fF at every node.
-     - The wiring file comes with the fold-back later in step 7. The wiring
-       figure of ``arclad.bench.wiring`` at XA, 181.63 fF at commit 1e6aed2,
-       equals an ac run of the extracted resistors and capacitors alone,
-       and tests/test_extracted.py holds the two within 2 %.
+     - tests/test_extracted.py runs the extract at 1 MHz with the MOS
+       removed, less a run of the drawn arrays alone, at each of the five
+       nodes, and holds the wiring figure to it within 1 % or 2 fF. On the
+       block of the fold-back the runs give 249.56, 409.90, 351.51, 618.80
+       and 570.90 fF at XA, XB, XC, YA and YB against 249.56, 410.15,
+       351.51, 618.93 and 571.82 fF read. The reading that counts each
+       coupling twice gives 378.06 fF at XA and 1065.20 fF at YA and fails
+       at all five (the filter layout's datasheet, Section 12.1).
    * - DR22
      - Supply drops and the mirror. Three drops of 10 mV can pass MH's
        22 mV above saturation at ``ss_cold_low``, and a drop on VDD between
@@ -313,6 +332,45 @@ The later findings that the project's work has reached are listed below.
        −0.24 % at tt and −6.70 % at ``ss_cold_low`` against the schematic's
        −6.10 % to +1.45 % (the filter layout's datasheet, Section 5).
        tests/test_extracted.py holds all three.
+   * - DR23
+     - Well junctions after extraction. The kit's Magic extraction gives no
+       capacitance from an n-well to the substrate, and every signal node
+       has wells of its own, so the silicon runs below the figures that
+       sign-off prints.
+     - low
+     - The wiring file carries each node's wells, read from the layout,
+       at the node's level by the kit's ``ddnwpsub`` junction, and the
+       fold-back takes wiring and wells off the arrays together. The
+       project's own run with one kit junction for each drawn well holds
+       the binding rows.
+     - Each node has 14 wells of 81.70 µm² and 37.6 µm a half, 132.7 fF
+       differential at the X nodes and 151.8 fF at the Y nodes.
+       tests/test_wells.py holds one well's figure against an ngspice ac
+       run of the kit junction within 2 % (18.958 fF in both at 1.60 V).
+       With the junctions, f−3dB falls from 20.00 to 19.89 MHz at typical,
+       17.27 to 17.17 MHz at ``hot_18u`` and 22.72 to 22.60 MHz at
+       ``ff_cold_high_22u``, and ``make study-extract`` holds every binding
+       row of the ac, noise and wake benches there and at ``cm_up`` and
+       ``cm_down`` (the filter layout's datasheet, Section 12.4). The
+       README's sign-off section says what the extraction leaves out.
+   * - DR24
+     - Gain after extraction. The wiring resistance degenerates the
+       port conductances, which are small differences of large gm, and the
+       extracted gain sat 0.73 dB above the schematic's at commit ad7e37a.
+     - high
+     - The wiring file carries the extracted gain less the schematic's at
+       typical, ``cm_up`` and ``cm_down``, and ``arclad size`` shifts its
+       gain target by it, so that the extracted gain midway between the
+       common-mode cases lands at −2.0 dB within 0.15 dB.
+     - The offset is +0.758 dB at typical, +0.753 dB at ``cm_up`` and
+       +0.741 dB at ``cm_down``, and the sizing aims the schematic's
+       typical at −2.78 dB. The extract gives −2.582 and −1.419 dB at
+       ``cm_up`` and ``cm_down``, −2.000 dB midway, and the gain row holds
+       from −2.78 dB to −0.94 dB over the sign-off corners. With every
+       extracted resistor scaled by 0.8 and by 1.4 the gain moves by about
+       −0.14 dB and +0.28 dB at ``hot``, ``cm_up`` and ``cm_down`` (the
+       filter layout's datasheet, Section 12.5). ``make check-wiring``
+       holds the offset at typical within 0.1 dB of a fresh extraction.
    * - DR25
      - Input common mode at the extreme corners. On the extracted block of
        commit ad7e37a, ``hot_18u`` with −50 mV gave 16.90 MHz and +0.51 dB,

@@ -2,6 +2,7 @@
 # conftest.py   shared helpers of the arclad tests
 # ------------------------------------------------------------------------------
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,8 +13,20 @@ import pytest
 from arclad import tech
 
 
-# The sizing of make size, aimed 1.2 % below 20 MHz (the Makefile says why).
-SIZE = ["size", "fdai", "--fc", "19.76e6", "--order", "5", "--proto", "butterworth"]
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def made(name):
+    """The value of the Makefile's variable NAME, so that the tests size as make size does."""
+    found = re.search(rf"^{name}\s*:=\s*(\S+)\s*$", (ROOT / "Makefile").read_text(), re.M)
+    assert found, f"the Makefile sets no {name}"
+    return found.group(1)
+
+
+# The sizing of make size, with the wiring file folded back at the Makefile's scale.
+WIRING = ROOT / made("WIRING")
+SIZE = ["size", "fdai", "--fc", "20e6", "--order", "5", "--proto", "butterworth",
+        "--wiring", str(WIRING), "--scale", made("SCALE")]
 
 
 @pytest.fixture(scope="session")

@@ -15,17 +15,24 @@ def tables():
     return design.load_tables()
 
 
+def drawn(report):
+    """Each array as drawn with its node's wiring and wells, the fit that gave it left out."""
+    return {name: {key: value for key, value in capacitor.items() if key != "fitted_f"}
+            for name, capacitor in report["capacitors"].items()}
+
+
 def test_fixed_point_keeps_the_reports_capacitors(tables, sizing):
     point = study.point_report(tables, sizing, "fixed", 0.7)
     assert point["alpha"] == pytest.approx(0.7, abs=0.01)
-    assert point["capacitors"] == sizing["capacitors"]
+    assert drawn(point) == drawn(sizing)
     assert point["unit_fingers"] == sizing["unit_fingers"]
 
 
 def test_resized_point_fits_its_own_ladder(tables, sizing):
     point = study.point_report(tables, sizing, "resized", 0.7)
     assert point["capacitors"]["C1"]["differential_f"] > sizing["capacitors"]["C1"]["differential_f"]
-    assert point["predicted"]["f3db_mhz"] == pytest.approx(sizing["fc_hz"] / 1e6, rel=0.01)
+    assert point["predicted"]["f3db_mhz"] == pytest.approx(sizing["fc_hz"] / 1e6 / sizing["fold_back"]["scale"],
+                                                           rel=0.01)
 
 
 def test_resized_point_past_the_ladder_is_not_drawn(tables, sizing, tmp_path):

@@ -27,7 +27,6 @@ FAST_HIGH = run.Corner("ff", 3.63, 80, params={"ibias": 22e-6})
 MIRROR_MARGIN = 0.01
 VCM_MOST     = 0.020
 HAND_SHARE   = 0.30
-WIRING_SHARE = 0.02
 
 # Sheet and cut resistances of the kit's Magic extraction deck, typical variant.
 METAL_OHM = 0.088
@@ -189,27 +188,85 @@ def test_vint_drop_against_the_hand_calculation(supply, spans, report):
 # Wiring capacitance against a second simulation
 # ------------------------------------------------------------------------------
 
-def passive_deck(text, plus, minus):
-    """The extracted R and C alone, every other net grounded, driven between plus and minus."""
-    def node(name):
-        return name if wiring.base(name) in (plus, minus) else "0"
+# The wiring alone, the ac figure less the drawn array, is held to the parser's
+# figure, so that a doubled term shows even at YA, where Cy1 dwarfs it (DR21).
+WIRING_SHARE_MOST = 0.01
+WIRING_MOST       = 2e-15
 
-    lines = ["* wiring of the extracted lpf5 between its halves"]
+
+def passive_deck(text, plus, minus, kinds):
+    """The extracted elements of KINDS with the MOS removed, every other net grounded, driven between the halves.
+
+    KINDS holds "wiring" for the extracted R and C, and "arrays" for the cap_cmim units.
+    Without the wiring, each half's pieces are joined into one node.
+    """
+    def node(name):
+        if wiring.base(name) not in (plus, minus):
+            return "0"
+        return name if "wiring" in kinds else wiring.base(name)
+
+    lines = ["* wiring of the extracted lpf5 between its halves", ".lib cornerCAP.lib cap_typ"]
     for line in text.splitlines():
         words = line.split()
-        if words and words[0][0] in "RrCc" and len(words) == 4:
+        if "wiring" in kinds and words and words[0][0] in "RrCc" and len(words) == 4:
             first, second = node(words[1]), node(words[2])
             if first != second:
                 lines.append(f"{words[0]} {first} {second} {words[3]}")
+        if "arrays" in kinds and len(words) >= 4 and words[0][0] in "Xx" and words[3] == "cap_cmim":
+            first, second = node(words[1]), node(words[2])
+            if first != second:
+                lines.append(" ".join([words[0], first, second, *words[3:]]))
     lines += [f"VDRIVE {plus} {minus} dc 0 ac 1", f"RPLUS {plus} 0 1e12", f"RMINUS {minus} 0 1e12",
               ".control", "ac lin 1 1e6 1e6", "let farads = imag(-i(VDRIVE)) / (2 * pi * 1e6)",
               "echo farads $&farads", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def test_wiring_at_xa_matches_an_ac_run_of_the_extracted_r_and_c(extracted, tmp_path):
+def simulated(text, plus, minus, kinds, folder):
+    return spice.echoed(spice.run(passive_deck(text, plus, minus, kinds), folder), "farads", 1)[0]
+
+
+def agrees(simulated_wiring, figure):
+    return abs(simulated_wiring - figure) <= max(WIRING_SHARE_MOST * figure, WIRING_MOST)
+
+
+def doubled(found, plus, minus):
+    """A copy of the reading that counts each coupling between the halves twice."""
+    total, coupling, _, _ = wiring.differential(found, plus, minus)
+    return total + coupling
+
+
+@pytest.fixture(scope="module")
+def wiring_runs(extracted, tmp_path_factory):
+    """Each node's reading, and its ac figure with the arrays less that of the arrays alone."""
     text = extracted.read_text()
-    figure = wiring.differential(wiring.capacitors(text), "xap", "xan")[0]
-    output = spice.run(passive_deck(text, "xap", "xan"), tmp_path)
-    simulated = spice.echoed(output, "farads", 1)[0]
-    assert math.isclose(simulated, figure, rel_tol=WIRING_SHARE), f"{simulated:.4g} F against {figure:.4g} F"
+    found = wiring.capacitors(text)
+    runs = {}
+    for node, (plus, minus) in wiring.NODES.items():
+        folder = tmp_path_factory.mktemp(f"wiring_{node}")
+        whole = simulated(text, plus, minus, ("wiring", "arrays"), folder / "whole")
+        arrays = simulated(text, plus, minus, ("arrays",), folder / "arrays")
+        runs[node] = (found, plus, minus, whole - arrays, arrays)
+    return runs
+
+
+@pytest.mark.parametrize("node", list(wiring.NODES))
+def test_wiring_matches_an_ac_run_less_the_drawn_array(wiring_runs, node):
+    found, plus, minus, measured, arrays = wiring_runs[node]
+    figure = wiring.differential(found, plus, minus)[0]
+    assert arrays > 0, f"no cap_cmim array between {plus} and {minus}"
+    assert agrees(measured, figure), f"{node}: {measured:.4g} F by ac against {figure:.4g} F read"
+
+
+def test_a_reading_that_doubles_each_coupling_fails_the_check(wiring_runs):
+    passed = [node for node, (found, plus, minus, measured, _) in wiring_runs.items()
+              if agrees(measured, doubled(found, plus, minus))]
+    assert not passed, f"the doubled reading passes at {', '.join(passed)}"
+
+
+@pytest.mark.parametrize("measured, inside", [(100e-15 + 2e-15 - 1e-18, True), (100e-15 + 2e-15 + 1e-18, False),
+                                              (100e-15 - 2e-15 - 1e-18, False), (500e-15 + 5e-15 - 1e-18, True),
+                                              (500e-15 + 5e-15 + 1e-18, False), (500e-15 - 5e-15 - 1e-18, False)])
+def test_wiring_tolerance_edges(measured, inside):
+    figure = 500e-15 if measured > 300e-15 else 100e-15
+    assert agrees(measured, figure) == inside

@@ -71,7 +71,7 @@ def test_array_holds_the_netlists_units(built):
     gds, sizing, index = built
     plan = caparray.differential_plan(sizing["capacitors"][f"CY{index}"]["differential_f"])
     units = list(gds.region(*tech.MIM).each())
-    assert len(units) == plan.cells == {1: 32, 2: 32}[index]
+    assert len(units) == plan.cells == {1: 32, 2: 24}[index]
     assert {(unit.bbox().width(), unit.bbox().height()) for unit in units} == {(plan.width, plan.length)}
 
 

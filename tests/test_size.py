@@ -34,6 +34,10 @@ BAD = {
     "fc missing":          without(SIZE, "--fc"),
     "gain above zero":     SIZE + ["--gain", "0.1"],
     "supply above budget": SIZE + ["--supply", "3.61e-3"],
+    "scale just below":    replaced(SIZE, "--scale", "0.799"),
+    "scale just above":    replaced(SIZE, "--scale", "1.251"),
+    "scale not a number":  replaced(SIZE, "--scale", "nan"),
+    "wiring file missing": replaced(SIZE, "--wiring", "none.toml"),
 }
 
 
@@ -80,8 +84,9 @@ def test_report_holds_every_device_and_capacitor(report):
 
 def test_report_meets_the_sizing_targets(report):
     predicted = report["predicted"]
-    assert predicted["gain_db"] == pytest.approx(design.GAIN_DB, abs=0.05)
-    assert predicted["f3db_mhz"] == pytest.approx(report["fc_hz"] / 1e6, rel=0.01)
+    assert predicted["gain_db"] == pytest.approx(report["targets"]["gain_db"], abs=0.05)
+    # The scale multiplies every node's capacitance but its devices' own.
+    assert predicted["f3db_mhz"] == pytest.approx(report["fc_hz"] / 1e6 / report["fold_back"]["scale"], rel=0.01)
     assert predicted["peaking_db"] < 0.1
     assert predicted["noise_hot_nv"] <= 24
     assert predicted["vint_headroom_corner_v"] <= 2.77

@@ -6,7 +6,9 @@
 This is the second simulation of the figures that ``arclad size`` predicts.
 The report's supply current is the core's, so the mirror's reference branch,
 the nominal IBIAS, is added to it before the comparison with the current
-drawn from VDD.
+drawn from VDD. The schematic holds the drawn arrays without the wiring and
+wells that the sizing folds back, so its f-3dB is held to the report's
+figure for the drawn arrays alone.
 """
 
 from arclad import InputError
@@ -27,7 +29,7 @@ def expected(report):
     """The report's figures at typical, with the mirror's branch in the supply current."""
     try:
         predicted = report["predicted"]
-        return {"f3db_mhz": predicted["f3db_mhz"], "gain_db": predicted["gain_db"],
+        return {"f3db_mhz": predicted["f3db_arrays_mhz"], "gain_db": predicted["gain_db"],
                 "noise_nv": predicted["noise_nv"], "vcm_v": report["vcm_v"],
                 "idd_ma": predicted["supply_ma"] + IBIAS * 1e3}
     except (KeyError, TypeError) as error:

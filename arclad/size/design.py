@@ -27,13 +27,13 @@ termination and the FDAI's own loss is its series resistance.
 """
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
 from arclad import InputError, tech
-from arclad.size import core, fdai, ladder, sense
+from arclad.size import core, fdai, ladder, sense, wiring_file
 from arclad.size.tables import CORNERS, DEVICE, TEMPERATURES, Table
 
 # ------------------------------------------------------------------------------
@@ -51,8 +51,11 @@ HEADROOM_OFFSET  = 0.05
 
 # The lowest gain that keeps the robustness case 50 mV above VCM, which
 # loses about 1.6 dB, three sigma of mismatch above the gain row, because
-# IIP3 rises as the gain falls (alpha study, Section 4).
+# IIP3 rises as the gain falls (alpha study, Section 4). With a wiring file
+# the sizing aims instead at GAIN_MID_DB on the extract, midway between the
+# common-mode cases, which the sense has narrowed to about 1.2 dB (DR24).
 GAIN_DB          = -2.1
+GAIN_MID_DB      = -2.0
 
 # The common-mode sense draws about 55 uA, and with it the block must stay
 # within the supply budget of 3.6 mA at 22 uA at every corner, so the core
@@ -77,6 +80,64 @@ FIT_LEAN_NONE    = np.ones(5)
 FIT_LEAN_OUTPUT  = np.array([0.3, 1.0, 1.0, 1.0, 3.0])
 
 
+@dataclass(frozen=True)
+class FoldBack:
+    """Wiring and wells of each array's node in F, taken off the fit, and the common scale."""
+
+    wiring: dict = field(default_factory=lambda: {name: 0.0 for name in core.CAPACITORS})
+    wells:  dict = field(default_factory=lambda: {name: 0.0 for name in core.CAPACITORS})
+    scale:  float = 1.0
+
+    def parasitic(self, name):
+        return self.wiring[name] + self.wells[name]
+
+    def drawn(self, fitted):
+        """The arrays to draw: each fitted array less its node's wiring and wells, then scaled.
+
+        An array that comes out at zero or below is kept as it is, so that a
+        study's point can report it, and the sizing refuses it (checked).
+        """
+        return {name: self.scale * (value - self.parasitic(name)) for name, value in fitted.items()}
+
+    def checked(self, arrays):
+        """ARRAYS, failing where a node's wiring and wells leave no array to draw."""
+        for name, value in arrays.items():
+            if value <= 0:
+                raise InputError(f"the wiring and wells of {name}, {self.parasitic(name) * 1e15:.1f} fF, "
+                                 f"leave no array of it to draw")
+        return arrays
+
+    def totals(self, arrays):
+        """Each node's whole capacitance: the drawn array with its wiring and wells."""
+        return {name: value + self.parasitic(name) for name, value in arrays.items()}
+
+
+def folded(wiring, scale):
+    """The fold-back of a wiring file at SCALE, and the typical gain that puts the extract at GAIN_MID_DB.
+
+    The extract's gain midway between the common-mode cases is the sizing's
+    typical gain plus the schematic's departure from it, the schematic's own
+    asymmetry between the cases and the extraction's offset midway, so the
+    typical target takes all three off GAIN_MID_DB.
+    """
+    names = wiring_file.NODES
+    fold = FoldBack(wiring={names[node]: wiring.nodes[node].wiring_ff * 1e-15 for node in names},
+                    wells={names[node]: wiring.nodes[node].wells_ff * 1e-15 for node in names},
+                    scale=scale)
+    return fold, GAIN_MID_DB - wiring.offset_mid_db - wiring.asymmetry_db - wiring.model_error_db
+
+
+def fold_of(report):
+    """The fold-back that a sizing report was made with."""
+    try:
+        capacitors = report["capacitors"]
+        return FoldBack(wiring={name: float(capacitors[name]["wiring_f"]) for name in core.CAPACITORS},
+                        wells={name: float(capacitors[name]["wells_f"]) for name in core.CAPACITORS},
+                        scale=float(report["fold_back"]["scale"]))
+    except (KeyError, TypeError, ValueError) as error:
+        raise InputError(f"the sizing report lacks its fold-back ({error})") from error
+
+
 @dataclass
 class Target:
     fc:              float
@@ -87,6 +148,7 @@ class Target:
     vint_max:        float = VINT_MAX
     noise_max:       float = NOISE_MAX
     divider:         float = sense.divider()
+    fold:            FoldBack = field(default_factory=FoldBack)
 
     @property
     def bias(self):
@@ -266,6 +328,7 @@ class Candidate:
     fit_error:    float
     vint:         float
     noise:        float
+    fitted:       dict = None
 
     def shortfall(self, target):
         return max(0.0, self.vint - target.vint_max) / target.vint_max \
@@ -273,19 +336,20 @@ class Candidate:
 
 
 def candidate(tables, unit_fingers, target, alpha=None, capacitors=None):
-    """The core at ALPHA, or at the alpha of the target gain, with CAPACITORS kept or fitted anew."""
+    """The core at ALPHA, or at the alpha of the target gain, with drawn CAPACITORS kept or fitted anew."""
     if alpha is None:
         alpha = solve_alpha(tables[TYPICAL], unit_fingers, target)
     sizes = sizes_for(unit_fingers, alpha, target.length, target.negative_length)
     state = core.solve(tables[TYPICAL], sizes, target.supply, bias=target.bias)
-    fit_error = None
+    fit_error = fitted = None
     if capacitors is None:
-        capacitors, fit_error = fit(state.points, target.fc)
+        fitted, fit_error = fit(state.points, target.fc)
+        capacitors = target.fold.drawn(fitted)
     headroom = core.solve(tables[HEADROOM_CORNER], sizes, target.supply * HEADROOM_SCALE,
                           bias=target.headroom_bias)
     hot = core.solve(tables[NOISE_CORNER], sizes, target.supply, bias=target.bias)
-    noise = core.Network(hot.points, capacitors, LOAD).noise(NOISE_HZ)
-    return Candidate(unit_fingers, sizes, state, capacitors, fit_error, headroom.nodes["VINT"], noise)
+    noise = core.Network(hot.points, target.fold.totals(capacitors), LOAD).noise(NOISE_HZ)
+    return Candidate(unit_fingers, sizes, state, capacitors, fit_error, headroom.nodes["VINT"], noise, fitted)
 
 
 def load_tables(folder=None):
@@ -312,11 +376,14 @@ def size(target, folder=None):
     chosen = chosen or best
     if chosen is None:
         raise InputError("no unit width between the table's limits meets the gain target")
+    target.fold.checked(chosen.capacitors)
     return report(tables, chosen, target)
 
 
 def report(tables, chosen, target):
     sizes, state, capacitors = chosen.sizes, chosen.state, chosen.capacitors
+    fold = target.fold
+    totals = fold.totals(capacitors)
     typical = tables[TYPICAL]
     conductances = core.port_conductances(state.points)
     devices = {}
@@ -334,11 +401,11 @@ def report(tables, chosen, target):
     corners = {}
     for (corner, temperature), table in tables.items():
         solved = core.solve(table, sizes, target.supply, bias=target.bias)
-        figures_here = figures(solved, capacitors)
+        figures_here = figures(solved, totals)
         figures_here["natural_cm_v"] = core.natural_common_mode(table, sizes, solved)
         corners[f"{corner}_{temperature}c"] = figures_here
 
-    typical_figures = figures(state, capacitors)
+    typical_figures = figures(state, totals)
     hot = core.solve(tables[NOISE_CORNER], sizes, target.supply, bias=target.bias)
     return {
         "block": "lpf5",
@@ -364,15 +431,19 @@ def report(tables, chosen, target):
         "inner_conductances_us": {node: value * 1e6
                                   for node, value in core.inner_conductances(state.points).items()},
         "capacitors": {name: {"differential_f": float(value),
-                              "between": f"{core.CAPACITORS[name]}P {core.CAPACITORS[name]}N"}
+                              "between": f"{core.CAPACITORS[name]}P {core.CAPACITORS[name]}N",
+                              "wiring_f": fold.wiring[name], "wells_f": fold.wells[name],
+                              "fitted_f": None if chosen.fitted is None else float(chosen.fitted[name])}
                        for name, value in capacitors.items()},
+        "fold_back": {"scale": fold.scale},
         "load_f": LOAD,
         "fit_error": chosen.fit_error,
         "predicted": {**typical_figures, "noise_hot_nv": chosen.noise * 1e9,
-                      "vint_headroom_corner_v": chosen.vint},
-        "fdai": {"1": fdai_figures(state.points, capacitors, target.fc, TYPICAL[1], True),
-                 "2": fdai_figures(state.points, capacitors, target.fc, TYPICAL[1], False),
-                 "1_hot": fdai_figures(hot.points, capacitors, target.fc, NOISE_CORNER[1], True)},
+                      "vint_headroom_corner_v": chosen.vint,
+                      "f3db_arrays_mhz": core.f3db(core.Network(state.points, capacitors, LOAD).gain) / 1e6},
+        "fdai": {"1": fdai_figures(state.points, totals, target.fc, TYPICAL[1], True),
+                 "2": fdai_figures(state.points, totals, target.fc, TYPICAL[1], False),
+                 "1_hot": fdai_figures(hot.points, totals, target.fc, NOISE_CORNER[1], True)},
         "devices": devices,
         "corners": corners,
         "sense": sense_report(target, state),

@@ -4,8 +4,9 @@
 """SPICE netlist of the sized core, both halves and the replica.
 
 The p half's nodes end in P and the n half's in N. XC of each half is the
-output, OUTP or OUTN. The capacitors are ideal, which the sizing
-cross-check allows and a signed-off block does not.
+output, OUTP or OUTN. Each capacitor is ideal and holds its drawn array
+with the node's wiring and wells, which the sizing cross-check allows and
+a signed-off block does not.
 """
 
 from arclad import InputError
@@ -18,6 +19,11 @@ OUTPUTS = {"XCP": "OUTP", "XCN": "OUTN"}
 def node(name, half):
     full = core.half_node(name, half)
     return OUTPUTS.get(full, full)
+
+
+def whole(capacitor):
+    """A sizing report's array with its node's wiring and wells, in F."""
+    return float(capacitor["differential_f"]) + float(capacitor["wiring_f"]) + float(capacitor["wells_f"])
 
 
 def core_netlist(report, name="lpf5_core", flat=False):
@@ -38,7 +44,7 @@ def core_netlist(report, name="lpf5_core", flat=False):
                     "nf": int(size["nf"]),
                 })
         elements = [{"name": capacitor, "plus": node(inner, "P"), "minus": node(inner, "N"),
-                     "value": f"{float(capacitors[capacitor]['differential_f']):.6g}"}
+                     "value": f"{whole(capacitors[capacitor]):.6g}"}
                     for capacitor, inner in core.CAPACITORS.items()]
         fc = report["fc_hz"]
     except (KeyError, TypeError, ValueError) as error:

@@ -87,7 +87,7 @@ def target_of(report):
     """The sizing target of REPORT, so that a point differs from it in alpha alone."""
     try:
         return design.Target(fc=float(report["fc_hz"]), gain_db=float(report["targets"]["gain_db"]),
-                             supply=float(report["targets"]["supply_ma"]) * 1e-3)
+                             supply=float(report["targets"]["supply_ma"]) * 1e-3, fold=design.fold_of(report))
     except (KeyError, TypeError, ValueError) as error:
         raise InputError(f"the sizing report lacks its targets ({error})") from error
 

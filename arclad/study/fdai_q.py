@@ -49,7 +49,7 @@ CORNER      = ("tt", 27)
 LOW_HZ      = 1e6
 HIGH_HZ     = 20e6
 FINGERS     = (0, 2, 4, 6, 8, 10, 12, 13, 14, 15, 16, 20, 24)
-TEST_POINTS = (4, 9, 13)
+TEST_POINTS = (4, 9, 12)
 
 # Tolerances at the design point, relative. The analysis behind each is in
 # the FDAI study report, Section 4.

@@ -87,7 +87,7 @@ The rule values that the generators use are in `arclad/tech.py`, each under its 
 
 ### 3.1 Method
 
-`arclad size fdai --fc 20e6 --order 5 --proto butterworth` sizes the filter core from the device tables and writes the sizing report `build/lpf5.json`. `make size` runs it with `--fc 19.76e6`, and `make all` runs it too. The aim of 1.2 % below 20 MHz puts the extracted f−3dB of every sign-off corner about 1 % inside the row’s window until the wiring is folded back into the sizing (DR18, DR25). The report holds every device (model, w, l, nf, finger width, current, gm, gds), every capacitor as a differential value, GA, GB and GC, alpha, the unit current, VCM, the predicted figures at typical, the FDAI figures of equations (1) to (6), and the gain, f−3dB, peaking, noise, VINT and VCM at each corner of the tables.
+`arclad size fdai --fc 20e6 --order 5 --proto butterworth` sizes the filter core from the device tables and writes the sizing report `build/lpf5.json`. `make size` runs it with `--wiring data/lpf5_wiring.toml --scale 1.046`, and `make all` runs it too. The wiring file holds what extraction adds to the block (Section 5.9), and the sizing folds it back, so that the extracted f−3dB with the wells sits at 19.9 MHz at typical and the extracted gain midway between the common-mode cases at −2.0 dB (DR18, DR23, DR24). The report holds every device (model, w, l, nf, finger width, current, gm, gds), every capacitor as a differential value with its node's wiring, wells and fitted value, the fold-back's scale and gain offsets, GA, GB and GC, alpha, the unit current, VCM, the predicted figures at typical, the FDAI figures of equations (1) to (6), and the gain, f−3dB, peaking, noise, VINT and VCM at each corner of the tables.
 
 The core is the device table of arclad architecture, Section 1.2, with the common-mode sense of Section 5.8 on the gates of M3, M7, M11 and MR3. M2, M4, M6, M8, Md and M11 are unit devices and M3 and M7 are two units. M1, M5 and M9 are alpha units wide and 0.4 µm long, which lowers VINT as the design review asks (DR8). Every other device is 0.5 µm long, and every finger is at most 10 µm wide, the edge of the model's range. The replica is one stack of three diode-connected devices from VINT, copies of M1, M2 and M3 at a quarter of their unit current and at their current density, whose lowest node is VCM. Each device has its bulk on its own source.
 
@@ -95,8 +95,8 @@ The sizing runs in the steps below.
 
 1. The header current of 3.12 mA is split into twelve unit currents and a replica of a quarter unit. At 22 µA of IBIAS this becomes 3.43 mA. The common-mode sense draws about 55 µA besides, and the block keeps the supply budget of 3.6 mA at 22 µA with it (DR14, DR26).
 2. The DC state is solved from the tables, with the header as an ideal current source. Every core device is diode or cross-diode connected at DC, so its source-gate voltage follows from its current. Md and M11 are read from the tables at their source-drain voltage. The sense is ideal here: VB is the divider's share of VINT, 0.0285, on M3, M7 and MR3, with the input's offset from VCM added on M3 and M7, and half of it on M11.
-3. For each unit width, alpha is solved so that the DC gain at typical is −2.1 dB. IIP3 rises as the gain falls, and 50 mV of input common-mode error above VCM costs about 1.6 dB, so −2.1 dB is the lowest gain that keeps that case three sigma of mismatch above the −4 dB row (the alpha study, Section 4). The port conductances are GA = gm_d + gm2 − gm1, GB = gm4 + gm6 − gm5 and GC = gm11 + gm8 − gm9, each with the gds of its three devices.
-4. The five differential capacitors are fitted so that the response of the whole small-signal network of both halves is the Butterworth response at fc. The network holds the device capacitances, gds and the 1 pF load on each output. The unequal-termination prototype of `arclad.size.ladder` with RL/RS = GA/GC is the starting point. GB is a loss at the inner port, which the prototype does not hold and the fit does. The fit works in dB and pulls each capacitor weakly towards the prototype, because a doubly terminated ladder holds its response within 1e-5 dB along a whole family of element values. With the loss at port B the fit has two mirror solutions, one with C1 small and one with C5 small. The sizing keeps the one with the larger C5, so that the load and the wiring to the output pins change the node that holds the most capacitance of its own.
+3. For each unit width, alpha is solved so that the DC gain at typical meets the target. With a wiring file, the target is −2.0 dB less the extract's gain offset midway between the common-mode cases, the schematic's own asymmetry between those cases and the schematic's departure from the sizing at typical, all three read from the file. That is −2.78 dB at present. Without a wiring file it is −2.1 dB, the lowest gain that kept the case 50 mV above VCM three sigma of mismatch above the −4 dB row before the common-mode sense (the alpha study, Section 4). The port conductances are GA = gm_d + gm2 − gm1, GB = gm4 + gm6 − gm5 and GC = gm11 + gm8 − gm9, each with the gds of its three devices.
+4. The five differential capacitors are fitted so that the response of the whole small-signal network of both halves is the Butterworth response at fc. The network holds the device capacitances, gds and the 1 pF load on each output. The unequal-termination prototype of `arclad.size.ladder` with RL/RS = GA/GC is the starting point. GB is a loss at the inner port, which the prototype does not hold and the fit does. The fit works in dB and pulls each capacitor weakly towards the prototype, because a doubly terminated ladder holds its response within 1e-5 dB along a whole family of element values. With the loss at port B the fit has two mirror solutions, one with C1 small and one with C5 small. The sizing keeps the one with the larger C5, so that the load and the wiring to the output pins change the node that holds the most capacitance of its own. Each node's wiring and wells from the wiring file are then taken off its fitted capacitor, and the five arrays are multiplied by one common scale, which puts the extract at 19.9 MHz. The scale was found by extract-and-simulate rounds (the filter layout's datasheet, Section 12.2). The sizing stops when a node's wiring and wells leave no array to draw.
 5. The narrowest unit that holds VINT at 2.77 V or less at ss and 0 °C, with 22 µA of IBIAS and the input 50 mV above VCM, and the input-referred noise at 1 MHz and 80 °C at 24 nV/√Hz or less is kept. VB lifts VINT one for one, and with the sense VINT follows the input, so the headroom is won across the whole stack at fixed gm ratios (DR26). The search runs from 4 to 40 fingers of 10 µm in steps of two, because each FDAI draws its pairs in units of two fingers. Where no unit meets both, the report keeps the one with the least shortfall and marks the target as not met.
 
 In the filter, M1 carries the current of Md as well as of M2, so gm1 exceeds gm2 and equation (4) taken with the whole of M1 is negative. The port's net conductance is the source termination of the ladder, and the FDAI's own loss is its series resistance. The report therefore gives Q both as 2πfc·L/Rs (`q_series`) and by equation (4) with the whole of M1 (`q_eq4_port`).
@@ -116,39 +116,41 @@ Each row gives Vsg, gm, gds, the gate-source, gate-drain and drain-well capacita
 
 ### 3.3 Design point
 
-The design point below is the report of `make size` on the committed tables.
+The design point below is the report of `make size` on the committed tables and the committed wiring file.
 
 | Figure | Value |
 |--------|-------|
-| unit | 28 fingers of 10 µm by 0.5 µm, 252 µA |
-| alpha (W1/W2) | 0.880, M1 26 fingers of 9.475 µm by 0.4 µm |
-| GA, GB, GC | 1094, 1080, 1094 µS |
-| C1, Cy1/2, C3, Cy2/2, C5 (differential) | 1.15, 27.58, 11.57, 23.05, 7.66 pF, 71.0 pF in all |
-| L of FDAI 1 and 2, equation (1) | 8.6 µH and 7.2 µH per half |
-| DC gain, f−3dB, peaking at typical | −2.10 dB, 19.73 MHz, 0.002 dB |
-| noise at 1 MHz, typical and 80 °C | 15.8 and 17.8 nV/√Hz |
-| VB at typical | 68.4 mV |
-| VINT at typical, and at ss, 0 °C, 22 µA and +50 mV | 2.401 V and 2.754 V |
-| VCM at typical | 0.831 V, 2.9 mV below the natural input common mode |
+| unit | 28 fingers of 10 µm by 0.5 µm, 251 µA |
+| alpha (W1/W2) | 0.833, M1 24 fingers of 9.715 µm by 0.4 µm |
+| GA, GB, GC | 1183, 1169, 1183 µS |
+| C1, Cy1/2, C3, Cy2/2, C5 drawn (differential) | 0.96, 25.34, 12.49, 21.11, 8.17 pF, 68.1 pF in all |
+| C1, Cy1/2, C3, Cy2/2, C5 fitted | 1.30, 25.00, 12.48, 20.90, 8.29 pF |
+| L of FDAI 1 and 2, equation (1) | 8.1 µH and 6.8 µH per half |
+| DC gain, f−3dB, peaking at typical, with wiring and wells | −2.78 dB, 19.17 MHz, 0.000 dB |
+| f−3dB at typical with the drawn arrays alone | 19.96 MHz |
+| noise at 1 MHz, typical and 80 °C | 16.1 and 18.1 nV/√Hz |
+| VB at typical | 68.6 mV |
+| VINT at typical, and at ss, 0 °C, 22 µA and +50 mV | 2.408 V and 2.761 V |
+| VCM at typical | 0.831 V, 3.2 mV below the natural input common mode |
 
-The negative-Gm devices M1, M5 and M9 have an even finger count, because each FDAI cell draws half of one. Across the nine corners of the tables, f−3dB runs from 17.8 MHz (ss, 80 °C) to 21.0 MHz (ff, 0 °C), the gain from −2.39 dB to −1.62 dB and the peaking stays at 0.11 dB or less, with the capacitors at their typical value. Those corners are MOS corners at fixed header current, not the supply corners of the specification, which the filter's benches will run.
+The negative-Gm devices M1, M5 and M9 have an even finger count, because each FDAI cell draws half of one. Across the nine corners of the tables, with wiring and wells, f−3dB runs from 17.3 MHz (ss, 80 °C) to 20.4 MHz (ff, 0 °C), the gain from −3.06 dB to −2.33 dB and the peaking stays at 0.09 dB or less, with the capacitors at their typical value. Those corners are MOS corners at fixed header current, not the supply corners of the specification, which the filter's benches run.
 
 ### 3.4 Cross-check
 
-`arclad.size.check` renders the sized core with kit transistors, ideal capacitors, an ideal header current and an ideal sense, VB as the report's share of VINT, runs ngspice at one corner, and compares its figures with the report. The port conductances are measured at 1 kHz with YA and YB of the two halves shorted for AC through 1 F, which cuts each FDAI's coupling between its ports. pytest runs it at typical and at ss and 0 °C. The tolerances and the figures of the run at typical are listed below.
+`arclad.size.check` renders the sized core with kit transistors, ideal capacitors that hold each drawn array with its node's wiring and wells, an ideal header current and an ideal sense, VB as the report's share of VINT, runs ngspice at one corner, and compares its figures with the report. The port conductances are measured at 1 kHz with YA and YB of the two halves shorted for AC through 1 F, which cuts each FDAI's coupling between its ports. pytest runs it at typical and at ss and 0 °C. The tolerances and the figures of the run at typical are listed below.
 
 | Figure | Report | ngspice | Tolerance |
 |--------|--------|---------|-----------|
-| GA, GB, GC | 1093.7, 1080.0, 1093.7 µS | 1086.3, 1072.6, 1086.3 µS | 2 % |
-| DC gain | −2.099 dB | −2.052 dB | 0.1 dB |
-| VCM | 0.8314 V | 0.8307 V | 5 mV |
-| VCM below the natural common mode | 2.89 mV | 3.00 mV | 2 mV |
-| VINT | 2.4008 V | 2.4002 V | 10 mV |
+| GA, GB, GC | 1183.2, 1168.6, 1183.2 µS | 1176.7, 1162.1, 1176.7 µS | 2 % |
+| DC gain | −2.778 dB | −2.746 dB | 0.1 dB |
+| VCM | 0.8312 V | 0.8307 V | 5 mV |
+| VCM below the natural common mode | 3.21 mV | 3.22 mV | 2 mV |
+| VINT | 2.4079 V | 2.4073 V | 10 mV |
 | header against branch currents | 3.120 mA | 3.120 mA | 0.5 % |
-| f−3dB | 19.73 MHz | 19.95 MHz | 2 % |
-| noise at 1 MHz | 15.82 nV/√Hz | 16.12 nV/√Hz | 5 % |
+| f−3dB | 19.17 MHz | 19.37 MHz | 2 % |
+| noise at 1 MHz | 16.10 nV/√Hz | 16.40 nV/√Hz | 5 % |
 
-The f−3dB of ngspice is 1.08 % above the report's, because the network takes each device's capacitances as reciprocal and leaves out the model's transcapacitances. The n-well capacitances of the layout are not in the sizing, and the extracted netlist of the block will show them.
+The f−3dB of ngspice is 1.03 % above the report's, because the network takes each device's capacitances as reciprocal and leaves out the model's transcapacitances.
 
 ## 4 FDAI
 
@@ -250,7 +252,7 @@ The netlist also declares the dummy fingers that the layout draws at the ends of
 
 The layout follows the floorplan of arclad architecture, Section 1.5. The header with MB and the VCM replica lies on the top edge, with the common-mode sense's resistors right of it and its devices in a band of two rows below it, then Md, M1 and C1, FDAI 1 in its ring, M5 and C3, FDAI 2 in its ring, and M9, M11 and C5 at the bottom edge, each centred on the vertical axis with the p half on the left. M1, M5 and M9 are cross-coupled quads, Md and M11 split-well interdigitated pairs, and C1, C3 and C5 differential arrays. The X nets run on a channel of Metal4 and Metal5 at each side, and VINT, VSS and VG11 on lanes of TopMetal2 down the axis. VCM runs from the top edge to the sense, and VG3 from the sense down a line of Metal3 outside the input line of the p side to the G port of each FDAI. Every port is labelled once, on metal in the top cell, and VINT and VCM are labelled on their lanes. FDAI 1 and FDAI 2, Md, M11 and the three quads are flat cells of their own, placed once each and labelled with the block's nets in their own cells for the layout check. The sign-off reads the net labels of the top cell alone, so those labels make no pin, and everything else is flat in the top cell.
 
-`make build/extracted/lpf5.spice` writes the extracted netlist with `signoff extract`. tests/test_extracted.py runs the benches on it: the three supply drops at `vhigh_22u` must add up to less than 20 mV (`arclad.bench.drops`), the VINT drop must lie within 30 % of a hand calculation, VCM within 20 mV of the schematic's at typical, and the mirror error at tt and `ss_cold_low` within the schematic's range widened by 1 %. It also compares the differential wiring capacitance of `arclad.bench.wiring` at XA with an ac run of the extracted resistors and capacitors alone.
+`make build/extracted/lpf5.spice` writes the extracted netlist with `signoff extract`. tests/test_extracted.py runs the benches on it: the three supply drops at `vhigh_22u` must add up to less than 20 mV (`arclad.bench.drops`), the VINT drop must lie within 30 % of a hand calculation, VCM within 20 mV of the schematic's at typical, and the mirror error at tt and `ss_cold_low` within the schematic's range widened by 1 %. It also compares the differential wiring capacitance of `arclad.bench.wiring` at each of XA, XB, XC, YA and YB with an ac run at 1 MHz of the extract with the MOS removed, less an ac run of the drawn arrays alone, within 1 % or 2 fF (DR21). A copy of the reading that counts each coupling between the halves twice must fail that comparison.
 
 ### 5.3 Benches
 
@@ -267,7 +269,7 @@ The ac bench's post script, `python3 -m arclad.bench.response`, reads its sweep 
 
 ### 5.4 Tests
 
-tests/test_block.py compares the schematic at typical with the sizing report (f−3dB within 3 %, gain within 0.2 dB, noise within 5 %, VCM within 5 mV, supply current within 2 % of the report's core current plus IBIAS). It also holds VCM within 10 mV of the natural input common mode, the header current to the branch currents, the header's headroom at mos_ss, 0 °C and 2.97 V at 0.2 V or more, and the supply current within 3.6 mA at 22 µA at the seven corners and at mos_ff, 3.63 V.
+tests/test_block.py compares the schematic at typical with the sizing report (f−3dB within 3 % of the report's figure for the drawn arrays alone, gain within 0.2 dB, noise within 5 %, VCM within 5 mV, supply current within 2 % of the report's core current plus IBIAS). It also holds VCM within 10 mV of the natural input common mode, the header current to the branch currents, the header's headroom at mos_ss, 0 °C and 2.97 V at 0.2 V or more, and the supply current within 3.6 mA at 22 µA at the seven corners and at mos_ff, 3.63 V.
 
 tests/test_wake.py tests the wake reading on synthetic waveforms and reads the typical run a second time, cycle by cycle. It holds the header's gate capacitance at 5 pF or less at mos_ss, 0 °C and 2.97 V, at 20 µA and 22 µA (DR9), and fails there when the sleep operating point falls to ngspice's transient fallback.
 
@@ -290,7 +292,7 @@ tests/test_iip3.py holds the IIP3 reading against the closed form of a cubic, fo
 | `hot_18u_cm_up`, `hot_18u_cm_down` | tt, 3.3 V, 80 °C | IBIAS 18 µA, input common mode 50 mV above or below VCM | the common-mode sense at the lowest f−3dB (DR25, DR26) |
 | `ff_cold_high_22u_cm_up`, `ff_cold_high_22u_cm_down` | ff, 3.63 V, 0 °C | IBIAS 22 µA, input common mode 50 mV above or below VCM | the common-mode sense at the highest f−3dB (DR25, DR26) |
 
-`make corners` runs the four benches once at the seven corners at 18 µA and 22 µA, at the kept corners, at the crossings of arclad architecture (Section 3.1) and at the slow cold low crossing with 22 µA and the input 50 mV above VCM (DR26), from `benches/corners.toml`. Every binding row holds at each of them apart from the two MIM crossings of DR7, at mos_ff, 0 °C with `cap_bcs` and at mos_ss, 80 °C with `cap_wcs`, which stay in `signoff/pending`. The stretch row of IIP3 is printed at each and met at none. The target runs every corner and then fails where any row is missed, so it fails on those two.
+`make corners` runs the four benches once at the seven corners at 18 µA and 22 µA, at the kept corners, at the crossings of arclad architecture (Section 3.1), the two slow hot ones at 18 µA of DR20 among them, and at the slow cold low crossing with 22 µA and the input 50 mV above VCM (DR26), from `benches/corners.toml`. Every binding row holds at each of them apart from the two MIM crossings of DR7, at mos_ff, 0 °C with `cap_bcs` and at mos_ss, 80 °C with `cap_wcs`, and the slow hot crossings at 18 µA of DR20, which stay in `signoff/pending`. The stretch row of IIP3 is printed at each and met at none. The target runs every corner and then fails where any row is missed, so it fails on those.
 
 ### 5.6 Sleep
 
@@ -298,13 +300,21 @@ With SLEEP high and IBIAS off, the block draws 23.0 nA at its worst, at mos_ff, 
 
 ### 5.7 Linearity
 
-The in-band IIP3 is +4.87 dBm at typical on the schematic and +2.27 dBm at worst on the extract, against the stretch row's +10 dBm (the filter schematic's datasheet, Section 7, and the filter layout's datasheet, Section 11.2). `make study-alpha` sweeps alpha from 0.6 to 1.4 at fixed capacitors and with the ladder re-sized, and runs the sizing's other freedoms one at a time. The gain rises and IIP3 falls with alpha, as in the source paper's Fig. 7, and the target fails when either run breaks that trend. Every change that raises IIP3 also lowers the gain at the robustness case 50 mV above VCM or raises VINT at mos_ss and 0 °C beyond its budget, so the stretch row is out of reach and stays in `signoff/pending` with its figure. The alpha study report gives the runs and the choice of the gain target.
+The in-band IIP3 is +5.80 dBm at typical on the schematic and +5.17 dBm on the extract, and +3.26 dBm at worst on the extract, at `hot_18u_cm_down`, against the stretch row's +10 dBm (the filter layout's datasheet, Section 12.3). `make study-alpha` sweeps alpha from 0.6 to 1.4 at fixed capacitors and with the ladder re-sized, and runs the sizing's other freedoms one at a time. The gain rises and IIP3 falls with alpha, as in the source paper's Fig. 7, and the target fails when either run breaks that trend. Every change that raises IIP3 also lowers the gain at the robustness case 50 mV above VCM or raises VINT at mos_ss and 0 °C beyond its budget, so the stretch row is out of reach and stays in `signoff/pending` with its figure. The alpha study report gives the runs and the choice of the gain target.
 
 ### 5.8 Common-mode sense
 
 The sense in `lpf5` holds the gates of M3 and M7 of both halves at VB plus the input common mode's offset from VCM, and the gates of M11 at VCM plus half of it, so that gain and f−3dB hold with the input 50 mV away from VCM (arclad architecture, Section 1.2, DR25 and DR26). VB is 0.0285 of VINT, the tap of a divider of `rhigh` bars, and it also feeds MR3, so that VCM stays at the natural input common mode. A differential difference amplifier of `sg13_hv_pmos` pairs and an `sg13_hv_nmos` mirror drives VG3 through a follower, and four equal resistors set VG11. Its bias comes from the IBIAS line through a line of its own, and in sleep every branch is off. `arclad.size.sense` holds its devices and resistors, and the filter schematic's datasheet, Section 12, gives them with their bias.
 
 `make study-sense`, which `make test` runs, runs `benches/sense.sp` on the schematic and on a copy without the sense, sweeps the input common mode from −100 mV to +100 mV at typical, `hot_18u` and `ff_cold_high_22u`, and writes `build/study/sense/`. It fails when the simulated path gain of VG3 or VG11 lies more than 10 % from its hand calculation from the operating point, or when the sense's error budget exceeds 6 mV. The budget adds the largest error at zero offset over the sign-off corners, the largest change of the error at ±50 mV, and three sigma of the error over 40 mismatch samples at typical. tests/test_sense.py holds the study's reading, with budgets just inside and past the limit, worst cases in both orders, and missing or garbled inputs. The common-mode sense study gives the runs.
+
+### 5.9 Fold-back
+
+`make wiring` writes the wiring file `data/lpf5_wiring.toml` from the built block with `arclad.bench.foldback`. It is committed with its generator and says so. For each of XA, XB, XC, YA and YB it holds the differential capacitance that extraction adds, the coupling between the halves plus each half's capacitance to the other nets in series, and the n-well junctions of the node. `arclad.bench.wells` reads each drawn well of `build/lpf5.gds` with its area, perimeter and net, and gives its junction by the kit's isolation-box junction `ddnwpsub` at the node's level in an operating point of the extract at typical (`benches/levels.sp`). The file also holds the DC gain of the ac bench on the schematic and on the extract at typical, `cm_up` and `cm_down`, the typical gain that the sizing report predicted, and the extract's f−3dB at typical without and with one kit junction for each drawn well. tests/test_wells.py holds one well's junction against an ngspice ac run of the kit junction within 2 %.
+
+`make check-wiring`, which `make test` runs, writes the file afresh from the built block into `build/wiring/fresh.toml` and compares the committed one with it. It fails when a node's wiring or wells differ by more than 10 % or 20 fF, whichever is larger, when the gain offset at typical differs by more than 0.1 dB, when the extract's f−3dB with the wells lies outside 19.75 to 20.05 MHz, or when its gain midway between `cm_up` and `cm_down` lies outside −2.15 to −1.85 dB. tests/test_fold_back.py holds these limits, the reading of the file and the sizing's fold-back.
+
+`make study-extract` runs what the sign-off does not. The ac, noise and wake benches run on the extract and on a copy with one kit junction for each drawn well at tt, `hot_18u`, `ff_cold_high_22u`, `cm_up` and `cm_down`, and the study fails when a binding row of those benches misses on the copy. The ac bench also runs at `hot`, `cm_up` and `cm_down` with every extracted resistor scaled by 0.8 and by 1.4, the bound of sheet resistance and temperature (DR24). It runs outside `make test`, and the filter layout's datasheet, Section 12, gives its figures.
 
 ## 6 Set-up and use
 
@@ -314,11 +324,11 @@ The command below installs the package and runs the main job, which builds every
 
     make install signoff CELL=lpf5
 
-The command below runs the tests. It installs the package first where `make install` has not been run, builds every cell, runs the FDAI study and the alpha study, the layout check, the transient check of f−3dB and the power-sweep check of IIP3, runs pytest and the sign-off, prints `signoff/pending`, and fails when the verdict is FAIL or ERROR.
+The command below runs the tests. It installs the package first where `make install` has not been run, builds every cell, runs the FDAI study, the alpha study and the common-mode sense study, the layout check, the staleness check of the wiring file, the transient check of f−3dB and the power-sweep check of IIP3, runs pytest and the sign-off, prints `signoff/pending`, and fails when the verdict is FAIL or ERROR.
 
     make test
 
-`make all` builds the cells, the sizing report, the FDAI and the filter's layout and netlist alone. `make corners` runs the filter's benches at the IBIAS corners and crossings. `make study-alpha` and `make study-sense` run the alpha study and the common-mode sense study with `JOBS` ngspice runs at once, two unless set. `make tables` writes the device tables again. `.ci/run` installs what it needs and runs `make test`.
+`make all` builds the cells, the sizing report, the FDAI and the filter's layout and netlist alone. `make corners` runs the filter's benches at the IBIAS corners and crossings. `make study-alpha`, `make study-sense` and `make study-extract` run the alpha study, the common-mode sense study and the extract's study with `JOBS` ngspice runs at once, two unless set. `make tables` writes the device tables again, and `make wiring` the wiring file, one round of the fold-back each time. `.ci/run` installs what it needs and runs `make test`.
 
 ## 7 Sign-off
 
@@ -334,6 +344,8 @@ The configuration lists the planted faults below, each with the cell that it edi
 | m1_wide | widens M1 of both halves of the filter, schematic and layout, to twice the width of M2 | `lpf5` | peaking on the extracted netlist (`spec:peaking`) |
 | cy_half | halves CY1 and CY2 of the filter, schematic and layout | `lpf5` | f−3dB on the extracted netlist (`spec:f3db`) |
 
+The kit's Magic extraction deck gives no capacitance from an n-well to the substrate, so the extracted netlist that the sign-off simulates leaves out the wells of every PMOS, about 133 fF differential at each X node and 152 fF at each Y node (DR23). The sizing folds the wells back, and `make study-extract` stands in for them. It runs the ac, noise and wake benches on a copy of the extract with one kit junction for each drawn well at tt, `hot_18u`, `ff_cold_high_22u`, `cm_up` and `cm_down`, and fails when a binding row misses there. `make check-wiring` holds the extract's f−3dB with the wells at typical within 19.75 to 20.05 MHz on every run of `make test`.
+
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`, the one list of unmet figures and of what is not built yet.
 
 ## 8 Repository
@@ -345,7 +357,7 @@ The folders are listed below.
 | `arclad/` | the package: `tech`, `prim`, `size`, `block`, `bench`, `check`, `study`, `spice`, `cli` |
 | `arclad/templates/` | jinja2 SPICE templates |
 | `benches/` | ngspice benches of the filter and the studies, and the corners run once outside sign-off |
-| `data/` | operating-point tables of `sg13_hv_pmos`, written by `make tables` |
+| `data/` | operating-point tables of `sg13_hv_pmos`, written by `make tables`, and the wiring file, written by `make wiring` |
 | `signoff/` | `lpf5.toml`, the specification `lpf5.limits.toml`, `pending` |
 | `tests/` | pytest, `tests/cases/` (own inputs and the scripts that draw the layout and block cases), `tests/faults/` (planted faults) |
 | `doc/` | design review table, FDAI study report, filter schematic datasheet, alpha study report |

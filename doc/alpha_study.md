@@ -115,7 +115,7 @@ The best figure is +6.53 dBm at typical. `signoff/pending` lists the row with th
 
 ## 6 Sizing and IIP3 at the corners
 
-`make size` now writes the sizing of the first row of Section 5, with the gain target at −2.1 dB. The figures of the chosen sizing against the first sizing are listed below, all at typical unless named.
+`make size` wrote the sizing of the first row of Section 5, with the gain target at −2.1 dB, until the fold-back of the wiring file. The fold-back now aims the extract's gain at −2.0 dB midway between the common-mode cases, which puts the schematic's typical gain at −2.78 dB (the filter layout's datasheet, Section 12.2). The figures of the chosen sizing against the first sizing are listed below, all at typical unless named.
 
 | Figure | First sizing | Sizing |
 |--------|--------------|--------|

@@ -4,7 +4,7 @@
 
 This report gives the Q of the first floating differential active inductor (FDAI) of `lpf5` against the width W1 of its negative-Gm cell at fixed W2, and its noise against equations (5) and (6). It follows arclad architecture, Section 3.4, and A Fifth-Order 20-MHz Transistorized-LC-Ladder LPF, Section II (equations (1) to (6) and Fig. 4).
 
-Every figure below comes from one run, `make study-q` on a clean clone of commit 37a26a8, with the sizing report of `make size` at the same commit. The run writes `build/study/q_w1.csv` and prints the noise figures. It took 2.95 s of wall time and 4.1 s of CPU. The sizing has changed since that commit, with its gain target moved from −2.5 dB to −2.0 dB and then to −2.1 dB, and W1 now at 9 fingers of 9.04 µm. `make test` runs the study on the new sizing and holds its design point to the tolerances of Section 4, but the figures of this report were not made again.
+Every figure below comes from one run, `make study-q` on a clean clone of commit 37a26a8, with the sizing report of `make size` at the same commit. The run writes `build/study/q_w1.csv` and prints the noise figures. It took 2.95 s of wall time and 4.1 s of CPU. The sizing has changed since that commit, with its gain target moved from −2.5 dB to −2.0 dB, then to −2.1 dB, and then to the fold-back's −2.78 dB, and W1 now at 12 fingers of 9.715 µm. `make test` runs the study on the new sizing and holds its design point to the tolerances of Section 4, but the figures of this report were not made again.
 
 ## 2 Design point
 

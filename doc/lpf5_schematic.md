@@ -2,7 +2,7 @@
 
 ## 1 Scope
 
-This datasheet gives the schematic of `lpf5`, the fifth-order filter of arclad architecture (Sections 1.1 to 1.4), at the sizing of `make size`. That sizing aims at fc = 19.76 MHz, 1.2 % below 20 MHz, so that the extracted f−3dB of every sign-off corner stands about 1 % inside the row's window until the wiring is folded back into the sizing (DR18 and DR25). Its gain target is −2.1 dB (the alpha study, Section 4). The schematic declares the dummy fingers of the layout, and the filter layout's datasheet gives the extracted block. It follows arclad architecture, Sections 3.1 to 3.3 and 3.5, and the design review cases DR1, DR3, DR5, DR7, DR8, DR9, DR11, DR14, DR15, DR25 and DR26.
+This datasheet gives the schematic of `lpf5`, the fifth-order filter of arclad architecture (Sections 1.1 to 1.4), at the sizing of commit c72f39d. That sizing aimed at fc = 19.76 MHz, 1.2 % below 20 MHz, so that the extracted f−3dB of every sign-off corner stood about 1 % inside the row's window before the wiring was folded back into the sizing (DR18 and DR25). Its gain target was −2.1 dB (the alpha study, Section 4). `make size` now folds the wiring file back (README, Section 5.9), which lowers the schematic's gain by about 0.7 dB, and the filter layout's datasheet, Section 12.3, gives the schematic's figures of that sizing at the sign-off corners beside the extract's. The schematic declares the dummy fingers of the layout, and the filter layout's datasheet gives the extracted block. It follows arclad architecture, Sections 3.1 to 3.3 and 3.5, and the design review cases DR1, DR3, DR5, DR7, DR8, DR9, DR11, DR14, DR15, DR25 and DR26.
 
 Sections 3 and 5 to 10 give the design at commit c72f39d, and say so where they quote a run of an earlier sizing. Sections 5 to 7 and the table of Section 9 at the corners come from `make corners` on that commit. That target runs `signoff sim benches/corners.toml BENCH --schematic --corner NAME --samples 0` for the ac, noise, wake and iip3 benches at each corner of `benches/corners.toml` and of `signoff/lpf5.toml`, which it includes, and writes each run's output to `build/corners/`. Section 3 is the output of `arclad build lpf5` on the sizing report of that commit, and Section 8 compares that report with the runs of `make corners` at tt. Section 10 is the output of `make xcheck-f3db` at that commit. MH's operating point at `ss_cold_low` in Section 6, and the sleep current by device and the second readings of the wake bench in Section 9, come from `benches/operating.sp`, `benches/leakage.sp` and the wake bench run by `arclad.bench.run` on the netlist of that commit. The figures of Section 2 come from the ac and wake benches run the same way on copies of the netlist of the first sizing, whose gain target was −2.0 dB, with the length of MH and MB changed, and were not run again on the present sizing. The fault ranges of Section 11 were read on the first schematic and were not run again either. Section 12 names its own runs. No figure here is from an extracted netlist.
 
