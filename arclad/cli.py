@@ -57,7 +57,7 @@ def parser():
     fdai.add_argument("--fc", type=float, required=True, help="-3 dB frequency in Hz")
     fdai.add_argument("--order", type=int, default=5, help="filter order, 5")
     fdai.add_argument("--proto", default="butterworth", help="prototype, butterworth")
-    fdai.add_argument("--gain", type=float, default=None, help="DC gain in dB at typical, -2.1 unless given")
+    fdai.add_argument("--gain", type=float, default=None, help="DC gain in dB at typical, from the wiring file or else -2.1 unless given")
     fdai.add_argument("--supply", type=float, help="core and replica current in A, the sizing's own unless given")
     fdai.add_argument("--wiring", default=None,
                       help="wiring file whose wiring, wells and gain offset the sizing folds back")

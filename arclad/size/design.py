@@ -12,7 +12,10 @@ The sizing follows arclad architecture, Sections 1.2 to 1.4.
    the target. The capacitors are then fitted so that the response of the
    whole small-signal network, device capacitances and gds included, is
    the Butterworth response at fc. The unequal-termination prototype with
-   RL/RS = GA/GC is the starting point of the fit.
+   RL/RS = GA/GC is the starting point of the fit. Each node's wiring and
+   wells from the wiring file are taken off its fitted capacitor, and the
+   five arrays are multiplied by one common scale (Section 1.5). Their
+   figures hold the drawn arrays with the wiring and wells.
 3. The narrowest unit that holds VINT at ss and 0 C, with IBIAS at 22 uA
    and the input common mode 50 mV above VCM, and the noise at 80 C is
    kept. Where none does, the unit with the least shortfall is kept

@@ -370,7 +370,7 @@ The least margin of each binding row is listed below.
 | idd | 3.56 mA | `ff_cold_high_22u_cm_down` | 4 mA | 0.44 mA |
 | wake | 0.861 µs | `hot_18u` | 2 µs | 1.14 µs |
 
-The schematic now sits 0.66 to 0.85 dB below the extract in gain, since the sizing aims the extract at the centre. Its f−3dB lies within 0.5 % of the extract's at every corner, because the scale that centres the extract also covers what the sizing's network leaves out. The Monte Carlo spread of f−3dB over the sign-off's 40 samples at typical is 0.180 MHz about a mean of 19.95 MHz, 0.90 %. IIP3, a stretch row, is +5.17 dBm at typical and +3.26 dBm at worst, at `hot_18u_cm_down`. The lower gain raised it from +4.21 and +2.27 dBm. The sleep current is 2.87 nA at most.
+The schematic now sits 0.66 to 0.85 dB below the extract in gain, since the sizing aims the extract at the centre. Its f−3dB lies within 0.5 % of the extract's at every corner, as it did before the fold-back, 19.92 against 19.94 MHz at typical on the block of commit 33124d3. The extraction adds 2.2 pF of wiring over the five nodes and yet leaves f−3dB where the schematic has it, so something else in the extract raises it by about the same share. That was not traced, and the scale of 1.046 holds it as it stands. The Monte Carlo spread of f−3dB over the sign-off's 40 samples at typical is 0.180 MHz about a mean of 19.95 MHz, 0.90 %. IIP3, a stretch row, is +5.17 dBm at typical and +3.26 dBm at worst, at `hot_18u_cm_down`. The lower gain raised it from +4.21 and +2.27 dBm. The sleep current is 2.87 nA at most.
 
 The sign-off noted that three of the 40 Monte Carlo samples of the ac bench and the wake bench's awake operating point at `cm_up` and `cm_down` reached their operating point through ngspice's transient fallback. The last clean-clone run before this change, of commit 33124d3, printed the same two notes.
 
@@ -415,3 +415,8 @@ The crossings of arclad architecture, Section 3.1, were run once on the extract 
 | `ss_cold_low_22u_cm_up` | mos_ss, 2.97 V, 0 °C | IBIAS 22 µA, input 50 mV above VCM | 20.45 (20.54) MHz | −2.86 dB | 0.00 dB | 14.9 nV/√Hz | 3.25 mA | 0.710 µs |
 
 The four figures in bold miss the f−3dB row, as they do on the schematic. The MIM crossings of DR7 need the cap_cmim bandwidth trim, and the slow hot crossings at 18 µA of DR20 span, with `ff_cold_high_22u` at 22.72 MHz, a ratio of 1.36 against the window's 1.353, so no centring passes them. All four stay in `signoff/pending` with these figures. Every other binding row holds at every crossing. At the slow cold low crossing with +50 mV and 22 µA, VINT is 2.747 V and the header keeps 0.223 V, and the core current less IBIAS stands 5.9 % below IBIAS times 156.
+
+### 12.7 Test time
+
+`.ci/run` on a clean clone of commit 1b52dc4, which holds this change, pinned to 2 cores with `taskset -c 0,1` and an empty HOME, passed in 47 min 6 s and 82.6 core-minutes, against 50 minutes and 80 core-minutes. Its sign-off caught the five faults and passed drc, lvs and pex, with the spec check open on `model_match` alone. The spec benches took 1740 s of it and the faults 323 s. The other six cores of the machine ran `signoff run --only faults` and `make study-extract` during that run, which slows the pinned run, so the figure is an upper bound. `make check-wiring` adds seven ac runs, three of them on the extract, and the operating point of `benches/levels.sp`.
+
