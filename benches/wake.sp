@@ -66,21 +66,21 @@ let isleep_ua     = -i(VDD) * 1e6
 let ibias_sleep_v = v(IBIAS)
 print isleep_ua ibias_sleep_v
 
-* Header gate, awake
+* Header gate, awake. The awake op and the transient run on KLU, with
+* rshunt as in the ac bench. The sleep op stays on the default solver,
+* because on the extract at ss_cold_low KLU gave -10.5 pA where the default
+* solver gives +1.3 pA. Nothing runs on the default solver after KLU,
+* because a run that went back to it with rshunt unset stopped ngspice 45
+* with a segmentation fault.
 alter VSLEEP dc = 0
+option klu
+option rshunt = 1e15
 ac lin 1 1e6 1e6
 let cgate_pf = real(imag(1 / v(IBIAS)) / (2 * pi * frequency)) * 1e12
 print cgate_pf
 
-* Wake, on a uniform step for the post script. The transient alone runs on
-* KLU, with rshunt as in the ac bench. The sleep op stays on the default
-* solver, because on the extract at ss_cold_low KLU gave -10.5 pA where the
-* default solver gives +1.3 pA. The ac run comes first, because a run that
-* went back to the default solver after the transient on KLU, with rshunt
-* unset, stopped ngspice 45 with a segmentation fault.
+* Wake, on a uniform step for the post script
 alter VSLEEP dc = sleep_high
-option klu
-option rshunt = 1e15
 tran 1n 2.2u 0 4n
 linearize
 wrdata wake.txt v(SLEEP) v(INP)-v(INN) v(OUTP) v(OUTN) v(IBIAS) v(VDD)

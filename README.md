@@ -265,7 +265,7 @@ The sign-off runs the four benches below on the extracted netlist. Each drives I
 | `benches/wake.sp` | op in sleep, ac at the awake operating point, tran from sleep with a 10 MHz tone and SLEEP released at 0.2 µs, 2 µs past it | isleep_ua, cgate_pf, wake_us, gate_us |
 | `benches/iip3.sp` | tran of two tones at 7 and 8 MHz, 25 mV differential peak each, over two whole periods of 1 MHz after 0.4 µs of settling, 1 µs in the alpha study | iip3_dbm, the lesser intercept of the products at 6 and 9 MHz |
 
-The ac bench's post script, `python3 -m arclad.bench.response`, reads its sweep and prints gain_db, f3db_mhz and peaking_db. The wake bench's post script, `python3 -m arclad.bench.wake`, reads its transient and prints wake_us and gate_us. The iip3 bench's post script, `python3 -m arclad.bench.iip3`, takes the FFT of its input and output and prints iip3_dbm, with one tone's power as its differential peak amplitude referred to 50 Ω. `benches/operating.sp` and `benches/leakage.sp` are the project's own operating-point decks, with device probes of the schematic, `benches/sense.sp` is the common-mode sense study's bench, `benches/tone.sp` is the transient of one sine, and `benches/supply.sp` is the operating point whose every node the supply drops read, all for the checks of Sections 5.2 and 5.4. The wake and iip3 transients are the short forms that the filter layout's datasheet, Section 7, checks against long runs. The ac and iip3 benches, the noise bench's op and the wake bench's transient run on ngspice's KLU solver with `rshunt` of 1e15 Ω, which about halves the cost of an extracted run. The noise run and the wake bench's sleep op keep the default solver (the filter layout's datasheet, Section 11.3).
+The ac bench's post script, `python3 -m arclad.bench.response`, reads its sweep and prints gain_db, f3db_mhz and peaking_db. The wake bench's post script, `python3 -m arclad.bench.wake`, reads its transient and prints wake_us and gate_us. The iip3 bench's post script, `python3 -m arclad.bench.iip3`, takes the FFT of its input and output and prints iip3_dbm, with one tone's power as its differential peak amplitude referred to 50 Ω. `benches/operating.sp` and `benches/leakage.sp` are the project's own operating-point decks, with device probes of the schematic, `benches/sense.sp` is the common-mode sense study's bench, `benches/tone.sp` is the transient of one sine, and `benches/supply.sp` is the operating point whose every node the supply drops read, all for the checks of Sections 5.2 and 5.4. The wake and iip3 transients are the short forms that the filter layout's datasheet, Section 7, checks against long runs. The ac and iip3 benches, the noise bench's op and the wake bench's awake op and transient run on ngspice's KLU solver with `rshunt` of 1e15 Ω, which about halves the cost of an extracted run. The noise run and the wake bench's sleep op keep the default solver (the filter layout's datasheet, Sections 11.3 and 12.7).
 
 ### 5.4 Tests
 

@@ -420,3 +420,16 @@ The four figures in bold miss the f−3dB row, as they do on the schematic. The 
 
 `.ci/run` on a clean clone of commit 1b52dc4, which holds this change, pinned to 2 cores with `taskset -c 0,1` and an empty HOME, passed in 47 min 6 s and 82.6 core-minutes, against 50 minutes and 80 core-minutes. Its sign-off caught the five faults and passed drc, lvs and pex, with the spec check open on `model_match` alone. The spec benches took 1740 s of it and the faults 323 s. The other six cores of the machine ran `signoff run --only faults` and `make study-extract` during that run, which slows the pinned run, so the figure is an upper bound. `make check-wiring` adds seven ac runs, three of them on the extract, and the operating point of `benches/levels.sp`.
 
+`.ci/run` on a clean clone of commit c149b94, which changes only a docstring, a help line and records, ran with nothing else on the machine and passed in 48 min 35 s and 82.7 core-minutes. Its spec benches took 1581 s and its faults 530 s, against 1221 s and 370 s on commit 33124d3. The run folders give 848 s to the 58 ac runs, 123 s to the noise runs, 1045 s to the wake runs and 933 s to the iip3 runs. The wake runs at tt, `ss_cold_low`, `cm_up` and `cm_down` took 83 to 157 s against 35 to 60 s at the others, because the awake op of the gate's ac run, which starts from the sleep levels of the bench's start, failed gmin and source stepping on the default solver and fell back to ngspice's transient op. Two of the 40 Monte Carlo samples of the ac bench did the same, at 72 and 77 s against about 10 s.
+
+The wake bench's awake op therefore now runs on KLU as well, with `rshunt` set before the ac run, so that nothing returns to the default solver after KLU. On the extract of this section, run one at a time beside other runs, the two forms gave the times and figures below.
+
+| Corner | Default solver | KLU | cgate_pf, default and KLU | wake_us, default and KLU |
+|--------|----------------|-----|---------------------------|--------------------------|
+| tt | 148.2 s | 57.8 s | 1.446 and 3.074 pF | 0.755 and 0.768 µs |
+| `ss_cold_low` | 56.5 s | 37.3 s | 3.217 and 3.217 pF | 0.766 and 0.766 µs |
+| `ff_cold_high_22u` | 43.1 s | 36.6 s | 3.164 and 3.164 pF | 0.704 and 0.704 µs |
+| `cm_up` | 146.0 s | 74.6 s | 1.446 and 1.446 pF | 0.751 and 0.751 µs |
+
+At tt the default solver's awake op came from the transient fallback and read the gate at 1.446 pF, while KLU solved it directly at 3.074 pF, and the wake transient, which starts from its own sleep op, moved by 13 ns. Over the 18 sign-off corners on KLU the awake op falls back only at `cm_up` and `cm_down`, which still read 1.446 pF, and the gate reads 3.01 to 3.22 pF at the other 16. The gate's figure is not a row.
+
