@@ -433,3 +433,5 @@ The wake bench's awake op therefore now runs on KLU as well, with `rshunt` set b
 
 At tt the default solver's awake op came from the transient fallback and read the gate at 1.446 pF, while KLU solved it directly at 3.074 pF, and the wake transient, which starts from its own sleep op, moved by 13 ns. Over the 18 sign-off corners on KLU the awake op falls back only at `cm_up` and `cm_down`, which still read 1.446 pF, and the gate reads 3.01 to 3.22 pF at the other 16. The gate's figure is not a row.
 
+`.ci/run` on a clean clone of commit 44c92ec, which holds the wake bench on KLU, ran with nothing else on the machine and passed in 44 min 5 s and 76.1 core-minutes, against 50 minutes and 80 core-minutes. Its spec benches took 1524 s and its faults 319 s. The run folders give 821 s to the ac runs, 126 s to the noise runs, 895 s to the wake runs and 1035 s to the iip3 runs. The awake op fell back at `cm_up`, `cm_down` and tt, and the iip3 runs took 102 s more than in the run of commit c149b94, since each extraction names its nodes afresh and the solvers' paths change with the order. At every corner its figures lie within 0.005 MHz of f−3dB, 0.002 dB of gain and peaking, 0.002 nV/√Hz of noise and 0.013 µs of wake of the sign-off run of Section 12.3, and the 40 samples give a spread of f−3dB of 0.90 %. The three runs of this change thus took 76 to 83 core-minutes, so the margin to 80 core-minutes is small and not held from one run to the next.
+
