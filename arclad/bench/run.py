@@ -8,8 +8,9 @@ temperature, the supply parameter and the netlist, with the corner's own
 parameters set after it, since ngspice keeps the last value of a parameter.
 A corner with a seed takes the kit's MOS mismatch library and that seed.
 Every line that the bench prints as ``name = number`` is a figure. When the
-run leaves ac.txt, the figures of arclad.bench.response are added, and when
-it leaves iip3.txt, those of arclad.bench.iip3.
+run leaves ac.txt, the figures of arclad.bench.response are added, when it
+leaves iip3.txt, those of arclad.bench.iip3, and when it leaves
+overdrive.txt, those of arclad.bench.overdrive.
 """
 
 import math
@@ -18,7 +19,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from arclad import spice
-from arclad.bench import iip3, response
+from arclad.bench import iip3, overdrive, response
 
 PROCESSES = ("tt", "ss", "ff")
 CAPS      = ("typ", "bcs", "wcs")
@@ -86,15 +87,17 @@ def printed(output):
 def simulate(bench, netlist, corner, folder):
     """Figures of BENCH on NETLIST at CORNER, run in FOLDER."""
     folder = Path(folder)
-    sweep, tones = folder / "ac.txt", folder / "iip3.txt"
-    sweep.unlink(missing_ok=True)
-    tones.unlink(missing_ok=True)
+    sweep, tones, trace = folder / "ac.txt", folder / "iip3.txt", folder / "overdrive.txt"
+    for path in (sweep, tones, trace):
+        path.unlink(missing_ok=True)
     figures = printed(spice.run(deck(bench, netlist, corner), folder))
     try:
         if sweep.exists():
             figures.update(response.figures(*response.read(sweep)))
         if tones.exists():
             figures.update(iip3.figures(*iip3.read(tones)))
-    except (response.ResponseError, iip3.Iip3Error) as error:
+        if trace.exists():
+            figures.update(overdrive.figures(*overdrive.read(trace)))
+    except (response.ResponseError, iip3.Iip3Error, overdrive.OverdriveError) as error:
         raise spice.SpiceError(str(error)) from error
     return figures

@@ -256,7 +256,7 @@ The layout follows the floorplan of arclad architecture, Section 1.5. The header
 
 ### 5.3 Benches
 
-The sign-off runs the four benches below on the extracted netlist. Each drives INP and INN from an ideal buffer of VCM plus the signal, loads each output with 1 pF and draws IBIAS through a sink of `{ibias}`, 20 µA by default, whose current falls to zero over the last 50 mV above VSS. The wake bench's sink is off while SLEEP is high and turns on within SLEEP's falling edge.
+The sign-off runs the five benches below on the extracted netlist. Each drives INP and INN from an ideal buffer of VCM plus the signal, loads each output with 1 pF and draws IBIAS through a sink of `{ibias}`, 20 µA by default, whose current falls to zero over the last 50 mV above VSS. The sink of the wake and overdrive benches is off while SLEEP is high and turns on within SLEEP's falling edge.
 
 | Bench | Analysis | Figures |
 |-------|----------|---------|
@@ -264,14 +264,17 @@ The sign-off runs the four benches below on the extracted netlist. Each drives I
 | `benches/noise.sp` | noise at 1 MHz | vn_nv, input referred |
 | `benches/wake.sp` | op in sleep, ac at the awake operating point, tran from sleep with a 10 MHz tone and SLEEP released at 0.2 µs, 2 µs past it | isleep_ua, cgate_pf, wake_us, gate_us |
 | `benches/iip3.sp` | tran of two tones at 7 and 8 MHz, 25 mV differential peak each, over two whole periods of 1 MHz after 0.4 µs of settling, 1 µs in the alpha study | iip3_dbm, the lesser intercept of the products at 6 and 9 MHz |
+| `benches/overdrive.sp` | tran of a differential pulse of 1.2 V for 200 ns at 0.5 µs, then rest, then a 1 MHz tone of 20 mV differential peak from 8 µs for three periods, on steps of at most 10 ns | gain_db of the tone, rest_mv, the differential output in the period before the tone |
 
-The ac bench's post script, `python3 -m arclad.bench.response`, reads its sweep and prints gain_db, f3db_mhz and peaking_db. The wake bench's post script, `python3 -m arclad.bench.wake`, reads its transient and prints wake_us and gate_us. The iip3 bench's post script, `python3 -m arclad.bench.iip3`, takes the FFT of its input and output and prints iip3_dbm, with one tone's power as its differential peak amplitude referred to 50 Ω. `benches/operating.sp` and `benches/leakage.sp` are the project's own operating-point decks, with device probes of the schematic, `benches/sense.sp` is the common-mode sense study's bench, `benches/tone.sp` is the transient of one sine, and `benches/supply.sp` is the operating point whose every node the supply drops read, all for the checks of Sections 5.2 and 5.4. The wake and iip3 transients are the short forms that the filter layout's datasheet, Section 7, checks against long runs. The ac and iip3 benches, the noise bench's op and the wake bench's awake op and transient run on ngspice's KLU solver with `rshunt` of 1e15 Ω, which about halves the cost of an extracted run. The noise run and the wake bench's sleep op keep the default solver (the filter layout's datasheet, Sections 11.3 and 12.7).
+The ac bench's post script, `python3 -m arclad.bench.response`, reads its sweep and prints gain_db, f3db_mhz and peaking_db. The wake bench's post script, `python3 -m arclad.bench.wake`, reads its transient and prints wake_us and gate_us. The overdrive bench's post script, `python3 -m arclad.bench.overdrive`, reads its transient and prints gain_db, the tone's fundamental at the output over that at the input, over the run's last three periods. The iip3 bench's post script, `python3 -m arclad.bench.iip3`, takes the FFT of its input and output and prints iip3_dbm, with one tone's power as its differential peak amplitude referred to 50 Ω. `benches/operating.sp` and `benches/leakage.sp` are the project's own operating-point decks, with device probes of the schematic, `benches/sense.sp` is the common-mode sense study's bench, `benches/tone.sp` is the transient of one sine, and `benches/supply.sp` is the operating point whose every node the supply drops read, all for the checks of Sections 5.2 and 5.4. The wake and iip3 transients are the short forms that the filter layout's datasheet, Section 7, checks against long runs. The ac and iip3 benches, the noise bench's op and the wake bench's awake op and transient run on ngspice's KLU solver with `rshunt` of 1e15 Ω, which about halves the cost of an extracted run. The noise run and the wake bench's sleep op keep the default solver (the filter layout's datasheet, Sections 11.3 and 12.7).
 
 ### 5.4 Tests
 
 tests/test_block.py compares the schematic at typical with the sizing report (f−3dB within 3 % of the report's figure for the drawn arrays alone, gain within 0.2 dB, noise within 5 %, VCM within 5 mV, supply current within 2 % of the report's core current plus IBIAS). It also holds VCM within 10 mV of the natural input common mode, the header current to the branch currents, the header's headroom at mos_ss, 0 °C and 2.97 V at 0.2 V or more, and the supply current within 3.6 mA at 22 µA at the seven corners and at mos_ff, 3.63 V.
 
 tests/test_wake.py tests the wake reading on synthetic waveforms and reads the typical run a second time, cycle by cycle. It holds the header's gate capacitance at 5 pF or less at mos_ss, 0 °C and 2.97 V, at 20 µA and 22 µA (DR9), and fails there when the sleep operating point falls to ngspice's transient fallback.
+
+The project's own row `overdrive` of `signoff/lpf5.toml` holds the overdrive bench's gain_db to the DC gain row's −4 to 0 dB on the extract at typical alone, because one extracted run costs about two core-minutes. tests/test_overdrive.py holds the reading on synthetic runs, compares the bench's gain without the pulse with the ac bench's gain at 1 MHz on the schematic at typical within 0.05 dB, and holds the bench's gain to the same limits on the schematic at `ss_cold_low` (mos_ss, 2.97 V, 0 °C) and at mos_ff, 3.63 V, 80 °C.
 
 tests/test_iip3.py holds the IIP3 reading against the closed form of a cubic, for equal and unequal tones, and on records that give no figure. `make xcheck-iip3`, which `make test` runs, is the power-sweep check of IIP3. It runs the iip3 bench at typical as it stands, and then at seven levels with the 0.25 ns step of the bench's long form, because the short form's numerical floor stands within 30 dB of the products at the lowest level. It intersects the lines of slope 1 and 3 fitted through the fundamentals and the products, and holds the bench's figure within 1 dB of the sweep's, so the check also covers the short form's step. tests/test_sweep.py holds its cases.
 
