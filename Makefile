@@ -42,7 +42,7 @@ CELLS   := $(patsubst ARGS_%,%,$(filter ARGS_%,$(.VARIABLES)))
 PAIRS   := $(filter-out pair_nmos,$(filter pair_%,$(CELLS)))
 SOURCES := pyproject.toml $(wildcard arclad/*.py arclad/*/*.py arclad/templates/*)
 
-.PHONY: all install test pytest signoff clean tables size study-q study-alpha study-sense study-extract \
+.PHONY: all install test pytest signoff clean tables size study-q study-alpha study-sense study-extract study-overdrive \
         check-layout check-wiring wiring corners xcheck-f3db xcheck-iip3
 
 # Every target that runs the package waits for this stamp, so that make test
@@ -100,6 +100,12 @@ study-alpha: build/lpf5.json benches/ac.sp benches/noise.sp benches/iip3.sp | $(
 study-sense: build/lpf5.spice benches/sense.sp benches/noise.sp signoff/lpf5.toml | $(INSTALLED)
 	$(PYTHON) -m arclad.study.sense --netlist build/lpf5.spice --out build/study/sense \
 	    --work build/study/sense_runs --jobs $(JOBS)
+
+# Recovery from large inputs at every corner and crossing, JOBS ngspice runs
+# at once. Run once outside make test.
+study-overdrive: build/lpf5.spice benches/overdrive.sp benches/corners.toml signoff/lpf5.toml | $(INSTALLED)
+	$(PYTHON) -m arclad.study.overdrive --netlist build/lpf5.spice --out build/study/overdrive \
+	    --work build/study/overdrive_runs --jobs $(JOBS)
 
 # ------------------------------------------------------------------------------
 # Filter benches at the IBIAS corners and crossings

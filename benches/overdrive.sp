@@ -7,8 +7,7 @@
 * differential peak at {tone_frequency} starts at {tone_start}, and the run
 * ends three of its periods later. The post script arclad.bench.overdrive
 * reads overdrive.txt and prints the tone's gain over those periods,
-* gain_db, and the differential output at rest in the period before the
-* tone, rest_mv.
+* gain_db, and the differential output's mean over them, offset_mv.
 * The overdrive study also sets a sine burst of {burst_amplitude} peak at
 * {burst_frequency} for {burst_length} from {burst_start}, a whole number of
 * periods, and SLEEP high for {sleep_length} from {sleep_start}. Both are off

@@ -7,7 +7,8 @@ Design review table
 This table keeps the project's review of the lpf5 plan. Section 2 carries each
 finding of Design review of the lpf5 plan (Section 2, DR1 to DR10) in short.
 Section 3 carries the later findings of that review (Section 3) that the
-project's work has reached so far, DR11 to DR26. A step
+project's work has reached so far, DR11 to DR26, and DR27, which the
+project's overdrive bench found. A step
 named in the last column is a step of arclad architecture, Section 6, and a
 finding whose test does not exist yet names the step that adds it.
 
@@ -413,3 +414,9 @@ The later findings that the project's work has reached are listed below.
        path gains within 10 % of a hand calculation (the common-mode sense
        study, Sections 4 and 5). tests/test_block.py holds the supply
        current within 3.6 mA at 22 µA at the nine corners.
+   * - DR27
+     - A large differential input leaves a second state: each X node's
+       only pull-up is its port's cross-coupled device.
+     - high
+     - A clamp of two diode-connected PMOS across each port.
+     - Row ``overdrive``; ``make study-overdrive``.

@@ -11,7 +11,8 @@ from arclad.check.layout import NetlistFault, listed_pairs, microns, missing_pai
 from cases import block_cases
 from conftest import fails_with, run_arclad
 
-PARTS = ("lpf5_M1", "lpf5_M11", "lpf5_M5", "lpf5_M9", "lpf5_Md", "lpf5_fdai1", "lpf5_fdai2")
+PARTS = ("lpf5_M1", "lpf5_M11", "lpf5_M5", "lpf5_M9", "lpf5_MCA", "lpf5_MCB", "lpf5_MCC", "lpf5_Md", "lpf5_fdai1",
+         "lpf5_fdai2")
 
 NETLIST = """\
 .subckt blk VDD VSS INP INN
@@ -55,7 +56,7 @@ def test_clean_block_passes(block):
         assert any(line.startswith(f"PASS {part} pair") for line in lines), part
     assert "PASS lpf5_fdai1: p+ tap ring closed round 336 fingers" in result.stdout
     assert "PASS lpf5_fdai2: p+ tap ring closed round 336 fingers" in result.stdout
-    assert lines[-1].startswith("PASS lpf5: 2 FDAI cells and 5 other parts, 11 pairs of the netlist drawn in them")
+    assert lines[-1].startswith("PASS lpf5: 2 FDAI cells and 8 other parts, 14 pairs of the netlist drawn in them")
 
 
 # ------------------------------------------------------------------------------

@@ -68,7 +68,7 @@ def test_every_mos_bulk_sits_on_its_source(built):
     sensing = {"X" + device.name: device for device in sense.DEVICES}
     transistors = [fields for fields in instances(netlist) if fields[5].startswith("sg13_")]
     working = [fields for fields in transistors if not fields[0].startswith("XDUMMY")]
-    assert len(working) == 2 * len(core.CORE) + len(core.REPLICA) + 5 + len(sense.DEVICES)
+    assert len(working) == 2 * len(core.CORE) + len(core.REPLICA) + 2 * len(lpf5.CLAMPS) + 5 + len(sense.DEVICES)
     for fields in transistors:
         if fields[0] in sensing:
             assert fields[4] == sensing[fields[0]].bulk, fields
@@ -76,6 +76,17 @@ def test_every_mos_bulk_sits_on_its_source(built):
             assert fields[4] == fields[3], fields
         else:
             assert fields[4] == "VSS", fields
+
+
+def test_each_clamp_joins_its_port_s_halves_back_to_back(built):
+    _, netlist = built
+    placed = {fields[0]: fields for fields in instances(netlist)}
+    for name, (positive, negative) in lpf5.CLAMPS.items():
+        for half, source, other in (("P", positive, negative), ("N", negative, positive)):
+            drain, gate, own, bulk, model = placed[f"X{name}{half}"][1:6]
+            assert (drain, gate, own, bulk, model) == (other, other, source, source, "sg13_hv_pmos"), name + half
+            values = parameters(placed[f"X{name}{half}"])
+            assert (microns(values["w"]), microns(values["l"]), int(values["ng"])) == (10, 0.5, 2)
 
 
 def test_the_sense_drives_the_gates_of_m3_m7_m11_and_mr3(built):

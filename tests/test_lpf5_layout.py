@@ -10,7 +10,8 @@ from arclad.block import lpf5, lpf5_layout
 
 PORTS    = set(lpf5.PORTS)
 PROBED   = {"VINT", "VCM"}
-MATCHED  = ("lpf5_Md", "lpf5_M1", "lpf5_fdai1", "lpf5_M5", "lpf5_fdai2", "lpf5_M9", "lpf5_M11")
+MATCHED  = ("lpf5_Md", "lpf5_M1", "lpf5_MCA", "lpf5_fdai1", "lpf5_M5", "lpf5_MCB", "lpf5_fdai2", "lpf5_M9", "lpf5_MCC",
+            "lpf5_M11")
 TOP      = {"INP", "INN", "VCM", "SLEEP", "IBIAS", "VDD", "VSS"}
 BOTTOM   = {"OUTP", "OUTN"}
 EDGE_UM  = 5.0

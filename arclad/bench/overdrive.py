@@ -9,9 +9,10 @@ output. ``python3 -m arclad.bench.overdrive`` is the bench's post script.
 It reads overdrive.txt from $SIGNOFF_DIR, or from the path given, and
 prints the figures below.
 
-    gain_db   the differential output's fundamental at TONE_FREQUENCY over
-              the input's, over the run's last TONE_PERIODS periods
-    rest_mv   the differential output's mean over the period before them
+    gain_db    the differential output's fundamental at TONE_FREQUENCY over
+               the input's, over the run's last TONE_PERIODS periods
+    offset_mv  the differential output's mean over the same periods, its
+               DC level, since the tone's whole periods average out
 
 The bench ends its run TONE_PERIODS periods after the tone starts, so the
 periods read are the tone's own. The input must carry at least TONE_LEAST
@@ -42,18 +43,11 @@ class OverdriveError(Exception):
 
 def read(path):
     """Time, differential input and differential output of the run at PATH."""
-    data = post.load(path, OverdriveError, "four numbers")
-    if data.shape[1] != 4:
-        raise OverdriveError(f"{path} has {data.shape[1]} columns, not 4 (time and input, time and output)")
-    if np.any(data[:, 0] != data[:, 2]):
-        raise OverdriveError(f"{path} has time columns that differ")
-    if len(data) < 2 or not np.all(np.diff(data[:, 0]) > 0):
-        raise OverdriveError(f"{path} has a time that is not rising")
-    return data[:, 0], data[:, 1], data[:, 3]
+    return post.traces(path, OverdriveError)
 
 
 def figures(time, signal, output):
-    """gain_db and rest_mv of one run."""
+    """gain_db and offset_mv of one run."""
     period = 1 / TONE_FREQUENCY
     start = time[-1] - TONE_PERIODS * period
     if start - period < time[0]:
@@ -69,14 +63,15 @@ def figures(time, signal, output):
                              f"last {TONE_PERIODS} periods, less than {TONE_LEAST:g} V")
 
     before = (time > start - period) & (time < start)
-    rest = float(np.mean(output[before]))
     settled = float(np.max(np.abs(signal[before] - np.mean(signal[before]))))
     if settled >= TONE_LEAST:
         raise OverdriveError(f"the input moves by {settled:.3g} V in the period before the tone, "
                              f"so the tone does not start {TONE_PERIODS} periods before the end")
     if out <= 0:
         raise OverdriveError("the output carries no tone")
-    return {"gain_db": 20 * math.log10(out / into), "rest_mv": rest * 1e3}
+    during = time >= start
+    offset = float(np.trapezoid(output[during], time[during]) / (time[-1] - start))
+    return {"gain_db": 20 * math.log10(out / into), "offset_mv": offset * 1e3}
 
 
 def evaluate(path):

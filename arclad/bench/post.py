@@ -3,7 +3,8 @@
 # ------------------------------------------------------------------------------
 """What the benches' post scripts and the checks that run benches share.
 
-``load`` reads the columns that a bench writes with wrdata. ``main`` reads
+``load`` reads the columns that a bench writes with wrdata, and ``traces``
+the time, input and output of a file of two such vectors. ``main`` reads
 the file named on the command line, or the bench's file in $SIGNOFF_DIR,
 and prints each figure as ``name = number``. It exits 1 with the reason on
 an input that gives no figure, and 2 on a wrong command line.
@@ -37,6 +38,18 @@ def load(path, error, expected):
     if not np.all(np.isfinite(data)):
         raise error(f"{path} holds a value that is not finite")
     return data
+
+
+def traces(path, error):
+    """Time and the two voltages of a file that wrdata wrote for two vectors; raises ERROR on a bad file."""
+    data = load(path, error, "four numbers")
+    if data.shape[1] != 4:
+        raise error(f"{path} does not hold four columns of time, input, time and output")
+    if np.any(data[:, 0] != data[:, 2]):
+        raise error(f"{path} has time columns that differ")
+    if len(data) < 2 or not np.all(np.diff(data[:, 0]) > 0):
+        raise error(f"{path} has a time that is not rising")
+    return data[:, 0], data[:, 1], data[:, 3]
 
 
 def main(argv, program, filename, evaluate, error):

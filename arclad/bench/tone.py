@@ -60,12 +60,7 @@ def gain_at(frequencies, gains, frequency):
 
 def read(path):
     """Time, input and differential output of one tone run."""
-    data = post.load(path, ToneError, "four numbers")
-    if data.shape[1] != 4 or np.any(data[:, 0] != data[:, 2]):
-        raise ToneError(f"{path} does not hold four columns of time, input, time and output")
-    if len(data) < 2 or not np.all(np.diff(data[:, 0]) > 0):
-        raise ToneError(f"{path} has a time that is not rising")
-    return data[:, 0], data[:, 1], data[:, 3]
+    return post.traces(path, ToneError)
 
 
 def tone_gain(path, frequency):

@@ -10,6 +10,16 @@ arclad.prim.header. MB is the header's mirror reference, a diode from VDD
 whose drain and gate are the IBIAS pin, so that the receiver's sink draws
 IBIAS out of the block through it.
 
+Each port's two X nodes are joined by a clamp, two diode-connected PMOS
+back to back, MCA at port A, MCB at B and MCC at C. The device of the P
+half has its source and bulk on the P node and its gate and drain on the N
+node, and its twin the reverse. Without them, the cross-coupled device of a
+port is the only pull-up of each node, and after a large differential
+input the low node loses it and the block holds a second state. A clamp
+conducts once a node falls about a threshold below its twin, so that the
+node keeps a pull-up, and carries no current at the operating point, where
+both of its nodes sit at one level.
+
 MH is RATIO fingers of MB's finger, where RATIO is the report's core current
 over the nominal IBIAS. Its length comes from the mirror error at MH's real
 source-drain voltage (design review, DR14), which runs from about 0.24 V to
@@ -126,6 +136,9 @@ QUAD_DUMMIES    = 1
 REPLICA_DUMMIES = 1
 PAIRS           = {"Md": ("INP", "INN", "XAP", "XAN"), "M11": ("VG11", "VG11", "OUTP", "OUTN")}
 QUADS           = {"M1": ("XAP", "XAN"), "M5": ("XBP", "XBN"), "M9": ("OUTP", "OUTN")}
+CLAMPS          = {"MCA": ("XAP", "XAN"), "MCB": ("XBP", "XBN"), "MCC": ("OUTP", "OUTN")}
+CLAMP           = ("sg13_hv_pmos", "10u", "0.5u", 2)
+CLAMP_DUMMIES   = 1
 FDAI_NETS       = {
     1: {"XP": "XAP", "XN": "XAN", "ZP": "XBP", "ZN": "XBN", "YP": "YAP", "YN": "YAN", "G": "VG3", "VSS": "VSS"},
     2: {"XP": "XBP", "XN": "XBN", "ZP": "OUTP", "ZN": "OUTN", "YP": "YBP", "YN": "YBN", "G": "VG3", "VSS": "VSS"},
@@ -156,6 +169,17 @@ def quad_plan(report, name):
         return quad.Plan(device, QUAD_DUMMIES)
     except InputError as error:
         raise InputError(f"{name} cannot be drawn as a quad: {error}") from None
+
+
+def clamp_plan():
+    """A clamp's two devices as a split-well interdigitated pair, one unit of two fingers each."""
+    return pair.Plan(check(*CLAMP), "interdig", CLAMP_DUMMIES, "split")
+
+
+def clamp_nets(name):
+    """Nets of the clamp's ports: each device's gate and drain on the other device's source."""
+    positive, negative = CLAMPS[name]
+    return {"DA": negative, "DB": positive, "GA": negative, "GB": positive, "SA": positive, "SB": negative}
 
 
 def replica_sizes(report):
@@ -189,6 +213,11 @@ def dummies(report, mirror_sizes):
     for name in QUADS:
         plan = quad_plan(report, name)
         listed.append(dummy(f"XDUMMY_{name}", "VINT", plan.sizes, 4 * plan.dummies))
+    for name in CLAMPS:
+        plan = clamp_plan()
+        nets = clamp_nets(name)
+        for port, count in pair.dummy_fingers(plan).items():
+            listed.append(dummy(f"XDUMMY_{name}_{nets[port]}", nets[port], plan.sizes, count))
     # A row of odd fingers ends on a drain, so its dummy on that end is an off device.
     for device, sizes in replica_sizes(report):
         if sizes.fingers % 2:
@@ -222,6 +251,19 @@ def devices(report):
         for half in halves:
             placed.append({**size, "name": device.name + (half or ""), "drain": node(device.drain, half),
                            "gate": node(device.gate, half), "source": node(device.source, half)})
+    return placed
+
+
+def clamp_devices():
+    """Both devices of each port's clamp, the P half's with its source on the port's P node."""
+    sizes = clamp_plan().sizes
+    placed = []
+    for name in CLAMPS:
+        nets = clamp_nets(name)
+        for half, device in zip(core.HALVES, "AB"):
+            placed.append({"name": name + half, "drain": nets["D" + device], "gate": nets["G" + device],
+                           "source": nets["S" + device], "model": sizes.device,
+                           "w": spice_length(sizes.width), "l": spice_length(sizes.length), "ng": sizes.fingers})
     return placed
 
 
@@ -269,7 +311,8 @@ def netlist(report, sizing="", name="lpf5"):
     arrays = capacitors(report)
     text = render("lpf5.spice.j2", name=name, sizing=sizing, fc=fc, ports=PORTS, devices=devices(report),
                   header=header_devices(sizes), mirror=sizes, length=spice_length(sizes.header.length),
-                  arrays=arrays, dummies=dummies(report, sizes), sense=sense_devices(), bars=sense_bars())
+                  arrays=arrays, dummies=dummies(report, sizes), clamps=clamp_devices(), sense=sense_devices(),
+                  bars=sense_bars())
     return text, sizes, arrays
 
 

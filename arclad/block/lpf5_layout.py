@@ -10,11 +10,11 @@ p half on the left:
     row 1       the header, MH and MB in one row, MS and MP in its well, MN,
                 the VCM replica, the sense's resistors right of the header
                 and the sense's devices in a band below it
-    row 2       Md as a pair, M1 as a quad, C1
+    row 2       Md as a pair, M1 as a quad, the clamp MCA, C1
     row 3       FDAI 1 in its substrate ring
-    row 4       M5 as a quad, C3
+    row 4       M5 as a quad, the clamp MCB, C3
     row 5       FDAI 2 in its substrate ring
-    row 6       M9 as a quad, M11 as a pair, C5
+    row 6       M9 as a quad, the clamp MCC, M11 as a pair, C5
 
 The header is drawn with its n-well tie down and turned over, so that the
 VDD rail lies on the top edge and the VINT rail faces the core. The X
@@ -38,11 +38,11 @@ at each FDAI and runs beside no X or Y net. Every port is labelled once,
 on metal on the top edge and the outputs on the bottom edge, and VINT and
 VCM on their lanes.
 
-The matched parts, FDAI 1 and FDAI 2, Md, M11 and the three quads, stay
-cells of their own, each flat and labelled with the block's nets in its
-own cell, so that the layout check finds them. The sign-off reads net
-labels of the top cell alone, so those labels make no pin. Everything
-else, the sense included, is flat in the top cell.
+The matched parts, FDAI 1 and FDAI 2, Md, M11, the three quads and the
+three clamps, stay cells of their own, each flat and labelled with the
+block's nets in its own cell, so that the layout check finds them. The
+sign-off reads net labels of the top cell alone, so those labels make no
+pin. Everything else, the sense included, is flat in the top cell.
 
 Coordinates are in nm, with the axis at x = 0 and the top edge at y = 0.
 """
@@ -383,6 +383,32 @@ def pair_part(layout, report, name):
     return Part(placed.cell, places)
 
 
+def clamp_part(layout, name):
+    """A port's clamp, centred; places: the upper and lower track of each half, and the ends.
+
+    Each device's gate and drain join on an upper track and its source on a
+    lower one, so each net has a track above the row and one below it,
+    which the channel joins.
+    """
+    plan = lpf5.clamp_plan()
+    nets = lpf5.clamp_nets(name)
+    positive, negative = lpf5.CLAMPS[name]
+    canvas = row.Canvas(f"lpf5_{name}_drawn", layout)
+    rows, strips = pair.draw_rows(canvas, plan, nets)
+    width = rows[-1].x + rows[-1].activ_width
+    upper = row.draw_tracks(canvas, strips, [negative, positive], plan.sizes.finger_width + row.TRACK_START,
+                            0, width)
+    lower = row.draw_bus_tracks(canvas, rows, [nets["SA"], nets["SB"]], 0, width)
+
+    shift = centred(canvas, width)
+    placed = row.Canvas(f"lpf5_{name}", layout)
+    insert(placed, canvas.cell, shift)
+    placed.cell.flatten(True)
+    places = {"P_UPPER": upper[positive], "N_UPPER": upper[negative], "P_LOWER": lower[positive],
+              "N_LOWER": lower[negative], "LEFT": shift, "RIGHT": shift + width}
+    return Part(placed.cell, places)
+
+
 def quad_part(layout, report, name):
     """M1, M5 or M9 as a quad under its VINT plate, centred; places: the lower P and N tracks."""
     plan = lpf5.quad_plan(report, name)
@@ -556,10 +582,11 @@ def layout(name, report, mirror, arrays):
     fdai1, tracks1 = fdai_part(drawing, report, 1)
     fdai2, tracks2 = fdai_part(drawing, report, 2)
     parts = {"header": header_part(drawing, report, mirror), "Md": pair_part(drawing, report, "Md"),
-             "M1": quad_part(drawing, report, "M1"), "C1": array_part(drawing, "C1", named["C1"]),
-             "FDAI 1": fdai1, "M5": quad_part(drawing, report, "M5"), "C3": array_part(drawing, "C3", named["C3"]),
-             "FDAI 2": fdai2, "M9": quad_part(drawing, report, "M9"), "M11": pair_part(drawing, report, "M11"),
-             "C5": array_part(drawing, "C5", named["C5"])}
+             "M1": quad_part(drawing, report, "M1"), "MCA": clamp_part(drawing, "MCA"),
+             "C1": array_part(drawing, "C1", named["C1"]), "FDAI 1": fdai1, "M5": quad_part(drawing, report, "M5"),
+             "MCB": clamp_part(drawing, "MCB"), "C3": array_part(drawing, "C3", named["C3"]), "FDAI 2": fdai2,
+             "M9": quad_part(drawing, report, "M9"), "MCC": clamp_part(drawing, "MCC"),
+             "M11": pair_part(drawing, report, "M11"), "C5": array_part(drawing, "C5", named["C5"])}
     half = max(max(-part.box.left, part.box.right) for part in parts.values())
     inner = row.snap_up(half + CHANNEL_IN + CHANNEL // 2)
     outer = inner + CHANNEL // 2 + CHANNEL_UP
@@ -567,11 +594,11 @@ def layout(name, report, mirror, arrays):
     # Parts down the axis, the sense below the header
     top = block.place(parts["header"], mirrored=True)
     band = sense_part(block, top, outer)
-    md, m1, c1 = (block.place(parts[name]) for name in ("Md", "M1", "C1"))
+    md, m1, mca, c1 = (block.place(parts[name]) for name in ("Md", "M1", "MCA", "C1"))
     block.place(fdai1)
-    m5, c3 = (block.place(parts[name]) for name in ("M5", "C3"))
+    m5, mcb, c3 = (block.place(parts[name]) for name in ("M5", "MCB", "C3"))
     block.place(fdai2)
-    m9, m11, c5 = (block.place(parts[name]) for name in ("M9", "M11", "C5"))
+    m9, mcc, m11, c5 = (block.place(parts[name]) for name in ("M9", "MCC", "M11", "C5"))
     bottom = block.cursor + GAP
     x_of = {"P": -inner, "N": inner}
     wires = []
@@ -580,6 +607,12 @@ def layout(name, report, mirror, arrays):
     # resistance there raises the negative Gm, and they are fed as sources are.
     def feed(side, net, x_from, y, kind="thin", width=fdai_layout.BUS_TRACK):
         wires.append((side, net, x_from, y, kind, width))
+
+    # The clamps carry no current at the operating point, so their feeders are thin.
+    for name, clamp in (("MCA", mca), ("MCB", mcb), ("MCC", mcc)):
+        for side, end, net in zip("PN", ("LEFT", "RIGHT"), lpf5.CLAMPS[name]):
+            for track in ("UPPER", "LOWER"):
+                feed(side, net, clamp.places[end], clamp.y(f"{side}_{track}"))
 
     # Row 2
     feed("P", "XAP", md.places["LEFT"], md.y("XAP"), "source")
@@ -631,7 +664,7 @@ def layout(name, report, mirror, arrays):
     block.canvas.parts["sense"] = band.box
     block.canvas.spans = {"VINT rail": top.span("VINT_RAIL"), "M1": m1.span("PLATE"), "M5": m5.span("PLATE"),
                           "M9": m9.span("PLATE"), "M9 width": m9.places["WIDTH"], "MH half": top.places["MH_HALF"]}
-    matched = (md, m1, fdai1, m5, fdai2, m9, m11)
+    matched = (md, m1, mca, fdai1, m5, mcb, fdai2, m9, mcc, m11)
     flatten_except(block.canvas, {part.cell.cell_index() for part in matched})
     return block.canvas
 

@@ -134,12 +134,8 @@ def make_row(plan, units, x, nets):
                    finger_width=plan.sizes.finger_width, length=plan.sizes.length, x=x, device=plan.sizes.device)
 
 
-def draw(canvas, plan, nets, tracks, labels=True, bus_width=row.TRACK):
-    """Draw the pair's rows with each port on nets[port]; tracks: nets of the Metal2 tracks, upward.
-
-    Returns the rows and the centre line of each Metal2 track by net. With
-    split wells the sources run on Metal2 tracks of bus_width below the rows.
-    """
+def draw_rows(canvas, plan, nets):
+    """Draw the pair's rows, a well apart, with each port on nets[port]; returns the rows and their strips."""
     strips = row.Strips()
     rows, x = [], 0
     for units in runs(plan.units(), plan.wells):
@@ -147,7 +143,16 @@ def draw(canvas, plan, nets, tracks, labels=True, bus_width=row.TRACK):
         row.draw_row(canvas, cell, strips)
         rows.append(cell)
         x = cell.well_right + row.WELL_GAP + row.WELL
+    return rows, strips
 
+
+def draw(canvas, plan, nets, tracks, labels=True, bus_width=row.TRACK):
+    """Draw the pair's rows with each port on nets[port]; tracks: nets of the Metal2 tracks, upward.
+
+    Returns the rows and the centre line of each Metal2 track by net. With
+    split wells the sources run on Metal2 tracks of bus_width below the rows.
+    """
+    rows, strips = draw_rows(canvas, plan, nets)
     left, right = rows[0].x, rows[-1].x + rows[-1].activ_width
     centres = row.draw_tracks(canvas, strips, tracks, plan.sizes.finger_width + row.TRACK_START, left, right,
                               labels)

@@ -87,15 +87,20 @@ def without(text):
     return "\n".join(lines) + "\n"
 
 
-def corners(config=CONFIG):
-    """Every corner of the sign-off, by name, as arclad.bench.run corners."""
+def declared(config):
+    """The corner tables of CONFIG after those of the files that it includes, paths from the project's root."""
     try:
         own = tomllib.loads(Path(config).read_text())
-        included = tomllib.loads((Path(config).parents[1] / own["include"]).read_text())
-    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (OSError, tomllib.TOMLDecodeError) as error:
         raise InputError(f"cannot read the corners of {config}: {error}") from error
+    included = declared(Path(config).parents[1] / own["include"]) if "include" in own else []
+    return included + own.get("corner", [])
+
+
+def corners(config=CONFIG):
+    """Every corner of CONFIG and of the files that it includes, by name, as arclad.bench.run corners."""
     found = {}
-    for item in included.get("corner", []) + own.get("corner", []):
+    for item in declared(config):
         found[item["name"]] = run.Corner(item["process"], float(item["vdd"]), float(item["temp"]),
                                          item.get("cap", "typ"), dict(item.get("params", {})))
     if "tt" not in found:

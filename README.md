@@ -20,7 +20,7 @@ The ports of `lpf5` are listed below.
 
 The IBIAS error of ±10 % is part of the interface. A generator outside it, such as an untrimmed resistor-based one, must be trimmed by the receiver. The block is to meet every row of the specification with IBIAS anywhere from 18 µA to 22 µA, and the filter schematic does at the seven corners (Section 5.5).
 
-The filter core is sized (Section 3). Its first FDAI has a netlist and a layout, signed off as a cell of its own and held by the project's layout check, and a bench of its own reproduces the source paper's Q trend and checks its noise (Section 4). The filter's schematic and layout are built from the same sizing report, and the layout is signed off with its wiring resistance and held by the layout check, so the binding rows of the ac, noise, wake and iip3 benches hold its extracted netlist (Section 5). The list of what is not built or not met is `signoff/pending`.
+The filter core is sized (Section 3). Its first FDAI has a netlist and a layout, signed off as a cell of its own and held by the project's layout check, and a bench of its own reproduces the source paper's Q trend and checks its noise (Section 4). The filter's schematic and layout are built from the same sizing report, and the layout is signed off with its wiring resistance and held by the layout check, so the binding rows of the ac, noise, wake and iip3 benches and the project's overdrive row hold its extracted netlist (Section 5). The list of what is not built or not met is `signoff/pending`.
 
 ## 2 Primitives
 
@@ -123,11 +123,11 @@ The design point below is the report of `make size` on the committed tables and 
 | unit | 28 fingers of 10 µm by 0.5 µm, 251 µA |
 | alpha (W1/W2) | 0.833, M1 24 fingers of 9.715 µm by 0.4 µm |
 | GA, GB, GC | 1183, 1169, 1183 µS |
-| C1, Cy1/2, C3, Cy2/2, C5 drawn (differential) | 0.96, 25.34, 12.49, 21.11, 8.17 pF, 68.1 pF in all |
+| C1, Cy1/2, C3, Cy2/2, C5 drawn (differential) | 0.94, 25.34, 12.46, 21.11, 8.14 pF, 68.0 pF in all |
 | C1, Cy1/2, C3, Cy2/2, C5 fitted | 1.30, 25.00, 12.48, 20.90, 8.29 pF |
 | L of FDAI 1 and 2, equation (1) | 8.1 µH and 6.8 µH per half |
 | DC gain, f−3dB, peaking at typical, with wiring and wells | −2.78 dB, 19.17 MHz, 0.000 dB |
-| f−3dB at typical with the drawn arrays alone | 19.96 MHz |
+| f−3dB at typical with the drawn arrays alone | 19.78 MHz |
 | noise at 1 MHz, typical and 80 °C | 16.1 and 18.1 nV/√Hz |
 | VB at typical | 68.6 mV |
 | VINT at typical, and at ss, 0 °C, 22 µA and +50 mV | 2.408 V and 2.761 V |
@@ -189,7 +189,7 @@ A top cell that places other cells is a block, and is checked as a whole. It is 
 
 | Cell | Options | Items |
 |------|---------|-------|
-| `build/lpf5.gds` | none | FDAI 1 and FDAI 2 (a) sub, (b), (c); Md, M11, M1, M5 and M9 (b), (c); the block (e) |
+| `build/lpf5.gds` | none | FDAI 1 and FDAI 2 (a) sub, (b), (c); Md, M11, M1, M5, M9, MCA, MCB and MCC (b), (c); the block (e) |
 | `build/fdai.gds` | `--cell fdai` | (a) sub, (b), (c) |
 | the four PMOS pair cells | none | (b), (c) |
 | `build/quad.gds` and `build/quad_odd.gds` | `--point-symmetric` | (b), (c), (d) |
@@ -235,22 +235,25 @@ The sweep runs W1 over 0 to 24 fingers of M1's finger at fixed W2, with the cell
 
 ### 5.1 Netlist
 
-`arclad build lpf5 --sizing build/lpf5.json` writes the layout `build/lpf5.gds` and `build/lpf5.spice`, the subcircuit `lpf5` with the ports of Section 1, in that order, both or neither. The netlist's contents are listed below. Every element is a kit device. Every PMOS of the core, the replica and the header has its bulk on its own source, and the sense's devices have the bulk nets of Section 5.8.
+`arclad build lpf5 --sizing build/lpf5.json` writes the layout `build/lpf5.gds` and `build/lpf5.spice`, the subcircuit `lpf5` with the ports of Section 1, in that order, both or neither. The netlist's contents are listed below. Every element is a kit device. Every PMOS of the core, the clamps, the replica and the header has its bulk on its own source, and the sense's devices have the bulk nets of Section 5.8.
 
 | Part | Devices |
 |------|---------|
 | core | Md, M1 to M9 and M11 of both halves at the sizes of the sizing report, OUTP and OUTN being XC of each half |
 | VCM replica | MR1, MR2 and MR3, the replica stack of the sizing report |
+| clamps | MCA, MCB and MCC across the two halves of XA, XB and XC, each two diode-connected devices of two fingers of 5 µm by 0.5 µm back to back |
 | capacitors | C1, CY1, C3, CY2 and C5, each the differential `cap_cmim` array that `arclad prim caparray --diff` draws for its sized value, unit by unit |
 | header | MH, 156 fingers of 10 µm by 0.6 µm from VDD to VINT, with the sleep switch MS and the inverter MP and MN of `arclad prim header` |
 | mirror reference | MB, one finger of 10 µm by 0.6 µm from VDD, its drain and gate on IBIAS, which is also MH's gate |
 | common-mode sense | the devices and `rhigh` bars of `arclad.size.sense`, which drive VG3 on M3 and M7, VG11 on M11 and VB on MR3 (Section 5.8) |
 
+The device of each clamp on the P half has its source and bulk on the P node and its gate and drain on the N node, and its twin the reverse. At the operating point both nodes of a port sit at one level, and the clamp carries no current. Without the clamps the cross-coupled device of a port is the only device that feeds current into each of its nodes. After a large differential input the device whose gate sits on the high node turns off, its drain node falls until its own followers are cut off, and the block holds a second state until SLEEP is cycled. A clamp feeds a node once it falls about a threshold below its twin, so that every node keeps a pull-up and the block returns to its operating point (Section 5.4, DR27).
+
 The netlist also declares the dummy fingers that the layout draws at the ends of its rows, on their wells' nets. The command prints each array's unit count, side, sized and drawn capacitance, the MIM total and the mirror. It stops when an array lies more than 1 % from its sized value, and on a missing or garbled report, with one line and no file. `make all` builds it. The filter schematic's datasheet gives the header's length, the arrays and the schematic's runs, and the filter layout's datasheet gives the floorplan, the wiring and the runs of the extracted netlist.
 
 ### 5.2 Layout
 
-The layout follows the floorplan of arclad architecture, Section 1.5. The header with MB and the VCM replica lies on the top edge, with the common-mode sense's resistors right of it and its devices in a band of two rows below it, then Md, M1 and C1, FDAI 1 in its ring, M5 and C3, FDAI 2 in its ring, and M9, M11 and C5 at the bottom edge, each centred on the vertical axis with the p half on the left. M1, M5 and M9 are cross-coupled quads, Md and M11 split-well interdigitated pairs, and C1, C3 and C5 differential arrays. The X nets run on a channel of Metal4 and Metal5 at each side, and VINT, VSS and VG11 on lanes of TopMetal2 down the axis. VCM runs from the top edge to the sense, and VG3 from the sense down a line of Metal3 outside the input line of the p side to the G port of each FDAI. Every port is labelled once, on metal in the top cell, and VINT and VCM are labelled on their lanes. FDAI 1 and FDAI 2, Md, M11 and the three quads are flat cells of their own, placed once each and labelled with the block's nets in their own cells for the layout check. The sign-off reads the net labels of the top cell alone, so those labels make no pin, and everything else is flat in the top cell.
+The layout follows the floorplan of arclad architecture, Section 1.5. The header with MB and the VCM replica lies on the top edge, with the common-mode sense's resistors right of it and its devices in a band of two rows below it, then Md, M1, the clamp MCA and C1, FDAI 1 in its ring, M5, MCB and C3, FDAI 2 in its ring, and M9, MCC, M11 and C5 at the bottom edge, each centred on the vertical axis with the p half on the left. M1, M5 and M9 are cross-coupled quads, Md, M11 and the three clamps split-well interdigitated pairs, and C1, C3 and C5 differential arrays. The X nets run on a channel of Metal4 and Metal5 at each side, and VINT, VSS and VG11 on lanes of TopMetal2 down the axis. VCM runs from the top edge to the sense, and VG3 from the sense down a line of Metal3 outside the input line of the p side to the G port of each FDAI. Every port is labelled once, on metal in the top cell, and VINT and VCM are labelled on their lanes. FDAI 1 and FDAI 2, Md, M11, the three quads and the three clamps are flat cells of their own, placed once each and labelled with the block's nets in their own cells for the layout check. The sign-off reads the net labels of the top cell alone, so those labels make no pin, and everything else is flat in the top cell.
 
 `make build/extracted/lpf5.spice` writes the extracted netlist with `signoff extract`. tests/test_extracted.py runs the benches on it: the three supply drops at `vhigh_22u` must add up to less than 20 mV (`arclad.bench.drops`), the VINT drop must lie within 30 % of a hand calculation, VCM within 20 mV of the schematic's at typical, and the mirror error at tt and `ss_cold_low` within the schematic's range widened by 1 %. It also compares the differential wiring capacitance of `arclad.bench.wiring` at each of XA, XB, XC, YA and YB with an ac run at 1 MHz of the extract with the MOS removed, less an ac run of the drawn arrays alone, within 1 % or 2 fF (DR21). A copy of the reading that counts each coupling between the halves twice must fail that comparison.
 
@@ -264,7 +267,7 @@ The sign-off runs the five benches below on the extracted netlist. Each drives I
 | `benches/noise.sp` | noise at 1 MHz | vn_nv, input referred |
 | `benches/wake.sp` | op in sleep, ac at the awake operating point, tran from sleep with a 10 MHz tone and SLEEP released at 0.2 µs, 2 µs past it | isleep_ua, cgate_pf, wake_us, gate_us |
 | `benches/iip3.sp` | tran of two tones at 7 and 8 MHz, 25 mV differential peak each, over two whole periods of 1 MHz after 0.4 µs of settling, 1 µs in the alpha study | iip3_dbm, the lesser intercept of the products at 6 and 9 MHz |
-| `benches/overdrive.sp` | tran of a differential pulse of 1.2 V for 200 ns at 0.5 µs, then rest, then a 1 MHz tone of 20 mV differential peak from 8 µs for three periods, on steps of at most 10 ns | gain_db of the tone, rest_mv, the differential output in the period before the tone |
+| `benches/overdrive.sp` | tran of a differential pulse of 1.2 V for 200 ns at 0.5 µs, then rest, then a 1 MHz tone of 20 mV differential peak from 8 µs for three periods, on steps of at most 10 ns | gain_db of the tone, offset_mv, the differential output's mean over the tone's periods |
 
 The ac bench's post script, `python3 -m arclad.bench.response`, reads its sweep and prints gain_db, f3db_mhz and peaking_db. The wake bench's post script, `python3 -m arclad.bench.wake`, reads its transient and prints wake_us and gate_us. The overdrive bench's post script, `python3 -m arclad.bench.overdrive`, reads its transient and prints gain_db, the tone's fundamental at the output over that at the input, over the run's last three periods. The iip3 bench's post script, `python3 -m arclad.bench.iip3`, takes the FFT of its input and output and prints iip3_dbm, with one tone's power as its differential peak amplitude referred to 50 Ω. `benches/operating.sp` and `benches/leakage.sp` are the project's own operating-point decks, with device probes of the schematic, `benches/sense.sp` is the common-mode sense study's bench, `benches/tone.sp` is the transient of one sine, and `benches/supply.sp` is the operating point whose every node the supply drops read, all for the checks of Sections 5.2 and 5.4. The wake and iip3 transients are the short forms that the filter layout's datasheet, Section 7, checks against long runs. The ac and iip3 benches, the noise bench's op and the wake bench's awake op and transient run on ngspice's KLU solver with `rshunt` of 1e15 Ω, which about halves the cost of an extracted run. The noise run and the wake bench's sleep op keep the default solver (the filter layout's datasheet, Sections 11.3 and 12.7).
 
@@ -275,6 +278,8 @@ tests/test_block.py compares the schematic at typical with the sizing report (f�
 tests/test_wake.py tests the wake reading on synthetic waveforms and reads the typical run a second time, cycle by cycle. It holds the header's gate capacitance at 5 pF or less at mos_ss, 0 °C and 2.97 V, at 20 µA and 22 µA (DR9), and fails there when the sleep operating point falls to ngspice's transient fallback.
 
 The project's own row `overdrive` of `signoff/lpf5.toml` holds the overdrive bench's gain_db to the DC gain row's −4 to 0 dB on the extract at typical alone, because one extracted run costs about two core-minutes. tests/test_overdrive.py holds the reading on synthetic runs, compares the bench's gain without the pulse with the ac bench's gain at 1 MHz on the schematic at typical within 0.05 dB, and holds the bench's gain to the same limits on the schematic at `ss_cold_low` (mos_ss, 2.97 V, 0 °C) and at mos_ff, 3.63 V, 80 °C.
+
+`make study-overdrive` runs the overdrive bench on the schematic at every corner of `benches/corners.toml` and of the files that it includes, 36 in all, for ten cases and a calm run each, on steps of at most 1 ns. The cases are differential pulses of 0.4, 0.6, 0.8 and 1.2 V, sine bursts of 1 µs at 0.6 and 1.2 V differential peak at 5 MHz and 40 MHz, and a 10 MHz tone of 0.5 and 1.2 V differential peak present while SLEEP falls after 5 µs of sleep. A case recovers when the tone's gain lies within 0.1 dB and the output's offset within 1 mV of the calm run's at its corner, and the study fails on any case that does not, on a calm run outside the DC gain row and on a run that gives no figure. It writes `build/study/overdrive/overdrive.csv`. It cost 142 core-minutes on the schematic of the commit that adds it and runs outside `make test`. tests/test_overdrive.py holds its judgement with cases just inside and past each tolerance, the worst case picked in both orders, and runs that give no figure. The filter schematic's datasheet, Section 13, gives its figures.
 
 tests/test_iip3.py holds the IIP3 reading against the closed form of a cubic, for equal and unequal tones, and on records that give no figure. `make xcheck-iip3`, which `make test` runs, is the power-sweep check of IIP3. It runs the iip3 bench at typical as it stands, and then at seven levels with the 0.25 ns step of the bench's long form, because the short form's numerical floor stands within 30 dB of the products at the lowest level. It intersects the lines of slope 1 and 3 fitted through the fundamentals and the products, and holds the bench's figure within 1 dB of the sweep's, so the check also covers the short form's step. tests/test_sweep.py holds its cases.
 
@@ -303,7 +308,7 @@ With SLEEP high and IBIAS off, the block draws 23.0 nA at its worst, at mos_ff, 
 
 ### 5.7 Linearity
 
-The in-band IIP3 is +5.80 dBm at typical on the schematic and +5.17 dBm on the extract, and +3.26 dBm at worst on the extract, at `hot_18u_cm_down`, against the stretch row's +10 dBm (the filter layout's datasheet, Section 12.3). `make study-alpha` sweeps alpha from 0.6 to 1.4 at fixed capacitors and with the ladder re-sized, and runs the sizing's other freedoms one at a time. The gain rises and IIP3 falls with alpha, as in the source paper's Fig. 7, and the target fails when either run breaks that trend. Every change that raises IIP3 also lowers the gain at the robustness case 50 mV above VCM or raises VINT at mos_ss and 0 °C beyond its budget, so the stretch row is out of reach and stays in `signoff/pending` with its figure. The alpha study report gives the runs and the choice of the gain target.
+The in-band IIP3 is +5.80 dBm at typical on the schematic and +5.16 dBm on the extract, and +3.25 dBm at worst on the extract, at `hot_18u_cm_down`, against the stretch row's +10 dBm (the filter layout's datasheet, Section 12.3). `make study-alpha` sweeps alpha from 0.6 to 1.4 at fixed capacitors and with the ladder re-sized, and runs the sizing's other freedoms one at a time. The gain rises and IIP3 falls with alpha, as in the source paper's Fig. 7, and the target fails when either run breaks that trend. Every change that raises IIP3 also lowers the gain at the robustness case 50 mV above VCM or raises VINT at mos_ss and 0 °C beyond its budget, so the stretch row is out of reach and stays in `signoff/pending` with its figure. The alpha study report gives the runs and the choice of the gain target.
 
 ### 5.8 Common-mode sense
 
@@ -331,13 +336,13 @@ The command below runs the tests. It installs the package first where `make inst
 
     make test
 
-`make all` builds the cells, the sizing report, the FDAI and the filter's layout and netlist alone. `make corners` runs the filter's benches at the IBIAS corners and crossings. `make study-alpha`, `make study-sense` and `make study-extract` run the alpha study, the common-mode sense study and the extract's study with `JOBS` ngspice runs at once, two unless set. `make tables` writes the device tables again, and `make wiring` the wiring file, one round of the fold-back each time. `.ci/run` installs what it needs and runs `make test`.
+`make all` builds the cells, the sizing report, the FDAI and the filter's layout and netlist alone. `make corners` runs the filter's benches at the IBIAS corners and crossings. `make study-alpha`, `make study-sense`, `make study-extract` and `make study-overdrive` run the alpha study, the common-mode sense study, the extract's study and the overdrive study with `JOBS` ngspice runs at once, two unless set. `make tables` writes the device tables again, and `make wiring` the wiring file, one round of the fold-back each time. `.ci/run` installs what it needs and runs `make test`.
 
 ## 7 Sign-off
 
-`signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml`, lists each primitive cell and the FDAI for DRC, LVS and extraction, and lists `lpf5` with its layout, so that the rows of the ac, noise, wake and iip3 benches hold its extracted netlist. `lpf5` is extracted with its wiring resistance (`parasitics = "rc"`), and every other cell with wiring capacitance alone, the command's default, which also suits the MIM arrays that hold no MOS.
+`signoff` is the machine's sign-off command and a tool the project needs. The project's configuration is `signoff/lpf5.toml`, which includes the specification `signoff/lpf5.limits.toml`, lists each primitive cell and the FDAI for DRC, LVS and extraction, and lists `lpf5` with its layout, so that the rows of the ac, noise, wake, iip3 and overdrive benches hold its extracted netlist. `lpf5` is extracted with its wiring resistance (`parasitics = "rc"`), and every other cell with wiring capacitance alone, the command's default, which also suits the MIM arrays that hold no MOS.
 
-The configuration lists the planted faults below, each with the cell that it edits and the check that must catch it. Each was tried on that cell before it was listed, and the sign-off of `.ci/run` on a clean clone of commit 593d38c caught each with the check named.
+The configuration lists the planted faults below, each with the cell that it edits and the check that must catch it. Each was tried on that cell before it was listed. The sign-off of `.ci/run` on a clean clone of commit 593d38c caught each of the first five with the check named, and `signoff run signoff/lpf5.toml` on the working tree of the commit that adds clamp_missing caught all six.
 
 | Fault | Patch | Cell | Check |
 |-------|-------|------|-------|
@@ -346,6 +351,7 @@ The configuration lists the planted faults below, each with the cell that it edi
 | ring_missing | leaves the substrate ring of FDAI 2 out of the filter | `lpf5` | `make check-layout`, with `FAIL lpf5_fdai2: no p+ tap ring` |
 | m1_wide | widens M1 of both halves of the filter, schematic and layout, to twice the width of M2 | `lpf5` | peaking on the extracted netlist (`spec:peaking`) |
 | cy_half | halves CY1 and CY2 of the filter, schematic and layout | `lpf5` | f−3dB on the extracted netlist (`spec:f3db`) |
+| clamp_missing | leaves the clamps MCA, MCB and MCC out of the filter schematic | `lpf5` | the overdrive case of tests/test_overdrive.py on the schematic at `ss_cold_low`, with `FAILED tests/test_overdrive.py::test_block_filters_again_after_the_pulse[ss_cold_low]` |
 
 The kit's Magic extraction deck gives no capacitance from an n-well to the substrate, so the extracted netlist that the sign-off simulates leaves out the wells of every PMOS, about 133 fF differential at each X node and 152 fF at each Y node (DR23). The sizing folds the wells back, and `make study-extract` stands in for them. It runs the ac, noise and wake benches on a copy of the extract with one kit junction for each drawn well at tt, `hot_18u`, `ff_cold_high_22u`, `cm_up` and `cm_down`, and fails when a binding row misses there. `make check-wiring` holds the extract's f−3dB with the wells at typical within 19.75 to 20.05 MHz on every run of `make test`.
 

@@ -26,6 +26,8 @@ The parts run down the block's vertical axis from the top edge, each centred on 
 
 A quad's width includes the TopMetal1 of its plate, which reaches out under both VINT lanes. The block is 230.28 µm wide and 720.58 µm tall, 165,935 µm² by the sign-off's area figure. That meets the 0.3 mm² stretch row and is 66 % over the budget of about 0.1 mm² of arclad architecture, Section 1.4. The parts stand in one column, as Section 1.5 of the architecture places them, so the height is the sum of all eleven parts, and the 40,352 µm² of MIM units take a quarter of the block.
 
+The clamps MCA, MCB and MCC (README, Section 5.1) came after the figures above. Each is a split-well interdigitated pair 11.92 µm wide and 8.83 µm tall, placed below M1, M5 and M9, and the three add 38.49 µm to the block's height. The block of Section 12 is 277.91 µm wide and 867.89 µm tall, 241,195 µm² by its bounding box.
+
 Every port is labelled once, on metal in the top cell. INP, INN, VCM, SLEEP, IBIAS, VDD and VSS lie on the top edge, OUTP and OUTN on the bottom edge, and VINT and VCM on their TopMetal2 lanes. No other net is labelled in the top cell, because the extraction makes each label of the top cell a pin, and a second label of a net would become the point that the benches drive. The matched parts carry labels of the block's nets in their own cells, for the layout check of Section 9. The sign-off reads the net labels of the top cell alone, so those make no pin.
 
 ## 3 Devices and dummies
@@ -37,6 +39,7 @@ Every device of the schematic is drawn with the dummy fingers of its row, and th
 | M2, M4, M6, M8, M3, M7 | the FDAI's split-well interdigitated pairs | one finger at each end of each well |
 | Md, M11 | split-well interdigitated pairs, runs of three units | one finger at each end of each well |
 | M1, M5, M9 | cross-coupled quads, nine units of two fingers on each row | one finger at each end of each row |
+| MCA, MCB, MCC | split-well interdigitated pairs of one unit of two fingers, fed on thin Metal2 feeders, since a clamp carries no current at the operating point | one finger at each end of each well |
 | MR1, MR2, MR3 | one row each in its own well | one finger at each end |
 | MH, MB | one row of 161 fingers in the VDD well, MB last | one finger at MH's end |
 | MS, MP, MN | the header primitive's rows | none |
@@ -205,6 +208,8 @@ PASS lpf5_fdai2 pair D=YBN G=YBP S=XBN / D=YBP G=YBN S=XBP: point-symmetric, 1 d
 PASS lpf5: 2 FDAI cells and 5 other parts, 11 pairs of the netlist drawn in them, dummy fingers as declared on 11 nets
 ```
 
+The clamps are kept as cells of their own in the same way (`lpf5_MCA`, `lpf5_MCB`, `lpf5_MCC`). On the layout of the commit that adds them, the check reads `PASS lpf5_MCA pair D=XAN G=XAN S=XAP / D=XAP G=XAP S=XAN: point-symmetric, 1 dummy finger at each end and a tie on each row, 2 rows in 2 wells`, the same for MCB and MCC, and `PASS lpf5: 2 FDAI cells and 8 other parts, 14 pairs of the netlist drawn in them, dummy fingers as declared on 11 nets`.
+
 The header, the replica and the arrays hold no matched pair and are not checked. MH, MB, MS, MP, MN and the replica's devices have no twin in the netlist, so the block's own line does not ask for them.
 
 ## 10 Not covered
@@ -281,7 +286,7 @@ For more margin, the commit after c72f39d shortens two transients, each checked 
 
 ## 12 Fold-back
 
-This section gives the block sized with the wiring file folded back (arclad architecture, Section 1.5). Every run named here was made on the working tree of the commit that adds this section, on one build of the block from the committed wiring file at a scale of 1.046.
+This section gives the block sized with the wiring file folded back (arclad architecture, Section 1.5), with the overdrive clamps MCA, MCB and MCC (DR27). Every run named here was made on the working tree of the commit that adds the clamps, on one build of the block from the committed wiring file at a scale of 1.046, apart from the earlier rounds that Section 12.2 lists.
 
 ### 12.1 Wiring file
 
@@ -289,37 +294,37 @@ This section gives the block sized with the wiring file folded back (arclad arch
 
 | Node | Wiring | Coupling | Ground, P and N | Wells | Level |
 |------|--------|----------|-----------------|-------|-------|
-| XA | 249.6 fF | 128.5 fF | 234.7 and 250.0 fF | 132.7 fF | 1.600 V |
-| YA | 618.9 fF | 446.3 fF | 345.3 and 345.3 fF | 151.8 fF | 0.833 V |
-| XB | 410.3 fF | 243.4 fF | 324.8 and 343.5 fF | 132.7 fF | 1.601 V |
-| YB | 571.8 fF | 407.2 fF | 329.5 and 329.1 fF | 151.8 fF | 0.833 V |
-| XC | 351.5 fF | 224.2 fF | 246.4 and 263.3 fF | 132.7 fF | 1.601 V |
+| XA | 267.1 fF | 135.2 fF | 256.4 and 271.7 fF | 139.1 fF | 1.600 V |
+| YA | 618.9 fF | 446.3 fF | 345.3 and 345.3 fF | 151.8 fF | 0.835 V |
+| XB | 427.8 fF | 250.0 fF | 346.4 and 365.2 fF | 139.1 fF | 1.601 V |
+| YB | 571.8 fF | 407.2 fF | 329.5 and 329.1 fF | 151.7 fF | 0.836 V |
+| XC | 368.9 fF | 230.8 fF | 267.9 and 284.8 fF | 139.1 fF | 1.601 V |
 
-Each half of every node holds 14 wells of 6.82 µm by 11.98 µm, 81.70 µm² and 37.6 µm each, 1143.9 µm² and 526.4 µm in all. `arclad.bench.wells` reads 159 wells in the block. Of these, 151 lie on labelled nets. The other 8 lie on CT1, CT2, CG3 and CVB of the sense and NR of the replica, which carry no label, and each is tied to the extract's node through Magic's piece names, which give a well's lower left corner in steps of 5 nm. tests/test_wells.py holds the closed form of the junction against an ngspice ac run of one `ddnwpsub` within 2 %. For a drawn well both give 18.958 fF at 1.60 V and 21.683 fF at 0.835 V.
+Each half of every node holds 14 wells of 6.82 µm by 11.98 µm, 81.70 µm² and 37.6 µm each, 1143.9 µm² and 526.4 µm in all. Each half of XA, XB and XC also holds the well of its clamp device, 35.32 µm² and 24.08 µm, so that its 15 wells come to 1179.2 µm² and 550.5 µm. `arclad.bench.wells` reads 165 wells in the block. Of these, 157 lie on labelled nets. The other 8 lie on CT1, CT2, CG3 and CVB of the sense and NR of the replica, which carry no label, and each is tied to the extract's node through Magic's piece names, which give a well's lower left corner in steps of 5 nm. tests/test_wells.py holds the closed form of the junction against an ngspice ac run of one `ddnwpsub` within 2 %. For a drawn well both give 18.958 fF at 1.60 V and 21.683 fF at 0.835 V.
 
-The wiring figures were checked once against a second simulation (DR21). An ac run at 1 MHz of the extract with the MOS removed, every other net grounded, less a run of the drawn arrays alone, is compared below with the figure that `arclad.bench.wiring` reads. tests/test_extracted.py runs the same comparison on every run of `make test`, within 1 % or 2 fF.
+The wiring figures were checked against a second simulation (DR21), last on the extract of round 5 of Section 12.2. An ac run at 1 MHz of the extract with the MOS removed, every other net grounded, less a run of the drawn arrays alone, is compared below with the figure that `arclad.bench.wiring` reads. tests/test_extracted.py runs the same comparison on every run of `make test`, within 1 % or 2 fF.
 
 | Node | ac run less the array | Read | Read with each coupling twice |
 |------|-----------------------|------|-------------------------------|
-| XA | 249.56 fF | 249.56 fF | 378.06 fF |
-| XB | 409.90 fF | 410.15 fF | 653.36 fF |
-| XC | 351.51 fF | 351.51 fF | 575.74 fF |
-| YA | 618.80 fF | 618.93 fF | 1065.20 fF |
-| YB | 570.90 fF | 571.82 fF | 979.00 fF |
+| XA | 267.21 fF | 267.21 fF | 402.61 fF |
+| XB | 428.00 fF | 428.15 fF | 678.58 fF |
+| XC | 369.13 fF | 369.13 fF | 600.27 fF |
+| YA | 618.50 fF | 618.93 fF | 1065.20 fF |
+| YB | 568.40 fF | 571.82 fF | 979.00 fF |
 
-The file's gains are −2.730, −3.335 and −2.160 dB on the schematic at typical, `cm_up` and `cm_down`, and −1.972, −2.582 and −1.419 dB on the extract. The offset is therefore +0.758, +0.753 and +0.741 dB, +0.747 dB midway.
+The file's gains are −2.730, −3.335 and −2.160 dB on the schematic at typical, `cm_up` and `cm_down`, and −1.971, −2.579 and −1.417 dB on the extract. The offset is therefore +0.759, +0.756 and +0.743 dB, +0.750 dB midway.
 
 ### 12.2 Fold-back and rounds
 
-`arclad size` takes each node's wiring and wells off its fitted array and multiplies the five by one scale. It aims the typical gain at −2.0 dB less the offset midway, less the schematic's asymmetry between the common-mode cases (−0.018 dB) and less the schematic's departure from the sizing at typical (+0.048 dB), which is −2.778 dB. The arrays are listed below.
+`arclad size` takes each node's wiring and wells off its fitted array and multiplies the five by one scale. It aims the typical gain at −2.0 dB less the offset midway, less the schematic's asymmetry between the common-mode cases (−0.018 dB) and less the schematic's departure from the sizing at typical (+0.048 dB), which is −2.780 dB. The arrays are listed below.
 
 | Array | Fitted | Wiring and wells | Drawn |
 |-------|--------|------------------|-------|
-| C1 | 1.303 pF | 0.382 pF | 0.963 pF |
+| C1 | 1.303 pF | 0.406 pF | 0.938 pF |
 | Cy1/2 | 25.000 pF | 0.771 pF | 25.343 pF |
-| C3 | 12.482 pF | 0.543 pF | 12.488 pF |
+| C3 | 12.482 pF | 0.567 pF | 12.463 pF |
 | Cy2/2 | 20.902 pF | 0.724 pF | 21.107 pF |
-| C5 | 8.290 pF | 0.484 pF | 8.165 pF |
+| C5 | 8.290 pF | 0.508 pF | 8.140 pF |
 
 The rounds that found the scale and the offset are listed below. Each sized the block from the file of the round before, built and extracted it, and wrote the file again with `python3 -m arclad.bench.foldback`. Round 0 is the block of commit 33124d3, sized at 19.76 MHz with no file. The first scale came from the sizing's network. With round 0's arrays and its wiring and wells, the network gives 19.11 MHz against the 19.82 MHz of the extract with the wells, a ratio of 1.037, and the scale of round 1 puts the network times that ratio at 19.9 MHz.
 
@@ -329,64 +334,66 @@ The rounds that found the scale and the offset are listed below. Each sized the 
 | 1 | 1.044 | −2.775 dB | 20.052 MHz | 19.942 MHz | −1.994 dB |
 | 2 | 1.046 | −2.778 dB | 20.004 MHz | 19.892 MHz | −2.000 dB |
 | 3 | 1.046 | −2.778 dB | 20.003 MHz | 19.889 MHz | −2.000 dB |
+| 4 | 1.046 | −2.778 dB | 19.993 MHz | 19.879 MHz | −1.998 dB |
+| 5 | 1.046 | −2.780 dB | 19.981 MHz | 19.877 MHz | −1.998 dB |
 
-The file of round 2 is committed. Round 3 sized from it, and its fresh file differs from the committed one by at most 0.14 fF of wiring and 0.003 MHz. The wiring at XA is 249.6 fF, 13.7 fF less than in round 0, because C1 shrank.
+Round 3 sized from the file of round 2, and its fresh file differed from it by at most 0.14 fF of wiring and 0.003 MHz. Round 4 is the block with the clamps, sized from the same file. The clamps' parts, their wells and the longer channels add 17.3 to 17.5 fF of wiring and 6.4 fF of wells at each X node, and the file of round 4 is committed. Round 5 sized from it, which took that capacitance off C1, C3 and C5, and its fresh file differs from the committed one by at most 0.4 fF of wiring, and in f−3dB by 0.012 MHz without the wells and 0.002 MHz with them. The clamps' own device capacitance is not in the file, and round 5 stands 0.023 MHz below the 19.9 MHz aim with the wells, inside the 0.15 MHz of DR18.
 
 ### 12.3 Sign-off
 
-`signoff run signoff/lpf5.toml` on the centred block passed drc, lvs and pex on all 22 cells, and every binding row held at the 18 corners on the extract. The spec check stood open on `model_match` alone. The figures of each corner are listed below, extract first and the schematic's from `make corners` in brackets.
+`signoff run signoff/lpf5.toml` on the centred block with the clamps passed drc, lvs and pex on all 22 cells, and every binding row held at the 18 corners on the extract. The spec check stood open on `model_match` alone. The project's own row `overdrive` gave −1.98 dB at typical on the extract. The figures of each corner are listed below, extract first and the schematic's from `make corners` in brackets.
 
 | Corner | f−3dB | DC gain | Peaking | Noise | Supply |
 |--------|-------|---------|---------|-------|--------|
 | tt | 20.00 (19.96) MHz | −1.97 (−2.73) dB | 0.03 (0.00) dB | 14.5 (16.4) nV/√Hz | 3.20 (3.20) mA |
-| ss | 19.44 (19.43) MHz | −2.04 (−2.76) dB | 0.01 (0.00) dB | 14.8 (16.7) nV/√Hz | 3.17 (3.17) mA |
-| ff | 20.52 (20.49) MHz | −1.96 (−2.73) dB | 0.03 (0.00) dB | 14.2 (16.1) nV/√Hz | 3.22 (3.22) mA |
-| vlow | 19.83 (19.81) MHz | −1.98 (−2.72) dB | 0.02 (0.00) dB | 14.5 (16.4) nV/√Hz | 3.16 (3.16) mA |
+| ss | 19.43 (19.43) MHz | −2.04 (−2.76) dB | 0.01 (0.00) dB | 14.8 (16.7) nV/√Hz | 3.17 (3.17) mA |
+| ff | 20.53 (20.49) MHz | −1.96 (−2.73) dB | 0.03 (0.00) dB | 14.2 (16.1) nV/√Hz | 3.22 (3.22) mA |
+| vlow | 19.83 (19.81) MHz | −1.98 (−2.72) dB | 0.03 (0.00) dB | 14.5 (16.4) nV/√Hz | 3.16 (3.16) mA |
 | vhigh | 20.08 (20.05) MHz | −1.99 (−2.74) dB | 0.02 (0.00) dB | 14.5 (16.4) nV/√Hz | 3.22 (3.22) mA |
 | cold | 20.79 (20.76) MHz | −2.21 (−2.98) dB | 0.00 (0.00) dB | 13.6 (15.4) nV/√Hz | 3.19 (3.19) mA |
-| hot | 18.42 (18.41) MHz | −1.60 (−2.31) dB | 0.14 (0.03) dB | 16.4 (18.4) nV/√Hz | 3.21 (3.21) mA |
-| `hot_18u` | 17.27 (17.28) MHz | −1.53 (−2.20) dB | 0.17 (0.05) dB | 16.7 (18.7) nV/√Hz | 2.90 (2.90) mA |
-| `cold_22u` | 22.00 (21.95) MHz | −2.25 (−3.05) dB | 0.00 (0.00) dB | 13.3 (15.2) nV/√Hz | 3.50 (3.50) mA |
-| `vhigh_22u` | 21.26 (21.20) MHz | −2.04 (−2.82) dB | 0.01 (0.00) dB | 14.2 (16.2) nV/√Hz | 3.54 (3.54) mA |
+| hot | 18.42 (18.41) MHz | −1.60 (−2.31) dB | 0.15 (0.03) dB | 16.4 (18.4) nV/√Hz | 3.21 (3.21) mA |
+| `hot_18u` | 17.27 (17.28) MHz | −1.53 (−2.20) dB | 0.18 (0.05) dB | 16.7 (18.7) nV/√Hz | 2.90 (2.90) mA |
+| `cold_22u` | 22.00 (21.95) MHz | −2.24 (−3.05) dB | 0.00 (0.00) dB | 13.3 (15.2) nV/√Hz | 3.50 (3.50) mA |
+| `vhigh_22u` | 21.25 (21.21) MHz | −2.04 (−2.82) dB | 0.01 (0.00) dB | 14.2 (16.2) nV/√Hz | 3.54 (3.54) mA |
 | `ss_cold_low` | 19.81 (19.84) MHz | −2.25 (−2.98) dB | 0.00 (0.00) dB | 14.0 (15.8) nV/√Hz | 3.06 (3.07) mA |
 | `ff_cold_high_22u` | 22.72 (22.64) MHz | −2.19 (−3.02) dB | 0.00 (0.00) dB | 13.0 (14.9) nV/√Hz | 3.56 (3.56) mA |
 | `cm_up` | 19.88 (19.87) MHz | −2.58 (−3.34) dB | 0.07 (0.00) dB | 15.7 (17.7) nV/√Hz | 3.20 (3.20) mA |
-| `cm_down` | 20.07 (20.02) MHz | −1.42 (−2.16) dB | 0.00 (0.01) dB | 13.5 (15.2) nV/√Hz | 3.20 (3.20) mA |
-| `hot_18u_cm_up` | 17.19 (17.21) MHz | −2.11 (−2.79) dB | 0.25 (0.12) dB | 18.1 (20.2) nV/√Hz | 2.90 (2.90) mA |
-| `hot_18u_cm_down` | 17.33 (17.32) MHz | −0.94 (−1.60) dB | 0.12 (0.01) dB | 15.5 (17.3) nV/√Hz | 2.89 (2.90) mA |
-| `ff_cold_high_22u_cm_up` | 22.62 (22.56) MHz | −2.78 (−3.63) dB | 0.01 (0.00) dB | 14.1 (16.1) nV/√Hz | 3.56 (3.56) mA |
-| `ff_cold_high_22u_cm_down` | 22.82 (22.72) MHz | −1.62 (−2.45) dB | 0.00 (0.02) dB | 12.1 (13.8) nV/√Hz | 3.56 (3.56) mA |
+| `cm_down` | 20.06 (20.02) MHz | −1.42 (−2.16) dB | 0.00 (0.01) dB | 13.5 (15.2) nV/√Hz | 3.20 (3.20) mA |
+| `hot_18u_cm_up` | 17.20 (17.22) MHz | −2.11 (−2.79) dB | 0.25 (0.12) dB | 18.1 (20.2) nV/√Hz | 2.90 (2.90) mA |
+| `hot_18u_cm_down` | 17.33 (17.32) MHz | −0.93 (−1.60) dB | 0.13 (0.01) dB | 15.5 (17.3) nV/√Hz | 2.89 (2.90) mA |
+| `ff_cold_high_22u_cm_up` | 22.62 (22.56) MHz | −2.78 (−3.63) dB | 0.02 (0.00) dB | 14.1 (16.1) nV/√Hz | 3.56 (3.56) mA |
+| `ff_cold_high_22u_cm_down` | 22.82 (22.72) MHz | −1.61 (−2.45) dB | 0.00 (0.02) dB | 12.1 (13.8) nV/√Hz | 3.56 (3.56) mA |
 
 The least margin of each binding row is listed below.
 
 | Row | Worst | Corner | Limit | Margin |
 |-----|-------|--------|-------|--------|
-| f3db, low end | 17.19 MHz | `hot_18u_cm_up` | 17 MHz | 0.19 MHz, 1.1 % |
+| f3db, low end | 17.20 MHz | `hot_18u_cm_up` | 17 MHz | 0.20 MHz, 1.2 % |
 | f3db, high end | 22.82 MHz | `ff_cold_high_22u_cm_down` | 23 MHz | 0.18 MHz, 0.8 % |
 | dc_gain, low end | −2.78 dB | `ff_cold_high_22u_cm_up` | −4 dB | 1.22 dB |
-| dc_gain, high end | −0.94 dB | `hot_18u_cm_down` | 0 dB | 0.94 dB |
+| dc_gain, high end | −0.93 dB | `hot_18u_cm_down` | 0 dB | 0.93 dB |
 | peaking | 0.25 dB | `hot_18u_cm_up` | 1 dB | 0.75 dB |
 | noise | 18.1 nV/√Hz | `hot_18u_cm_up` | 30 nV/√Hz | 11.9 nV/√Hz |
 | idd | 3.56 mA | `ff_cold_high_22u_cm_down` | 4 mA | 0.44 mA |
 | wake | 0.861 µs | `hot_18u` | 2 µs | 1.14 µs |
 
-The schematic now sits 0.66 to 0.85 dB below the extract in gain, since the sizing aims the extract at the centre. Its f−3dB lies within 0.5 % of the extract's at every corner, as it did before the fold-back, 19.92 against 19.94 MHz at typical on the block of commit 33124d3. The extraction adds 2.2 pF of wiring over the five nodes and yet leaves f−3dB where the schematic has it, so something else in the extract raises it by about the same share. That was not traced, and the scale of 1.046 holds it as it stands. The Monte Carlo spread of f−3dB over the sign-off's 40 samples at typical is 0.180 MHz about a mean of 19.95 MHz, 0.90 %. IIP3, a stretch row, is +5.17 dBm at typical and +3.26 dBm at worst, at `hot_18u_cm_down`. The lower gain raised it from +4.21 and +2.27 dBm. The sleep current is 2.87 nA at most.
+The schematic now sits 0.66 to 0.85 dB below the extract in gain, since the sizing aims the extract at the centre. Its f−3dB lies within 0.5 % of the extract's at every corner, as it did before the fold-back, 19.92 against 19.94 MHz at typical on the block of commit 33124d3. The extraction adds 2.2 pF of wiring over the five nodes and yet leaves f−3dB where the schematic has it, so something else in the extract raises it by about the same share. That was not traced, and the scale of 1.046 holds it as it stands. The Monte Carlo spread of f−3dB over the sign-off's 40 samples at typical is 0.203 MHz about a mean of 20.06 MHz, 1.01 %, against 0.90 % on the block before the clamps. That rise was not traced, and both lie far inside the stretch row's 6 %. IIP3, a stretch row, is +5.16 dBm at typical and +3.25 dBm at worst, at `hot_18u_cm_down`. The sleep current is 2.87 nA at most.
 
-The sign-off noted that three of the 40 Monte Carlo samples of the ac bench and the wake bench's awake operating point at `cm_up` and `cm_down` reached their operating point through ngspice's transient fallback. The last clean-clone run before this change, of commit 33124d3, printed the same two notes.
+The sign-off of this run printed no note of an operating point reached through ngspice's transient fallback. The runs before the clamps noted it for a few of the 40 Monte Carlo samples of the ac bench and for the wake bench's awake operating point at `cm_up` and `cm_down`, and Section 12.7 gives its cost.
 
 ### 12.4 Wells
 
-`make study-extract` ran the ac, noise and wake benches on the extract and on a copy with one kit junction for each of the 159 drawn wells, four runs at once, in 4 min 46 s and 17.1 core-minutes. Its figures are listed below, extract first and with the wells in brackets. Every binding row held with the wells.
+`make study-extract` ran the ac, noise and wake benches on the extract and on a copy with one kit junction for each of the 165 drawn wells, one run at a time beside other runs, in 24 min 43 s and 20.3 core-minutes. Its figures are listed below, extract first and with the wells in brackets. Every binding row held with the wells.
 
 | Corner | f−3dB | DC gain | Peaking | Noise | Wake |
 |--------|-------|---------|---------|-------|------|
-| tt | 20.00 (19.89) MHz | −1.97 (−1.97) dB | 0.03 (0.06) dB | 14.5 (14.5) nV/√Hz | 0.755 (0.805) µs |
-| `hot_18u` | 17.27 (17.17) MHz | −1.53 (−1.51) dB | 0.17 (0.23) dB | 16.7 (16.7) nV/√Hz | 0.861 (0.874) µs |
-| `ff_cold_high_22u` | 22.72 (22.60) MHz | −2.19 (−2.19) dB | 0.00 (0.01) dB | 13.0 (13.0) nV/√Hz | 0.704 (0.738) µs |
-| `cm_up` | 19.88 (19.77) MHz | −2.58 (−2.58) dB | 0.07 (0.11) dB | 15.7 (15.7) nV/√Hz | 0.751 (0.768) µs |
-| `cm_down` | 20.07 (19.95) MHz | −1.42 (−1.42) dB | 0.00 (0.02) dB | 13.5 (13.5) nV/√Hz | 0.808 (0.854) µs |
+| tt | 19.98 (19.88) MHz | −1.99 (−1.98) dB | 0.03 (0.07) dB | 14.5 (14.5) nV/√Hz | 0.768 (0.805) µs |
+| `hot_18u` | 17.27 (17.16) MHz | −1.53 (−1.51) dB | 0.18 (0.24) dB | 16.7 (16.7) nV/√Hz | 0.861 (0.874) µs |
+| `ff_cold_high_22u` | 22.72 (22.60) MHz | −2.19 (−2.19) dB | 0.00 (0.01) dB | 13.0 (13.0) nV/√Hz | 0.706 (0.738) µs |
+| `cm_up` | 19.88 (19.77) MHz | −2.58 (−2.58) dB | 0.07 (0.12) dB | 15.7 (15.7) nV/√Hz | 0.751 (0.768) µs |
+| `cm_down` | 20.06 (19.95) MHz | −1.42 (−1.42) dB | 0.00 (0.03) dB | 13.5 (13.5) nV/√Hz | 0.809 (0.855) µs |
 
-The wells lower f−3dB by 0.52 to 0.59 %. At `hot_18u` f−3dB falls from 17.27 to 17.17 MHz, 1.0 % inside the row, and at `ff_cold_high_22u` from 22.72 to 22.60 MHz, 1.7 % inside. The study was not run at `hot_18u_cm_up`, where the sign-off's 17.19 MHz would fall to about 17.09 MHz by the same share. The runs with the wells are not part of `make test`, because they would add about 17 core-minutes to a run of about 65 against 80. `make check-wiring` runs the typical one on every run of `make test`.
+The wells lower f−3dB by 0.47 to 0.64 %. At `hot_18u` f−3dB falls from 17.27 to 17.16 MHz, 0.9 % inside the row, and at `ff_cold_high_22u` from 22.72 to 22.60 MHz, 1.7 % inside. The study was not run at `hot_18u_cm_up`, where the sign-off's 17.20 MHz would fall to about 17.09 MHz by the share of `hot_18u`. The runs with the wells are not part of `make test`, because they would add about 20 core-minutes to a run of about 75 against 80. `make check-wiring` runs the typical one on every run of `make test`.
 
 ### 12.5 Wiring resistance
 
@@ -394,11 +401,11 @@ The extracted resistors carry the typical sheet resistances and no temperature c
 
 | Corner | ×0.8 | ×1 | ×1.4 |
 |--------|------|----|------|
-| hot | −1.740 dB | −1.602 dB | −1.330 dB |
-| `cm_up` | −2.728 dB | −2.582 dB | −2.295 dB |
-| `cm_down` | −1.563 dB | −1.419 dB | −1.135 dB |
+| hot | −1.737 dB | −1.590 dB | −1.326 dB |
+| `cm_up` | −2.727 dB | −2.579 dB | −2.291 dB |
+| `cm_down` | −1.562 dB | −1.417 dB | −1.132 dB |
 
-The gain offset thus moves by −0.14 to −0.15 dB at 0.8 and by +0.27 to +0.29 dB at 1.4, and f−3dB by −0.3 % and +0.6 %. At 1.4 the highest gain of the sign-off, −0.94 dB at `hot_18u_cm_down`, would come to about −0.66 dB, still within the row.
+The gain offset thus moves by −0.15 dB at 0.8 and by +0.26 to +0.29 dB at 1.4, and f−3dB by −0.2 to −0.3 % and +0.6 %. At 1.4 the highest gain of the sign-off, −0.93 dB at `hot_18u_cm_down`, would come to about −0.65 dB, still within the row.
 
 ### 12.6 Crossings
 
@@ -406,13 +413,13 @@ The crossings of arclad architecture, Section 3.1, were run once on the extract 
 
 | Crossing | MOS, VDD, temperature | Setting | f−3dB | DC gain | Peaking | Noise | Supply | Wake |
 |----------|-----------------------|---------|-------|---------|---------|-------|--------|------|
-| `ff_hot_low` | mos_ff, 2.97 V, 80 °C | | 18.78 (18.75) MHz | −1.55 dB | 0.16 dB | 16.1 nV/√Hz | 3.21 mA | 0.807 µs |
-| `ff_hot_high` | mos_ff, 3.63 V, 80 °C | | 18.94 (18.91) MHz | −1.56 dB | 0.16 dB | 16.0 nV/√Hz | 3.25 mA | 0.798 µs |
-| `ff_cold_bcs` | mos_ff, 3.3 V, 0 °C | `cap_bcs` | **23.59** (23.56) MHz | −2.16 dB | 0.01 dB | 13.3 nV/√Hz | 3.21 mA | 0.751 µs |
+| `ff_hot_low` | mos_ff, 2.97 V, 80 °C | | 18.77 (18.75) MHz | −1.54 dB | 0.17 dB | 16.1 nV/√Hz | 3.21 mA | 0.807 µs |
+| `ff_hot_high` | mos_ff, 3.63 V, 80 °C | | 18.95 (18.91) MHz | −1.55 dB | 0.16 dB | 16.0 nV/√Hz | 3.25 mA | 0.800 µs |
+| `ff_cold_bcs` | mos_ff, 3.3 V, 0 °C | `cap_bcs` | **23.58** (23.56) MHz | −2.15 dB | 0.01 dB | 13.3 nV/√Hz | 3.21 mA | 0.746 µs |
 | `ss_hot_wcs` | mos_ss, 3.3 V, 80 °C | `cap_wcs` | **16.41** (16.40) MHz | −1.63 dB | 0.11 dB | 16.7 nV/√Hz | 3.19 mA | 0.821 µs |
 | `ss_hot_18u` | mos_ss, 3.3 V, 80 °C | IBIAS 18 µA | **16.84** (16.86) MHz | −1.55 dB | 0.17 dB | 17.1 nV/√Hz | 2.88 mA | 0.867 µs |
-| `ss_hot_low_18u` | mos_ss, 2.97 V, 80 °C | IBIAS 18 µA | **16.71** (16.73) MHz | −1.54 dB | 0.17 dB | 17.1 nV/√Hz | 2.84 mA | 0.870 µs |
-| `ss_cold_low_22u_cm_up` | mos_ss, 2.97 V, 0 °C | IBIAS 22 µA, input 50 mV above VCM | 20.45 (20.54) MHz | −2.86 dB | 0.00 dB | 14.9 nV/√Hz | 3.25 mA | 0.710 µs |
+| `ss_hot_low_18u` | mos_ss, 2.97 V, 80 °C | IBIAS 18 µA | **16.70** (16.73) MHz | −1.54 dB | 0.18 dB | 17.1 nV/√Hz | 2.84 mA | 0.870 µs |
+| `ss_cold_low_22u_cm_up` | mos_ss, 2.97 V, 0 °C | IBIAS 22 µA, input 50 mV above VCM | 20.44 (20.54) MHz | −2.86 dB | 0.00 dB | 14.9 nV/√Hz | 3.25 mA | 0.710 µs |
 
 The four figures in bold miss the f−3dB row, as they do on the schematic. The MIM crossings of DR7 need the cap_cmim bandwidth trim, and the slow hot crossings at 18 µA of DR20 span, with `ff_cold_high_22u` at 22.72 MHz, a ratio of 1.36 against the window's 1.353, so no centring passes them. All four stay in `signoff/pending` with these figures. Every other binding row holds at every crossing. At the slow cold low crossing with +50 mV and 22 µA, VINT is 2.747 V and the header keeps 0.223 V, and the core current less IBIAS stands 5.9 % below IBIAS times 156.
 

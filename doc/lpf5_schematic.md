@@ -4,7 +4,7 @@
 
 This datasheet gives the schematic of `lpf5`, the fifth-order filter of arclad architecture (Sections 1.1 to 1.4), at the sizing of commit c72f39d. That sizing aimed at fc = 19.76 MHz, 1.2 % below 20 MHz, so that the extracted f−3dB of every sign-off corner stood about 1 % inside the row's window before the wiring was folded back into the sizing (DR18 and DR25). Its gain target was −2.1 dB (the alpha study, Section 4). `make size` now folds the wiring file back (README, Section 5.9), which lowers the schematic's gain by about 0.7 dB, and the filter layout's datasheet, Section 12.3, gives the schematic's figures of that sizing at the sign-off corners beside the extract's. The schematic declares the dummy fingers of the layout, and the filter layout's datasheet gives the extracted block. It follows arclad architecture, Sections 3.1 to 3.3 and 3.5, and the design review cases DR1, DR3, DR5, DR7, DR8, DR9, DR11, DR14, DR15, DR25 and DR26.
 
-Sections 3 and 5 to 10 give the design at commit c72f39d, and say so where they quote a run of an earlier sizing. Sections 5 to 7 and the table of Section 9 at the corners come from `make corners` on that commit. That target runs `signoff sim benches/corners.toml BENCH --schematic --corner NAME --samples 0` for the ac, noise, wake and iip3 benches at each corner of `benches/corners.toml` and of `signoff/lpf5.toml`, which it includes, and writes each run's output to `build/corners/`. Section 3 is the output of `arclad build lpf5` on the sizing report of that commit, and Section 8 compares that report with the runs of `make corners` at tt. Section 10 is the output of `make xcheck-f3db` at that commit. MH's operating point at `ss_cold_low` in Section 6, and the sleep current by device and the second readings of the wake bench in Section 9, come from `benches/operating.sp`, `benches/leakage.sp` and the wake bench run by `arclad.bench.run` on the netlist of that commit. The figures of Section 2 come from the ac and wake benches run the same way on copies of the netlist of the first sizing, whose gain target was −2.0 dB, with the length of MH and MB changed, and were not run again on the present sizing. The fault ranges of Section 11 were read on the first schematic and were not run again either. Section 12 names its own runs. No figure here is from an extracted netlist.
+Sections 3 and 5 to 10 give the design at commit c72f39d, and say so where they quote a run of an earlier sizing. Sections 5 to 7 and the table of Section 9 at the corners come from `make corners` on that commit. That target runs `signoff sim benches/corners.toml BENCH --schematic --corner NAME --samples 0` for the ac, noise, wake and iip3 benches at each corner of `benches/corners.toml` and of `signoff/lpf5.toml`, which it includes, and writes each run's output to `build/corners/`. Section 3 is the output of `arclad build lpf5` on the sizing report of that commit, and Section 8 compares that report with the runs of `make corners` at tt. Section 10 is the output of `make xcheck-f3db` at that commit. MH's operating point at `ss_cold_low` in Section 6, and the sleep current by device and the second readings of the wake bench in Section 9, come from `benches/operating.sp`, `benches/leakage.sp` and the wake bench run by `arclad.bench.run` on the netlist of that commit. The figures of Section 2 come from the ac and wake benches run the same way on copies of the netlist of the first sizing, whose gain target was −2.0 dB, with the length of MH and MB changed, and were not run again on the present sizing. The fault ranges of Section 11 were read on the first schematic and were not run again either. Sections 12 and 13 name their own runs. No figure here is from an extracted netlist.
 
 ## 2 Header and mirror
 
@@ -231,6 +231,8 @@ The two faults below are patches listed in `signoff/lpf5.toml`. Each changes the
 | m1_wide | M1 of both halves at twice the width of M2 | peaking, 2.1 to 4.0 dB on the first schematic |
 | cy_half | CY1 and CY2 at half their sized value | f3db, 25.2 to 33.2 MHz on the first schematic |
 
+A third fault, clamp_missing, leaves the clamps of Section 13 out of the schematic alone. The overdrive case of tests/test_overdrive.py catches it on the schematic at `ss_cold_low`, where the tone's gain falls to −26.52 dB (Section 13.2).
+
 ## 12 Common-mode sense
 
 ### 12.1 Circuit
@@ -304,3 +306,34 @@ The figures below come from the ac bench and `benches/leakage.sp` run by `arclad
 | path gains, error budget | typical, every sign-off corner | the common-mode sense study, Sections 4 and 5 |
 
 The wake time rose from 0.27 to 0.30 µs before the sense to 0.76 µs, inside the 2 µs of the specification and above the 0.5 µs that arclad architecture, Section 1.4, plans. The sense wakes after its bias line, and its loop then settles VG3, which VINT's rise first kicks up through the gates of M3 and M7. The wake bench now drives a tone of 10 MHz instead of 5 MHz and runs 2 µs past the edge, the wake row's limit. Its last four periods set the settled values, and a run of 1.5 µs left the slow tail of the sense's settling in them on the extracted block at `hot_18u_cm_down` (the filter layout's datasheet, Section 11.2).
+
+## 13 Overdrive
+
+### 13.1 Clamps
+
+Each port's two X nodes are joined by a clamp, MCA at XA, MCB at XB and MCC at XC (README, Section 5.1). Its device of the P half has its source and bulk on the P node and its gate and drain on the N node, and its twin the reverse. Each device is two fingers of 5 µm by 0.5 µm, and the pair is a split-well interdigitated pair with one dummy finger at each end of each well. At the operating point both nodes of a port sit at one level and the clamp carries no current. It feeds a node once that node falls about a threshold below its twin.
+
+The clamps answer a second state that the overdrive bench found (README, Section 5.3, DR27). At each port the cross-coupled device from VINT, M1, M5 or M9, is the only device that feeds current into its node, while Md, M2, M4, M6, M8 and M11 only take current out. After a large differential input the device whose gate sits on the high node turns off. Its drain node then has no pull-up and falls until its own followers are cut off, which holds the other device of the pair fully on. The header's current then flows through the devices that are on, at a VINT 0.5 to 0.7 V lower, and the block stops filtering until SLEEP is cycled. A positive port conductance GA = gm_d + gm2 − gm1 does not exclude that state, because it holds at the operating point alone.
+
+### 13.2 Figures
+
+The figures below come from the benches run by `arclad.bench.run` on the schematic of the commit that adds this section, with the clamps and on a copy of its netlist without them. The overdrive figures are those of the bench as it stands, a pulse of 1.2 V.
+
+| Figure | Corner | Without the clamps | With the clamps |
+|--------|--------|--------------------|-----------------|
+| overdrive gain_db | typical | −41.15 dB | −2.73 dB |
+| overdrive gain_db | `ss_cold_low` | −26.52 dB | −2.98 dB |
+| overdrive gain_db | mos_ff, 3.63 V, 80 °C | −2.28 dB | −2.28 dB |
+| overdrive offset_mv | typical | 347.41 mV | 0.01 mV |
+| overdrive offset_mv | `ss_cold_low` | 339.30 mV | 0.01 mV |
+| overdrive offset_mv | mos_ff, 3.63 V, 80 °C | 0.01 mV | 0.01 mV |
+| f3db_mhz | typical | 19.967 MHz | 19.959 MHz |
+| gain_db | typical | −2.730 dB | −2.730 dB |
+| vn_nv | typical | 16.381 nV/√Hz | 16.381 nV/√Hz |
+| iip3_dbm | typical | +5.82 dBm | +5.80 dBm |
+
+Without the clamps the block at mos_ff, 3.63 V and 80 °C is back by the tone, but its output still held 118.8 mV in the microsecond before it, 6.3 µs after the pulse. With them, a transient at typical and at `ss_cold_low` that starts from the node levels of the second state, taken from the run without the clamps at typical, comes back to within 1 mV of the balanced output in 1.2 µs and 3.3 µs.
+
+### 13.3 Overdrive study
+
+`make study-overdrive` on the schematic of the commit that adds this section ran 396 runs, the ten cases and a calm run at each of the 36 corners of `benches/corners.toml` and `signoff/lpf5.toml` (README, Section 5.4), eight at once in 18 min 28 s and 142 core-minutes. Every case recovered. The largest departure from the calm run was +0.0001 dB of gain and +0.0001 mV of offset, both for the 10 MHz tone of 1.2 V present at wake at `ss_cold_low`. The calm runs' gains lie from −3.63 dB to −1.60 dB, and every run's offset over the tone from 0.007 mV to 0.016 mV.
