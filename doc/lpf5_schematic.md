@@ -311,9 +311,7 @@ The wake time rose from 0.27 to 0.30 µs before the sense to 0.76 µs, inside th
 
 ### 13.1 Clamps
 
-Each port's two X nodes are joined by a clamp, MCA at XA, MCB at XB and MCC at XC (README, Section 5.1). Its device of the P half has its source and bulk on the P node and its gate and drain on the N node, and its twin the reverse. Each device is two fingers of 5 µm by 0.5 µm, and the pair is a split-well interdigitated pair with one dummy finger at each end of each well. At the operating point both nodes of a port sit at one level and the clamp carries no current. It feeds a node once that node falls about a threshold below its twin.
-
-The clamps answer a second state that the overdrive bench found (README, Section 5.3, DR27). At each port the cross-coupled device from VINT, M1, M5 or M9, is the only device that feeds current into its node, while Md, M2, M4, M6, M8 and M11 only take current out. After a large differential input the device whose gate sits on the high node turns off. Its drain node then has no pull-up and falls until its own followers are cut off, which holds the other device of the pair fully on. The header's current then flows through the devices that are on, at a VINT 0.5 to 0.7 V lower, and the block stops filtering until SLEEP is cycled. A positive port conductance GA = gm_d + gm2 − gm1 does not exclude that state, because it holds at the operating point alone.
+Each port's two X nodes are joined by a clamp, MCA at XA, MCB at XB and MCC at XC, connected and sized as the README, Section 5.1, gives. Each clamp is drawn as a split-well interdigitated pair with one dummy finger at each end of each well. Section 13.2 gives the block's figures with the clamps and on a copy of its netlist without them.
 
 ### 13.2 Figures
 
