@@ -7,10 +7,10 @@ Design review table
 This table keeps the project's review of the lpf5 plan. Section 2 carries each
 finding of Design review of the lpf5 plan (Section 2, DR1 to DR10) in short.
 Section 3 carries the later findings of that review (Section 3) that the
-project's work has reached so far, DR11 to DR26, and DR27, which the
-project's overdrive bench found. A step
-named in the last column is a step of arclad architecture, Section 6, and a
-finding whose test does not exist yet names the step that adds it.
+project's work has reached so far, DR11 to DR26, and DR27 and DR28, which
+the project's own runs found. A step named in the last column is a step of
+arclad architecture, Section 6, and a finding whose test does not exist yet
+names the step that adds it.
 
 2 Findings of the design review
 -------------------------------
@@ -420,3 +420,9 @@ The later findings that the project's work has reached are listed below.
      - high
      - A clamp of two diode-connected PMOS across each port.
      - Row ``overdrive``; ``make study-overdrive``.
+   * - DR28
+     - Figures for an ideal buffer, with no stated limit on the driver's
+       output impedance. A resistive source lowers f−3dB.
+     - low
+     - The README asks for a buffer of low output impedance.
+     - Step 10, the mixer and filter tile.

@@ -12,11 +12,13 @@ The ports of `lpf5` are listed below.
 |------------|-----------|-------------|
 | VDD        | supply    | 3.3 V ±10 % |
 | VSS        | supply    | ground and substrate |
-| INP, INN   | input     | differential input, DC coupled, common mode taken from VCM by the driver |
+| INP, INN   | input     | differential input, DC coupled, from a buffer of low output impedance that takes its common mode from VCM |
 | OUTP, OUTN | output    | differential output, rated for 1 pF on each side |
 | VCM        | output    | common-mode reference from the replica bias, for the driver's common-mode loop |
 | SLEEP      | input     | high (VDD) puts the block to sleep, low (VSS) wakes it |
 | IBIAS      | input     | 20 µA ±10 % over process, supply and temperature, drawn out of the block by the receiver's bias generator and switched off whenever SLEEP is high |
+
+Every figure of the block is for an ideal buffer at INP and INN. A resistive source lowers f−3dB.
 
 The IBIAS error of ±10 % is part of the interface. A generator outside it, such as an untrimmed resistor-based one, must be trimmed by the receiver. The block is to meet every row of the specification with IBIAS anywhere from 18 µA to 22 µA, and the filter schematic does at the seven corners (Section 5.5).
 
