@@ -249,7 +249,7 @@ The sweep runs W1 over 0 to 24 fingers of M1's finger at fixed W2, with the cell
 | mirror reference | MB, one finger of 10 µm by 0.6 µm from VDD, its drain and gate on IBIAS, which is also MH's gate |
 | common-mode sense | the devices and `rhigh` bars of `arclad.size.sense`, which drive VG3 on M3 and M7, VG11 on M11 and VB on MR3 (Section 5.8) |
 
-The device of each clamp on the P half has its source and bulk on the P node and its gate and drain on the N node, and its twin the reverse. At the operating point both nodes of a port sit at one level, and the clamp carries no current. A clamp feeds a node once it falls about a threshold below its twin. The cross-coupled device of a port is otherwise the only device that feeds current into each of its nodes, and a large differential input can turn it off and leave its node without a pull-up, so the clamps are what return the block to its operating point after such an input (Section 5.4, DR27).
+The device of each clamp on the P half has its source and bulk on the P node and its gate and drain on the N node, and its twin the reverse. At the operating point both nodes of a port sit at one level, and the clamp carries no current. A clamp feeds a node once that node falls about a threshold below its twin. The cross-coupled device of a port is otherwise the only device that feeds current into each of its nodes, and a large differential input can turn it off and leave its node without a pull-up, so the clamps are what return the block to its operating point after such an input (Section 5.4, DR27).
 
 The netlist also declares the dummy fingers that the layout draws at the ends of its rows, on their wells' nets. The command prints each array's unit count, side, sized and drawn capacitance, the MIM total and the mirror. It stops when an array lies more than 1 % from its sized value, and on a missing or garbled report, with one line and no file. `make all` builds it. The filter schematic's datasheet gives the header's length, the arrays and the schematic's runs, and the filter layout's datasheet gives the floorplan, the wiring and the runs of the extracted netlist.
 

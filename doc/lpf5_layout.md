@@ -393,7 +393,7 @@ The sign-off of this run printed no note of an operating point reached through n
 | `cm_up` | 19.88 (19.77) MHz | −2.58 (−2.58) dB | 0.07 (0.12) dB | 15.7 (15.7) nV/√Hz | 0.751 (0.768) µs |
 | `cm_down` | 20.06 (19.95) MHz | −1.42 (−1.42) dB | 0.00 (0.03) dB | 13.5 (13.5) nV/√Hz | 0.809 (0.855) µs |
 
-The wells lower f−3dB by 0.47 to 0.64 %. At `hot_18u` f−3dB falls from 17.27 to 17.16 MHz, 0.9 % inside the row, and at `ff_cold_high_22u` from 22.72 to 22.60 MHz, 1.7 % inside. The study was not run at `hot_18u_cm_up`, where the sign-off's 17.20 MHz would fall to about 17.09 MHz by the share of `hot_18u`. The runs with the wells are not part of `make test`, because they would add about 20 core-minutes to a run that already takes 76 to 100 core-minutes against 80 (Section 12.7). `make check-wiring` runs the typical one on every run of `make test`.
+The wells lower f−3dB by 0.47 to 0.64 %. At `hot_18u` f−3dB falls from 17.27 to 17.16 MHz, 0.9 % inside the row, and at `ff_cold_high_22u` from 22.72 to 22.60 MHz, 1.7 % inside. The study was not run at `hot_18u_cm_up`, where the sign-off's 17.20 MHz would fall to about 17.09 MHz by the share of `hot_18u`. The runs with the wells are not part of `make test`, because they would add about 20 core-minutes to a run that took 64 to 104 core-minutes against 80 in the clean-clone runs of Section 12.7. `make check-wiring` runs the typical one on every run of `make test`.
 
 ### 12.5 Wiring resistance
 
@@ -442,4 +442,6 @@ At tt the default solver's awake op came from the transient fallback and read th
 
 `.ci/run` on a clean clone of commit 44c92ec, which holds the wake bench on KLU, ran with nothing else on the machine and passed in 44 min 5 s and 76.1 core-minutes, against 50 minutes and 80 core-minutes. Its spec benches took 1524 s and its faults 319 s. The run folders give 821 s to the ac runs, 126 s to the noise runs, 895 s to the wake runs and 1035 s to the iip3 runs. The awake op fell back at `cm_up`, `cm_down` and tt, and the iip3 runs took 102 s more than in the run of commit c149b94, since each extraction names its nodes afresh and the solvers' paths change with the order. At every corner its figures lie within 0.005 MHz of f−3dB, 0.002 dB of gain and peaking, 0.002 nV/√Hz of noise and 0.013 µs of wake of the sign-off run of Section 12.3, and the 40 samples give a spread of f−3dB of 0.90 %. The three runs of this change thus took 76 to 83 core-minutes, so the margin to 80 core-minutes is small and not held from one run to the next.
 
-`.ci/run` on a clean clone of commit 6018ccd, which adds the overdrive bench, the clamps and the overdrive study, ran with nothing else on the machine but a few seconds of another check, and passed in 61 min 28 s and 99.9 core-minutes, against 50 minutes and 80 core-minutes, and over the 60 minutes of CI of arclad architecture, Section 1.4. Its sign-off stood open on `model_match` alone and caught the six faults. Its spec benches took 1782 s, its faults 463 s and its pytest 527 s. The run folders give 812 s to the ac runs, 156 s to the noise runs, 898 s to the wake runs, 1318 s to the iip3 runs and 57 s to the overdrive run. The change itself adds about 3 to 4 core-minutes: the overdrive run, the fault clamp_missing, which runs two cases of tests/test_overdrive.py in a copy of the project, and about 10 s of pytest. The rest of the rise over the run of commit 44c92ec was not traced to the change. On the same machine the same day, the pytest of commit 01b945c, the last commit before the change, took 379 s alone, and 488 s while the pytest of this change ran beside it on two other cores and took 497 s, so the machine's speed moved by more than the change costs. The iip3 runs took 283 s more than in the run of commit 44c92ec, as extractions named afresh have done before. The margin to 80 core-minutes that the earlier runs of this section showed is therefore gone on this machine, and the CI budget is unmet.
+`.ci/run` on a clean clone of commit 6018ccd, which adds the overdrive bench, the clamps and the overdrive study, ran with nothing else on the machine but a few seconds of another check, and passed in 61 min 28 s and 99.9 core-minutes, against 50 minutes and 80 core-minutes, and over the 60 minutes of CI of arclad architecture, Section 1.4. Its sign-off stood open on `model_match` alone and caught the six faults. Its spec benches took 1782 s, its faults 463 s and its pytest 527 s. The run folders give 812 s to the ac runs, 156 s to the noise runs, 898 s to the wake runs, 1318 s to the iip3 runs and 57 s to the overdrive run. The change itself adds about 3 to 4 core-minutes: the overdrive run, the fault clamp_missing, which runs two cases of tests/test_overdrive.py in a copy of the project, and about 10 s of pytest. The rest of the rise over the run of commit 44c92ec was not traced to the change. On the same machine the same day, the pytest of commit 01b945c, the last commit before the change, took 379 s alone, and 488 s while the pytest of this change ran beside it on two other cores and took 497 s, so the machine's speed moved by more than the change costs. The iip3 runs took 283 s more than in the run of commit 44c92ec, as extractions named afresh have done before. That run thus missed the CI budget.
+
+`.ci/run` on a clean clone of commit f4e59c4, which changes documents alone and holds the block of commit 6018ccd, ran with nothing else on the machine and passed in 36 min 48 s and 63.6 core-minutes. Its sign-off stood open on `model_match` alone and caught the six faults. Its spec benches took 1202 s, its faults 336 s and its pytest 248 s. The clean clone of commit 38e5a99, which also holds that block, had passed in 61 min 5 s and 104.1 core-minutes. The same block thus took 64 to 104 core-minutes, so the CI budget is met on some runs of this machine and missed on others.
